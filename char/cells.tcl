@@ -1,6 +1,9 @@
-# agtrip: each cell's function, pins and port order, for the view writers
+# Cell functions
+
+# Each cell's function, pins and port order, for the view writers
 # (char/verilog.tcl now; the Liberty writer later).  The port order is the
 # kit's: inputs, VGND VNB VPB VPWR, outputs.
+
 namespace eval cells {
     variable C
     array set C {

@@ -1,8 +1,11 @@
-# agtrip: write each cell's Verilog model from char/cells.tcl.
+# Verilog writer
+
+# Write each cell's Verilog model from char/cells.tcl.
 #   tclsh char/verilog.tcl OUTDIR [CELL ...]
 # A functional model with the supplies as ports (USE_POWER_PINS, as the
 # kit's models).  The specify block with delays, setup and hold from the
 # Liberty files comes with the characteriser; until then there is none.
+
 source [file join [file dirname [info script]] cells.tcl]
 
 proc verilog_expr {e} {

@@ -1,21 +1,11 @@
-# agtrip rule table: every number a layout script uses, in um.
-#
-# Part 1 holds the SkyWater SKY130 periphery rules that the layout procs
-# draw to, under the rule names of the periphery rules.  Part 2 holds the
-# numbers of the kit's high-density library that our cells must abut
-# (measured from its GDS by studies/seam/kit_edges.py).  Part 3 derives the
-# template's numbers from parts 1 and 2.  Part 4 holds each cell's device
-# sizes, as chosen by the sizing study (reports/sizing.md, section "Chosen
-# sizes").
-#
-# Nothing here reads a file: source it and call `rules::get NAME`.  An
-# unknown name is an error, never a default.
+# Rule table
 
 namespace eval rules {
     variable R
     array set R {}
 
-    # Periphery rules (SkyWater SKY130 periphery rules).
+    # Part 1: the SkyWater SKY130 periphery rules that the layout procs draw
+    # to, in um, under the periphery rules' names
     array set R {
         poly.1a     0.15
         poly.2      0.21
@@ -72,8 +62,8 @@ namespace eval rules {
         psd.5a      0.125
     }
 
-    # Part 2: the kit's high-density library at a cell edge (all one-row
-    # cells that have a gate; studies/seam/kit_edges.py prints these).
+    # Part 2: the kit's high-density library at a cell edge, measured on all
+    # its one-row cells that have a gate (studies/seam/kit_edges.py)
     array set R {
         kit.height          2.72
         kit.site            0.46
@@ -101,23 +91,7 @@ namespace eval rules {
         magic.hvtp_fet      0.36
     }
 
-    # Part 4: device sizes, as chosen by the sizing study (reports/sizing.md)
-    # and drawn in the schematics.  ln, lp: nfet and pfet gate lengths; wp:
-    # pfet width (ag_xor2_1: wp_nor for its nor2's pfets, wp_aoi for the
-    # a21oi's); every nfet is one finger of the template's tpl.nfet_w.
-    array set R {
-        size.ag_inv_1.ln        0.18
-        size.ag_inv_1.lp        0.15
-        size.ag_inv_1.wp        0.55
-        size.ag_nand2_1.ln      0.25
-        size.ag_nand2_1.lp      0.15
-        size.ag_nand2_1.wp      0.42
-        size.ag_xor2_1.ln       0.15
-        size.ag_xor2_1.lp       0.15
-        size.ag_xor2_1.wp_nor   0.42
-        size.ag_xor2_1.wp_aoi   0.67
-    }
-
+    # Look up a number; an unknown name is an error, never a default
     proc get {name} {
         variable R
         if {![info exists R($name)]} {
@@ -126,12 +100,7 @@ namespace eval rules {
         return $R($name)
     }
 
-    proc set_rule {name value} {
-        variable R
-        set R($name) $value
-    }
-
-    # Round to the 0.005 um manufacturing grid.
+    # Round to the 0.005 um manufacturing grid
     proc grid {x} {
         return [expr {round($x / 0.005) * 0.005}]
     }
@@ -139,7 +108,8 @@ namespace eval rules {
         return [expr {ceil($x / 0.005 - 1e-6) * 0.005}]
     }
 
-    # Part 3: the template, derived.  Each line says which rule binds.
+    # Part 3: the template's numbers, derived from parts 1 and 2; each step
+    # names the rule that binds
     proc derive {} {
         variable R
         set site [get kit.site]
@@ -209,4 +179,21 @@ namespace eval rules {
         set R(tpl.sd_gap) [get poly.2]
     }
     derive
+
+    # Part 4: device sizes from the sizing study, as drawn in the schematics:
+    # ln and lp the nfet and pfet gate lengths, wp the pfet width (ag_xor2_1:
+    # wp_nor for its nor2, wp_aoi for its a21oi); every nfet is one finger of
+    # tpl.nfet_w
+    array set R {
+        size.ag_inv_1.ln        0.18
+        size.ag_inv_1.lp        0.15
+        size.ag_inv_1.wp        0.55
+        size.ag_nand2_1.ln      0.25
+        size.ag_nand2_1.lp      0.15
+        size.ag_nand2_1.wp      0.42
+        size.ag_xor2_1.ln       0.15
+        size.ag_xor2_1.lp       0.15
+        size.ag_xor2_1.wp_nor   0.42
+        size.ag_xor2_1.wp_aoi   0.67
+    }
 }

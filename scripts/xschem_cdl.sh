@@ -1,19 +1,15 @@
 #!/usr/bin/env bash
-# Writes the LVS netlist (CDL) of one cell from its xschem schematic.
-#
-#   scripts/xschem_cdl.sh NAME OUTDIR
-#
-# Reads cells/NAME/NAME.sch with cells/xschemrc (the kit's xschemrc plus
-# lvs_netlist mode) and writes OUTDIR/NAME.cdl.  xschem writes the absolute
-# path of the schematic on the first line; it is rewritten to the path from
-# the repository root, so the file does not depend on where the clone lives
-# (design review DR-3).  Nothing that changes between runs is added.
-#
-# Fails (non-zero exit, message on stderr) when the schematic is missing,
-# xschem fails, or the result has no ".subckt NAME" line or its ports are not
-# in the kit's order.  The kit's order is taken from the kit cell of the same
-# function (sky130_fd_sc_hd__<NAME without ag_>) when the kit has one, else
-# the rule of the kit's cells: inputs, VGND VNB VPB VPWR, outputs.
+# CDL from a schematic
+
+# Write OUTDIR/NAME.cdl, the LVS netlist of cells/NAME/NAME.sch, with
+# cells/xschemrc (the kit's xschemrc plus lvs_netlist mode).  xschem writes
+# the schematic's absolute path on the first line; it is rewritten to the
+# path from the repository root, so the file does not depend on where the
+# clone lives (design review DR-3).  Fail when the schematic is missing,
+# xschem fails, or the result has no ".subckt NAME" line or its ports are
+# not in the kit's order: that of the kit cell of the same function
+# (sky130_fd_sc_hd__<NAME without ag_>) where the kit has one, else inputs,
+# VGND VNB VPB VPWR, outputs.
 set -euo pipefail
 
 die() { echo "xschem_cdl.sh: $*" >&2; exit 1; }
