@@ -1,16 +1,18 @@
-# agtrip test suite: runs every tests/*.test with tcltest, each file in a
-# tclsh process of its own, and prints as its last line
-#   N passed, N failed
-# summed over all files.  A skipped test counts as failed unless
-# tests/known_misses.txt lists it ("NAME: reason" a line); a listed miss is
-# printed as "known miss: NAME: reason" and neither passes nor fails.  A
-# test file that cannot be loaded, or stops before its end, counts as one
-# failed test.  Exit status 1 when anything failed.
+# Test suite runner
+
+# Run every tests/*.test with tcltest, each file in a tclsh process of its
+# own, and print as the last line "N passed, N failed" summed over all
+# files; exit 1 when anything failed.  A skipped test counts as failed
+# unless tests/known_misses.txt lists it ("NAME: reason" a line): a listed
+# miss prints as "known miss: NAME: reason" and neither passes nor fails.
+# A listed miss that ran and passed fails the run, and so does one that did
+# not run when every file ran.  A file that cannot be loaded, or stops
+# before its end, counts as one failed test.
 #
 #   tclsh tests/all.tcl ?PATTERN ...?     (glob patterns of file names)
 #
-# Works from any working directory and with an empty or unset HOME (each
-# file gets a temporary HOME of its own).
+# It works from any folder and with an empty or unset HOME (each file gets
+# a temporary HOME of its own).
 
 set here [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
@@ -144,11 +146,18 @@ foreach file $files {
     }
 }
 
+# Fail a stale known miss: one that passed, or did not run in a whole run
 foreach name [lsort [array names known]] {
     if {$name ni $seen} {
-        puts "note: known_misses.txt lists $name, which did not run"
-    } elseif {$ran($name) ne "skipped"} {
-        puts "note: known_misses.txt lists $name, which ran and $ran($name)"
+        if {$argv eq ""} {
+            incr failed
+            lappend failures "known_misses.txt lists $name, which did not run"
+        } else {
+            puts "note: known_misses.txt lists $name, which did not run"
+        }
+    } elseif {$ran($name) eq "passed"} {
+        incr failed
+        lappend failures "known_misses.txt lists $name, which ran and passed"
     }
 }
 file delete -force $rundir

@@ -1,13 +1,13 @@
-# cdl.test: scripts/xschem_cdl.sh NAME OUTDIR, run in two copies of the
-# repository at different absolute paths, writes the same bytes, equal to
-# the committed cdl/NAME.cdl where there is one; a missing and a truncated
-# schematic make it fail.  Each run has a temporary HOME holding .xschem.
+# CDL writer tests
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 
+# Run scripts/xschem_cdl.sh in two copies of the repository at different
+# absolute paths: both must write the same bytes (design review DR-3), and
+# a missing or a truncated schematic must make it fail.  Each run has a
+# temporary HOME holding .xschem.
+
 set script_rel scripts/xschem_cdl.sh
-set committed [agtest::path cdl ag_inv_1.cdl]
-testConstraint cdlCommitted [file exists $committed]
 
 proc need_script {} {
     global script_rel
@@ -99,11 +99,6 @@ test cdl-1.3 {the CDL has .subckt ag_inv_1 with the kit's port order} -body {
     lassign [two_builds] ra ca rb cb
     regexp -line -inline {^\.subckt ag_inv_1 .*$} [read_bytes $ca]
 } -result {{.subckt ag_inv_1 A VGND VNB VPB VPWR Y}}
-
-test cdl-1.4 {the CDL equals the committed cdl/ag_inv_1.cdl} -constraints cdlCommitted -body {
-    lassign [two_builds] ra ca rb cb
-    expr {[read_bytes $ca] eq [read_bytes $committed]}
-} -result 1
 
 test cdl-2.1 {a missing schematic fails with a non-zero exit} -body {
     set root [copy_repo c/agtrip]

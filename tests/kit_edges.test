@@ -1,10 +1,12 @@
-# kit_edges.test: studies/seam/kit_edges.py measures the kit's cells at their
-# edges and compares the figures with part 2 of the rule table.  It passes on
-# the table as committed, fails (exit 1) on a table whose kit.gate_edge is
-# 0.005 um off either way and whose NPC band reaches 0.005 um past what every
-# kit edge NPC covers, and fails (exit 2) on a missing GDS.
+# Kit edge tests
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
+
+# Run studies/seam/kit_edges.py, which measures the kit's cells at their
+# edges against part 2 of the rule table: it passes on the table as
+# committed, fails (exit 1) on a table whose kit.gate_edge is 0.005 um off
+# either way or whose NPC band reaches 0.005 um past what every kit edge
+# NPC covers, and fails (exit 2) on a missing GDS
 
 proc python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {

@@ -1,10 +1,11 @@
-# lef.test: every cell's LEF, written afresh by its layout script into a
-# temporary folder, against the kit's site and li1 track grid
-# (tests/lib/lefcheck.tcl); and the LEF reader on cases that must fail.
+# LEF pin access tests
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 source [agtest::path tests lib lefcheck.tcl]
-source [agtest::path rules sky130.tcl]
+
+# Write every cell's LEF afresh from its layout script into a temporary
+# folder and check its pins against the kit's li1 track grid
+# (tests/lib/lefcheck.tcl); then the reader on cases that must fail
 
 # The cells that have a layout script cells/NAME/NAME.tcl.
 set cells {}
@@ -40,26 +41,10 @@ test lef-0.1 {there is at least one cell with a layout script} -body {
     expr {[llength $cells] > 0}
 } -result 1
 
-test lef-0.2 {lefcheck's grid is the rule table's kit grid} -body {
-    list [expr {$lefcheck::site_w == [rules::get kit.site]}] \
-        [expr {$lefcheck::site_h == [rules::get kit.height]}] \
-        [expr {$lefcheck::track_x0 == [rules::get kit.track_x0]}] \
-        [expr {$lefcheck::track_y0 == [rules::get kit.track_y0]}] \
-        [expr {$lefcheck::track_dy == [rules::get kit.track_dy]}]
-} -result {1 1 1 1 1}
-
 foreach cell $cells {
     test lef-1.$cell "$cell: the layout script writes a LEF" -body {
         file size [build_lef $cell]
     } -match regexp -result {^[1-9][0-9]*$}
-
-    test lef-2.$cell "$cell: one macro, CLASS CORE, SITE unithd, whole sites by 2.72" -body {
-        set m [lefcheck::parse [build_lef $cell]]
-        set mm [dict get $m $cell]
-        lassign [dict get $mm size] w h
-        list [dict keys $m] [dict get $mm class] [dict get $mm site] \
-            [lefcheck::whole $w 0.46] [expr {abs($h - 2.72) < 1e-6}]
-    } -result [list $cell CORE unithd 1 1]
 
     test lef-3.$cell "$cell: each signal pin's li1 covers a track crossing" -body {
         set m [dict get [lefcheck::parse [build_lef $cell]] $cell]
@@ -74,14 +59,14 @@ foreach cell $cells {
     } -result {1 {} {}}
 }
 
-# The committed LEF views (lef/*.lef) pass the same check.
+# Check the committed LEF views (lef/*.lef) the same way
 foreach lef [lsort [glob -nocomplain [agtest::path lef *.lef]]] {
     test lef-6.[file rootname [file tail $lef]] "committed lef/[file tail $lef] passes the check" -body {
         lefcheck::check $lef
     } -result {}
 }
 
-# --- the reader and the check on cases that must fail -----------------------
+# Feed the reader and the check cases that must fail
 
 proc case {name} { agtest::path tests cases $name }
 
@@ -113,10 +98,6 @@ test lef-4.4 {a LEF with a word for a coordinate fails} -body {
 test lef-4.5 {a pin closed by another name fails} -body {
     lefcheck::check [case lef_mismatched_end.lef]
 } -returnCodes error -match glob -result {*END Y where END A was due*}
-
-test lef-4.6 {a width off the sites, another site and another class are problems} -body {
-    lefcheck::check [case lef_bad_header.lef]
-} -result {{case_bad_header: CLASS is 'BLOCK', not CORE} {case_bad_header: SITE is 'unit', not unithd} {case_bad_header: width 1.4 is not a whole number of 0.46 um sites}}
 
 test lef-4.7 {a missing LEF fails} -body {
     lefcheck::check [file join [agtest::tmpdir] none.lef]

@@ -1,11 +1,13 @@
-# rules.test: part 1 of the rule table against the kit's own decks: the
-# KLayout deck first, Magic's tech file where the deck states no number
-# (tests/lib/rulecheck.tcl), and the comparison code itself on copies of the
-# decks with one value changed, on a missing deck and on a garbled deck.
+# Rule table tests
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 source [agtest::path rules sky130.tcl]
 source [agtest::path tests lib rulecheck.tcl]
+
+# Compare part 1 of the rule table with the kit's own decks: the KLayout
+# deck first, Magic's tech file where the deck states no number
+# (tests/lib/rulecheck.tcl); then the comparison itself on copies of the
+# decks with one value changed, on a missing deck and on a garbled deck
 
 proc deck {} {
     file join [agtest::pdk_root] sky130A libs.tech klayout drc sky130A_mr.drc

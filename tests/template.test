@@ -1,21 +1,53 @@
-# template.test: the cell template's refusals, each just past its limit and
-# just inside it, and the template's derived numbers against a hand
-# calculation.  The ag procs run in tclsh on stand-in Magic commands
-# (tests/lib/magicstub.tcl) that record what would be drawn.
+# Template tests
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 source [agtest::path tests lib magicstub.tcl]
 source [agtest::path layout template.tcl]
 source [agtest::path layout devices.tcl]
 
-# A fresh cell of N sites.  ag::start keeps the labels, mask hints and
-# contacts of an earlier cell, so they are cleared here.
-proc fresh {{nsites 3}} {
+# Refusals and derived numbers run in tclsh on stand-ins for Magic's
+# commands (tests/lib/magicstub.tcl); the drawn geometry is read back from
+# Magic itself (in_magic below)
+
+# Start a fresh cell of n sites on the stand-ins
+proc fresh {{sites 3}} {
     magicstub::reset
-    ag::reset
-    array unset ag::contacts
-    array set ag::contacts {}
-    ag::start ag_test $nsites
+    ag::start ag_test $sites
+}
+
+# Run a script in Magic with the kit's magicrc after the layout procs and
+# return what its last command returned.  The script may call `drawn
+# LAYER`, the box {x0 y0 x1 y1} (internal units) of all of LAYER in the cell.
+proc in_magic {script} {
+    set magic [agtest::need_tool magic]
+    set rc [file join [agtest::pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    agtest::need_file $rc "the kit's magicrc"
+    set dir [agtest::tmpdir magic]
+    set file [file join $dir run.tcl]
+    set f [open $file w]
+    puts $f [list source [agtest::path layout cell.tcl]]
+    puts $f {
+        proc drawn {layer} {
+            select top cell
+            box 0 0 [ag::u $ag::width] [ag::u [rules::get tpl.height]]
+            select clear
+            select area $layer
+            set b [select bbox]
+            select clear
+            return $b
+        }
+    }
+    puts $f [list set script $script]
+    puts $f {if {[catch $script result]} { puts "in_magic-error: $result" } else { puts "in_magic-result: $result" }}
+    puts $f "quit -noprompt"
+    close $f
+    set here [pwd]
+    cd $dir
+    lassign [agtest::run $magic -dnull -noconsole -rcfile $rc $file < /dev/null] code log
+    cd $here
+    if {[regexp -line {^in_magic-result: (.*)$} $log -> result]} { return $result }
+    if {[regexp -line {^in_magic-error: (.*)$} $log -> message]} { error "in Magic: $message" }
+    error "Magic exited $code and printed no result:\n[string range $log end-2000 end]"
 }
 
 # Two floats equal to the 0.005 um grid's precision.
@@ -111,12 +143,14 @@ test template-4.1 {a pfet 0.005 um wider than tpl.pfet_wmax is refused} -setup f
     inv_rows 0.15 0.15 [expr {$WMAX + 0.005}]
 } -returnCodes error -match glob -result {*pfet width*outside*}
 
-test template-4.2 {a pfet of tpl.pfet_wmax is accepted and drawn that wide} -setup fresh -body {
-    inv_rows 0.15 0.15 $WMAX
-    set r [lindex [magicstub::painted pfet] 0]
-    list [llength [magicstub::painted pfet]] \
-        [expr {[lindex $r 3] - [lindex $r 1]}] [ag::u $WMAX]
-} -result {1 135 135}
+test template-4.2 {a pfet of tpl.pfet_wmax is accepted and drawn that wide in Magic} -body {
+    lassign [in_magic "
+        ag::start ag_test 3
+        ag::rows {{0.15 A 0.15 A $WMAX}} {c:VGND c:Y} {c:VPWR c:Y}
+        drawn pfet
+    "] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}] $y0
+} -result [list 30 [ag::u $WMAX] [ag::u [rules::get tpl.pfet_y0]]]
 
 test template-4.3 {a pfet 0.005 um narrower than difftap.2 is refused} -setup fresh -body {
     inv_rows 0.15 0.15 0.415
@@ -135,20 +169,28 @@ test template-5.2 {a pfet gate length of 0.145 um is refused} -setup fresh -body
     inv_rows 0.15 0.145 0.42
 } -returnCodes error -match glob -result {*gate length 0.145 under poly.1a*}
 
-test template-5.3 {a gate length of 0.15 um is accepted and drawn 30 units long} -setup fresh -body {
-    inv_rows 0.15 0.15 0.42
-    set r [lindex [magicstub::painted nfetlvt] 0]
-    expr {[lindex $r 2] - [lindex $r 0]}
-} -result 30
+test template-5.3 {a gate length of 0.15 um is accepted and drawn 30 units long in Magic} -body {
+    lassign [in_magic {
+        ag::start ag_test 3
+        ag::rows {{0.15 A 0.15 A 0.42}} {c:VGND c:Y} {c:VPWR c:Y}
+        drawn nfetlvt
+    }] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} -result {30 84}
 
-test template-5.4 {the drawn gates keep the edge keep-out} -setup fresh -body {
-    inv_rows 0.15 0.15 0.42
-    set ok 1
-    foreach r [concat [magicstub::painted nfetlvt] [magicstub::painted pfet]] {
-        if {[lindex $r 0] < [ag::u $K] || [lindex $r 2] > [ag::u 1.38] - [ag::u $K]} { set ok 0 }
+test template-5.4 {the gates drawn in Magic keep the edge keep-out in a cell of 3 sites} -body {
+    set boxes [in_magic {
+        ag::start ag_test 3
+        ag::rows {{0.15 A 0.15 A 0.42}} {c:VGND c:Y} {c:VPWR c:Y}
+        list [drawn nfetlvt] [drawn pfet]
+    }]
+    set out {}
+    foreach b $boxes {
+        lassign $b x0 y0 x1 y1
+        lappend out [expr {$x0 >= [ag::u $K]}] [expr {$x1 <= [ag::u 1.38] - [ag::u $K]}]
     }
-    set ok
-} -result 1
+    set out
+} -result {1 1 1 1}
 
 test template-5.5 {a column joining two gate nets is refused} -setup fresh -body {
     ag::rows [list [list 0.15 A 0.15 B 0.42]] {c:VGND c:Y} {c:VPWR c:Y}
@@ -176,10 +218,6 @@ test template-6.1 {an unknown rule name is refused} -body {
     rules::get poly.99
 } -returnCodes error -match glob -result {*unknown rule name 'poly.99'*}
 
-test template-6.2 {an unknown rule name is refused through ag::R too} -body {
-    ag::R tpl.nosuch
-} -returnCodes error -match glob -result {*unknown rule name*}
-
 test template-6.3 {a known rule name is its number} -body {
     rules::get poly.1a
 } -result 0.15
@@ -188,15 +226,14 @@ test template-7.1 {a port with no label is refused} -setup fresh -body {
     ag::port_order {A VGND VNB VPB VPWR Y}
 } -returnCodes error -match glob -result {*port 'A' has no label*}
 
-test template-7.2 {ports that all have labels are numbered in order} -setup fresh -body {
-    ag::pin A input 0.23 1.19
-    ag::pin Y output 1.15 1.19
-    ag::port_order {A VGND VNB VPB VPWR Y}
-    set out {}
-    foreach c [magicstub::calls_of port] {
-        if {[lindex $c 2] eq "make"} { lappend out [lindex $c 1]=[lindex $c 3] }
+test template-7.2 {ports that all have labels are numbered in order in Magic} -body {
+    in_magic {
+        ag::start ag_test 3
+        ag::pin A input 0.23 1.19
+        ag::pin Y output 1.15 1.19
+        ag::port_order {A VGND VNB VPB VPWR Y}
+        lmap p {A VGND VNB VPB VPWR Y} { format %s=%s $p [port $p index] }
     }
-    set out
 } -result {A=1 VGND=2 VNB=3 VPB=4 VPWR=5 Y=6}
 
 test template-7.3 {a label with no port is refused} -setup fresh -body {

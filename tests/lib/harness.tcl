@@ -1,4 +1,6 @@
-# harness: sourced at the top of every tests/*.test file.
+# Test harness
+
+# Sourced at the top of every tests/*.test file.
 #
 # Loads tcltest, gives the file a private temporary folder and HOME (so no
 # user's rc files are read and an empty or unset HOME does no harm), and

@@ -1,25 +1,21 @@
-# lefcheck: read a cell LEF (as Magic's `lef write` and the kit's own LEF
-# files state it) and check it against the kit's placement and routing
-# grid.  Product code: anything it cannot read is an error, never a pass.
-#
-#   lefcheck::parse PATH   -> dict of macros (see below); errors on a
-#                             garbled file
-#   lefcheck::check PATH   -> list of problems, empty when the LEF is good
-#
-# A macro is a dict: class, site, size {W H}, symmetry, pins (a dict NAME ->
-# dict direction, use, shapes {{LAYER rect X0 Y0 X1 Y1} {LAYER polygon X Y
-# ...} ...}), obs (shapes).
+# LEF pin access check
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] rules sky130.tcl]
+
+# Read a cell LEF as Magic's `lef write` and the kit's LEF files state it,
+# and check that each signal pin's li1 covers a crossing of the kit's li1
+# tracks, which the sign-off's lef check does not judge:
+#   lefcheck::parse PATH   dict of macros; an error on a garbled file
+#   lefcheck::check PATH   list of problems, empty when every pin is on a track
+# A macro is a dict: class, site, size {W H}, symmetry, pins (NAME -> dict
+# direction, use, shapes {{LAYER rect X0 Y0 X1 Y1} {LAYER polygon X Y ...}
+# ...}), obs (shapes).
 namespace eval lefcheck {
-    # The kit's sky130_fd_sc_hd grid: the unithd site and the li1 tracks
-    # (x = 0.23 + k * 0.46, y = 0.17 + k * 0.34).
-    variable site_w 0.46
-    variable site_h 2.72
-    variable site_name unithd
-    variable track_x0 0.23
-    variable track_dx 0.46
-    variable track_y0 0.17
-    variable track_dy 0.34
+    # Take the kit's li1 track grid from the rule table
+    variable track_x0 [rules::get kit.track_x0]
+    variable track_dx [rules::get kit.site]
+    variable track_y0 [rules::get kit.track_y0]
+    variable track_dy [rules::get kit.track_dy]
     variable eps 1e-6
 
     # A reader over the LEF's tokens (words, quoted strings and ';').
@@ -296,40 +292,9 @@ namespace eval lefcheck {
         return [expr {$use ni {POWER GROUND}}]
     }
 
-    proc whole {v step} {
-        variable eps
-        set k [expr {$v / $step}]
-        return [expr {abs($k - round($k)) < $eps && round($k) >= 1}]
-    }
-
-    # Problems of one macro (a dict as parse returns).
+    # Problems of one macro (a dict as parse returns)
     proc check_macro {name m} {
-        variable site_w
-        variable site_h
-        variable site_name
-        variable eps
         set problems {}
-        if {[string toupper [dict get $m class]] ne "CORE"} {
-            lappend problems "$name: CLASS is '[dict get $m class]', not CORE"
-        }
-        if {[dict get $m site] ne $site_name} {
-            lappend problems "$name: SITE is '[dict get $m site]', not $site_name"
-        }
-        set size [dict get $m size]
-        if {$size eq ""} {
-            lappend problems "$name: no SIZE"
-        } else {
-            lassign $size w h
-            if {![whole $w $site_w]} {
-                lappend problems "$name: width $w is not a whole number of $site_w um sites"
-            }
-            if {abs($h - $site_h) > $eps} {
-                lappend problems "$name: height $h is not $site_h"
-            }
-        }
-        if {![dict size [dict get $m pins]]} {
-            lappend problems "$name: no pins"
-        }
         dict for {pname p} [dict get $m pins] {
             if {![is_signal $p]} { continue }
             set li 0

@@ -1,4 +1,6 @@
-# magicstub: stand-ins for the Magic commands that layout/*.tcl calls, so
+# Magic stand-ins
+
+# Stand-ins for the Magic commands that layout/*.tcl calls, so
 # the ag procs run in a plain tclsh.  Each call is recorded in
 # ::magicstub::calls as {COMMAND ARG ...}; `box` keeps the current box and
 # `paint LAYER` records {paint LAYER X0 Y0 X1 Y1} in internal units.

@@ -1,4 +1,6 @@
-# rulecheck: compare part 1 of the rule table (rules/sky130.tcl) with the
+# Rule comparison
+
+# Compare part 1 of the rule table (rules/sky130.tcl) with the
 # numbers that the kit's own rule decks state.
 #
 # Two sources, in this order:

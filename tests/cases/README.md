@@ -10,4 +10,3 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `lef_truncated.lef` | lef.test | a LEF cut short inside a PORT |
 | `lef_garbled.lef` | lef.test | a LEF with a word (`O.385`) for a coordinate |
 | `lef_mismatched_end.lef` | lef.test | a PIN closed by another pin's name |
-| `lef_bad_header.lef` | lef.test | a cell 1.40 um wide (not whole sites), on site `unit`, of class BLOCK |
