@@ -1,14 +1,102 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review table
+===================
 
-Four cases were raised by reading the plan and the specification.  Each is
-entered here with what was run or built for it.  Where the part it concerns
-is not built yet, the rule it sets is written into that part's row of
-``signoff/pending`` (key ``agtrip:...``) and the case stays there until the
-part is built and the case is tested.
+This table tells you, for each finding of the reviews of the plan, which test
+or run of the project covers it, or which row of ``signoff/pending`` holds it
+while the part it concerns is not built.  The findings themselves, with their
+failing cases, are in "Design review of the plan, first round" (DR-1 to
+DR-14, and its later findings DR-15 to DR-19); the second review's four cases
+follow the table.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 72 20
+
+   * - ID
+     - covered by
+     - status
+   * - DR-1
+     - The template's HVTP band (y 2.34 to 2.72) and an LVTN that stays off
+       VGND.  The seam study puts every ``ag_`` cell with every kit neighbour
+       in two rows mirrored about VPWR and about VGND, in both orders and
+       flips, under the kit's KLayout deck; the band-free copies stay in as
+       the known failing case (``make seam``; test seam-3.1).
+     - built
+   * - DR-2
+     - ``ag_tdl_1`` pulsed, its hold measured like window_hold.
+     - pending: ``agtrip:ag_tdl_1``
+   * - DR-3
+     - ``cells/xschemrc`` sets ``lvs_netlist 1`` and
+       ``scripts/xschem_cdl.sh`` rewrites line 1 relative to the repository;
+       tests cdl-1.1 and cdl-1.2 build the CDL in two copies at different
+       paths, and ``[[rebuilt]]`` compares the committed CDL with a fresh
+       build.
+     - built
+   * - DR-4
+     - Block test period chosen with delta and the aperture to spare.
+     - pending: ``agtrip:block_err``
+   * - DR-5
+     - Hold repair margin is the budget less the endpoint's Liberty hold.
+     - pending: ``agtrip:block``
+   * - DR-6
+     - The ERR trial configuration before ``ag_edfxtp_1`` is drawn.
+     - pending: ``agtrip:err_trial``
+   * - DR-7
+     - window_ns and window_hold_ns bisected directly.
+     - pending: ``agtrip:window_bench``
+   * - DR-8
+     - Delayed-clock cut in schematic and layout; undecided levels fail.
+     - pending: ``agtrip:fault:delayed_clock_cut``
+   * - DR-9
+     - The seam study's Magic DRC selects ``drc(full)``, then ``drc
+       euclidean on``, ``drc check``, ``drc catchup`` and ``drc count
+       total``, and fails on a line it cannot parse (``make seam``, the kit
+       pair).
+     - built
+   * - DR-10
+     - Characterisation budgets in time points, bracketed bisection, 3 x 3
+       constraint grids.
+     - pending: ``agtrip:characteriser``
+   * - DR-11
+     - Block transient at ss only, state by ``.ic``, two one-thread runs.
+     - pending: ``agtrip:block_err``
+   * - DR-12
+     - Vmin bench timed from ``ag_inv_1``'s FO4 at the supply tried.
+     - pending: ``agtrip:vmin_bench``
+   * - DR-13
+     - The PSDM fault's ``build`` is ``make cells`` (layout only); the block
+       reading the committed ``lib/`` and ``lef/`` comes with the block.
+     - built for the PSDM fault; pending: ``agtrip:block``
+   * - DR-14
+     - The next release's corners with their own rows, time scaled from FO4.
+     - pending: ``agtrip:next:corners_045v``, ``agtrip:next:corners_temp``
+   * - DR-15
+     - Cells sized for the least delay at ss, and the path ledger at ss.
+     - pending: ``agtrip:sizing:speed_at_ss``, ``agtrip:ledger``
+   * - DR-16
+     - ``ag_edfxtp_1``'s comparator reads the master latch's stored node, or
+       is enabled past the worst CLK-to-Q; the window bench's early-D case.
+     - pending: ``agtrip:ag_edfxtp_1``
+   * - DR-17
+     - Aperture of at most 70 ns at ss on the extracted cell, probed before
+       the cell is drawn.
+     - pending: ``agtrip:window_bench``
+   * - DR-18
+     - Delta between OpenSTA and ngspice within 50 ns at ss on a chain of
+       cells.
+     - pending: ``agtrip:chain_delta``
+   * - DR-19
+     - A CPU ledger of at most 90 CPU-minutes for a whole CI run.
+     - pending: ``agtrip:cpu_ledger``
+
+Second review: four cases
+-------------------------
 
 Case 1: ag_tdl_1's Liberty setup would call "on time" what its ERR flags
--------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held for the plan.  The setup criterion of the architecture (Q takes the
 wrong value) fits a flop, not a pulsed latch: while the pulse is open Q is
@@ -21,7 +109,7 @@ checks it (works at the figure, fails 30% short).  Status: not built yet
 (``agtrip:ag_tdl_1``, ``agtrip:case4-1``).
 
 Case 2: flush LVTN against the kit's gates and HVTP
-----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held in part, and fixed in the template.  Measured on the kit's GDS (all
 one-row cells with a gate, ``rules/sky130.tcl`` part 2): kit nfet gates start
@@ -37,13 +125,14 @@ tpl.lvtn_y1 = 0.97 um (each derived in ``rules/sky130.tcl`` from lvtn.2,
 lvtn.4b and lvtn.9 and the kit's edge numbers); every nfet_01v8_lvt gate sits
 inside it by lvtn.4b.  Two ag_ cells then keep lvtn.2 across any edge or
 rail, and the kit's gates and HVTP keep lvtn.3a and lvtn.9 from it.  The seam
-study checks these drawn-mask distances (lvtn.3a, lvtn.4b, lvtn.9, lvtn.2,
-hvtp.4) on two-row mirrored arrays of every ag_ cell with every kit
-neighbour, since neither the kit's KLayout deck nor Magic's device-to-device
-rules do (``studies/seam``, ``tests/seam.test``).
+study checks the drawn-mask distances that neither the kit's KLayout deck nor
+Magic's device-to-device rules state (lvtn.3a, lvtn.4b, lvtn.9, hvtp.4) on
+two-row mirrored arrays of every ag_ cell with every kit neighbour
+(``studies/seam``, ``tests/seam.test``); the kit's deck judges lvtn.2 on the
+same arrays.
 
 Case 3: ag_tdl_1 has no minimum detection window
-------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held for the plan: the window row measures ag_edfxtp_1 only, so a short
 ag_tdl_1 pulse would let a late carry be captured wrong with ERR low.
@@ -54,7 +143,7 @@ both measured by the window bench, which fails otherwise.  Status: not built
 yet (``agtrip:ag_tdl_1``, ``agtrip:case4-3``).
 
 Case 4: Liberty setup at the edge of failure
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held for the plan: with setup at the last point where Q is right, CLK-to-Q
 there can be far longer than the delay table says, and the next stage's path

@@ -1,7 +1,7 @@
 # agtrip
 
-A SKY130 standard-cell library for one job: an 8-bit accumulator that runs at 0.5 V and whose endpoint
-registers flag late transitions, so that its supply can be trimmed until errors begin. The kit's
+A SKY130 standard-cell library for one job: an 8-bit accumulator that runs at 0.5 V and whose
+endpoint registers flag late transitions, so that its supply can be trimmed until errors begin. The kit's
 `sky130_fd_sc_hd` is not characterised near 0.5 V and its `pfet_01v8_hvt` pull-ups are too weak there, so
 the critical path is our own `ag_*` cells: pull-downs `nfet_01v8_lvt`, pull-ups `pfet_01v8`, no hvt device,
 drawn in 2.72 um rows on the kit's `unithd` site so that they abut the kit's tap, fill and decap cells.
@@ -14,7 +14,8 @@ drawn in 2.72 um rows on the kit's `unithd` site so that they abut the kit's tap
 | `ag_nand2_1` | Y = !(A & B) | 4 | `sky130_fd_sc_hd__nand2_1` (3 sites) |
 | `ag_xor2_1` | X = A ^ B | 10 | `sky130_fd_sc_hd__xor2_1` (7 sites) |
 
-The rest of the plan (flops, the error-detecting flop, the accumulator, the studies) is listed row by row in
+Each cell has the kit's ports in the kit's order: inputs, `VGND VNB VPB VPWR`, output. The rest of the
+plan (flops, the error-detecting flop, the accumulator, the studies) is listed row by row in
 `signoff/pending`, which CI prints.
 
 ## Commands
@@ -22,10 +23,22 @@ The rest of the plan (flops, the error-detecting flop, the accumulator, the stud
     make            # build every view from source and sign off (signoff run signoff/ag.toml)
     make test       # the test suite (tcltest); its last line is "N passed, N failed"
 
-Stage targets: `make cells` (layout: GDS, LEF, .mag into `build/`), `make views` (CDL from the xschem
-schematics, Verilog models, into `build/`), `make update` (copy the built CDL, LEF and Verilog over the
-committed `cdl/`, `lef/`, `verilog/`), `make sizing` (the sizing study), `make seam` (the seam study),
-`make signoff`. CI runs `.ci/run` from a clean clone.
+The Makefile looks for the kit under `/opt/pdk` and for the Python with the `klayout` module at
+`/opt/eda/bin/python3`. If yours are elsewhere, set `PDK_ROOT` (the folder that holds `sky130A`) and
+`PYTHON_EXE` before you run `make`.
+
+Stage targets:
+
+| target | what it does |
+|---|---|
+| `make cells` | draws each cell in Magic: GDS, LEF and .mag into `build/` |
+| `make views` | writes the CDL from the xschem schematics and the Verilog models into `build/` |
+| `make update` | copies the built CDL, LEF and Verilog over the committed `cdl/`, `lef/`, `verilog/` |
+| `make signoff` | `signoff run signoff/ag.toml`, whole |
+| `make sizing` | the sizing study |
+| `make seam` | the seam study |
+
+CI runs `.ci/run` from a clean clone.
 
 ## Tools the project needs
 
@@ -35,8 +48,8 @@ committed `cdl/`, `lef/`, `verilog/`), `make sizing` (the sizing study), `make s
   `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something
   else failed. The project does not wrap or re-implement its checks.
 - Magic 8.3 with the kit's `sky130A.magicrc` (layout scripts, GDS, LEF), xschem 3.4 (schematics, CDL),
-  ngspice 45 (benches), KLayout with its Python module (`$PYTHON_EXE`, studies), `tclsh` 8.6 with
-  tcltest, GNU make. The kit is `$PDK_ROOT/sky130A` (sky130_fd_pr devices, sky130_fd_sc_hd neighbours).
+  ngspice 45 (benches), KLayout with its Python module (studies), `tclsh` 8.6 with tcltest, GNU make.
+  The kit is `$PDK_ROOT/sky130A` (sky130_fd_pr devices, sky130_fd_sc_hd neighbours).
   Every package named in the brief is served on this machine; none had to be replaced.
 
 ## Layout
@@ -44,14 +57,16 @@ committed `cdl/`, `lef/`, `verilog/`), `make sizing` (the sizing study), `make s
 | path | what |
 |---|---|
 | `rules/sky130.tcl` | the rule table: SKY130 periphery rules by name, the kit's edge numbers, the template derived from them, device sizes |
-| `layout/` | Magic Tcl procs: `template.tcl` (start a cell: boundary, rails, wells, implants by mask hints), `devices.tcl` (fet rows, contacts, gate contacts, wires, pins), `write.tcl` (GDS, LEF, .mag) |
-| `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol |
+| `layout/` | Magic Tcl procs: `template.tcl` (start a cell: boundary, rails, wells, implants by mask hints), `devices.tcl` (fet rows, contacts, gate contacts, wires, pins), `write.tcl` (GDS, LEF, .mag), `cell.tcl` (sources the three for a cell script) |
+| `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol; `cells/xschemrc` |
+| `scripts/xschem_cdl.sh` | writes a cell's CDL from its schematic |
 | `cdl/`, `lef/`, `verilog/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
 | `char/` | view writers: `cells.tcl` (functions and pins), `verilog.tcl` |
-| `benches/sizing/` | the sizing study at 0.5 V (`reports/sizing.md`) |
-| `studies/seam/` | the seam study (`reports/seam.md`) |
+| `benches/sizing/` | the sizing study at 0.5 V |
+| `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
-| `tests/` | tcltest suite; `cases/` inputs written here, `fixtures/` inputs taken from elsewhere, `faults/` planted bugs |
-| `reports/` | short study reports and the project's design-review table |
+| `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `faults/` planted bugs, `known_misses.txt` |
+| `reports/` | short study reports: sizing, seam, CI budget |
+| `doc/design_review.rst` | the project's review table: each finding of the plan's reviews with the test or run that covers it, or its pending row |
 
 `build/` holds every built file and is never committed, nor any GDS, extraction, log or waveform.

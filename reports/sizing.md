@@ -1,14 +1,11 @@
 # Sizing study: ag_inv_1, ag_nand2_1, ag_xor2_1 at 0.5 V
 
-Every figure here was printed by
-
-    bash benches/sizing/run.sh
-
-run from the repository root with PDK_ROOT pointing at the open_pdks install
-that holds sky130A, with ngspice-45, at commit: the commit that adds this file.
-The run took 7.1 CPU-minutes (user time; 1 min 39 s wall on 8 cores). It
-writes each ngspice run into its own folder under build/sizing/ and prints the
-tables below; build/sizing/summary.md holds the same text.
+Every figure here was printed by `make sizing` (`bash benches/sizing/run.sh`)
+at commit e3eec6a, with ngspice-45 and the kit at `/opt/pdk`. The run took
+13.5 CPU-minutes (user time; 3 min 20 s wall on 8 cores, while the seam study
+ran beside it). It writes each ngspice run into its own folder under
+build/sizing/ and prints the tables below; build/sizing/summary.md holds the
+same text.
 
 ## Conditions
 
@@ -239,19 +236,6 @@ while the wider pfets add to the load on A and B, which the FO4 bench
 counts. Longer a21oi nfets (L 0.20) speed the fall
 but unbalance the cell (1.35); two fingers on the nor2 pfets make it slower
 overall (382.3 ns worst at tt).
-
-## Check of the schematics (CDL)
-
-The committed CDL views cdl/ag_inv_1.cdl, cdl/ag_nand2_1.cdl and
-cdl/ag_xor2_1.cdl (written by `scripts/xschem_cdl.sh NAME cdl` from
-cells/NAME/NAME.sch) carry the sizes above. Their DC truth tables at tt,
-0.5 V, 25 C (each input combination held 2 us, 4 fF on the output, output
-read at the end of each step) were printed by
-
-    python3 benches/sizing/cdl_truth.py
-
-at the same commit: all 10 rows correct; every high output is at least
-0.499976 V and every low output at most 0.000045 V.
 
 ## What was not run
 
