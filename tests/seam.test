@@ -1,13 +1,4 @@
-# seam.test: the seam study's product code.
-#  - studies/seam/maskcheck.py, the implant mask distances that neither the
-#    kit's KLayout deck nor Magic checks on drawn masks: on GDS cases that
-#    tests/cases/seam/gen_cases.py writes into a temporary folder, a case
-#    0.005 um past each limit is flagged and one exactly at it is clean; a
-#    missing input, a file that is not GDS and a rule missing from the rule
-#    table fail.
-#  - the DR-1 case (design review finding DR-1): ag_inv_1 beside
-#    tapvpwrvgnd_1 in the checkerboard about VPWR; the kit's deck flags the
-#    band-free copy (hvtp.1/hvtp.2) and passes the banded cell.
+# Seam study checks
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 
@@ -24,7 +15,8 @@ proc maskcheck {args} {
     agtest::run [python] [agtest::path studies seam maskcheck.py] {*}$args
 }
 
-# The generated cases: dict NAME -> {rule expect file}.
+# Write the GDS cases of tests/cases/seam/gen_cases.py into a temporary
+# folder; return dict NAME -> {rule expect file}
 set cases {}
 proc cases {} {
     global cases
@@ -68,10 +60,11 @@ proc judge {name} {
     return [list $code $n $all]
 }
 
+# maskcheck: implant and NPC mask distances that neither deck states
 test seam-0.1 {the generator writes every limit case} -body {
     set names [dict keys [cases]]
     set missing {}
-    foreach r {lvtn.3a lvtn.4b lvtn.9 hvtp.4 lvtn.2 lvtn.1a} {
+    foreach r {lvtn.3a lvtn.4b lvtn.9 hvtp.4 licon.15} {
         foreach t {at past} {
             if {"${r}_$t" ni $names} { lappend missing ${r}_$t }
         }
@@ -79,10 +72,10 @@ test seam-0.1 {the generator writes every limit case} -body {
     set missing
 } -result {}
 
-# Each limit: exactly at it clean (exit 0, no marker at all), 0.005 um past
-# it flagged by that rule (exit 1).
+# Judge each limit: exactly at it clean (exit 0, no marker at all), 0.005 um
+# past it flagged by that rule (exit 1)
 set i 0
-foreach rule {lvtn.3a lvtn.4b lvtn.9 hvtp.4 lvtn.2 lvtn.1a} {
+foreach rule {lvtn.3a lvtn.4b lvtn.9 hvtp.4 licon.15} {
     incr i
     test seam-1.$i.at "$rule exactly at the rule table's limit is clean" -body {
         lassign [judge ${rule}_at] code n all
@@ -94,21 +87,28 @@ foreach rule {lvtn.3a lvtn.4b lvtn.9 hvtp.4 lvtn.2 lvtn.1a} {
     } -result {1 1}
 }
 
-# Distance zero, overlap, straddling, corners, and what hvtp.4 leaves alone.
+# Flag distance zero, overlap, straddling, corners and a missing mask
 set i 0
-foreach name {lvtn.9_touch lvtn.9_overlap lvtn.3a_touch lvtn.4b_straddle lvtn.9_corner} {
+foreach name {lvtn.9_touch lvtn.9_overlap lvtn.3a_touch lvtn.4b_straddle lvtn.9_corner
+              licon.15_no_npc} {
     incr i
     test seam-1.x$i "$name is flagged" -body {
         lassign [judge $name] code n all
         list $code [expr {$n > 0}]
     } -result {1 1}
 }
-test seam-1.x6 {hvtp.4 does not concern an nfet gate (outside nwell)} -body {
+
+# Leave alone what a rule does not concern
+test seam-1.y1 {hvtp.4 does not concern an nfet gate (outside nwell)} -body {
     lassign [judge hvtp.4_nfet] code n all
     list $code $all
 } -result {0 0}
+test seam-1.y2 {licon.15 does not concern a diffusion contact outside NPC} -body {
+    lassign [judge licon.15_diff] code n all
+    list $code $all
+} -result {0 0}
 
-# Inputs the checker cannot judge fail (exit 2), never pass.
+# Fail on inputs the checker cannot judge (exit 2), never pass
 test seam-2.1 {a missing input GDS fails} -body {
     lassign [case missing] rule expect file
     lassign [maskcheck $file] code out
@@ -140,13 +140,15 @@ test seam-2.4 {a rule missing from the rule table fails, never defaults} -body {
     set f [open $copy w]
     puts -nonewline $f [join $out \n]
     close $f
-    lassign [case lvtn.2_at] rule expect file
+    lassign [case lvtn.9_at] rule expect file
     lassign [maskcheck --rules $copy $file] code msg
     list $code [string match "*lvtn.3a*" $msg]
 } -result {2 1}
 
-# DR-1: the checkerboard about VPWR (row 0: kit | ag; row 1 mirrored: ag | kit),
-# both orders and flips, ag_inv_1 built from its script now.
+# DR-1 (design review finding DR-1): build ag_inv_1 from its script and put
+# it beside tapvpwrvgnd_1 in the checkerboards about VPWR (row 0: kit | ag;
+# row 1 mirrored: ag | kit), both orders and flips; the kit's deck must flag
+# the band-free copy (hvtp.1, hvtp.2) and pass the banded cell
 proc build_gds {cell} {
     set magic [agtest::need_tool magic]
     set rc [file join [agtest::pdk_root] sky130A libs.tech magic sky130A.magicrc]

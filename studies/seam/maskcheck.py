@@ -1,32 +1,27 @@
-"""Implant mask distances that neither the kit's KLayout deck nor Magic
-checks on the drawn masks (Magic checks them between device types only).
+"""Mask distances neither the kit's KLayout deck nor Magic states
 
-Rules (names and wording of the SkyWater SKY130 periphery rules; every
-number is read from the project's rule table, rules/sky130.tcl):
-
-  lvtn.1a  LVTN width                                    >= lvtn.1a
-  lvtn.2   LVTN spacing                                  >= lvtn.2
-  lvtn.3a  LVTN to a gate outside LVTN                   >= lvtn.3a
-  lvtn.4b  LVTN enclosure of a gate inside LVTN          >= lvtn.4b
-           (a gate that straddles an LVTN edge is flagged here too)
-  lvtn.9   LVTN to HVTP, and no overlap                  >= lvtn.9
-  hvtp.4   HVTP to a pfet gate outside HVTP              >= hvtp.4
-           (a pfet gate that straddles an HVTP edge is flagged here too)
-
-A gate is poly (66/20) AND diff (65/20); a pfet gate is a gate inside nwell
-(64/20).  LVTN is 125/44, HVTP 78/44.  All distances are Euclidean, on the
-whole merged masks of the top cell (the hierarchy is flattened), so shapes
-of different cells are measured against each other.
-
-Product code: a missing or unreadable GDS, a file that is not GDS, a layout
-without exactly one top cell (when none is named), a missing top cell, or a
-rule name missing from the table is an error (exit 2), never a pass.
-
-Command line:
+Usage:
   $PYTHON_EXE studies/seam/maskcheck.py [--rules FILE] GDS [TOPCELL]
-prints one line per rule "RULE LIMIT COUNT", one line per marker
+
+Prints one line per rule "RULE LIMIT COUNT", one line per marker
 "marker RULE X0 Y0 X1 Y1" (um), and last "maskcheck: N markers".
-Exit status: 0 clean, 1 markers found, 2 error.
+Exit status: 0 clean, 1 markers found, 2 error (a missing or unreadable
+GDS, a file that is not GDS, no single top cell when none is named, a
+missing top cell, or a rule missing from the rule table).
+
+Rules (SkyWater SKY130 periphery rules; each limit from rules/sky130.tcl):
+
+  lvtn.3a   LVTN to a gate outside LVTN
+  lvtn.4b   LVTN enclosure of a gate inside LVTN (a gate that straddles
+            an LVTN edge is flagged too)
+  lvtn.9    LVTN to HVTP, and no overlap
+  hvtp.4    HVTP to a pfet gate outside HVTP (a pfet gate that straddles
+            an HVTP edge is flagged too)
+  licon.15  NPC enclosure of a poly contact (a poly contact not inside NPC
+            is flagged too)
+
+Magic checks lvtn.3a, lvtn.9 and hvtp.4 only between device types, with
+larger numbers (0.36, 0.74, 0.36 um); it passes drawn masks that break them.
 """
 
 import os
@@ -40,14 +35,17 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 DEFAULT_RULES = os.path.join(ROOT, "rules", "sky130.tcl")
 
-RULES = ("lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.4b", "lvtn.9", "hvtp.4")
+RULES = ("lvtn.3a", "lvtn.4b", "lvtn.9", "hvtp.4", "licon.15")
 
+# Layers as GDS (layer, datatype)
 LAYERS = {
     "poly": (66, 20),
     "diff": (65, 20),
     "nwell": (64, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
+    "licon": (66, 44),
+    "npc": (95, 20),
 }
 
 # How far past the limit the closest-approach probe looks (um).
@@ -140,28 +138,31 @@ def _encl(a, b, d):
     return a.enclosing_check(b, d, False, db.Metrics.Euclidian, None, None, None, False)
 
 
-def _space(a, d):
-    return a.space_check(d, False, db.Metrics.Euclidian, None, None, None, False)
-
-
-def _width(a, d):
-    return a.width_check(d, False, db.Metrics.Euclidian, None, None, None, False)
+def poly_contacts(licon, poly, diff):
+    """Licon over poly and not over diff."""
+    return licon.overlapping(poly).not_overlapping(diff)
 
 
 def check_layout(ly, top, rules):
-    """Run the six checks on TOP.  Returns a dict:
+    """Run the checks on TOP.  Returns a dict:
       markers: {rule: [(x0, y0, x1, y1) in um, ...]}
       closest: {rule: smallest measured distance in um, or None if none
                 within the limit + PROBE}
-      counts:  {'gates', 'gates_in_lvtn', 'pfet_gates', 'lvtn', 'hvtp'}
+      counts:  {'gates', 'gates_in_lvtn', 'pfet_gates', 'lvtn', 'hvtp',
+                'poly_contacts'}
     """
+    # Merge each mask over the whole flattened hierarchy, so that shapes of
+    # neighbouring cells are measured against each other.
     dbu = ly.dbu
     poly = _region(ly, top, "poly")
     diff = _region(ly, top, "diff")
     nwell = _region(ly, top, "nwell")
     lvtn = _region(ly, top, "lvtn")
     hvtp = _region(ly, top, "hvtp")
+    licon = _region(ly, top, "licon")
+    npc = _region(ly, top, "npc")
 
+    # Find gates (poly over diff) and pfet gates (gates inside nwell)
     gates = (poly & diff)
     gates.merge()
     g_in = gates.inside(lvtn)
@@ -170,6 +171,7 @@ def check_layout(ly, top, rules):
     pgates = gates.inside(nwell)
     p_out = pgates.outside(hvtp)
     p_cross = (pgates - pgates.inside(hvtp)) - p_out
+    pc = poly_contacts(licon, poly, diff)
 
     d = {n: _dbu(rules[n], dbu) for n in RULES}
     probe = {n: d[n] + _dbu(PROBE, dbu) for n in RULES}
@@ -181,8 +183,6 @@ def check_layout(ly, top, rules):
         return [p.bbox() for p in reg.each()]
 
     found = {n: [] for n in RULES}
-    found["lvtn.1a"] += ep_boxes(_width(lvtn, d["lvtn.1a"]))
-    found["lvtn.2"] += ep_boxes(_space(lvtn, d["lvtn.2"]))
     found["lvtn.3a"] += ep_boxes(_sep(lvtn, g_out, d["lvtn.3a"]))
     # A gate outside LVTN that touches it is at distance 0.
     found["lvtn.3a"] += poly_boxes(g_out.interacting(lvtn))
@@ -194,6 +194,9 @@ def check_layout(ly, top, rules):
     found["hvtp.4"] += ep_boxes(_sep(hvtp, p_out, d["hvtp.4"]))
     found["hvtp.4"] += poly_boxes(p_out.interacting(hvtp))
     found["hvtp.4"] += poly_boxes(p_cross)
+    found["licon.15"] += ep_boxes(_encl(npc, pc, d["licon.15"]))
+    # A poly contact outside NPC or across its edge is not enclosed at all.
+    found["licon.15"] += poly_boxes(pc.not_inside(npc))
 
     # Closest approach within limit + PROBE, for the margins.
     def mind(eps):
@@ -201,12 +204,11 @@ def check_layout(ly, top, rules):
         return min(ds) * dbu if ds else None
 
     closest = {
-        "lvtn.1a": mind(_width(lvtn, probe["lvtn.1a"])),
-        "lvtn.2": mind(_space(lvtn, probe["lvtn.2"])),
         "lvtn.3a": mind(_sep(lvtn, g_out, probe["lvtn.3a"])),
         "lvtn.4b": mind(_encl(lvtn, g_in, probe["lvtn.4b"])),
         "lvtn.9": mind(_sep(lvtn, hvtp, probe["lvtn.9"])),
         "hvtp.4": mind(_sep(hvtp, p_out, probe["hvtp.4"])),
+        "licon.15": mind(_encl(npc, pc, probe["licon.15"])),
     }
     markers = {n: [(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
                    for b in found[n]] for n in RULES}
@@ -216,6 +218,7 @@ def check_layout(ly, top, rules):
         "pfet_gates": pgates.count(),
         "lvtn": lvtn.count(),
         "hvtp": hvtp.count(),
+        "poly_contacts": pc.count(),
     }
     return {"markers": markers, "closest": closest, "counts": counts}
 

@@ -1,16 +1,11 @@
-"""Write the GDS cases of tests/seam.test for studies/seam/maskcheck.py.
+"""GDS cases for maskcheck
 
+Usage:
   $PYTHON_EXE tests/cases/seam/gen_cases.py OUTDIR
 
-For each rule, one case exactly at the limit (must be clean) and one 0.005 um
-past it (must be flagged), the limits read from the rule table through
-maskcheck.read_rules (so the cases follow the table).  A few more cases
-cover distance zero, overlap, a straddling gate, an nfet gate near HVTP
-(which hvtp.4 does not concern) and inputs that are not GDS.
-
-Prints one line per case:  NAME RULE EXPECT FILE
-EXPECT is "flag" (that rule must report a marker, exit status 1), "clean"
-(no marker at all, exit status 0) or "error" (exit status 2).
+Prints one line per case "NAME RULE EXPECT FILE".  EXPECT is "flag" (that
+rule must report a marker, exit status 1), "clean" (no marker at all, exit
+status 0) or "error" (exit status 2).
 """
 
 import os
@@ -44,9 +39,16 @@ def gate(x, y0=200, y1=800, length=150, width_sd=450):
             ("diff", x, y0, x + length + width_sd, y1)]
 
 
+def contact(x, y, size=170):
+    """A licon square with its lower left corner at X, Y."""
+    return [("licon", x, y, x + size, y + size)]
+
+
 def cases(lim):
+    # Read each limit from the rule table, so the cases follow the table
     d = {k: int(round(v * 1000)) for k, v in lim.items()}
     out = []
+    # Put one case exactly at each limit (clean) and one 0.005 um past it
     for sep, tag in ((0, "at"), (-STEP, "past")):
         exp = "clean" if tag == "at" else "flag"
         # lvtn.3a: LVTN and a gate outside it, to its right.
@@ -66,13 +68,11 @@ def cases(lim):
         out.append(("hvtp.4_" + tag, "hvtp.4", exp,
                     [("nwell", -2000, -2000, 4000, 3000), ("hvtp", 0, 0, 1000, 1000)]
                     + gate(1000 + s)))
-        # lvtn.2: two LVTN shapes.
-        s = d["lvtn.2"] + sep
-        out.append(("lvtn.2_" + tag, "lvtn.2", exp,
-                    [("lvtn", 0, 0, 1000, 1000), ("lvtn", 1000 + s, 0, 2000 + s, 1000)]))
-        # lvtn.1a: one LVTN shape of the limit's width.
-        w = d["lvtn.1a"] + sep
-        out.append(("lvtn.1a_" + tag, "lvtn.1a", exp, [("lvtn", 0, 0, w, 1000)]))
+        # licon.15: a poly contact, NPC S beyond its left edge, wide elsewhere.
+        s = d["licon.15"] + sep
+        out.append(("licon.15_" + tag, "licon.15", exp,
+                    [("poly", 0, 0, 1000, 1000), ("npc", 500 - s, -500, 1500, 1500)]
+                    + contact(500, 400)))
     # Distance zero and overlap.
     out.append(("lvtn.9_touch", "lvtn.9", "flag",
                 [("lvtn", 0, 0, 1000, 1000), ("hvtp", 1000, 0, 2000, 1000)]))
@@ -90,6 +90,13 @@ def cases(lim):
     out.append(("lvtn.9_corner", "lvtn.9", "flag",
                 [("lvtn", 0, 0, 1000, 1000),
                  ("hvtp", 1000 + d["lvtn.9"] * 7 // 10, 1000 + d["lvtn.9"] * 7 // 10, 2500, 2500)]))
+    # A poly contact with no NPC at all
+    out.append(("licon.15_no_npc", "licon.15", "flag",
+                [("poly", 0, 0, 1000, 1000)] + contact(500, 400)))
+    # licon.15 concerns poly contacts only: a transistor's diffusion contact
+    # (licon.11 from its gate) with no NPC
+    out.append(("licon.15_diff", "licon.15", "clean",
+                gate(0) + contact(150 + d["licon.11"], 415)))
     return out
 
 
@@ -99,7 +106,7 @@ def main(argv):
         return 2
     outdir = argv[1]
     os.makedirs(outdir, exist_ok=True)
-    lim = maskcheck.read_rules()
+    lim = maskcheck.read_rules(names=maskcheck.RULES + ("licon.11",))
     for name, rule, exp, rects in cases(lim):
         path = os.path.join(outdir, name + ".gds")
         write(path, rects)
@@ -109,7 +116,7 @@ def main(argv):
     with open(txt, "w") as f:
         f.write("This is a text file, not a GDS stream.\n")
     print("not_gds", "-", "error", txt)
-    good = os.path.join(outdir, "lvtn.2_at.gds")
+    good = os.path.join(outdir, "lvtn.9_at.gds")
     cut = os.path.join(outdir, "truncated.gds")
     with open(good, "rb") as f:
         data = f.read()

@@ -2,12 +2,12 @@
 
 All figures below were printed by `make seam`. That target runs
 `$(PYTHON_EXE) studies/seam/seam.py` and also writes them to
-build/seam/summary.json, which is never committed. The whole run took 91 s on 8 cores (the last run, with the cells as committed). Tools: KLayout 0.30.8 in batch mode (Python module 0.30.12), the
+build/seam/summary.json, which is never committed. Tools: KLayout 0.30.8 in batch mode (Python module 0.30.12), the
 kit's deck release 2024.2.11_01.09 with FEOL and BEOL on, and Magic 8.3.629
 with the kit's magicrc. The kit is sky130_fd_sc_hd at commit 2a8fc29.
 Rule names follow the SkyWater SKY130 periphery rules.
 
-made by `make seam` at commit: the commit that adds this file
+made by `make seam` at commit: COMMIT, in 100 s on 8 cores
 
 ## Arrays
 
@@ -30,8 +30,13 @@ made by `make seam` at commit: the commit that adds this file
   flipped: 8 arrangements. The cited source for this pair is "PSDM width
   error at a tap and flop seam (precheck thread in the Magic channel)".
 - **(d) Mask distances.** studies/seam/maskcheck.py runs on every array of
-  (a). It uses KLayout's DRC engine and reads its limits from the rule table
-  (rules/sky130.tcl, through `rules::get`).
+  (a). It checks lvtn.3a, lvtn.4b, lvtn.9, hvtp.4 and licon.15, which
+  neither the kit's KLayout deck nor Magic's tech file states on drawn
+  masks (the deck's lvtn.1a and lvtn.2 run in (a)). It uses KLayout's DRC
+  engine and reads its limits from the rule table (rules/sky130.tcl, through
+  `rules::get`). licon.15 (NPC enclosure of a poly contact) is also
+  measured apart for the poly contacts of the ag_ cells and of the kit
+  cells.
 
 ## Results
 
@@ -51,12 +56,20 @@ rule table.
 
 | rule | limit | closest | where |
 | --- | --- | --- | --- |
-| lvtn.1a | 0.38 | 0.780 | the LVTN width of the ag_ cells |
-| lvtn.2 | 0.38 | 0.644 | the two ag_ LVTN corners, diagonal across VGND |
 | lvtn.3a | 0.18 | 0.425 | LVTN to a kit nfet gate across VGND (0.515 with tap and fill) |
 | lvtn.4b | 0.18 | 0.180 | ag_ nfet gate in its own LVTN (drawn to the limit) |
 | lvtn.9 | 0.38 | 0.382 | ag_ LVTN corner to the HVTP of a kit neighbour in the same row |
 | hvtp.4 | 0.18 | 0.185 | ag_ pfet gate below its own HVTP band (ag_xor2_1's 0.67 um pfets; a 0.675 um pfet would sit exactly at the limit) |
+| licon.15 | 0.1 | 0.100 | ag_ gate contacts in their NPC band (drawn to the limit: the template's tpl.pc_y0), and the kit's own poly contacts alike |
+
+The kit's cells keep licon.15 in every array, so (d) judges every poly
+contact, the kit's as well as the ag_ cells'. licon.15 by the cell that owns
+the poly contact, against the array's merged NPC:
+
+| owner | poly contacts | markers |
+| --- | --- | --- |
+| ag_ cells | 1280 | 0 |
+| kit cells (decap_3, dfrtp_2, inv_1; tapvpwrvgnd_1 and fill_1 have none) | 1824 | 0 |
 
 ## The kit's pair (reported, not gated)
 
@@ -83,7 +96,7 @@ reproduced with this kit, deck and Magic.
 - Kit neighbours other than the five above.
 - The kit's pair in mirrored rows, and the pair as a flow's Magic would
   assemble it from the kit's own Magic views.
-- Implant rules other than the six in (d), for example HVTP enclosure of a
+- Mask rules other than the five in (d), for example HVTP enclosure of a
   pfet.
 
 The deck reads its top cell from the variable `top_cell` (`-rd top_cell=`).
@@ -91,8 +104,10 @@ A variable named `topcell` is ignored. Every GDS here has one top cell, and
 the study checks the report's top cell name.
 
 Tests: tests/seam.test runs maskcheck on cases that
-tests/cases/seam/gen_cases.py writes. For lvtn.3a, lvtn.4b, lvtn.9, hvtp.4,
-lvtn.2 and lvtn.1a, a case exactly at the limit is clean and one 0.005 um
-past it is flagged. A missing input, a file that is not GDS, a truncated GDS
-and a rule missing from the table all fail. The file also runs the DR-1
-checkerboard of ag_inv_1 with tapvpwrvgnd_1.
+tests/cases/seam/gen_cases.py writes. For lvtn.3a, lvtn.4b, lvtn.9, hvtp.4
+and licon.15, a case exactly at the limit is clean and one 0.005 um past it
+is flagged. A poly contact with no NPC is flagged, and a diffusion contact
+outside NPC, which licon.15 does not concern, is clean. A missing input, a
+file that is not GDS, a truncated GDS and a rule missing from the table all
+fail. The file also runs the DR-1 checkerboard of ag_inv_1 with
+tapvpwrvgnd_1.

@@ -11,3 +11,4 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `lef_garbled.lef` | lef.test | a LEF with a word (`O.385`) for a coordinate |
 | `lef_mismatched_end.lef` | lef.test | a PIN closed by another pin's name |
 | `lef_bad_header.lef` | lef.test | a cell 1.40 um wide (not whole sites), on site `unit`, of class BLOCK |
+| `seam/gen_cases.py` | seam.test | writes GDS cases for `studies/seam/maskcheck.py` into a temporary folder: for lvtn.3a, lvtn.4b, lvtn.9, hvtp.4 and licon.15 one exactly at the limit and one 0.005 um past it, a few at distance zero, overlapping or straddling, a poly contact with no NPC, a diffusion contact outside NPC, and inputs that are not GDS |
