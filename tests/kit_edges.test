@@ -8,15 +8,9 @@ source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 # either way or whose NPC band reaches 0.005 um past what every kit edge
 # NPC covers, and fails (exit 2) on a missing GDS
 
-proc python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return /opt/eda/bin/python3
-}
 proc kit_edges {args} {
     agtest::pdk_root
-    agtest::run [python] [agtest::path studies seam kit_edges.py] {*}$args
+    agtest::run [agtest::python] [agtest::path studies seam kit_edges.py] {*}$args
 }
 # A copy of the rule table with one entry's number replaced.
 proc table_with {name value} {

@@ -2,17 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 
-proc python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set py $::env(PYTHON_EXE)
-    } else {
-        set py /opt/eda/bin/python3
-    }
-    agtest::need_file $py "the Python with the klayout module (PYTHON_EXE)"
-    return $py
-}
 proc maskcheck {args} {
-    agtest::run [python] [agtest::path studies seam maskcheck.py] {*}$args
+    agtest::run [agtest::python] [agtest::path studies seam maskcheck.py] {*}$args
 }
 
 # Write the GDS cases of tests/cases/seam/gen_cases.py into a temporary
@@ -22,7 +13,7 @@ proc cases {} {
     global cases
     if {[dict size $cases]} { return $cases }
     set dir [agtest::tmpdir cases]
-    lassign [agtest::run [python] [agtest::path tests cases seam gen_cases.py] $dir] code out
+    lassign [agtest::run [agtest::python] [agtest::path tests cases seam gen_cases.py] $dir] code out
     if {$code != 0} { error "gen_cases.py exited $code:\n$out" }
     foreach line [split $out \n] {
         if {[llength $line] != 4} { error "gen_cases.py: cannot parse '$line'" }
@@ -169,7 +160,7 @@ test seam-3.1 {DR-1: the deck flags the band-free checkerboard and passes the ba
     agtest::need_tool klayout
     set gds [build_gds ag_inv_1]
     set dir [agtest::tmpdir dr1]
-    lassign [agtest::run [python] [agtest::path studies seam seam.py] dr1 $gds tapvpwrvgnd_1 $dir] code out
+    lassign [agtest::run [agtest::python] [agtest::path studies seam seam.py] dr1 $gds tapvpwrvgnd_1 $dir] code out
     if {$code != 0} { error "seam.py dr1 exited $code:\n$out" }
     set got {}
     foreach label {banded bandfree} {

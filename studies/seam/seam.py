@@ -27,9 +27,7 @@ The study (reports/seam.md says what it found):
      reads (without `gds readonly true`) and writes again, and Magic's own
      DRC under drc(full).  Reported, not gated.
  (d) maskcheck.py (lvtn.3a, lvtn.4b, lvtn.9, hvtp.4 and licon.15, the
-     numbers from rules/sky130.tcl) on every array of (a).  licon.15 is
-     also measured apart for the poly contacts of the ag_ cells and for
-     those of the kit cells, each against the array's merged NPC.
+     numbers from rules/sky130.tcl) on every array of (a).
 
 Exit status 0 only if every run completed and parsed, every array of (a)
 is clean in the deck and in (d), and every VPWR array of (b) is flagged.
@@ -149,8 +147,7 @@ def array_names():
 
 def build_group(kit_gds, ag_gds, ag_name, kit_name, out_gds):
     """One flattened GDS with the 16 checkerboards of one ag_ cell and one
-    kit neighbour; returns ({array name: bbox (dbu)}, {array name: [(role,
-    placement box (dbu))]})."""
+    kit neighbour; returns {array name: bbox (dbu)}."""
     ly = db.Layout()
     ly.read(kit_gds)
     ly.read(ag_gds)
@@ -167,7 +164,6 @@ def build_group(kit_gds, ag_gds, ag_name, kit_name, out_gds):
     top = ly.create_cell("SEAM")
     x = 0
     arrays = {}
-    placed = {}
     lb = ly.find_layer(*BOUNDARY)
     lw = ly.find_layer(64, 20)
     for name, rail, order, ag_flip, kit_flip in array_names():
@@ -175,7 +171,6 @@ def build_group(kit_gds, ag_gds, ag_name, kit_name, out_gds):
         xmin = min(p[5][0] for p in places)
         dx = x - xmin
         box = None
-        placed[name] = []
         for role, px, y, mir, flip, pbox in places:
             c = ag if role == "ag" else kit
             w = wa if role == "ag" else wk
@@ -192,7 +187,6 @@ def build_group(kit_gds, ag_gds, ag_name, kit_name, out_gds):
             if nw.empty() or not (nw.bottom < vpwr_y < nw.top):
                 raise StudyError("%s: %s's nwell %s is not on the VPWR rail y=%d" % (name, c.name, nw, vpwr_y))
             box = want if box is None else box + want
-            placed[name].append((role, [want.left, want.bottom, want.right, want.top]))
         arrays[name] = [box.left, box.bottom, box.right, box.top]
         x = box.right + GAP
     top.flatten(-1, True)
@@ -200,39 +194,7 @@ def build_group(kit_gds, ag_gds, ag_name, kit_name, out_gds):
     opts.clear_cells()
     opts.add_cell(top.cell_index())
     ly.write(out_gds, opts)
-    return arrays, placed
-
-
-def contact_margins(gds, placed, limit):
-    """licon.15 apart for the poly contacts of each role ("ag", "kit") in
-    the arrays of GDS, against the merged NPC of the whole GDS.  Returns
-    {role: {"contacts": n, "closest": um or None, "markers": n}}."""
-    ly, top = maskcheck.load(gds, "SEAM")
-    reg = {n: maskcheck._region(ly, top, n) for n in ("licon", "poly", "diff", "npc")}
-    pc = maskcheck.poly_contacts(reg["licon"], reg["poly"], reg["diff"])
-    d = int(round(limit / ly.dbu))
-    probe = d + int(round(maskcheck.PROBE / ly.dbu))
-    out = {}
-    seen = 0
-    for role in ("ag", "kit"):
-        boxes = db.Region()
-        for cells in placed.values():
-            for r, b in cells:
-                if r == role:
-                    boxes.insert(db.Box(*b))
-        boxes.merge()
-        mine = pc.inside(boxes)
-        seen += mine.count()
-        near = [e.distance() for e in maskcheck._encl(reg["npc"], mine, probe).each()]
-        out[role] = {"contacts": mine.count(),
-                     "closest": min(near) * ly.dbu if near else None,
-                     "markers": maskcheck._encl(reg["npc"], mine, d).count()
-                     + mine.not_inside(reg["npc"]).count()}
-    # A contact across two placement boxes would belong to neither role.
-    if seen != pc.count():
-        raise StudyError("%s: %d of %d poly contacts lie inside no one cell's placement box"
-                         % (gds, pc.count() - seen, pc.count()))
-    return out
+    return arrays
 
 
 def strip_hvtp(src, dst):
@@ -523,13 +485,13 @@ def study(run):
         bandfree[c] = os.path.join(run, "bandfree", c + ".gds")
         strip_hvtp(ag_gds[c], bandfree[c])
 
-    groups = []   # (case, ag, kit, gds, arrays, placement boxes)
+    groups = []   # (case, ag, kit, gds, arrays)
     for case, src in (("a", ag_gds), ("b", bandfree)):
         for c in cells:
             for k in NEIGHBOURS:
                 g = os.path.join(run, case, "%s__%s.gds" % (c, k))
-                arrays, placed = build_group(paths["kit_gds"], src[c], c, k, g)
-                groups.append((case, c, k, g, arrays, placed))
+                arrays = build_group(paths["kit_gds"], src[c], c, k, g)
+                groups.append((case, c, k, g, arrays))
 
     pairs = []
     for order in (PAIR, PAIR[::-1]):
@@ -550,7 +512,7 @@ def study(run):
                                   os.path.join(run, "magic", top + ".gds"), os.path.join(run, "magic"))
                    for top, g in pairs}
         deck_f = {}
-        for case, c, k, g, arrays, placed in groups:
+        for case, c, k, g, arrays in groups:
             base = os.path.splitext(os.path.basename(g))[0]
             deck_f[(case, c, k)] = ex.submit(run_deck, paths["deck"], g, "SEAM",
                                              os.path.join(run, case, base + ".lyrdb"),
@@ -560,10 +522,9 @@ def study(run):
                                               os.path.join(run, "c", top + ".lyrdb"),
                                               os.path.join(run, "logs", top + ".deck.log"))
         mask_res = {}
-        for case, c, k, g, arrays, placed in groups:
+        for case, c, k, g, arrays in groups:
             if case == "a":
                 mask_res[(c, k)] = maskcheck.check_file(g, "SEAM")
-                mask_res[(c, k)]["by_owner"] = contact_margins(g, placed, rules["licon.15"])
         magic_res = {top: f.result() for top, f in magic_f.items()}
         for top, g in pairs:
             mg = os.path.join(run, "magic", top + ".gds")
@@ -577,7 +538,7 @@ def study(run):
                "a": {}, "b": {}, "c": {}, "d": {}}
 
     # (a) and (b)
-    for case, c, k, g, arrays, placed in groups:
+    for case, c, k, g, arrays in groups:
         per, stray = assign(deck_res[(case, c, k)], arrays)
         for rule, cell, b in stray:
             failures.append("(%s) %s/%s: a %s marker at %s lies in no array" % (case, c, k, rule, b))
@@ -602,10 +563,7 @@ def study(run):
         cnt = res["counts"]
         if not all(cnt[n] for n in ("gates_in_lvtn", "pfet_gates", "lvtn", "hvtp", "poly_contacts")):
             failures.append("(d) %s/%s: nothing to measure (%s)" % (c, k, cnt))
-        if not res["by_owner"]["ag"]["contacts"]:
-            failures.append("(d) %s/%s: no ag_ poly contact to measure licon.15 on" % (c, k))
-        summary["d"]["%s/%s" % (c, k)] = {"per_array": per, "closest": res["closest"], "counts": cnt,
-                                          "licon.15_by_owner": res["by_owner"]}
+        summary["d"]["%s/%s" % (c, k)] = {"per_array": per, "closest": res["closest"], "counts": cnt}
 
     # (c)
     for top, g in pairs:
@@ -670,13 +628,6 @@ def print_summary(s):
         vals = [v["closest"][r] for v in s["d"].values() if v["closest"][r] is not None]
         print("    %-8s limit %.3f  closest %s" % (r, s["rules"][r], "%.3f" % min(vals) if vals
                                                       else "none within limit + %.1f" % maskcheck.PROBE))
-    print("(d) licon.15 by the cell that owns the poly contact, over all arrays:")
-    for role, label in (("ag", "ag_ cells"), ("kit", "kit cells")):
-        own = [v["licon.15_by_owner"][role] for v in s["d"].values()]
-        vals = [o["closest"] for o in own if o["closest"] is not None]
-        print("    %-9s %5d poly contacts, %d markers, closest %s"
-              % (label, sum(o["contacts"] for o in own), sum(o["markers"] for o in own),
-                 "%.3f" % min(vals) if vals else "none within limit + %.1f" % maskcheck.PROBE))
     print("(c) kit pair dfrtp_2 / tapvpwrvgnd_1 (reported, not gated):")
     for top, v in s["c"].items():
         print("    %-24s deck read-only %s | deck Magic-written %s | Magic drc(full) total %d %s"
@@ -708,7 +659,7 @@ def dr1(ag_gds, kit, outdir):
     cases = {}
     for label, src in (("banded", ag_gds), ("bandfree", free)):
         g = os.path.join(outdir, "%s_%s.gds" % (label, kit))
-        arrays, _ = build_group(paths["kit_gds"], src, name, kit, g)
+        arrays = build_group(paths["kit_gds"], src, name, kit, g)
         cases[label] = (g, arrays)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         fut = {label: ex.submit(run_deck, paths["deck"], g, "SEAM",

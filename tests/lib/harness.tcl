@@ -100,6 +100,14 @@ namespace eval agtest {
         return $::env(PDK_ROOT)
     }
 
+    # The Python with the klayout module; `make test` sets PYTHON_EXE
+    proc python {} {
+        if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+            error "needs PYTHON_EXE set to the Python with the klayout module, which is unset"
+        }
+        return [need_file $::env(PYTHON_EXE) "the Python with the klayout module (PYTHON_EXE)"]
+    }
+
     # Run a command; return {exitcode output}.
     proc run {args} {
         set rc [catch {exec {*}$args 2>@1} out opts]

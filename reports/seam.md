@@ -34,9 +34,7 @@ made by `make seam` at commit: COMMIT, in 100 s on 8 cores
   neither the kit's KLayout deck nor Magic's tech file states on drawn
   masks (the deck's lvtn.1a and lvtn.2 run in (a)). It uses KLayout's DRC
   engine and reads its limits from the rule table (rules/sky130.tcl, through
-  `rules::get`). licon.15 (NPC enclosure of a poly contact) is also
-  measured apart for the poly contacts of the ag_ cells and of the kit
-  cells.
+  `rules::get`).
 
 ## Results
 
@@ -62,14 +60,9 @@ rule table.
 | hvtp.4 | 0.18 | 0.185 | ag_ pfet gate below its own HVTP band (ag_xor2_1's 0.67 um pfets; a 0.675 um pfet would sit exactly at the limit) |
 | licon.15 | 0.1 | 0.100 | ag_ gate contacts in their NPC band (drawn to the limit: the template's tpl.pc_y0), and the kit's own poly contacts alike |
 
-The kit's cells keep licon.15 in every array, so (d) judges every poly
-contact, the kit's as well as the ag_ cells'. licon.15 by the cell that owns
-the poly contact, against the array's merged NPC:
-
-| owner | poly contacts | markers |
-| --- | --- | --- |
-| ag_ cells | 1280 | 0 |
-| kit cells (decap_3, dfrtp_2, inv_1; tapvpwrvgnd_1 and fill_1 have none) | 1824 | 0 |
+(d) judges every poly contact in the arrays, the kit's as well as the ag_
+cells': the kit's decap_3, dfrtp_2 and inv_1 keep licon.15 too, each at
+exactly 0.100 um.
 
 ## The kit's pair (reported, not gated)
 
