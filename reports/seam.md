@@ -1,13 +1,12 @@
 # Seam study: ag_ cells in mirrored rows beside the kit's cells
 
-All figures below were printed by `make seam`. That target runs
-`$(PYTHON_EXE) studies/seam/seam.py` and also writes them to
+All figures below were printed by `make seam` at commit 646d2cd; its run
+time is in the CI budget report. That target runs
+`$(PYTHON_EXE) studies/seam/seam.py` and also writes the figures to
 build/seam/summary.json, which is never committed. Tools: KLayout 0.30.8 in batch mode (Python module 0.30.12), the
 kit's deck release 2024.2.11_01.09 with FEOL and BEOL on, and Magic 8.3.629
 with the kit's magicrc. The kit is sky130_fd_sc_hd at commit 2a8fc29.
 Rule names follow the SkyWater SKY130 periphery rules.
-
-made by `make seam` at commit: COMMIT, in 100 s on 8 cores
 
 ## Arrays
 
@@ -60,9 +59,8 @@ rule table.
 | hvtp.4 | 0.18 | 0.185 | ag_ pfet gate below its own HVTP band (ag_xor2_1's 0.67 um pfets; a 0.675 um pfet would sit exactly at the limit) |
 | licon.15 | 0.1 | 0.100 | ag_ gate contacts in their NPC band (drawn to the limit: the template's tpl.pc_y0), and the kit's own poly contacts alike |
 
-(d) judges every poly contact in the arrays, the kit's as well as the ag_
-cells': the kit's decap_3, dfrtp_2 and inv_1 keep licon.15 too, each at
-exactly 0.100 um.
+(d) judges every poly contact in the arrays, the kit's (decap_3, dfrtp_2,
+inv_1) as well as the ag_ cells', and flags none.
 
 ## The kit's pair (reported, not gated)
 
