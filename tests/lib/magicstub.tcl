@@ -27,15 +27,6 @@ namespace eval magicstub {
         }
         return $out
     }
-
-    proc calls_of {cmd} {
-        variable calls
-        set out {}
-        foreach c $calls {
-            if {[lindex $c 0] eq $cmd} { lappend out $c }
-        }
-        return $out
-    }
 }
 
 proc box {args} {
