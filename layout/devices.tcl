@@ -1,12 +1,16 @@
 # Device procs
 
 namespace eval ag {
+    variable columns {}
+    variable slots
+    array set slots {}
     variable column_x0 {}
     variable column_x1 {}
-    variable slot_centres {}
-    variable columns {}
-    variable nslots {}
-    variable pslots {}
+    variable slot_left {}
+    variable slot_right {}
+    variable contacts
+    array set contacts {}
+    variable npc_bumps {}
 
     # Read a slot: its body, least width, kind and nets
     proc slot_body {item} { return [lindex [split $item @] 0] }
@@ -38,15 +42,44 @@ namespace eval ag {
         return [expr {[rules::get licon.11] + [rules::get licon.1] / 2.0}]
     }
 
-    # Width that a slot needs in one row, between two gates or at an end
-    proc slot_width {item end} {
+    # Whether column i has a device in row n or p
+    proc has_device {row i} {
+        variable columns
+        if {$i < 0 || $i >= [llength $columns]} { return 0 }
+        return [expr {[lindex $columns $i [expr {$row eq "n" ? 1 : 3}]] ne "-"}]
+    }
+    # Devices left and right of slot k in a row: 0 none, 1 left, 2 right, 3 both
+    proc slot_sides {row k} {
+        return [expr {[has_device $row [expr {$k - 1}]] + 2 * [has_device $row $k]}]
+    }
+
+    # Width that slot k needs in one row
+    proc slot_need {row k} {
+        variable slots
+        set item [lindex $slots($row) $k]
+        set sides [slot_sides $row $k]
         switch -- [slot_kind $item] {
-            c { set w [expr {$end ? [rules::get tpl.sd_end] : [rules::get tpl.sd_mid]}] }
+            c { set w [expr {$sides == 3 ? [rules::get tpl.sd_mid] : [rules::get tpl.sd_end]}] }
             s { set w [rules::get tpl.sd_gap] }
             b { set w [expr {2*[rules::get tpl.sd_end] + [rules::get difftap.3]}] }
-            - { set w [rules::get poly.2] }
+            - { set w 0 }
         }
         return [expr {max($w, [slot_min $item])}]
+    }
+
+    # Refuse a slot that does not fit the devices beside it
+    proc check_row_slots {row} {
+        variable slots
+        set k 0
+        foreach item $slots($row) {
+            set sides [slot_sides $row $k]
+            switch -- [slot_kind $item] {
+                - { if {$sides} { error "ag: $row slot $k has a device beside it but no diffusion" } }
+                c { if {!$sides} { error "ag: $row slot $k has a contact but no device beside it" } }
+                s - b { if {$sides != 3} { error "ag: $row slot $k ('$item') needs a device on each side" } }
+            }
+            incr k
+        }
     }
 
     # Draw a cell's devices as a row of poly columns (gates) over an n row
@@ -59,23 +92,39 @@ namespace eval ag {
     # none).  A column's two gates share one net.  Each row has one slot more
     # than there are columns: the source/drain left of the first column,
     # between columns and right of the last, each one of
-    #   c:NET        a contacted source/drain on net NET
+    #   c:NET        a contacted source/drain on net NET; beside a column
+    #                with no device in this row, the diffusion ends there
     #   s            a shared, uncontacted diffusion between two series gates
     #   b:LEFT:RIGHT a break: the diffusion ends contacted on net LEFT and
     #                restarts contacted on net RIGHT
-    #   -            no diffusion (only beside a column with no device there)
+    #   -            no diffusion (only between columns with no device there)
     # A slot may end in @W, a least width in um that the cell script derives
-    # from the rule table (room for a wire beside a contact, say).  Columns
-    # are placed left to right from the template's edge keep-out;
-    # ag::column_x and ag::slot_x give positions afterwards.
+    # from the rule table (room for a wire, say).  Columns are placed left to
+    # right from the template's edge keep-out; a slot between two pieces of
+    # diffusion grows until they keep difftap.3.  ag::sites gives the least
+    # number of sites the devices need, before ag::start.
     proc rows {column_list nslot_list pslot_list} {
         variable width
-        variable column_x0
-        variable column_x1
-        variable slot_centres
+        set need [place $column_list $nslot_list $pslot_list]
+        if {$need > $width + 1e-9} {
+            error "ag: the devices need [format %.3f $need] um, the cell is $width um wide"
+        }
+        draw_row n
+        draw_row p
+        draw_poly
+    }
+
+    # The least whole number of sites that holds the devices
+    proc sites {column_list nslot_list pslot_list} {
+        set need [place $column_list $nslot_list $pslot_list]
+        set site [rules::get tpl.site]
+        return [expr {int(ceil($need / $site - 1e-9))}]
+    }
+
+    # Place the columns and slots; return the width they need (um)
+    proc place {column_list nslot_list pslot_list} {
         variable columns
-        variable nslots
-        variable pslots
+        variable slots
         set n [llength $column_list]
         if {$n < 1} { error "ag: a cell needs at least one column" }
         if {[llength $nslot_list] != $n + 1 || [llength $pslot_list] != $n + 1} {
@@ -99,17 +148,37 @@ namespace eval ag {
             }
         }
         set columns $column_list
-        set nslots $nslot_list
-        set pslots $pslot_list
-        # Start the first gate at the gate keep-out and the first diffusion
-        # at the diffusion keep-out
-        set end0 [expr {max([slot_width [lindex $nslots 0] 1], [slot_width [lindex $pslots 0] 1])}]
+        set slots(n) $nslot_list
+        set slots(p) $pslot_list
+        check_row_slots n
+        check_row_slots p
+        # Widen the slot after a piece of diffusion until the next piece in
+        # that row keeps difftap.3; each round fixes at least one gap
+        set extra [lrepeat [expr {$n + 1}] 0]
+        for {set round 0} {$round <= 2 * $n} {incr round} {
+            set need [place_once $extra]
+            set short [diffusion_short]
+            if {![llength $short]} { return $need }
+            lassign $short k deficit
+            lset extra $k [rules::grid_up [expr {[lindex $extra $k] + $deficit}]]
+        }
+        error "ag: the diffusion spacing did not settle"
+    }
+
+    # One placement with the given extra width per slot; returns the width
+    proc place_once {extra} {
+        variable columns
+        variable column_x0
+        variable column_x1
+        variable slot_left
+        variable slot_right
+        set n [llength $columns]
+        set end0 [expr {max([slot_need n 0], [slot_need p 0])}]
         set x [rules::grid_up [expr {max([rules::get tpl.gate_edge], [rules::get tpl.diff_edge] + $end0)}]]
         set column_x0 {}
         set column_x1 {}
-        set offset [contact_offset]
-        set slot_centres [list [rules::grid [expr {$x - $offset}]]]
-        # Place each column, then the slot to its right
+        set slot_left [list [rules::grid [expr {$x - $end0}]]]
+        set slot_right [list $x]
         for {set i 0} {$i < $n} {incr i} {
             lassign [lindex $columns $i] ln gn lp gp wp
             set L [expr {max($gn eq "-" ? 0 : $ln, $gp eq "-" ? 0 : $lp)}]
@@ -117,20 +186,77 @@ namespace eval ag {
             set x [rules::grid [expr {$x + $L}]]
             lappend column_x1 $x
             if {$i < $n - 1} {
-                set w [expr {max([slot_width [lindex $nslots $i+1] 0], [slot_width [lindex $pslots $i+1] 0])}]
-                lappend slot_centres [rules::grid [expr {$x + $w/2.0}]]
+                set k [expr {$i + 1}]
+                set w [expr {max([slot_need n $k], [slot_need p $k], [rules::get poly.2]) + [lindex $extra $k]}]
+                lappend slot_left $x
                 set x [rules::grid_up [expr {$x + $w}]]
+                lappend slot_right $x
             }
         }
-        set end1 [expr {max([slot_width [lindex $nslots end] 1], [slot_width [lindex $pslots end] 1])}]
-        lappend slot_centres [rules::grid [expr {$x + $offset}]]
-        set need [expr {max($x + [rules::get tpl.gate_edge], $x + $end1 + [rules::get tpl.diff_edge])}]
-        if {$need > $width + 1e-9} {
-            error "ag: the devices need [format %.3f $need] um, the cell is $width um wide"
+        set end1 [expr {max([slot_need n $n], [slot_need p $n])}]
+        lappend slot_left $x
+        lappend slot_right [rules::grid [expr {$x + $end1}]]
+        return [expr {max($x + [rules::get tpl.gate_edge], $x + $end1 + [rules::get tpl.diff_edge])}]
+    }
+
+    # The first pair of diffusion pieces closer than difftap.3 in a row:
+    # {slot deficit}, the slot right of the first piece; or {} if none
+    proc diffusion_short {} {
+        variable columns
+        set n [llength $columns]
+        set best {}
+        foreach row {n p} {
+            set last {}
+            for {set i 0} {$i < $n} {incr i} {
+                if {![has_device $row $i]} { continue }
+                lassign [diffusion_extent $row $i] x0 x1
+                if {$last ne ""} {
+                    lassign $last j lx1
+                    set gap [expr {$x0 - $lx1}]
+                    set joined [expr {$j == $i - 1 && [slot_kind [lindex $::ag::slots($row) $i]] ne "b"}]
+                    if {!$joined && $gap < [rules::get difftap.3] - 1e-9} {
+                        set k [expr {$j + 1}]
+                        if {$best eq "" || $k < [lindex $best 0]} {
+                            set best [list $k [expr {[rules::get difftap.3] - $gap}]]
+                        }
+                    }
+                }
+                set last [list $i $x1]
+            }
         }
-        draw_row n
-        draw_row p
-        draw_poly
+        return $best
+    }
+
+    # Left and right ends of the diffusion of column i's device in a row
+    proc diffusion_extent {row i} {
+        variable slots
+        set c2 [expr {[rules::get licon.1] / 2.0}]
+        set a [rules::get licon.5a]
+        set p7 [rules::get poly.7]
+        set gx0 [gate_x0 $row $i]
+        set gx1 [expr {$gx0 + [gate_length $row $i]}]
+        set k $i
+        if {[slot_sides $row $k] == 3 && [slot_kind [lindex $slots($row) $k]] ne "b"} {
+            set x0 [column_right [expr {$i - 1}]]
+        } else {
+            set x0 [rules::grid [expr {min([contact_x $row $k 1] - $c2 - $a, $gx0 - $p7)}]]
+        }
+        set k [expr {$i + 1}]
+        if {[slot_sides $row $k] == 3 && [slot_kind [lindex $slots($row) $k]] ne "b"} {
+            set x1 [column_left $k]
+        } else {
+            set x1 [rules::grid [expr {max([contact_x $row $k 0] + $c2 + $a, $gx1 + $p7)}]]
+        }
+        return [list $x0 $x1]
+    }
+
+    # Gate of column i in a row: length and left edge, centred on the column
+    proc gate_length {row i} {
+        variable columns
+        return [lindex $columns $i [expr {$row eq "n" ? 0 : 2}]]
+    }
+    proc gate_x0 {row i} {
+        return [rules::grid [expr {[column_x $i] - [gate_length $row $i] / 2.0}]]
     }
 
     # Refuse a gate closer to the left or right edge than the keep-out
@@ -150,13 +276,26 @@ namespace eval ag {
     }
     proc column_left {i} { variable column_x0; return [lindex $column_x0 $i] }
     proc column_right {i} { variable column_x1; return [lindex $column_x1 $i] }
-    proc slot_x {i} { variable slot_centres; return [lindex $slot_centres $i] }
-    # The contact beside break slot k: side 0 left (net LEFT), 1 right
-    proc break_x {k side} {
-        if {$side == 0} {
-            return [rules::grid [expr {[column_right [expr {$k-1}]] + [contact_offset]}]]
+    proc slot_x {k} {
+        variable slot_left
+        variable slot_right
+        return [rules::grid [expr {([lindex $slot_left $k] + [lindex $slot_right $k]) / 2.0}]]
+    }
+
+    # Centre of the contact at slot k of a row.  A contact between two
+    # devices sits at the slot's centre; one beside a single device, or
+    # either side of a break (side 0 left, 1 right), sits licon.11 from
+    # that device's gate.
+    proc contact_x {row k {side 0}} {
+        variable slots
+        set sides [slot_sides $row $k]
+        set kind [slot_kind [lindex $slots($row) $k]]
+        if {$sides == 3 && $kind ne "b"} { return [slot_x $k] }
+        if {$sides == 1 || ($sides == 3 && $side == 0)} {
+            set i [expr {$k - 1}]
+            return [rules::grid [expr {[gate_x0 $row $i] + [gate_length $row $i] + [contact_offset]}]]
         }
-        return [rules::grid [expr {[column_left $k] - [contact_offset]}]]
+        return [rules::grid [expr {[gate_x0 $row $k] - [contact_offset]}]]
     }
 
     # Band of a row: y0, y1 of the diffusion at column i
@@ -172,97 +311,93 @@ namespace eval ag {
 
     proc draw_row {row} {
         variable columns
-        variable nslots
-        variable pslots
-        set slots [expr {$row eq "n" ? $nslots : $pslots}]
+        variable slots
         set fet  [expr {$row eq "n" ? "nfetlvt" : "pfet"}]
         set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
         set cont [expr {$row eq "n" ? "ndiffc" : "pdiffc"}]
-        set offset [contact_offset]
         set n [llength $columns]
+        # Draw each gate with its diffusion either side
         for {set i 0} {$i < $n} {incr i} {
-            set column [lindex $columns $i]
-            set g [expr {$row eq "n" ? [lindex $column 1] : [lindex $column 3]}]
-            if {$g eq "-"} { continue }
-            set L [expr {$row eq "n" ? [lindex $column 0] : [lindex $column 2]}]
-            set xc [column_x $i]
-            set gx0 [rules::grid [expr {$xc - $L/2.0}]]
-            set gx1 [rules::grid [expr {$gx0 + $L}]]
+            if {![has_device $row $i]} { continue }
+            set gx0 [gate_x0 $row $i]
+            set gx1 [rules::grid [expr {$gx0 + [gate_length $row $i]}]]
             lassign [band $row $i] y0 y1
             check_gate $gx0 $gx1
             rect $fet $gx0 $y0 $gx1 $y1
-            # Draw the diffusion left and right of the gate
+            lassign [diffusion_extent $row $i] x0 x1
+            rect $diff $x0 $y0 $gx0 $y1
+            rect $diff $gx1 $y0 $x1 $y1
+        }
+        # Contact each slot across the narrower band beside it
+        for {set k 0} {$k <= $n} {incr k} {
+            set item [lindex $slots($row) $k]
+            set kind [slot_kind $item]
+            if {$kind ne "c" && $kind ne "b"} { continue }
+            set sides [slot_sides $row $k]
             foreach side {0 1} {
-                set k [expr {$i + $side}]
-                set item [lindex $slots $k]
-                set kind [slot_kind $item]
-                if {$kind eq "-"} { error "ag: $row gate in column $i has no diffusion on side $side" }
-                set end [expr {$k == 0 || $k == $n || $kind eq "b"}]
-                # Put a contact at the slot's centre between two gates, or
-                # beside the column (its widest gate) at an end or a break
-                if {$side == 0} {
-                    set cx [expr {$end ? [column_left $i] - $offset : [slot_x $k]}]
-                    set xe [expr {$end ? $cx - [rules::get licon.1]/2.0 - [rules::get licon.5a] : [column_right [expr {$i-1}]]}]
-                    set xe [expr {min($xe, $gx0 - [rules::get poly.7])}]
-                    rect $diff [rules::grid $xe] $y0 $gx0 $y1
+                if {$kind eq "c" && $side == 1} { break }
+                if {$kind eq "b"} {
+                    set net [slot_net $item [expr {$side + 1}]]
+                    set i [expr {$k - 1 + $side}]
+                    lassign [band $row $i] y0 y1
                 } else {
-                    set cx [expr {$end ? [column_right $i] + $offset : [slot_x $k]}]
-                    set xe [expr {$end ? $cx + [rules::get licon.1]/2.0 + [rules::get licon.5a] : [column_left [expr {$i+1}]]}]
-                    set xe [expr {$end ? max($xe, $gx1 + [rules::get poly.7]) : $xe}]
-                    rect $diff $gx1 $y0 [rules::grid $xe] $y1
+                    set net [slot_net $item 1]
+                    set y0 [rules::get tpl.pfet_y0]
+                    set y1 {}
+                    foreach i [list [expr {$k - 1}] $k] {
+                        if {![has_device $row $i]} { continue }
+                        lassign [band $row $i] y0 b1
+                        set y1 [expr {$y1 eq "" ? $b1 : min($y1, $b1)}]
+                    }
                 }
-                if {$kind eq "c" || $kind eq "b"} {
-                    set net [slot_net $item [expr {$kind eq "b" ? 2 - $side : 1}]]
-                    diff_contact $row $cont [rules::grid $cx] $y0 $y1 $net
-                }
+                diff_contact $row $k $side $cont [contact_x $row $k $side] $y0 $y1 $net
             }
         }
     }
 
     # Draw a column of diffusion contacts centred at x across the band
-    # y0..y1, with li over them (li.5 lengthwise)
-    proc diff_contact {row cont x y0 y1 net} {
+    # y0..y1, with li over them (li.5 lengthwise), and record it as the
+    # contact of slot k (side 0 or 1 of a break)
+    proc diff_contact {row k side cont x y0 y1 net} {
         variable contacts
         set c [rules::get licon.1]
         set s [rules::get licon.2]
         set e [rules::get licon.5c]
         set li5 [rules::get li.5]
         set span [expr {$y1 - $y0 - 2*$e}]
-        set k [expr {int(floor(($span + $s) / ($c + $s) + 1e-9))}]
-        if {$k < 1} { error "ag: band $y0..$y1 holds no contact" }
-        set used [expr {$k*$c + ($k-1)*$s}]
+        set m [expr {int(floor(($span + $s) / ($c + $s) + 1e-9))}]
+        if {$m < 1} { error "ag: band $y0..$y1 holds no contact" }
+        set used [expr {$m*$c + ($m-1)*$s}]
         set yb [rules::grid [expr {($y0 + $y1 - $used) / 2.0}]]
         # Keep the li clear of the gate contacts' li in the channel
         if {$row eq "p" && $yb - $li5 < [rules::get tpl.pli_y0] - 1e-9} {
             set yb [rules::grid [expr {[rules::get tpl.pli_y0] + $li5}]]
-            set k [expr {int(floor(($y1 - $e - $yb + $s) / ($c + $s) + 1e-9))}]
+            set m [expr {int(floor(($y1 - $e - $yb + $s) / ($c + $s) + 1e-9))}]
         }
         if {$row eq "n" && $yb + $used + $li5 > [rules::get tpl.nli_y1] + 1e-9} {
-            set k [expr {int(floor(([rules::get tpl.nli_y1] - $li5 - $y0 - $e + $s) / ($c + $s) + 1e-9))}]
-            set used [expr {$k*$c + ($k-1)*$s}]
+            set m [expr {int(floor(([rules::get tpl.nli_y1] - $li5 - $y0 - $e + $s) / ($c + $s) + 1e-9))}]
+            set used [expr {$m*$c + ($m-1)*$s}]
             set yb [rules::grid [expr {[rules::get tpl.nli_y1] - $li5 - $used}]]
         }
-        if {$k < 1} { error "ag: band $y0..$y1 holds no contact clear of the channel" }
-        set used [expr {$k*$c + ($k-1)*$s}]
+        if {$m < 1} { error "ag: band $y0..$y1 holds no contact clear of the channel" }
+        set used [expr {$m*$c + ($m-1)*$s}]
         set x0 [rules::grid [expr {$x - $c/2.0}]]
-        for {set j 0} {$j < $k} {incr j} {
+        for {set j 0} {$j < $m} {incr j} {
             set yy [rules::grid [expr {$yb + $j*($c + $s)}]]
             rect $cont $x0 $yy [expr {$x0 + $c}] [expr {$yy + $c}]
         }
         set ytop [rules::grid [expr {$yb + $used}]]
         rect locali $x0 [expr {$yb - $li5}] [expr {$x0 + $c}] [expr {$ytop + $li5}]
-        lappend contacts($row,$x) [list $net $x0 [expr {$yb - $li5}] [expr {$x0 + $c}] [expr {$ytop + $li5}]]
+        set contacts($row,$k,$side) [list $net $x0 [expr {$yb - $li5}] [expr {$x0 + $c}] [expr {$ytop + $li5}]]
     }
-    variable contacts
-    array set contacts {}
 
     # Draw each column's poly stripe over its devices with end caps
     # (poly.8); where the n and p gates differ in length the stripe steps
-    # inside the contact channel, away from either diffusion
+    # at the high row, inside the channel
     proc draw_poly {} {
         variable columns
         set n [llength $columns]
-        set ymid [rules::get tpl.pc_y0]
+        set ymid [rules::get tpl.row_high_y0]
         set cap [rules::get poly.8]
         for {set i 0} {$i < $n} {incr i} {
             lassign [lindex $columns $i] ln gn lp gp wp
@@ -281,42 +416,139 @@ namespace eval ag {
         }
     }
 
-    # Draw a gate contact for column i in the template's contact channel,
-    # centred at x (um): poly from the column to the contact, li over the
-    # contact with li.5 above and below.  Returns the li pad {x0 y0 x1 y1}.
-    proc gate_contact {i x} {
+    # Rows of gate contacts: low or high; anything else is refused
+    proc row_y {row} {
+        if {$row ni {low high}} {
+            error "ag: gate contact row '$row' is neither low nor high"
+        }
+        return [list [rules::get tpl.row_${row}_y0] [rules::get tpl.row_${row}_y1]]
+    }
+
+    # Extend column i's stripe (its one device's) to cover y0..y1 in the
+    # channel, for a column with one device
+    proc reach {i y0 y1} {
         variable columns
         lassign [lindex $columns $i] ln gn lp gp wp
+        if {$gn ne "-" && $gp ne "-"} { return }
+        set row [expr {$gn eq "-" ? "p" : "n"}]
+        set L [gate_length $row $i]
+        set sx0 [gate_x0 $row $i]
+        if {$row eq "p"} {
+            rect poly $sx0 $y0 [expr {$sx0 + $L}] [rules::get tpl.pfet_y0]
+        } else {
+            rect poly $sx0 [rules::get tpl.nfet_y1] [expr {$sx0 + $L}] $y1
+        }
+    }
+
+    # The x extent of column i's widest gate
+    proc column_span {i} { return [list [column_left $i] [column_right $i]] }
+
+    # Draw a gate contact for column i in a row (low or high), centred at x
+    # (um): the poly pad (licon.8 across, licon.8a lengthwise) joined to the
+    # column's stripe, li over the contact with li.5 above and below, and
+    # NPC round it.  Returns the li pad {x0 y0 x1 y1}.
+    proc gate_contact {i x row} {
+        lassign [row_y $row] y0 y1
         set c [rules::get licon.1]
-        set y0 [rules::get tpl.pc_y0]
-        set y1 [rules::get tpl.pc_y1]
         set x0 [rules::grid [expr {$x - $c/2.0}]]
         set x1 [expr {$x0 + $c}]
-        # Draw the poly pad: licon.8a lengthwise (x), licon.8 across (y)
-        set px0 [expr {$x0 - [rules::get licon.8a]}]
-        set px1 [expr {$x1 + [rules::get licon.8a]}]
-        set py0 [expr {$y0 - [rules::get licon.8]}]
-        set py1 [expr {$y1 + [rules::get licon.8]}]
+        set px0 [expr {$x0 - [rules::get licon.8]}]
+        set px1 [expr {$x1 + [rules::get licon.8]}]
+        set py0 [rules::get tpl.row_${row}_pad_y0]
+        set py1 [rules::get tpl.row_${row}_pad_y1]
         rect poly $px0 $py0 $px1 $py1
         # Join the pad to the column's stripe
-        set L [expr {max($gn eq "-" ? 0 : $ln, $gp eq "-" ? 0 : $lp)}]
-        set cx0 [rules::grid [expr {[column_x $i] - $L/2.0}]]
-        set cx1 [rules::grid [expr {$cx0 + $L}]]
+        lassign [column_span $i] cx0 cx1
         rect poly [expr {min($cx0, $px0)}] $py0 [expr {max($cx1, $px1)}] $py1
-        if {$gn eq "-" || $gp eq "-"} {
-            # Reach the pad from a column with one device
-            set Lx [expr {$gn eq "-" ? $lp : $ln}]
-            set sx0 [rules::grid [expr {[column_x $i] - $Lx/2.0}]]
-            if {$gn eq "-"} {
-                rect poly $sx0 $py0 [expr {$sx0 + $Lx}] [rules::get tpl.pfet_y0]
-            } else {
-                rect poly $sx0 [rules::get tpl.nfet_y1] [expr {$sx0 + $Lx}] $py1
-            }
-        }
+        reach $i $py0 $py1
         rect polycont $x0 $y0 $x1 $y1
+        npc_cover $x0 $y0 $x1 $y1
         set pad [list $x0 [expr {$y0 - [rules::get li.5]}] $x1 [expr {$y1 + [rules::get li.5]}]]
         rect locali {*}$pad
         return $pad
+    }
+
+    # Join columns i..j (one gate net) with poly across the channel at a
+    # row's pad height
+    proc poly_bar {i j row} {
+        row_y $row
+        set py0 [rules::get tpl.row_${row}_pad_y0]
+        set py1 [rules::get tpl.row_${row}_pad_y1]
+        rect poly [column_left $i] $py0 [column_right $j] $py1
+        for {set k $i} {$k <= $j} {incr k} { reach $k $py0 $py1 }
+    }
+
+    # Join the pfet stripes of the given columns (one gate net) with poly
+    # above the p row, poly.2 clear of every other stripe's end cap; the
+    # track keeps half of poly.2 from the top edge, so mirrored rows keep
+    # poly.2
+    proc poly_track {column_list} {
+        variable columns
+        set top 0
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            if {[has_device p $i]} { set top [expr {max($top, [lindex [band p $i] 1])}] }
+        }
+        set y0 [rules::grid_up [expr {$top + [rules::get poly.8] + [rules::get poly.2]}]]
+        set y1 [rules::grid [expr {$y0 + [rules::get poly.1a]}]]
+        if {$y1 > [rules::get tpl.height] - [rules::get tpl.poly_edge] + 1e-9} {
+            error "ag: the poly track above the p row ($y0..$y1) is too close to the top edge"
+        }
+        set xs {}
+        foreach i $column_list {
+            if {![has_device p $i]} { error "ag: column $i has no pfet to join above the p row" }
+            set sx0 [gate_x0 p $i]
+            set sx1 [rules::grid [expr {$sx0 + [gate_length p $i]}]]
+            rect poly $sx0 [lindex [band p $i] 1] $sx1 $y1
+            lappend xs $sx0 $sx1
+        }
+        rect poly [tcl::mathfunc::min {*}$xs] $y0 [tcl::mathfunc::max {*}$xs] $y1
+        return [list $y0 $y1]
+    }
+
+    # Cover a poly contact with NPC (licon.15 round it).  Where that leaves
+    # the template's band, add a bump to the NPC mask hints; bumps closer
+    # than npc.2 merge, so npc.1 and npc.2 hold.
+    proc npc_cover {x0 y0 x1 y1} {
+        variable npc_bumps
+        set e [rules::get licon.15]
+        set ny0 [rules::grid [expr {$y0 - $e}]]
+        set ny1 [rules::grid [expr {$y1 + $e}]]
+        set band0 [rules::get tpl.npc_y0]
+        set band1 [rules::get tpl.npc_y1]
+        if {$ny0 >= $band0 - 1e-9 && $ny1 <= $band1 + 1e-9} { return }
+        lappend npc_bumps [list [rules::grid [expr {$x0 - $e}]] [expr {min($ny0, $band0)}] \
+                               [rules::grid [expr {$x1 + $e}]] [expr {max($ny1, $band1)}]]
+        npc_hints
+    }
+    proc npc_hints {} {
+        variable npc_bumps
+        variable width
+        variable hints
+        set gap [rules::get npc.2]
+        set merged {}
+        foreach b [lsort -real -index 0 $npc_bumps] {
+            if {[llength $merged]} {
+                lassign [lindex $merged end] mx0 my0 mx1 my1
+                if {[lindex $b 0] - $mx1 < $gap - 1e-9} {
+                    lassign $b bx0 by0 bx1 by1
+                    lset merged end [list $mx0 [expr {min($my0, $by0)}] [expr {max($mx1, $bx1)}] [expr {max($my1, $by1)}]]
+                    continue
+                }
+            }
+            lappend merged $b
+        }
+        # Keep a bump half of npc.2 from the left and right edges, so that
+        # it leaves npc.2 to any neighbour's NPC outside the band
+        set keep [expr {$gap / 2.0}]
+        set hints(NPC) {}
+        hint NPC 0 [rules::get tpl.npc_y0] $width [rules::get tpl.npc_y1]
+        foreach b $merged {
+            lassign $b x0 y0 x1 y1
+            if {$x0 < $keep - 1e-9 || $x1 > $width - $keep + 1e-9} {
+                error "ag: NPC round a low-row contact at $x0..$x1 is closer than $keep um to an edge"
+            }
+            hint NPC $x0 $y0 $x1 $y1
+        }
     }
 
     # Draw li1 and met1 wires (um); they keep their edge distance
@@ -384,28 +616,116 @@ namespace eval ag {
         lappend labels $name $use
     }
 
-    # The li of the contact column of a row at x: {net x0 y0 x1 y1}
-    proc contact_at {row x} {
+    # The li of the contact at slot k of a row (side 0 or 1 of a break):
+    # {net x0 y0 x1 y1}
+    proc contact {row k {side 0}} {
         variable contacts
-        if {![info exists contacts($row,$x)]} { error "ag: no $row contact at x=$x" }
-        return [lindex $contacts($row,$x) 0]
+        if {![info exists contacts($row,$k,$side)]} { error "ag: no $row contact at slot $k side $side" }
+        return $contacts($row,$k,$side)
+    }
+    # Its centre x
+    proc contact_centre {row k {side 0}} {
+        lassign [contact $row $k $side] net x0 y0 x1 y1
+        return [rules::grid [expr {($x0 + $x1) / 2.0}]]
     }
 
-    # Join the n and p contact columns at x with li (an output or inner node)
-    proc strap {x} {
-        lassign [contact_at n $x] nn nx0 ny0 nx1 ny1
-        lassign [contact_at p $x] pn px0 py0 px1 py1
-        if {$nn ne $pn} { error "ag: strap at x=$x joins nets $nn and $pn" }
+    # Join the n and p contacts of slot k with li (an output or inner node)
+    proc strap {k} {
+        lassign [contact n $k] nn nx0 ny0 nx1 ny1
+        lassign [contact p $k] pn px0 py0 px1 py1
+        if {$nn ne $pn} { error "ag: strap at slot $k joins nets $nn and $pn" }
         li [expr {min($nx0, $px0)}] $ny0 [expr {max($nx1, $px1)}] $py1
     }
 
-    # Run li from a diffusion contact column to a rail
-    proc to_rail {row x rail} {
-        lassign [contact_at $row $x] net cx0 cy0 cx1 cy1
+    # Run li from a diffusion contact to a rail
+    proc to_rail {row k rail {side 0}} {
+        lassign [contact $row $k $side] net cx0 cy0 cx1 cy1
+        if {$net ne $rail} { error "ag: contact $row $k on $net is not on $rail" }
         if {$rail eq "VGND"} {
             li $cx0 0 $cx1 $cy1
         } else {
             li $cx0 $cy0 $cx1 [rules::get tpl.height]
         }
+    }
+
+    # Run li from a diffusion contact to the channel route (tpl.route_y):
+    # up from the n row, down from the p row; returns its centre x
+    proc to_route {row k {side 0}} {
+        lassign [contact $row $k $side] net cx0 cy0 cx1 cy1
+        set h [expr {[rules::get li.1] / 2.0}]
+        set y [rules::get tpl.route_y]
+        if {$row eq "n"} {
+            li $cx0 $cy0 $cx1 [expr {$y + $h}]
+        } else {
+            li $cx0 [expr {$y - $h}] $cx1 $cy1
+        }
+        return [rules::grid [expr {($cx0 + $cx1) / 2.0}]]
+    }
+
+    # Run the channel route (li1 on the track y tpl.route_y) from x0 to x1,
+    # the centres of two contact columns
+    proc route {x0 x1} {
+        set h [expr {[rules::get li.1] / 2.0}]
+        li_h [rules::get tpl.route_y] [rules::grid [expr {min($x0, $x1) - $h}]] [rules::grid [expr {max($x0, $x1) + $h}]]
+    }
+
+    # Join a diffusion contact to the li of the slot right (dir +1) or left
+    # (dir -1) across one gate, along the contact's own height in its row,
+    # where the slot across the gate holds no contact; returns the x of
+    # the slot it reaches
+    proc jog {row k dir {side 0}} {
+        variable slots
+        lassign [contact $row $k $side] net cx0 cy0 cx1 cy1
+        set to [expr {$k + $dir}]
+        if {[slot_kind [lindex $slots($row) $to]] ne "s"} {
+            error "ag: $row slot $to holds a contact; a jog crosses only to a shared diffusion"
+        }
+        set x [slot_x $to]
+        set h [expr {[rules::get li.1] / 2.0}]
+        set c [rules::get licon.1]
+        set yc [expr {$row eq "n" ? $cy1 - [rules::get li.5] - $c / 2.0 : $cy0 + [rules::get li.5] + $c / 2.0}]
+        li_h [rules::grid $yc] [rules::grid [expr {min($cx0, $x - $h)}]] [rules::grid [expr {max($cx1, $x + $h)}]]
+        return $x
+    }
+}
+
+namespace eval ag {
+    # Read a finger count from the rule table, refusing one that is not a
+    # whole number within lo..hi, the range the cell script draws
+    proc fingers {name lo hi} {
+        set v [rules::get $name]
+        if {![string is integer -strict $v] || $v < $lo || $v > $hi} {
+            error "ag: $name = $v is outside $lo..$hi, the finger counts this cell script draws"
+        }
+        return $v
+    }
+
+    # Extend the channel route from x0..x1 (centres) to the nearest track
+    # x on the right if it covers none; returns a track x it covers
+    proc route_to_track {x0 x1} {
+        set h [expr {[rules::get li.1] / 2.0}]
+        set lo [expr {min($x0, $x1) - $h}]
+        set hi [expr {max($x0, $x1) + $h}]
+        set k [expr {int(ceil(($lo - [rules::get kit.track_x0]) / [rules::get tpl.site] - 1e-9))}]
+        if {[track_x $k] > $hi + 1e-9} { route $lo [track_x $k] }
+        return [track_x $k]
+    }
+}
+
+namespace eval ag {
+    # The x of a contact beside column i, licon.11 clear of its widest gate:
+    # dir -1 left of it, +1 right
+    proc beside {i dir} {
+        if {$dir < 0} { return [rules::grid [expr {[column_left $i] - [contact_offset]}]] }
+        return [rules::grid [expr {[column_right $i] + [contact_offset]}]]
+    }
+}
+
+namespace eval ag {
+    # Left and right edges of slot k after placing
+    proc slot_span {k} {
+        variable slot_left
+        variable slot_right
+        return [list [lindex $slot_left $k] [lindex $slot_right $k]]
     }
 }

@@ -163,7 +163,9 @@ namespace eval ag {
         array unset hints
         array set hints {}
         set labels {}
+        variable npc_bumps
         array unset contacts
         array set contacts {}
+        set npc_bumps {}
     }
 }

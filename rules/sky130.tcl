@@ -153,18 +153,41 @@ namespace eval rules {
                                               [get kit.psdm_y0] + [get psd.5a])}]]
         set R(tpl.pfet_wmax) [grid [expr {$R(tpl.hvtp_y0) - [get hvtp.4] - $R(tpl.pfet_y0)}]]
 
-        # Gate contacts sit in one horizontal channel inside a flush NPC band
-        # equal to the kit's (every kit cell's NPC at an edge covers it).
+        # Gate contacts sit in two rows in the channel between the bands.
+        # The low row starts licon.14 above the nfet diffusion, and its NPC
+        # (licon.15 round the contact) keeps npc.4 from the nfet gates.  The
+        # high row ends licon.9 below the flush PSDM band (kit.psdm_y0),
+        # which binds before licon.14 and npc.4 to the pfet diffusion.
         set R(tpl.npc_y0) [get kit.npc_y0]
         set R(tpl.npc_y1) [get kit.npc_y1]
-        set R(tpl.pc_y0)  [grid [expr {$R(tpl.npc_y0) + [get licon.15]}]]
-        set R(tpl.pc_y1)  [grid [expr {$R(tpl.pc_y0) + [get licon.1]}]]
+        set R(tpl.row_low_y0) [grid_up [expr {$R(tpl.nfet_y1) + max([get licon.14], [get npc.4] + [get licon.15])}]]
+        set R(tpl.row_low_y1) [grid [expr {$R(tpl.row_low_y0) + [get licon.1]}]]
+        set R(tpl.row_high_y1) [grid [expr {min($R(tpl.pfet_y0) - [get licon.14], \
+                                                [get kit.psdm_y0] - [get licon.9], \
+                                                $R(tpl.pfet_y0) - [get npc.4] - [get licon.15])}]]
+        set R(tpl.row_high_y0) [grid [expr {$R(tpl.row_high_y1) - [get licon.1]}]]
+        # A row's poly pad: licon.8 across (x), licon.8a lengthwise (y), so
+        # that a pad on a 0.15 um stripe keeps poly.2 to a stripe a
+        # contacted gap (tpl.sd_mid) away.  The pads of the two rows
+        # overlap in y: neighbouring contacts keep poly.2 in x whatever
+        # their rows.
+        foreach row {low high} {
+            set R(tpl.row_${row}_pad_y0) [grid [expr {$R(tpl.row_${row}_y0) - [get licon.8a]}]]
+            set R(tpl.row_${row}_pad_y1) [grid [expr {$R(tpl.row_${row}_y1) + [get licon.8a]}]]
+        }
 
-        # li of the gate contacts (li.5 above and below the contact) keeps li.3
-        # from the li of the diffusion contacts: those stay below nli_y1 in
-        # the n row and above pli_y0 in the p row.
-        set R(tpl.nli_y1) [grid [expr {$R(tpl.pc_y0) - [get li.5] - [get li.3]}]]
-        set R(tpl.pli_y0) [grid [expr {$R(tpl.pc_y1) + [get li.5] + [get li.3]}]]
+        # li of a gate contact (li.5 above and below) keeps li.3 from the li
+        # of the diffusion contacts: those stay below nli_y1 in the n row and
+        # above pli_y0 in the p row, whichever row the gate contact is in.
+        set R(tpl.nli_y1) [grid [expr {$R(tpl.row_low_y0) - [get li.5] - [get li.3]}]]
+        set R(tpl.pli_y0) [grid [expr {$R(tpl.row_high_y1) + [get li.5] + [get li.3]}]]
+        # Run li across the channel on the kit's li track y = 1.19 um, li.3
+        # clear of the diffusion contacts' li
+        set R(tpl.route_y) [grid [expr {[get kit.track_y0] + 3 * [get kit.track_dy]}]]
+        if {$R(tpl.route_y) - [get li.1] / 2.0 < $R(tpl.nli_y1) + [get li.3] - 1e-9 ||
+            $R(tpl.route_y) + [get li.1] / 2.0 > $R(tpl.pli_y0) - [get li.3] + 1e-9} {
+            error "rules: the channel route at $R(tpl.route_y) um is closer than li.3 to a diffusion contact's li"
+        }
         # li, poly and met1 keep half their spacing rule from the left and
         # right edges, as every kit cell does, so any two neighbours keep it.
         set R(tpl.li_edge)   [grid_up [expr {[get li.3] / 2.0}]]
@@ -180,20 +203,27 @@ namespace eval rules {
     }
     derive
 
-    # Part 4: device sizes from the sizing study, as drawn in the schematics:
-    # ln and lp the nfet and pfet gate lengths, wp the pfet width (ag_xor2_1:
-    # wp_nor for its nor2, wp_aoi for its a21oi); every nfet is one finger of
-    # tpl.nfet_w
+    # Part 4: device sizes for speed at ss, as drawn in the schematics: ln
+    # and lp the nfet and pfet gate lengths, wp the width of one pfet
+    # finger; nn and np finger counts (ag_nand2_1: np fingers for each
+    # pfet; ag_xor2_1: np_mid, np_side and np_out for the pfets of its nand2
+    # stages mid, side_a and side_b, and X).  Every nfet finger is
+    # tpl.nfet_w wide.
     array set R {
-        size.ag_inv_1.ln        0.18
-        size.ag_inv_1.lp        0.15
-        size.ag_inv_1.wp        0.55
-        size.ag_nand2_1.ln      0.25
-        size.ag_nand2_1.lp      0.15
-        size.ag_nand2_1.wp      0.42
-        size.ag_xor2_1.ln       0.15
-        size.ag_xor2_1.lp       0.15
-        size.ag_xor2_1.wp_nor   0.42
-        size.ag_xor2_1.wp_aoi   0.67
+        size.ag_inv_1.ln            0.35
+        size.ag_inv_1.lp            0.15
+        size.ag_inv_1.wp            0.55
+        size.ag_inv_1.nn            1
+        size.ag_inv_1.np            3
+        size.ag_nand2_1.ln          0.35
+        size.ag_nand2_1.lp          0.15
+        size.ag_nand2_1.wp          0.55
+        size.ag_nand2_1.np          2
+        size.ag_xor2_1.ln           0.35
+        size.ag_xor2_1.lp           0.15
+        size.ag_xor2_1.wp           0.55
+        size.ag_xor2_1.np_mid       1
+        size.ag_xor2_1.np_side      1
+        size.ag_xor2_1.np_out       2
     }
 }

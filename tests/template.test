@@ -285,17 +285,30 @@ test template-8.8 {tpl.pfet_wmax = 2.34 - 0.18 - 1.485 = 0.675} -body {
     near [tpl pfet_wmax] 0.675
 } -result 1
 
-test template-8.9 {gate contact channel: tpl.pc_y0 = npc 0.975 + licon.15 0.1, 0.17 high} -body {
-    list [near [tpl pc_y0] 1.075] [near [tpl pc_y1] 1.245]
-} -result {1 1}
+test template-8.9 {gate contact rows: low from the n row, high from the PSDM band} -body {
+    # low: 0.79 + max(licon.14 0.19, npc.4 0.09 + licon.15 0.1) = 0.98;
+    # high: min(1.485 - licon.14 0.19, 1.355 - licon.9 0.11,
+    # 1.485 - npc.4 0.09 - licon.15 0.1) = 1.245; each licon.1 high
+    list [near [tpl row_low_y0] 0.98] [near [tpl row_low_y1] 1.15] \
+        [near [tpl row_high_y0] 1.075] [near [tpl row_high_y1] 1.245]
+} -result {1 1 1 1}
+
+test template-8.9a {row pads: licon.8a above and below each row's contact} -body {
+    list [near [tpl row_low_pad_y0] 0.90] [near [tpl row_low_pad_y1] 1.23] \
+        [near [tpl row_high_pad_y0] 0.995] [near [tpl row_high_pad_y1] 1.325]
+} -result {1 1 1 1}
 
 test template-8.10 {tpl.sd_end = 0.055 + 0.17 + 0.04; tpl.sd_mid = 2*0.055 + 0.17; tpl.sd_gap = poly.2} -body {
     list [near [tpl sd_end] 0.265] [near [tpl sd_mid] 0.28] [near [tpl sd_gap] 0.21]
 } -result {1 1 1}
 
-test template-8.11 {li channel: tpl.nli_y1 = 1.075 - li.5 - li.3, tpl.pli_y0 = 1.245 + li.5 + li.3} -body {
-    list [near [tpl nli_y1] 0.825] [near [tpl pli_y0] 1.495]
+test template-8.11 {li channel: tpl.nli_y1 = 0.98 - li.5 - li.3, tpl.pli_y0 = 1.245 + li.5 + li.3} -body {
+    list [near [tpl nli_y1] 0.73] [near [tpl pli_y0] 1.495]
 } -result {1 1}
+
+test template-8.11a {the channel route sits on the track y 0.17 + 3 * 0.34} -body {
+    near [tpl route_y] 1.19
+} -result 1
 
 test template-8.12 {edge distances: half of li.3, poly.2 and m1.2, on the grid upwards} -body {
     # 0.17 / 2 = 0.085; 0.21 / 2 = 0.105; 0.14 / 2 = 0.07.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ag_inv_1: Y = !A} -400 -440 0 0 0.4 0.4 {}
-T {sizes from the sizing study (reports/sizing.md)} -400 -390 0 0 0.25 0.25 {}
+T {sizes from the rule table, part 4 (rules/sky130.tcl)} -400 -390 0 0 0.25 0.25 {}
 N -400 -300 -360 -300 {lab=A}
 N -400 -260 -360 -260 {lab=VGND}
 N -400 -220 -360 -220 {lab=VNB}
@@ -38,14 +38,14 @@ C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=Y}
 C {devices/lab_pin.sym} -340 -100 0 0 {name=l6 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP0
 L=0.15
-W=0.55
-nf=1
+W=1.65
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN0
-L=0.18
+L=0.35
 W=0.42
 nf=1
 mult=1

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ag_nand2_1: Y = !(A & B)} -400 -440 0 0 0.4 0.4 {}
-T {sizes from the sizing study (reports/sizing.md)} -400 -390 0 0 0.25 0.25 {}
+T {sizes from the rule table, part 4 (rules/sky130.tcl)} -400 -390 0 0 0.25 0.25 {}
 N -400 -300 -360 -300 {lab=A}
 N -400 -260 -360 -260 {lab=B}
 N -400 -220 -360 -220 {lab=VGND}
@@ -22,9 +22,9 @@ N 20 -40 220 -40 {lab=Y}
 N 220 -40 220 -70 {lab=Y}
 N 220 -40 300 -40 {lab=Y}
 N 20 -40 20 30 {lab=Y}
-N 20 90 20 110 {lab=n1}
-N 20 110 20 130 {lab=n1}
-N 20 110 60 110 {lab=n1}
+N 20 90 20 110 {lab=stack}
+N 20 110 20 130 {lab=stack}
+N 20 110 60 110 {lab=stack}
 N 20 190 20 230 {lab=VGND}
 N -60 -100 -20 -100 {lab=A}
 N 140 -100 180 -100 {lab=B}
@@ -50,16 +50,16 @@ C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=Y}
 C {devices/lab_pin.sym} -340 -60 0 0 {name=l7 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA
 L=0.15
-W=0.42
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPB
 L=0.15
-W=0.42
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -67,7 +67,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 300 -40 0 1 {name=l9 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MNA
-L=0.25
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -75,14 +75,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MNB
-L=0.25
+L=0.35
 W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 60 110 0 1 {name=l10 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 60 110 0 1 {name=l10 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} -60 -100 0 0 {name=l12 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=l13 sig_type=std_logic lab=B}

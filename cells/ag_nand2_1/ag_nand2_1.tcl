@@ -2,35 +2,65 @@
 
 source [file join [file dirname [info script]] .. .. layout cell.tcl]
 
-ag::start ag_nand2_1 4
 set ln [rules::get size.ag_nand2_1.ln]
 set lp [rules::get size.ag_nand2_1.lp]
 set wp [rules::get size.ag_nand2_1.wp]
-# Draw columns B then A for Y = !(A & B): n row VGND -B- n1 -A- Y (A next
-# to the output), p row VPWR -B- Y -A- VPWR
-ag::rows [list [list $ln B $lp B $wp] [list $ln A $lp A $wp]] \
-    {c:VGND s c:Y} {c:VPWR c:Y c:VPWR}
-ag::to_rail n [ag::slot_x 0] VGND
-ag::to_rail p [ag::slot_x 0] VPWR
-ag::to_rail p [ag::slot_x 2] VPWR
+set np [ag::fingers size.ag_nand2_1.np 1 3]
 
-set h [expr {[rules::get li.1] / 2.0}]
+# Draw Y = !(A & B) as np columns of A then np of B.  The series nfets sit
+# under the last A and the first B, A next to the output:
+#   n: Y -A- s -B- VGND;  p: VPWR -A- Y -A- VPWR ... -B- Y -B- VPWR
+set count [expr {2 * $np}]
+set columns {}
+for {set i 0} {$i < $count} {incr i} {
+    set gate [expr {$i < $np ? "A" : "B"}]
+    set series [expr {$i == $np - 1 || $i == $np}]
+    lappend columns [list $ln [expr {$series ? $gate : "-"}] $lp $gate $wp]
+}
+set nslots [lrepeat [expr {$count + 1}] -]
+lset nslots [expr {$np - 1}] c:Y
+lset nslots $np s
+lset nslots [expr {$np + 1}] c:VGND
+set pslots {}
+for {set k 0} {$k <= $count} {incr k} {
+    lappend pslots [expr {$k % 2 ? "c:Y" : "c:VPWR"}]
+}
+ag::start ag_nand2_1 [ag::sites $columns $nslots $pslots]
+ag::rows $columns $nslots $pslots
+
+# Tie the sources to the rails
+ag::to_rail n [expr {$np + 1}] VGND
+for {set k 0} {$k <= $count} {incr k 2} { ag::to_rail p $k VPWR }
+
+# Gather the pfet drains on the channel route.  The nfet drain joins it
+# where the slot above holds a pfet drain, else it first crosses the A
+# gate to the shared diffusion, whose slot does.
+set ends {}
+for {set k 1} {$k < $count} {incr k 2} { lappend ends [ag::to_route p $k] }
+if {$np % 2 == 0} {
+    lappend ends [ag::to_route n [expr {$np - 1}]]
+} else {
+    set x [ag::jog n [expr {$np - 1}] 1]
+    lassign [ag::contact n [expr {$np - 1}]] net cx0 cy0 cx1 cy1
+    ag::li_v $x $cy0 [expr {[rules::get tpl.route_y] + [rules::get li.1] / 2.0}]
+    lappend ends $x
+}
+set x0 [tcl::mathfunc::min {*}$ends]
+set x1 [tcl::mathfunc::max {*}$ends]
+ag::route $x0 $x1
+ag::pin Y output [ag::route_to_track $x0 $x1] [rules::get tpl.route_y]
+
+# Join each input's columns and contact A at the left end and B at the
+# right end, between the rail contacts
 set half_li5 [expr {[rules::get li.5] / 2.0}]
-# Run Y from the n contact at the right end, left along the foot of its
-# li, then up the middle slot to the p contact
-lassign [ag::contact_at n [ag::slot_x 2]] net nx0 ny0 nx1 ny1
-lassign [ag::contact_at p [ag::slot_x 1]] net px0 py0 px1 py1
-ag::li $px0 $ny0 $nx1 [expr {$ny0 + [rules::get li.1]}]
-ag::li $px0 $ny0 $px1 $py1
-ag::pin Y output [ag::slot_x 1] [ag::track_y 3]
-
-# Contact B at the left end and A at the right end, each under a VPWR strap
-# and li.3 clear of the Y strip
-set padB [ag::gate_contact 0 [ag::slot_x 0]]
-ag::pin B input [ag::slot_x 0] [expr {[lindex $padB 3] - $half_li5}]
-set xa [rules::grid [expr {$px1 + [rules::get li.3] + $h}]]
-set padA [ag::pad_to_track [ag::gate_contact 1 [expr {max($xa, [ag::slot_x 2])}]] 1]
-ag::pin A input [expr {([lindex $padA 0] + [lindex $padA 2]) / 2.0}] [expr {[lindex $padA 3] - $half_li5}]
+ag::poly_bar 0 [expr {$np - 1}] high
+ag::poly_bar $np [expr {$count - 1}] high
+set xa [ag::beside 0 -1]
+set padA [ag::gate_contact 0 $xa high]
+ag::pin A input $xa [expr {[lindex $padA 3] - $half_li5}]
+set xb [ag::beside [expr {$count - 1}] 1]
+set padB [ag::pad_to_track [ag::gate_contact [expr {$count - 1}] $xb high] 1]
+ag::pin B input $xb [expr {[lindex $padB 3] - $half_li5}]
 
 ag::port_order {A B VGND VNB VPB VPWR Y}
 ag::write [lindex $argv end]
