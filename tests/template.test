@@ -323,4 +323,179 @@ test template-8.13 {every derived number is on the 0.005 um grid} -body {
     set off
 } -result {}
 
+# --- gate contact rows and their NPC ---------------------------------------
+
+# The MASKHINTS_NPC list last set on the stand-ins, in um
+proc npc_hints {} {
+    set v {}
+    foreach c $magicstub::calls {
+        if {[lindex $c 0] eq "property" && [lindex $c 1] eq "MASKHINTS_NPC"} { set v [lindex $c 2] }
+    }
+    return [lmap u $v { expr {$u * 0.005} }]
+}
+
+test template-9.1 {a gate contact row that is neither low nor high is refused} -setup fresh -body {
+    inv_rows 0.15 0.15 0.42
+    ag::gate_contact 0 [ag::beside 0 -1] middle
+} -returnCodes error -match glob -result {*row 'middle' is neither low nor high*}
+
+test template-9.2 {an empty row name is refused} -setup fresh -body {
+    ag::row_y {}
+} -returnCodes error -match glob -result {*is neither low nor high*}
+
+test template-9.3 {a high-row contact stays inside the NPC band: no bump} -setup {fresh 5} -body {
+    inv_rows 0.15 0.15 0.42
+    ag::gate_contact 0 [ag::beside 0 -1] high
+    lmap v [npc_hints] { format %.3f $v }
+} -result {0.000 0.975 2.300 1.345}
+
+test template-9.4 {a low-row contact adds an NPC bump licon.15 round it, down to 0.88} -setup {fresh 5} -body {
+    inv_rows 0.15 0.15 0.42
+    ag::gate_contact 0 1.5 low
+    lmap v [npc_hints] { format %.3f $v }
+} -result {0.000 0.975 2.300 1.345 1.315 0.880 1.685 1.345}
+
+test template-9.5 {two low-row bumps npc.2 - 0.005 apart merge; npc.2 apart they stay two} -body {
+    set out {}
+    foreach gap {0.265 0.27} {
+        fresh 8
+        inv_rows 0.15 0.15 0.42
+        # Bump width = licon.1 + 2 * licon.15 = 0.37; contacts 0.37 + gap apart
+        ag::gate_contact 0 1.5 low
+        ag::gate_contact 0 [expr {1.5 + 0.37 + $gap}] low
+        lappend out [expr {[llength [npc_hints]] / 4 - 1}]
+    }
+    set out
+} -result {1 2}
+
+test template-9.6 {a low-row bump npc.2 / 2 - 0.005 from the left edge is refused, at npc.2 / 2 accepted} -body {
+    set out {}
+    foreach x {0.315 0.32} {
+        fresh 5
+        inv_rows 0.15 0.15 0.42
+        # bump x0 = x - licon.1 / 2 - licon.15
+        lappend out [catch {ag::gate_contact 0 $x low} msg]
+    }
+    list $out [string match {*closer than 0.135 um to an edge*} $msg]
+} -result {{1 0} 0}
+
+test template-9.7 {a low-row contact read back from Magic: contact 0.98..1.15, NPC down to 0.88 round it, licon.15 clean} -body {
+    set dir [agtest::tmpdir npc]
+    set gds [file join $dir ag_test.gds]
+    set contact [in_magic "
+        ag::start ag_test 5
+        ag::rows {{0.15 A 0.15 A 0.42}} {c:VGND c:Y} {c:VPWR c:Y}
+        ag::gate_contact 0 1.5 low
+        set b \[drawn polycont\]
+        cd [list $dir]
+        gds write ag_test
+        set b
+    "]
+    set py [agtest::python]
+    set script {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.top_cells()[0]
+npc = db.Region(top.begin_shapes_rec(ly.find_layer(95, 20))); npc.merge()
+# the NPC under the contact's x range, lowest point
+probe = db.Region(db.Box(1415, 0, 1585, 2720))
+low = (npc & probe).bbox()
+print("npc %.3f %.3f" % (low.bottom * ly.dbu, low.top * ly.dbu))
+}
+    lassign [agtest::run $py -c $script $gds] code out
+    if {$code != 0} { error "reading the GDS failed: $out" }
+    lassign [agtest::run $py [agtest::path studies seam maskcheck.py] $gds] mcode mout
+    regexp -line {^licon.15 \S+ (\d+)$} $mout -> markers
+    list [lmap u $contact { format %.3f [expr {$u * 0.005}] }] [string trim $out] $mcode $markers
+} -result {{1.415 0.980 1.585 1.150} {npc 0.880 1.345} 0 0}
+
+# --- placement: width, diffusion spacing, slots ------------------------------
+
+test template-10.1 {ag::sites: one column of 0.15 um needs 3 sites, of 0.35 um too; five of 0.35 um (3.75 um) 9} -body {
+    list [ag::sites {{0.15 A 0.15 A 0.42}} {c:VGND c:Y} {c:VPWR c:Y}] \
+        [ag::sites {{0.35 A 0.15 A 0.42}} {c:VGND c:Y} {c:VPWR c:Y}] \
+        [ag::sites [lrepeat 5 {0.35 A 0.15 A 0.42}] {c:VGND c:Y c:VGND c:Y c:VGND c:Y} {c:VPWR c:Y c:VPWR c:Y c:VPWR c:Y}]
+} -result {3 3 9}
+
+# Two nfets with a pfet-only column between: the n diffusions must keep
+# difftap.3, which a contacted gap each side (0.28 + 0.15 + 0.28 less two
+# diffusion ends) does not
+proc split_rows {} {
+    ag::rows {{0.15 A 0.15 A 0.42} {0.15 - 0.15 B 0.42} {0.15 C 0.15 C 0.42}} \
+        {c:VGND c:Y c:Z c:VGND} {c:VPWR c:Y c:Z c:VPWR}
+}
+test template-10.2 {a slot grows until two n diffusions keep exactly difftap.3} -setup {fresh 6} -body {
+    split_rows
+    set xs {}
+    foreach r [magicstub::painted ndiff] { lappend xs [lindex $r 0] [lindex $r 2] }
+    set xs [lsort -integer -unique $xs]
+    # ends of the two pieces: first piece ends before the second starts
+    set gaps {}
+    for {set i 1} {$i < [llength $xs]} {incr i} { lappend gaps [expr {[lindex $xs $i] - [lindex $xs $i-1]}] }
+    expr {[tcl::mathfunc::max {*}$gaps] * 0.005}
+} -result 0.27
+
+test template-10.3 {slots that do not fit their devices are refused} -body {
+    set out {}
+    foreach {n p} {
+        {c:VGND -} {c:VPWR c:Y}
+        {c:VGND c:Y} {c:VPWR s}
+        {c:VGND c:Y c:Z} {c:VPWR c:Y c:Z}
+    } {
+        fresh 5
+        set cols [expr {[llength $n] == 3 ? {{0.15 A 0.15 A 0.42} {0.15 - 0.15 B 0.42}} : {{0.15 A 0.15 A 0.42}}}]
+        catch {ag::rows $cols $n $p} msg
+        lappend out $msg
+    }
+    set out
+} -match glob -result {{*n slot 1 has a device beside it but no diffusion*} {*p slot 1 ('s') needs a device on each side*} {*n slot 2 has a contact but no device beside it*}}
+
+test template-10.4 {a jog across a gate to a contacted slot is refused} -setup fresh -body {
+    inv_rows 0.15 0.15 0.42
+    ag::jog n 0 1
+} -returnCodes error -match glob -result {*n slot 1 holds a contact*}
+
+# --- the poly track above the p row -----------------------------------------
+
+test template-11.1 {the poly track fits pfets of 0.64 um and is refused for 0.645 um} -body {
+    set out {}
+    foreach wp {0.64 0.645} {
+        fresh 5
+        ag::rows [list [list 0.15 A 0.15 A $wp] {0.15 - 0.15 B 0.42} [list 0.15 A 0.15 A $wp]] \
+            {c:VGND c:Y c:Z c:VGND} {c:VPWR c:Y c:Z c:VPWR}
+        lappend out [catch {ag::poly_track {0 2}} msg]
+    }
+    list $out [string match {*too close to the top edge*} $msg]
+} -result {{0 1} 1}
+
+test template-11.2 {the poly track sits poly.2 above the highest end cap: 1.485 + 0.55 + 0.13 + 0.21} -setup {fresh 5} -body {
+    ag::rows {{0.15 A 0.15 A 0.55} {0.15 - 0.15 B 0.42} {0.15 A 0.15 A 0.42}} \
+        {c:VGND c:Y c:Z c:VGND} {c:VPWR c:Y c:Z c:VPWR}
+    lmap v [ag::poly_track {0 2}] { format %.3f $v }
+} -result {2.375 2.525}
+
+test template-11.3 {a poly track through a column with no pfet is refused} -setup {fresh 5} -body {
+    ag::rows {{0.15 A 0.15 - 0.42} {0.15 A 0.15 A 0.42}} {c:VGND c:Y c:VGND} {- c:VPWR c:Y}
+    ag::poly_track {0 1}
+} -returnCodes error -match glob -result {*column 0 has no pfet*}
+
+# --- finger counts ----------------------------------------------------------
+
+test template-12.1 {finger counts: 0, 5, 2.5 and a word are refused for 1..4; 1 and 4 are accepted} -body {
+    set out {}
+    foreach v {0 5 2.5 two 1 4} {
+        set rules::R(size.test.np) $v
+        lappend out [catch {ag::fingers size.test.np 1 4}]
+    }
+    unset rules::R(size.test.np)
+    set out
+} -result {1 1 1 1 0 0}
+
+test template-12.2 {a refused finger count names the key, its value and the range} -body {
+    set rules::R(size.test.np) 5
+    catch {ag::fingers size.test.np 1 4} msg
+    unset rules::R(size.test.np)
+    set msg
+} -result {ag: size.test.np = 5 is outside 1..4, the finger counts this cell script draws}
+
 agtest::finish
