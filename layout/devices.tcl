@@ -729,3 +729,19 @@ namespace eval ag {
         return [list [lindex $slot_left $k] [lindex $slot_right $k]]
     }
 }
+
+namespace eval ag {
+    # Join a diffusion contact's li to a gate contact at (x, y) in met1: an
+    # mcon in the middle of each, met1 along the diffusion contact's height,
+    # then straight to the gate contact
+    proc m1_link {row k side x y} {
+        lassign [contact $row $k $side] net cx0 cy0 cx1 cy1
+        set xc [rules::grid [expr {($cx0 + $cx1) / 2.0}]]
+        set yc [rules::grid [expr {($cy0 + $cy1) / 2.0}]]
+        via $xc $yc
+        via $x $y
+        set h [expr {[rules::get m1.1] / 2.0}]
+        m1_h $yc [rules::grid [expr {min($xc, $x) - $h}]] [rules::grid [expr {max($xc, $x) + $h}]]
+        m1_v $x [expr {min($y, $yc)}] [expr {max($y, $yc)}]
+    }
+}

@@ -149,22 +149,17 @@ proc pick_track {lo hi x} {
 }
 set half_li5 [expr {[rules::get li.5] / 2.0}]
 
-# Join the A columns of side_a and mid, and contact A on a track between
-# the two blocks' routes
-set first_a [expr {[lindex $base 0] + $np_side}]
-set last_a [expr {[lindex $base 1] + $np_mid - 1}]
-ag::poly_bar $first_a $last_a high
-set xa [pick_track [expr {[lindex $span_side_a 1] + $clear}] [expr {[lindex $span_mid 0] - $clear}] [ag::slot_x [lindex $base 1]]]
-set pad [ag::gate_contact [lindex $base 1] $xa high]
-ag::pin A input $xa [expr {[lindex $pad 3] - $half_li5}]
-
-# Join the B columns of mid and side_b, and contact B between their routes
-set first_b [expr {[lindex $base 1] + $np_mid}]
-set last_b [expr {[lindex $base 2] + $np_side - 1}]
-ag::poly_bar $first_b $last_b high
-set xb [pick_track [expr {[lindex $span_mid 1] + $clear}] [expr {[lindex $span_side_b 0] - $clear}] [ag::slot_x [lindex $base 2]]]
-set pad [ag::gate_contact [lindex $base 2] $xb high]
-ag::pin B input $xb [expr {[lindex $pad 3] - $half_li5}]
+# Join the A columns of side_a and mid, and the B columns of mid and
+# side_b; contact each input on a track between the routes of the two
+# blocks it spans
+foreach {name first last left right k} [list \
+    A [expr {[lindex $base 0] + $np_side}] [expr {[lindex $base 1] + $np_mid - 1}] $span_side_a $span_mid [lindex $base 1] \
+    B [expr {[lindex $base 1] + $np_mid}] [expr {[lindex $base 2] + $np_side - 1}] $span_mid $span_side_b [lindex $base 2]] {
+    ag::poly_bar $first $last high
+    set x [pick_track [expr {[lindex $left 1] + $clear}] [expr {[lindex $right 0] - $clear}] [ag::slot_x $k]]
+    set pad [ag::gate_contact $k $x high]
+    ag::pin $name input $x [expr {[lindex $pad 3] - $half_li5}]
+}
 
 # Join X's side_b columns, contact them left of the first and run side_b's
 # route on to that contact
@@ -193,23 +188,11 @@ ag::gate_contact 0 $x_mid high
 # and B contacts and the mid and side_b routes in the channel.  The met1
 # runs over the p row from side_a's first pfet drain, clear of the pins'
 # track y.
-lassign [ag::contact p [expr {[lindex $base 0] + 1}]] net cx0 cy0 cx1 cy1
-set x0 [rules::grid [expr {($cx0 + $cx1) / 2.0}]]
-set y_side_a [rules::grid [expr {($cy0 + $cy1) / 2.0}]]
-ag::via $x0 $y_side_a
-ag::via $x_side_a $ymid
-ag::m1_h $y_side_a [rules::grid [expr {$x0 - [rules::get m1.1] / 2.0}]] [rules::grid [expr {$x_side_a + [rules::get m1.1] / 2.0}]]
-ag::m1_v $x_side_a $ymid $y_side_a
+ag::m1_link p [expr {[lindex $base 0] + 1}] 0 $x_side_a $ymid
 
 # Join mid's nfet drain to its gate contact in met1, for the same reason;
 # this met1 runs over the n row
-lassign [ag::contact n [lindex $output_slot 1] 0] net cx0 cy0 cx1 cy1
-set x1 [rules::grid [expr {($cx0 + $cx1) / 2.0}]]
-set y_mid [rules::grid [expr {($cy0 + $cy1) / 2.0}]]
-ag::via $x1 $y_mid
-ag::via $x_mid $ymid
-ag::m1_h $y_mid [rules::grid [expr {$x_mid - [rules::get m1.1] / 2.0}]] [rules::grid [expr {$x1 + [rules::get m1.1] / 2.0}]]
-ag::m1_v $x_mid $y_mid $ymid
+ag::m1_link n [lindex $output_slot 1] 0 $x_mid $ymid
 
 # Pin X on a track of its route, clear of side_b's contact and of the met1
 # down to side_a's contact
