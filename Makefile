@@ -16,7 +16,7 @@ BUILT_VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devices.tcl layout/write.tcl
 
-.PHONY: all cells views update signoff test sizing seam clean
+.PHONY: all cells views update signoff test sizing path seam clean
 .DELETE_ON_ERROR:
 
 # Build every view and sign off
@@ -62,6 +62,12 @@ test:
 
 sizing:
 	bash benches/sizing/run.sh
+
+# Probe the flop-adder-flop path at ss; the extracted cells give its wiring
+path: cells views
+	signoff extract signoff/ag.toml $(CELLS)
+	rm -rf $(BUILD)/path
+	$(PYTHON_EXE) benches/sizing/path.py --build $(BUILD)/path --extracted $(BUILD)/extracted
 
 seam: cells
 	$(PYTHON_EXE) studies/seam/seam.py

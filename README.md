@@ -36,6 +36,7 @@ Stage targets:
 | `make update` | copies the built CDL, LEF and Verilog over the committed `cdl/`, `lef/`, `verilog/` |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
 | `make sizing` | the sizing study |
+| `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
 | `make seam` | the seam study |
 
 CI runs `.ci/run` from a clean clone.
@@ -62,7 +63,7 @@ CI runs `.ci/run` from a clean clone.
 | `scripts/xschem_cdl.sh` | writes a cell's CDL from its schematic |
 | `cdl/`, `lef/`, `verilog/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
 | `char/` | view writers: `cells.tcl` (functions and pins), `verilog.tcl` |
-| `benches/sizing/` | the sizing study at 0.5 V |
+| `benches/sizing/` | the sizing study at 0.5 V; `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
 | `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `faults/` planted bugs, `known_misses.txt` |
