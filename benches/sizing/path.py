@@ -997,8 +997,9 @@ def ledger_text(name, results):
     total = {corner: sum(row[3][corner] for row in rows) for corner in CORNERS}
     out = [f"### {structure['title']}", "", structure["summary"] + ".", "",
            f"Worst path at ss: {candidate.label}, launched {tag} "
-           f"({' -> '.join(candidate.nets)}); the first two rows together are "
-           f"CLK-to-{candidate.output}.", "",
+           f"({' -> '.join(candidate.nets)}), at D "
+           f"{ns(results['ss']['path'][(index, tag)]['arrival'])} ns after the CLK pin; "
+           f"the first two rows together are CLK-to-{candidate.output}.", "",
            "| stage | cell | fanout | ss ns | tt ns |", "|---|---|---|---|---|"]
     for stage, cell, fan, delay in rows:
         out.append(f"| {stage} | {cell} | {fan} | {ns(delay['ss'])} | {ns(delay['tt'])} |")
@@ -1067,9 +1068,11 @@ def conditions(results, rule):
             for cell, groups in SIZES.items()) + ".",
         "- Loads: every gate of the 8-bit adder that reads a path net is there, its "
         "other inputs tied to their logic values; the capturing flop's Q drives its "
-        "gates in the adder.",
+        "gates in the adder; the launching flop's D comes from an ideal source.",
         "- Worst path: the worst of the candidate paths listed, chosen by hand from the "
         "adder's structure; no search of every path was made.",
+        "- clr: folded into the sum's last stage (the nor2's B; in (c) through u and v, "
+        "two stages ahead of the a22oi); its own path from the clr flop was not run.",
         f"- Setup: latest D at which CLK-to-Q has grown by at most {GROWTH * 100:.0f} % "
         f"over its value with D {-SETUP_REFERENCE * 1e9:.0f} ns before the edge, D from "
         f"the sum's last stage; {STEPS} bisection steps in {ns(SETUP_BRACKET[0])} to "
