@@ -316,4 +316,57 @@ parameters_cap_nom.spice
 models_global.spice
 models_fet.spice}
 
+# The drawn cells' devices from their CDL
+set cdl {
+def write_cdl(folder, lines):
+    import os
+    with open(os.path.join(folder, "ag_toy_1.cdl"), "w") as f:
+        f.write("\n".join(["** toy", ".subckt ag_toy_1 A VGND VNB VPB VPWR Y"] + lines
+                          + [".ends"]) + "\n")
+}
+set nfet "sky130_fd_pr__nfet_01v8_lvt"
+set pfet "sky130_fd_pr__pfet_01v8"
+
+test path-9.1 {a CDL device gives its finger width, length and fingers} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$cdl
+write_cdl(r'$a', \['XMP0 Y A VPWR VPB $pfet L=0.15 W=1.65 nf=3 m=1',
+                  'XMN0 Y A VGND VNB $nfet L=0.35 W=0.42 nf=1 m=1'\])
+print(path.drawn_body('ag_toy_1', r'$a'))"
+} -result {[('XMP0', 'p', 'Y', 'A', 'VPWR', (0.55, 0.15, 3)), ('XMN0', 'n', 'Y', 'A', 'VGND', (0.42, 0.35, 1))]}
+
+test path-9.2 {a missing CDL fails} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$raises
+raises(path.drawn_body, 'ag_toy_1', r'$a')"
+} -match glob -result {PathError: */ag_toy_1.cdl is missing}
+
+test path-9.3 {a garbled size fails} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$cdl$raises
+write_cdl(r'$a', \['XMN0 Y A VGND VNB $nfet L=0.35 W=0.42x nf=1 m=1'\])
+raises(path.drawn_body, 'ag_toy_1', r'$a')"
+} -match glob -result {PathError: */ag_toy_1.cdl:3: cannot read 'XMN0 Y A VGND VNB *'}
+
+test path-9.4 {a device of another model fails} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$cdl$raises
+write_cdl(r'$a', \['XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 m=1'\])
+raises(path.drawn_body, 'ag_toy_1', r'$a')"
+} -match glob -result {PathError: */ag_toy_1.cdl:3: cannot read *}
+
+test path-9.5 {a multiplier other than 1 fails} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$cdl$raises
+write_cdl(r'$a', \['XMN0 Y A VGND VNB $nfet L=0.35 W=0.42 nf=1 m=2'\])
+raises(path.drawn_body, 'ag_toy_1', r'$a')"
+} -match glob -result {PathError: */ag_toy_1.cdl:3: cannot read *}
+
+test path-9.6 {a CDL with no device fails} -body {
+    set a [agtest::tmpdir cdl]
+    probe_ok "$cdl$raises
+write_cdl(r'$a', \[\])
+raises(path.drawn_body, 'ag_toy_1', r'$a')"
+} -match glob -result {PathError: */ag_toy_1.cdl has no device}
+
 agtest::finish

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 # Keep the source tree free of bytecode
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from sizing import fet, run_deck
 
 VDD = 0.5
@@ -42,19 +43,18 @@ JOBS = 3                   # ngspice runs at once (house rule)
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8"
 
-# Cell sizes: per cell and device group (finger W um, L um, fingers).
-# A pfet has 3 fingers alone in its pull-up (inverter), 2 where two share
-# the pull-up in parallel (nand2), and twice that, 4, where two are in
-# series on the way to the output; every nfet is one finger at L 0.35.
+# Cell sizes of the cells not drawn yet: per cell and device group (finger
+# W um, L um, fingers).  A pfet has 3 fingers alone in its pull-up
+# (inverter), 2 where two share the pull-up in parallel (nand2), and twice
+# that, 4, where two are in series on the way to the output; every nfet is
+# one finger at L 0.35.  The drawn cells (DRAWN) take their devices from
+# their committed CDL instead, so the probe follows the rule table.
 NFET = (0.42, 0.35, 1)
 SIZES = {
-    "inv": {"n": NFET, "p": (0.55, 0.15, 3)},
-    "nand2": {"n": NFET, "p": (0.55, 0.15, 2)},
     "nor2": {"n": NFET, "p": (0.55, 0.15, 4)},
     "a21oi": {"n": NFET, "p": (0.55, 0.15, 4)},
     "o21ai": {"n": NFET, "p_series": (0.55, 0.15, 4), "p_alone": (0.55, 0.15, 2)},
     "a22oi": {"n": NFET, "p": (0.55, 0.15, 4)},
-    "xor2": {"nor_n": NFET, "nor_p": (0.55, 0.15, 4), "oi_n": NFET, "oi_p": (0.55, 0.15, 4)},
     # ag_inv_4 of architecture section 9: four times the inverter
     "clock": {"n": (0.42, 0.35, 4), "p": (0.55, 0.15, 12)},
     # Keepers only hold their node, so they stay at one finger a device
@@ -86,11 +86,6 @@ def inv_body():
     return [("MN", "n", "Y", "A", "VGND", "n"), ("MP", "p", "Y", "A", "VPWR", "p")]
 
 
-def nand2_body():
-    return [("MNA", "n", "Y", "A", "n1", "n"), ("MNB", "n", "n1", "B", "VGND", "n"),
-            ("MPA", "p", "Y", "A", "VPWR", "p"), ("MPB", "p", "Y", "B", "VPWR", "p")]
-
-
 def nor2_body():
     return [("MNA", "n", "Y", "A", "VGND", "n"), ("MNB", "n", "Y", "B", "VGND", "n"),
             ("MPB", "p", "pn", "B", "VPWR", "p"), ("MPA", "p", "Y", "A", "pn", "p")]
@@ -118,15 +113,35 @@ def a22oi_body():
             ("MPB1", "p", "Y", "B1", "pa", "p"), ("MPB2", "p", "Y", "B2", "pa", "p")]
 
 
-def xor2_body():
-    # nor2 of A and B into inor, then X = !((A & B) | inor): the topology of
-    # cells/ag_xor2_1/ag_xor2_1.sch with its node names
-    return [("MP0", "p", "pn", "B", "VPWR", "nor_p"), ("MP1", "p", "inor", "A", "pn", "nor_p"),
-            ("MN0", "n", "inor", "A", "VGND", "nor_n"), ("MN1", "n", "inor", "B", "VGND", "nor_n"),
-            ("MP2", "p", "pa", "A", "VPWR", "oi_p"), ("MP3", "p", "pa", "B", "VPWR", "oi_p"),
-            ("MP4", "p", "X", "inor", "pa", "oi_p"),
-            ("MN2", "n", "X", "A", "nx", "oi_n"), ("MN3", "n", "nx", "B", "VGND", "oi_n"),
-            ("MN4", "n", "X", "inor", "VGND", "oi_n")]
+def drawn_body(cell, folder=None):
+    """A drawn cell's devices from its committed CDL, each with its own
+    size (finger W, L, fingers) in place of a size group."""
+    path = os.path.join(folder or os.path.join(ROOT, "cdl"), cell + ".cdl")
+    if not os.path.exists(path):
+        raise PathError(f"{path} is missing")
+    devices = []
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+                continue
+            where = f"{path}:{number}: cannot read '{line.strip()}'"
+            if not words[0].startswith("X") or len(words) != 10:
+                raise PathError(where)
+            name, d, g, s, b, model = words[:6]
+            try:
+                size = dict(w.split("=", 1) for w in words[6:])
+                w, l, nf, m = (float(size["W"]), float(size["L"]), int(size["nf"]),
+                               int(size["m"]))
+            except (ValueError, KeyError):
+                raise PathError(where)
+            kind = {NMOS: "n", PMOS: "p"}.get(model)
+            if kind is None or m != 1 or nf < 1 or b != ("VNB" if kind == "n" else "VPB"):
+                raise PathError(where)
+            devices.append((name, kind, d, g, s, (round(w / nf, 4), l, nf)))
+    if not devices:
+        raise PathError(f"{path} has no device")
+    return devices
 
 
 def gate_pair(tag, out, gate, group):
@@ -173,9 +188,10 @@ def flop_body(dual):
 
 Cell = namedtuple("Cell", "inputs outputs body logic")
 CELLS = {
-    "inv": Cell(["A"], ["Y"], inv_body, lambda v: {"Y": 1 - v["A"]}),
+    "inv": Cell(["A"], ["Y"], lambda: drawn_body("ag_inv_1"), lambda v: {"Y": 1 - v["A"]}),
     "clock": Cell(["A"], ["Y"], inv_body, lambda v: {"Y": 1 - v["A"]}),
-    "nand2": Cell(["A", "B"], ["Y"], nand2_body, lambda v: {"Y": 1 - (v["A"] & v["B"])}),
+    "nand2": Cell(["A", "B"], ["Y"], lambda: drawn_body("ag_nand2_1"),
+                  lambda v: {"Y": 1 - (v["A"] & v["B"])}),
     "nor2": Cell(["A", "B"], ["Y"], nor2_body, lambda v: {"Y": 1 - (v["A"] | v["B"])}),
     "a21oi": Cell(["A1", "A2", "B1"], ["Y"], a21oi_body,
                   lambda v: {"Y": 1 - ((v["A1"] & v["A2"]) | v["B1"])}),
@@ -183,7 +199,8 @@ CELLS = {
                   lambda v: {"Y": 1 - ((v["A1"] | v["A2"]) & v["B1"])}),
     "a22oi": Cell(["A1", "A2", "B1", "B2"], ["Y"], a22oi_body,
                   lambda v: {"Y": 1 - ((v["A1"] & v["A2"]) | (v["B1"] & v["B2"]))}),
-    "xor2": Cell(["A", "B"], ["X"], xor2_body, lambda v: {"X": v["A"] ^ v["B"]}),
+    "xor2": Cell(["A", "B"], ["X"], lambda: drawn_body("ag_xor2_1"),
+                 lambda v: {"X": v["A"] ^ v["B"]}),
     "dfxtp": Cell(["CLK", "D"], ["Q"], lambda: flop_body(False), None),
     "dfxbp": Cell(["CLK", "D"], ["Q", "Q_N"], lambda: flop_body(True), None),
 }
@@ -273,7 +290,7 @@ def subckt(cell, wiring):
     spec = CELLS[cell]
     lines = [f".subckt probe_{cell} " + " ".join(spec.inputs + list(RAILS) + spec.outputs)]
     for name, kind, d, g, s, group in spec.body():
-        w, l, nf = SIZES[cell][group]
+        w, l, nf = group if isinstance(group, tuple) else SIZES[cell][group]
         model, bulk = (NMOS, "VNB") if kind == "n" else (PMOS, "VPB")
         lines.append(fet(name, model, d, g, s, bulk, w, l, nf))
     # Lump each node's wiring to ground
@@ -1062,7 +1079,8 @@ def conditions(results, rule):
         f"drawn yet {rule[0] * 1e15:.3f} fF per gate on an input and "
         f"{rule[1] * 1e15:.3f} fF per device terminal elsewhere; "
         f"{ROUTED_WIRE * 1e15:g} fF of routed wire on each net between cells.",
-        "- Sizes, fingers x finger W/L um: " + "; ".join(
+        "- Sizes of the drawn cells (ag_inv_1, ag_nand2_1, ag_xor2_1): their committed "
+        "CDL, as drawn. Sizes of the others, fingers x finger W/L um: " + "; ".join(
             f"{cell} " + ", ".join(f"{group} {nf}x{w:g}/{l:g}"
                                    for group, (w, l, nf) in groups.items())
             for cell, groups in SIZES.items()) + ".",
