@@ -203,27 +203,27 @@ namespace eval rules {
     }
     derive
 
-    # Part 4: device sizes for speed at ss, as drawn in the schematics: ln
-    # and lp the nfet and pfet gate lengths, wp the width of one pfet
-    # finger; nn and np finger counts (ag_nand2_1: np fingers for each
-    # pfet; ag_xor2_1: np_mid, np_side and np_out for the pfets of its nand2
-    # stages mid, side_a and side_b, and X).  Every nfet finger is
+    # Part 4: device sizes that the sizing study chose, as drawn in the
+    # schematics: ln and lp the nfet and pfet gate lengths, wp the width of
+    # one pfet finger; nn and np finger counts (ag_nand2_1: np fingers for
+    # each pfet; ag_xor2_1: np_mid, np_side and np_out for the pfets of its
+    # nand2 stages mid, side_a and side_b, and X).  Every nfet finger is
     # tpl.nfet_w wide.
     array set R {
-        size.ag_inv_1.ln            0.35
+        size.ag_inv_1.ln            0.42
         size.ag_inv_1.lp            0.15
         size.ag_inv_1.wp            0.55
         size.ag_inv_1.nn            1
-        size.ag_inv_1.np            3
+        size.ag_inv_1.np            4
         size.ag_nand2_1.ln          0.35
         size.ag_nand2_1.lp          0.15
-        size.ag_nand2_1.wp          0.55
-        size.ag_nand2_1.np          2
-        size.ag_xor2_1.ln           0.35
+        size.ag_nand2_1.wp          0.67
+        size.ag_nand2_1.np          3
+        size.ag_xor2_1.ln           0.50
         size.ag_xor2_1.lp           0.15
         size.ag_xor2_1.wp           0.55
-        size.ag_xor2_1.np_mid       1
-        size.ag_xor2_1.np_side      1
-        size.ag_xor2_1.np_out       2
+        size.ag_xor2_1.np_mid       2
+        size.ag_xor2_1.np_side      2
+        size.ag_xor2_1.np_out       3
     }
 }

@@ -38,14 +38,14 @@ C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=Y}
 C {devices/lab_pin.sym} -340 -100 0 0 {name=l6 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP0
 L=0.15
-W=1.65
-nf=3
+W=2.20
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN0
-L=0.35
+L=0.42
 W=0.42
 nf=1
 mult=1

@@ -50,16 +50,16 @@ C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=Y}
 C {devices/lab_pin.sym} -340 -60 0 0 {name=l7 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPA
 L=0.15
-W=1.10
-nf=2
+W=2.01
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPB
 L=0.15
-W=1.10
-nf=2
+W=2.01
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -38,8 +38,8 @@ N 20 -200 60 -200 {lab=VPB}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l11 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPM1
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -54,8 +54,8 @@ N 180 -200 220 -200 {lab=VPB}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l15 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -200 0 0 {name=MPM2
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} -40 0 0 0 {name=l18 sig_type=std_logic lab=B}
 N 20 0 60 0 {lab=VNB}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l19 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNM1
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} -40 160 0 0 {name=l22 sig_type=std_logic lab=A}
 N 20 160 60 160 {lab=VNB}
 C {devices/lab_pin.sym} 60 160 0 1 {name=l23 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MNM2
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -102,8 +102,8 @@ N 420 -200 460 -200 {lab=VPB}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l27 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPSA1
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -118,8 +118,8 @@ N 580 -200 620 -200 {lab=VPB}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l31 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -200 0 0 {name=MPSA2
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 360 0 0 0 {name=l34 sig_type=std_logic lab=mid}
 N 420 0 460 0 {lab=VNB}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l35 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MNSA1
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 360 160 0 0 {name=l38 sig_type=std_logic lab=A}
 N 420 160 460 160 {lab=VNB}
 C {devices/lab_pin.sym} 460 160 0 1 {name=l39 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 160 0 0 {name=MNSA2
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -166,8 +166,8 @@ N 820 -200 860 -200 {lab=VPB}
 C {devices/lab_pin.sym} 860 -200 0 1 {name=l43 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPSB1
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -182,8 +182,8 @@ N 980 -200 1020 -200 {lab=VPB}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l47 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=MPSB2
 L=0.15
-W=0.55
-nf=1
+W=1.10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l50 sig_type=std_logic lab=B}
 N 820 0 860 0 {lab=VNB}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l51 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNSB1
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 760 160 0 0 {name=l54 sig_type=std_logic lab=mid}
 N 820 160 860 160 {lab=VNB}
 C {devices/lab_pin.sym} 860 160 0 1 {name=l55 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 160 0 0 {name=MNSB2
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -230,8 +230,8 @@ N 1220 -200 1260 -200 {lab=VPB}
 C {devices/lab_pin.sym} 1260 -200 0 1 {name=l59 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPX1
 L=0.15
-W=1.10
-nf=2
+W=1.65
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -246,8 +246,8 @@ N 1380 -200 1420 -200 {lab=VPB}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l63 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 -200 0 0 {name=MPX2
 L=0.15
-W=1.10
-nf=2
+W=1.65
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1160 0 0 0 {name=l66 sig_type=std_logic lab=side_a}
 N 1220 0 1260 0 {lab=VNB}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l67 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNX1
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1160 160 0 0 {name=l70 sig_type=std_logic lab=side_b}
 N 1220 160 1260 160 {lab=VNB}
 C {devices/lab_pin.sym} 1260 160 0 1 {name=l71 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 160 0 0 {name=MNX2
-L=0.35
+L=0.50
 W=0.42
 nf=1
 mult=1
