@@ -745,3 +745,30 @@ namespace eval ag {
         m1_v $x [expr {min($y, $yc)}] [expr {max($y, $yc)}]
     }
 }
+
+namespace eval ag {
+    # Join the diffusion contacts at slots of one row in met1: an mcon in
+    # the middle of each, met1 along their common centre height
+    proc m1_join {row slot_list} {
+        if {[llength $slot_list] < 2} { error "ag: a met1 join needs two contacts or more" }
+        set xs {}
+        set yc {}
+        foreach k $slot_list {
+            lassign [contact $row $k] net cx0 cy0 cx1 cy1
+            set y [rules::grid [expr {($cy0 + $cy1) / 2.0}]]
+            if {$yc eq ""} {
+                set yc $y
+                set first $net
+            } elseif {abs($y - $yc) > 1e-9} {
+                error "ag: $row contacts at slots $slot_list are not at one height"
+            } elseif {$net ne $first} {
+                error "ag: a met1 join at $row slots $slot_list joins nets $first and $net"
+            }
+            set x [rules::grid [expr {($cx0 + $cx1) / 2.0}]]
+            via $x $yc
+            lappend xs $x
+        }
+        set h [expr {[rules::get m1.1] / 2.0}]
+        m1_h $yc [rules::grid [expr {[tcl::mathfunc::min {*}$xs] - $h}]] [rules::grid [expr {[tcl::mathfunc::max {*}$xs] + $h}]]
+    }
+}

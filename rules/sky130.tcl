@@ -205,10 +205,10 @@ namespace eval rules {
 
     # Part 4: device sizes that the sizing study chose, as drawn in the
     # schematics: ln and lp the nfet and pfet gate lengths, wp the width of
-    # one pfet finger; nn and np finger counts (ag_nand2_1: np fingers for
-    # each pfet; ag_xor2_1: np_mid, np_side and np_out for the pfets of its
-    # nand2 stages mid, side_a and side_b, and X).  Every nfet finger is
-    # tpl.nfet_w wide.
+    # one pfet finger; nn and np finger counts (ag_nand2_1: nn fingers for
+    # each nfet, np for each pfet; ag_xor2_1: np_mid, np_side and np_out for
+    # the pfets of its nand2 stages mid, side_a and side_b, and X).  Every
+    # nfet finger is tpl.nfet_w wide.
     array set R {
         size.ag_inv_1.ln            0.42
         size.ag_inv_1.lp            0.15
@@ -218,6 +218,7 @@ namespace eval rules {
         size.ag_nand2_1.ln          0.35
         size.ag_nand2_1.lp          0.15
         size.ag_nand2_1.wp          0.67
+        size.ag_nand2_1.nn          2
         size.ag_nand2_1.np          3
         size.ag_xor2_1.ln           0.50
         size.ag_xor2_1.lp           0.15

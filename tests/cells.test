@@ -101,6 +101,7 @@ foreach {cell key value range} {
     ag_inv_1   np      5 1..4
     ag_inv_1   nn      0 1..2
     ag_nand2_1 np      4 1..3
+    ag_nand2_1 nn      3 1..2
     ag_xor2_1  np_out  0 1..3
     ag_xor2_1  np_side 1.5 1..3
 } {
@@ -117,8 +118,10 @@ foreach {cell sizes} {
     ag_inv_1   {nn 1 np 4}
     ag_inv_1   {nn 2 np 1}
     ag_inv_1   {nn 2 np 4}
-    ag_nand2_1 {np 1}
-    ag_nand2_1 {np 3}
+    ag_nand2_1 {nn 1 np 1}
+    ag_nand2_1 {nn 1 np 3}
+    ag_nand2_1 {nn 2 np 1}
+    ag_nand2_1 {nn 2 np 3}
     ag_xor2_1  {np_mid 1 np_side 1 np_out 1}
     ag_xor2_1  {np_mid 3 np_side 1 np_out 1}
     ag_xor2_1  {np_mid 1 np_side 3 np_out 1}

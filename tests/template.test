@@ -498,4 +498,40 @@ test template-12.2 {a refused finger count names the key, its value and the rang
     set msg
 } -result {ag: size.test.np = 5 is outside 1..4, the finger counts this cell script draws}
 
+# --- met1 joins of diffusion contacts ----------------------------------------
+
+proc two_rows {wp0 wp1} {
+    ag::rows [list [list 0.15 A 0.15 A $wp0] [list 0.15 A 0.15 A $wp1]] \
+        {c:VGND c:Y c:VGND} {c:VPWR c:Y c:VPWR}
+}
+
+test template-13.1 {a met1 join of one contact is refused} -setup {fresh 5} -body {
+    two_rows 0.42 0.42
+    ag::m1_join n {0}
+} -returnCodes error -match glob -result {*needs two contacts or more*}
+
+test template-13.2 {a met1 join of contacts on two nets is refused, in both orders} -setup {fresh 5} -body {
+    two_rows 0.42 0.42
+    list [catch {ag::m1_join n {0 1}} a] $a [catch {ag::m1_join n {1 2}} b] $b
+} -result {1 {ag: a met1 join at n slots 0 1 joins nets VGND and Y} 1 {ag: a met1 join at n slots 1 2 joins nets Y and VGND}}
+
+test template-13.3 {a met1 join of p contacts on pfets 0.42 and 0.55 um wide is refused, in both orders} -setup {fresh 5} -body {
+    two_rows 0.42 0.55
+    list [catch {ag::m1_join p {0 2}} a] [catch {ag::m1_join p {2 0}} b] $b
+} -result {1 1 {ag: p contacts at slots 2 0 are not at one height}}
+
+test template-13.4 {a met1 join of two n contacts: an mcon on each, met1 m1.1 wide between their centres} -setup {fresh 5} -body {
+    two_rows 0.42 0.42
+    set rail_mcons [llength [magicstub::painted viali]]
+    ag::m1_join n {0 2}
+    set x0 [ag::contact_centre n 0]
+    set x2 [ag::contact_centre n 2]
+    lassign [ag::contact n 0] net cx0 cy0 cx1 cy1
+    set yc [expr {($cy0 + $cy1) / 2.0}]
+    set h [expr {[rules::get m1.1] / 2.0}]
+    set strip [list [ag::u [expr {$x0 - $h}]] [ag::u [rules::grid [expr {$yc - $h}]]] \
+                   [ag::u [expr {$x2 + $h}]] [ag::u [rules::grid [expr {$yc + $h}]]]]
+    list [expr {[llength [magicstub::painted viali]] - $rail_mcons}] [expr {$strip in [magicstub::painted metal1]}]
+} -result {2 1}
+
 agtest::finish

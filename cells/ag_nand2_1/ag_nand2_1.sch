@@ -68,16 +68,16 @@ C {devices/lab_pin.sym} 300 -170 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 300 -40 0 1 {name=l9 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MNA
 L=0.35
-W=0.42
-nf=1
+W=0.84
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MNB
 L=0.35
-W=0.42
-nf=1
+W=0.84
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

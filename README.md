@@ -11,7 +11,7 @@ drawn in 2.72 um rows on the kit's `unithd` site so that they abut the kit's tap
 | cell | function | sites | kit cell it stands beside |
 |---|---|---|---|
 | `ag_inv_1` | Y = !A | 6 | `sky130_fd_sc_hd__inv_1` (3 sites) |
-| `ag_nand2_1` | Y = !(A & B) | 8 | `sky130_fd_sc_hd__nand2_1` (3 sites) |
+| `ag_nand2_1` | Y = !(A & B) | 9 | `sky130_fd_sc_hd__nand2_1` (3 sites) |
 | `ag_xor2_1` | X = A ^ B, as four nand2 | 26 | `sky130_fd_sc_hd__xor2_1` (7 sites) |
 
 Each cell has the kit's ports in the kit's order: inputs, `VGND VNB VPB VPWR`, output. The rest of the
