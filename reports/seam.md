@@ -1,7 +1,8 @@
 # Seam study: ag_ cells in mirrored rows beside the kit's cells
 
-All figures below were printed by `make seam` at commit 3253f7a (the cells
-sized for speed at ss); its run time there was 170 s on 8 cores. That target runs
+All figures below were printed by `make seam` at commit d3bba03 (the cells
+at the sizing study's chosen sizes, ag_nand2_1 with two nfet fingers a
+series device); its run time there was 127 s on 8 cores. That target runs
 `$(PYTHON_EXE) studies/seam/seam.py` and also writes the figures to
 build/seam/summary.json, which is never committed. Tools: KLayout 0.30.8 in batch mode (Python module 0.30.12), the
 kit's deck release 2024.2.11_01.09 with FEOL and BEOL on, and Magic 8.3.629
@@ -56,7 +57,7 @@ rule table.
 | lvtn.3a | 0.18 | 0.425 | LVTN to a kit nfet gate across VGND (0.515 with tap and fill) |
 | lvtn.4b | 0.18 | 0.180 | ag_ nfet gate in its own LVTN (drawn to the limit) |
 | lvtn.9 | 0.38 | 0.382 | ag_ LVTN corner to the HVTP of a kit neighbour in the same row |
-| hvtp.4 | 0.18 | 0.305 | ag_ pfet gate below its own HVTP band (0.55 um pfet fingers; a 0.675 um pfet would sit exactly at the limit) |
+| hvtp.4 | 0.18 | 0.185 | ag_ pfet gate below its own HVTP band (ag_nand2_1's 0.67 um pfet fingers; a 0.675 um pfet would sit exactly at the limit) |
 | licon.15 | 0.1 | 0.100 | ag_ gate contacts in their NPC band (drawn to the limit: the template's high row, tpl.row_high_y0), and the kit's own poly contacts alike |
 
 (d) judges every poly contact in the arrays, the kit's (decap_3, dfrtp_2,
