@@ -23,7 +23,9 @@ TEMP = 25
 PERIOD = 2000e-9           # the accumulator's clock at ss (architecture section 8)
 LEDGER = 1800e-9           # the ledger's target, 10 % left for extraction
 ROUTED_WIRE = 1e-15        # each net between cells, lumped at its driver
-CLOCK_PINS = 9             # the flops on the probe's one clock driver
+# The clock pins of the block on its one clock driver: nine input flops (in
+# and clr), eight accumulator flops and the carry out's ag_tdl_1
+CLOCK_PINS = 18
 GROWTH = 0.10              # setup: CLK-to-Q grown by at most 10 %
 STEPS = 8                  # bisection steps of the setup search
 DECIDED = (0.1, 0.9)       # a logic value lies below 10 % or above 90 % of VDD
