@@ -16,7 +16,7 @@ BUILT_VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devices.tcl layout/write.tcl
 
-.PHONY: all cells views update signoff test sizing seam clean
+.PHONY: all cells views update signoff test sizing sizing-extracted seam clean
 .DELETE_ON_ERROR:
 
 # Build every view and sign off
@@ -60,8 +60,13 @@ signoff: cells views
 test:
 	tclsh tests/all.tcl
 
-sizing:
+# Extract the drawn cells and run the sizing study (about 20 CPU-minutes)
+sizing: cells
 	bash benches/sizing/run.sh
+
+# Put the drawn cells' extracted netlists through the sizing bench
+sizing-extracted: cells
+	bash benches/sizing/run.sh extracted
 
 seam: cells
 	$(PYTHON_EXE) studies/seam/seam.py

@@ -1,29 +1,26 @@
-#!/usr/bin/env python3
-"""Transistor sizing study for ag_inv_1, ag_nand2_1 and ag_xor2_1 at 0.5 V.
+"""Sizing study at 0.5 V
 
-For every cell and corner (tt, ss) ngspice decks of a few candidates each
-hold one FO4 chain per candidate sizing and per input arc:
+Usage ($PDK_ROOT set, ngspice on PATH; `make sizing` runs `study`,
+`make sizing-extracted` runs `extracted build/extracted`):
 
-    ideal ramp -> pre-driver copy -> driver copy (+3 dummy copies)
-               -> DUT -> 4 load copies (FO4)
+  $PYTHON_EXE benches/sizing/sizing.py study [--build DIR] [--netlists DIR]
+  $PYTHON_EXE benches/sizing/sizing.py extracted NETLISTS [--build DIR] [--lef DIR] [--cells ...]
+  $PYTHON_EXE benches/sizing/sizing.py check [NETLISTS] [--build DIR] [--corner C]
 
-The non-switching inputs sit at their non-controlling value (for xor2 both
-values, so each input has an inverting and a non-inverting arc).  The delay
-is 50 % of VDD at the DUT input to 50 % of VDD at the DUT output; the worst
-rise over all arcs and the worst fall over all arcs are compared.
-
-A candidate is accepted when its worst-arc rise/fall ratio at tt is within
-1.25 (larger over smaller), its output reaches rail to rail (above 0.95 VDD
-and below 0.05 VDD at the end of each half period) at tt and at ss, and the
-maximum time step is at most 1/20 of its fastest DUT input slew (10-90 %).  The
-accepted candidate with the fewest fingers wins; ties go to the smallest
-worst-arc tt delay.  The winners are then simulated again alone, one deck
-per cell and corner, and those runs give the reported figures.
-
-One ngspice process per run, each in its own folder under build/sizing/.
+`study` sweeps the candidates of ag_inv_1, ag_nand2_1 and three xor2
+topologies at schematic level, with the wiring of the drawn cells'
+extraction in NETLISTS (default build/extracted), and picks per cell the
+least worst-arc delay at ss under FO4 and a 1 fF wire; then it checks the
+chosen ag_inv_1 with second simulations.  `extracted` puts a folder of
+extracted netlists (CELL.spice, beside CELL.lef or with --lef) through the
+same bench, then checks its ag_inv_1.  `check` alone takes ag_inv_1 from
+NETLISTS, or from the committed CDL without wiring.  Each ngspice run has a
+folder of its own under --build; the report goes to stdout and to
+--build/summary.md (study) or MODE.md.
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -33,20 +30,36 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 VDD = 0.5
-CORNERS = ("tt", "ss")
 TEMP = 25
-# Fixed stimulus timing per cell and corner (CELLS below): the input of the
-# chain rises at T0 and falls at T0 + half; the run stops at T0 + 2*half.
-# The maximum time step is at most 1/20 of the fastest DUT input slew
-# (checked for every candidate that passes).
-T0 = 0.5e-6
-TRAMP = 20e-9             # ramp of the ideal source (reshaped by 2 stages)
-RAIL_FRAC = 0.05          # rail to rail: within 5 % of VDD of each rail
-BALANCE = 1.25            # worst-arc rise/fall ratio limit at tt
+CORNERS = ("ss", "tt")
+FANOUTS = (4, 2)
+WIRE = 1e-15              # routed wire on each driven output (architecture section 9)
+RAIL = 0.05               # settled within 5 % of VDD of each rail
+RATIO = 1.25              # worst rise over worst fall, or the inverse, at ss FO4
+NEAR = 0.05               # area decides among delays within 5 % of the least
+STEPS = 20                # maximum time step at most 1/20 of the fastest input slew
+JOBS = 3                  # ngspice runs at once (the machine is shared)
+TRAMP = 20e-9             # ramp of the ideal source before the two shaping copies
+STRETCH = 4               # time scale of the second run of a cell that has not settled
+SITE = 0.46               # unithd site width, um
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# Solve with KLU: a sweep deck has over 10,000 equations, where ngspice's
+# default solver spends most of its time factoring (same figures, ten times faster)
+OPTIONS = ".options klu tnom=25 reltol=1e-3 abstol=1e-15 vntol=1e-7 method=gear"
 
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8"
-WN = 0.42                 # the only nfet_01v8_lvt finger width of the template
+WN = 0.42                 # the nfet_01v8_lvt finger of the template
+LP = 0.15                 # every pfet at minimum length: pfet_01v8 loses fast with L
+
+# Limits of the second simulations
+CIN_TOLERANCE = 0.10      # transient charge against AC integrated over the swing
+STEP_TOLERANCE = 0.02     # FO4 delay against a run at a quarter of the time step
+ENERGY_RANGE = (1.0, 1.35)  # measured energy over C x VDD^2 / 2 of the measured capacitances
+
+
+class StudyError(Exception):
+    """A fault that fails the run: a missing or garbled input, a failed run."""
 
 
 def fet(name, model, d, g, s, b, w_finger, l, nf):
@@ -64,399 +77,1115 @@ def fet(name, model, d, g, s, b, w_finger, l, nf):
             f"nrd={0.29 / w:.5g} nrs={0.29 / w:.5g} sa=0 sb=0 sd=0")
 
 
+# ---------------------------------------------------------------- wiring
+
+def read_wiring(path):
+    """Per net of an extracted netlist, the sum of the Cw lines touching it (F)."""
+    if not os.path.isfile(path):
+        raise StudyError(f"{path}: missing (`signoff extract signoff/ag.toml CELL` writes it)")
+    total = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            fields = line.split()
+            if not fields or not fields[0].lower().startswith("cw"):
+                continue
+            try:
+                if len(fields) != 4 or fields[1] == fields[2]:
+                    raise ValueError
+                value = float(fields[3])
+                if not math.isfinite(value) or value < 0:
+                    raise ValueError
+            except ValueError:
+                raise StudyError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            for net in fields[1:3]:
+                total[net] = total.get(net, 0.0) + value
+    if not total:
+        raise StudyError(f"{path}: no Cw line")
+    return total
+
+
+def net_wiring(total, nets, source):
+    """The wiring of each of NETS from TOTAL; a net without a counterpart fails."""
+    missing = [n for n in nets if n not in total]
+    if missing:
+        raise StudyError(f"{source}: no extracted counterpart of net " + ", ".join(missing))
+    return {n: total[n] for n in nets}
+
+
+# Keep ag_xor2_1 as drawn at commit 5dafbef (nor2 into a21oi): per net, the
+# sum of the Cw lines of `signoff extract signoff/ag.toml ag_xor2_1` at that
+# commit, in F.  The cell is being redrawn, so its extraction will no longer
+# describe this topology.
+OLD_XOR2_WIRING = {"A": 1.1384e-15, "B": 1.5177e-15, "X": 3.5478e-16, "inor": 7.486e-16,
+                   "pa": 5.0113e-16, "pn": 2.997e-17, "nx": 3.713e-17}
+
+
 # ---------------------------------------------------------------- cells
-# Each cell: ports (kit order), output pin, fingers(p), subckt body(p),
-# arcs: (label, switching pin, {other pin: static value}, inverting)
 
-def inv_body(p):
-    return [
-        fet("MN", NMOS, "Y", "A", "VGND", "VNB", WN, p["ln"], p["nn"]),
-        fet("MP", PMOS, "Y", "A", "VPWR", "VPB", p["wp"], p["lp"], p["np"]),
-    ]
-
-
-def nand2_body(p):
-    return [
-        fet("MNA", NMOS, "Y", "A", "n1", "VNB", WN, p["ln"], p["nn"]),
-        fet("MNB", NMOS, "n1", "B", "VGND", "VNB", WN, p["ln"], p["nn"]),
-        fet("MPA", PMOS, "Y", "A", "VPWR", "VPB", p["wp"], p["lp"], p["np"]),
-        fet("MPB", PMOS, "Y", "B", "VPWR", "VPB", p["wp"], p["lp"], p["np"]),
-    ]
-
-
-def xor2_body(p):
-    return [
-        # nor2 of A, B -> inor; series pfets VPWR -B- pn -A- inor, the order
-        # of cells/ag_xor2_1/ag_xor2_1.sch and of the layout
-        fet("MP0", PMOS, "pn", "B", "VPWR", "VPB", p["wpn"], p["lp"], p["npn"]),
-        fet("MP1", PMOS, "inor", "A", "pn", "VPB", p["wpn"], p["lp"], p["npn"]),
-        fet("MN0", NMOS, "inor", "A", "VGND", "VNB", WN, p["lnn"], 1),
-        fet("MN1", NMOS, "inor", "B", "VGND", "VNB", WN, p["lnn"], 1),
-        # a21oi: X = !((A & B) | inor)
-        fet("MP2", PMOS, "pa", "A", "VPWR", "VPB", p["wpo"], p["lp"], p["npo"]),
-        fet("MP3", PMOS, "pa", "B", "VPWR", "VPB", p["wpo"], p["lp"], p["npo"]),
-        fet("MP4", PMOS, "X", "inor", "pa", "VPB", p["wpo"], p["lp"], p["npo"]),
-        fet("MN2", NMOS, "X", "A", "nx", "VNB", WN, p["lno"], 1),
-        fet("MN3", NMOS, "nx", "B", "VGND", "VNB", WN, p["lno"], 1),
-        fet("MN4", NMOS, "X", "inor", "VGND", "VNB", WN, p["lno"], 1),
-    ]
+class Arc:
+    def __init__(self, label, pin, static, inverting):
+        self.label, self.pin, self.static, self.inverting = label, pin, static, inverting
 
 
 CELLS = {
-    "ag_inv_1": {
-        "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-        "out": "Y",
-        "body": inv_body,
-        "fingers": lambda p: p["nn"] + p["np"],
-        "arcs": [("A", "A", {}, True)],
-        "half": {"tt": 1e-6, "ss": 2.5e-6},
-        "maxstep": {"tt": 0.8e-9, "ss": 2.5e-9},
-        "chunk": 20,
-    },
-    "ag_nand2_1": {
-        "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
-        "out": "Y",
-        "body": nand2_body,
-        "fingers": lambda p: 2 * p["nn"] + 2 * p["np"],
-        "arcs": [("A", "A", {"B": 1}, True), ("B", "B", {"A": 1}, True)],
-        "half": {"tt": 1e-6, "ss": 3e-6},
-        "maxstep": {"tt": 1e-9, "ss": 3e-9},
-        "chunk": 13,
-    },
-    "ag_xor2_1": {
-        "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"],
-        "out": "X",
-        "body": xor2_body,
-        "fingers": lambda p: 2 * p["npn"] + 3 * p["npo"] + 5,
-        "arcs": [("A, B=0", "A", {"B": 0}, False), ("A, B=1", "A", {"B": 1}, True),
-                 ("B, A=0", "B", {"A": 0}, False), ("B, A=1", "B", {"A": 1}, True)],
-        "half": {"tt": 2.5e-6, "ss": 8e-6},
-        "maxstep": {"tt": 2.5e-9, "ss": 10e-9},
-        "chunk": 4,
-    },
+    "ag_inv_1": dict(ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"], out="Y",
+                     arcs=[Arc("A", "A", {}, True)]),
+    "ag_nand2_1": dict(ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], out="Y",
+                       arcs=[Arc("A", "A", {"B": 1}, True), Arc("B", "B", {"A": 1}, True)]),
+    "ag_xor2_1": dict(ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"], out="X",
+                      arcs=[Arc("A, B=0", "A", {"B": 0}, False),
+                            Arc("A, B=1", "A", {"B": 1}, True),
+                            Arc("B, A=0", "B", {"A": 0}, False),
+                            Arc("B, A=1", "B", {"A": 1}, True)]),
 }
 
 
-def candidates(cell):
-    """Candidate sizings tried per cell (all pfets at L = 0.15 unless noted)."""
-    c = []
-    if cell == "ag_inv_1":
-        for ln in (0.15, 0.18, 0.25):
-            for np_ in (1, 2):
-                for wp in (0.42, 0.55, 0.67):
-                    c.append(dict(ln=ln, nn=1, wp=wp, lp=0.15, np=np_))
-        # a longer pfet L, to show why the pfet stays at minimum length
-        c.append(dict(ln=0.15, nn=1, wp=0.67, lp=0.18, np=2))
-    elif cell == "ag_nand2_1":
-        for ln in (0.15, 0.18, 0.2, 0.25):
-            for wp in (0.42, 0.55):
-                c.append(dict(ln=ln, nn=1, wp=wp, lp=0.15, np=1))
-            c.append(dict(ln=ln, nn=1, wp=0.42, lp=0.15, np=2))
-        # a longer nfet L, to show that the stack stops gaining past 0.25
-        c.append(dict(ln=0.35, nn=1, wp=0.42, lp=0.15, np=1))
-    elif cell == "ag_xor2_1":
-        # lnn: nor2 nfets, lno: a21oi nfets; wpn/npn: nor2 pfets, wpo/npo: a21oi pfets
-        for lnn, lno, wpn, npn, wpo, npo in (
-                (0.15, 0.15, 0.42, 1, 0.42, 1),
-                (0.15, 0.15, 0.67, 1, 0.67, 1),
-                (0.15, 0.15, 0.42, 1, 0.67, 1),
-                (0.20, 0.15, 0.67, 1, 0.67, 1),
-                (0.15, 0.20, 0.67, 1, 0.67, 1),
-                (0.15, 0.15, 0.67, 2, 0.67, 1)):
-            c.append(dict(lnn=lnn, lno=lno, lp=0.15, wpn=wpn, npn=npn, wpo=wpo, npo=npo))
-    return c
+def inputs(cell):
+    return [q for q in CELLS[cell]["ports"] if q not in SUPPLIES and q != CELLS[cell]["out"]]
 
 
-def label(cell, p):
-    if cell == "ag_xor2_1":
-        return (f"n L {p['lnn']:.2f}/{p['lno']:.2f}; p nor {p['npn']}x{p['wpn']:.2f}, "
-                f"p oi {p['npo']}x{p['wpo']:.2f}")
-    s = f"n 1x0.42/{p['ln']:.2f}; p {p['np']}x{p['wp']:.2f}/{p['lp']:.2f}"
-    return s
+def inv_body(p):
+    return [fet("MN", NMOS, "Y", "A", "VGND", "VNB", WN, p["ln"], p["nn"]),
+            fet("MP", PMOS, "Y", "A", "VPWR", "VPB", p["wp"], LP, p["np"])]
 
 
-# ---------------------------------------------------------------- decks
-
-def subckt(cell, tag, p):
-    c = CELLS[cell]
-    lines = [f".subckt {cell}_{tag} " + " ".join(c["ports"])]
-    lines += c["body"](p)
-    lines.append(".ends")
-    return lines
+def nand2_body(p):
+    # Stack A next to the output and B next to VGND, as drawn
+    return [fet("MNA", NMOS, "Y", "A", "n1", "VNB", WN, p["ln"], p["nn"]),
+            fet("MNB", NMOS, "n1", "B", "VGND", "VNB", WN, p["ln"], p["nn"]),
+            fet("MPA", PMOS, "Y", "A", "VPWR", "VPB", p["wp"], LP, p["np"]),
+            fet("MPB", PMOS, "Y", "B", "VPWR", "VPB", p["wp"], LP, p["np"])]
 
 
-def inst(name, cell, tag, conn):
-    ports = CELLS[cell]["ports"]
-    return f"X{name} " + " ".join(conn[q] for q in ports) + f" {cell}_{tag}"
-
-
-def chain(cell, tag, ai, arc, corner):
-    """FO4 chain for one arc of one candidate; returns netlist and measures."""
-    alabel, pin, static, inverting = arc
-    out = CELLS[cell]["out"]
-    k = f"{tag}a{ai}"
-    half = CELLS[cell]["half"][corner]
-    tstop = T0 + 2 * half
-    n = [f"{k}n{i}" for i in range(4)]     # n0 source, n1 pre, n2 DUT in, n3 DUT out
-    lines = [f"V{k}src {n[0]} 0 PWL(0 0 {T0:.4g} 0 {T0 + TRAMP:.4g} {VDD} "
-             f"{T0 + half:.4g} {VDD} {T0 + half + TRAMP:.4g} 0)"]
-
-    def conn(inp, outp, vpwr="vdd"):
-        d = {"VGND": "0", "VNB": "0", "VPB": vpwr, "VPWR": vpwr, out: outp, pin: inp}
-        for q, v in static.items():
-            d[q] = vpwr if v else "0"
-        return d
-
-    lines.append(inst(f"{k}pre", cell, tag, conn(n[0], n[1])))
-    lines.append(inst(f"{k}drv", cell, tag, conn(n[1], n[2])))
-    for j in range(3):
-        lines.append(inst(f"{k}dm{j}", cell, tag, conn(n[2], f"{k}dm{j}o")))
-    lines.append(inst(f"{k}dut", cell, tag, conn(n[2], n[3])))
-    for j in range(4):
-        lines.append(inst(f"{k}ld{j}", cell, tag, conn(n[3], f"{k}ld{j}o")))
-    # the DUT input rises first (two copies ahead: parity of the arc squared)
-    inr, inf = "rise", "fall"
-    outr_trig = inf if inverting else inr       # input edge that makes the output rise
-    outf_trig = inr if inverting else inf
-    vh, vl, vhi = VDD / 2, 0.1 * VDD, 0.9 * VDD
-    m = [
-        f".meas tran {k}_tr trig v({n[2]}) val={vh} {outr_trig}=1 targ v({n[3]}) val={vh} rise=1",
-        f".meas tran {k}_tf trig v({n[2]}) val={vh} {outf_trig}=1 targ v({n[3]}) val={vh} fall=1",
-        f".meas tran {k}_sir trig v({n[2]}) val={vl} rise=1 targ v({n[2]}) val={vhi} rise=1",
-        f".meas tran {k}_sif trig v({n[2]}) val={vhi} fall=1 targ v({n[2]}) val={vl} fall=1",
-        f".meas tran {k}_sor trig v({n[3]}) val={vl} rise=1 targ v({n[3]}) val={vhi} rise=1",
-        f".meas tran {k}_sof trig v({n[3]}) val={vhi} fall=1 targ v({n[3]}) val={vl} fall=1",
-        f".meas tran {k}_v1 find v({n[3]}) at={T0 + half - 10e-9:.6g}",
-        f".meas tran {k}_v2 find v({n[3]}) at={tstop - 10e-9:.6g}",
+def nor2_a21oi_body(p):
+    return [
+        # Pull inor up through VPWR -B- pn -A- inor, as drawn
+        fet("MP0", PMOS, "pn", "B", "VPWR", "VPB", p["wp"], LP, p["np_nor"]),
+        fet("MP1", PMOS, "inor", "A", "pn", "VPB", p["wp"], LP, p["np_nor"]),
+        fet("MN0", NMOS, "inor", "A", "VGND", "VNB", WN, p["ln"], 1),
+        fet("MN1", NMOS, "inor", "B", "VGND", "VNB", WN, p["ln"], 1),
+        # Make X = !((A & B) | inor)
+        fet("MP2", PMOS, "pa", "A", "VPWR", "VPB", p["wp"], LP, p["np_oi"]),
+        fet("MP3", PMOS, "pa", "B", "VPWR", "VPB", p["wp"], LP, p["np_oi"]),
+        fet("MP4", PMOS, "X", "inor", "pa", "VPB", p["wp"], LP, p["np_oi"]),
+        fet("MN2", NMOS, "X", "A", "nx", "VNB", WN, p["ln"], 1),
+        fet("MN3", NMOS, "nx", "B", "VGND", "VNB", WN, p["ln"], 1),
+        fet("MN4", NMOS, "X", "inor", "VGND", "VNB", WN, p["ln"], 1),
     ]
+
+
+def nand2_stage(tag, near, far, out, p, np_):
+    """A nand2 gate: NEAR gates the nfet at the output, FAR the one at VGND."""
+    return [fet(f"MN{tag}n", NMOS, out, near, f"s_{tag}", "VNB", WN, p["ln"], 1),
+            fet(f"MN{tag}f", NMOS, f"s_{tag}", far, "VGND", "VNB", WN, p["ln"], 1),
+            fet(f"MP{tag}n", PMOS, out, near, "VPWR", "VPB", p["wp"], LP, np_),
+            fet(f"MP{tag}f", PMOS, out, far, "VPWR", "VPB", p["wp"], LP, np_)]
+
+
+def nand4_body(p):
+    # Put the later input (mid, then the sides) next to each output
+    return (nand2_stage("mid", "A", "B", "mid", p, p["np_mid"])
+            + nand2_stage("sa", "mid", "A", "side_a", p, p["np_side"])
+            + nand2_stage("sb", "mid", "B", "side_b", p, p["np_side"])
+            + nand2_stage("x", "side_a", "side_b", "X", p, p["np_out"]))
+
+
+def pass_body(p):
+    return [
+        # Invert A and B
+        fet("MNia", NMOS, "Ab", "A", "VGND", "VNB", WN, p["ln"], 1),
+        fet("MPia", PMOS, "Ab", "A", "VPWR", "VPB", p["wp"], LP, p["np_in"]),
+        fet("MNib", NMOS, "Bb", "B", "VGND", "VNB", WN, p["ln"], 1),
+        fet("MPib", PMOS, "Bb", "B", "VPWR", "VPB", p["wp"], LP, p["np_in"]),
+        # Pass B to Z when A = 1 and Bb when A = 0: Z = !(A ^ B)
+        fet("MNt1", NMOS, "Z", "A", "B", "VNB", WN, p["ln"], 1),
+        fet("MPt1", PMOS, "Z", "Ab", "B", "VPB", p["wp"], LP, p["np_pass"]),
+        fet("MNt2", NMOS, "Z", "Ab", "Bb", "VNB", WN, p["ln"], 1),
+        fet("MPt2", PMOS, "Z", "A", "Bb", "VPB", p["wp"], LP, p["np_pass"]),
+        # Restore Z into X
+        fet("MNo", NMOS, "X", "Z", "VGND", "VNB", WN, p["ln"], p["nn_out"]),
+        fet("MPo", PMOS, "X", "Z", "VPWR", "VPB", p["wp"], LP, p["np_out"]),
+    ]
+
+
+def grid(**axes):
+    """Every combination of the axes' values."""
+    out = [{}]
+    for key, values in axes.items():
+        out = [dict(c, **{key: v}) for c in out for v in values]
+    return out
+
+
+def fingers(n, w, l):
+    return f"{n}x{w:.2f}/{l:.2f}"
+
+
+class Topology:
+    """One circuit of a cell: body, inner nets, poly columns, candidates,
+    wiring source ("extracted", "old" = OLD_XOR2_WIRING, or "estimate") and
+    per corner the bench's half period and maximum time step (s)."""
+
+    def __init__(self, name, cell, body, inner, columns, label, candidates, wiring, timing):
+        self.name, self.cell, self.body, self.inner = name, cell, body, inner
+        self.columns, self.label, self.candidates = columns, label, candidates
+        self.wiring, self.timing = wiring, timing
+        self.nets = inputs(cell) + [CELLS[cell]["out"]] + inner
+
+
+TOPOLOGIES = [
+    Topology("inv", "ag_inv_1", inv_body, [],
+             lambda p: max(p["nn"], p["np"]),
+             lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
+             grid(ln=(0.25, 0.30, 0.35, 0.42, 0.50), nn=(1, 2), np=(1, 2, 3, 4), wp=(0.55, 0.67)),
+             "extracted", {"ss": (800e-9, 1.2e-9), "tt": (350e-9, 0.6e-9)}),
+    Topology("nand2", "ag_nand2_1", nand2_body, ["n1"],
+             lambda p: 2 * max(p["nn"], p["np"]),
+             lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
+             grid(ln=(0.25, 0.35, 0.50), nn=(1, 2), np=(1, 2, 3), wp=(0.55, 0.67)),
+             "extracted", {"ss": (1000e-9, 1.9e-9), "tt": (400e-9, 0.9e-9)}),
+    Topology("nor2+a21oi", "ag_xor2_1", nor2_a21oi_body, ["inor", "pn", "pa", "nx"],
+             lambda p: 2 * p["np_nor"] + 3 * p["np_oi"],
+             lambda p: f"nor2+a21oi: n L {p['ln']:.2f}; p nor {p['np_nor']}, oi {p['np_oi']}",
+             [dict(ln=0.25, wp=0.67, np_nor=4, np_oi=3)],
+             "old", {"ss": (3000e-9, 3.5e-9), "tt": (1000e-9, 1.5e-9)}),
+    Topology("4 nand2", "ag_xor2_1", nand4_body,
+             ["mid", "side_a", "side_b", "s_mid", "s_sa", "s_sb", "s_x"],
+             lambda p: 2 * (p["np_mid"] + 2 * p["np_side"] + p["np_out"]),
+             lambda p: (f"4 nand2: n L {p['ln']:.2f}; p mid {p['np_mid']}, "
+                        f"side {p['np_side']}, out {p['np_out']}"),
+             [dict(ln=0.50, wp=0.67, np_mid=a, np_side=b, np_out=c)
+              for a, b, c in ((2, 2, 2), (2, 2, 3), (3, 2, 4))],
+             "estimate", {"ss": (2000e-9, 4.3e-9), "tt": (800e-9, 2e-9)}),
+    Topology("pass gates", "ag_xor2_1", pass_body, ["Ab", "Bb", "Z"],
+             lambda p: 2 * p["np_in"] + 2 * p["np_pass"] + max(p["nn_out"], p["np_out"]),
+             lambda p: (f"pass gates: n L {p['ln']:.2f}, out {p['nn_out']}; p in {p['np_in']}, "
+                        f"pass {p['np_pass']}, out {p['np_out']}"),
+             [dict(ln=0.35, wp=0.67, np_in=3, np_pass=b, np_out=4, nn_out=d)
+              for b, d in ((2, 2), (3, 1))],
+             "estimate", {"ss": (1800e-9, 1.8e-9), "tt": (700e-9, 0.85e-9)}),
+]
+
+
+def topology(name):
+    for t in TOPOLOGIES:
+        if t.name == name:
+            return t
+    raise KeyError(name)
+
+
+def cell_timing(cell):
+    """A drawn cell's first bench: the longest half period and the coarsest step of its
+    topologies."""
+    ts = [t.timing for t in TOPOLOGIES if t.cell == cell]
+    return {c: (max(x[c][0] for x in ts), max(x[c][1] for x in ts)) for c in CORNERS}
+
+
+def study_wiring(netlists):
+    """Per topology, the wiring capacitance of each signal net; and the estimates."""
+    drawn = {}
+    for t in TOPOLOGIES:
+        if t.wiring == "extracted":
+            path = os.path.join(netlists, t.cell + ".spice")
+            drawn[t.name] = net_wiring(read_wiring(path), t.nets, path)
+        elif t.wiring == "old":
+            drawn[t.name] = net_wiring(OLD_XOR2_WIRING, t.nets, "OLD_XOR2_WIRING")
+    # Estimate an undrawn topology's input pins, output and inner nets, each
+    # the mean of the drawn cells' nets of that kind
+    kinds = {"input": [], "output": [], "inner": []}
+    for name, wiring in drawn.items():
+        t = topology(name)
+        for net, c in wiring.items():
+            kinds[kind(t, net)].append(c)
+    mean = {k: sum(v) / len(v) for k, v in kinds.items()}
+    result = dict(drawn)
+    for t in TOPOLOGIES:
+        if t.wiring == "estimate":
+            result[t.name] = {n: mean[kind(t, n)] for n in t.nets}
+    return result, mean
+
+
+def kind(t, net):
+    return ("output" if net == CELLS[t.cell]["out"] else "inner" if net in t.inner
+            else "input")
+
+
+# ---------------------------------------------------------------- benches
+
+class Dut:
+    """The cell under test: a subckt name with its ports, and its text."""
+
+    def __init__(self, cell, subckt, ports, text):
+        self.cell, self.subckt, self.ports, self.text = cell, subckt, ports, text
+
+
+def schematic_dut(t, p, wiring, tag):
+    """A candidate as a subckt, each signal net's wiring lumped to VGND."""
+    name = f"{t.cell}_{tag}"
+    lines = [f".subckt {name} " + " ".join(CELLS[t.cell]["ports"])] + t.body(p)
+    lines += [f"Cwire_{net} {net} VGND {c:.5g}" for net, c in wiring.items()]
+    return Dut(t.cell, name, CELLS[t.cell]["ports"], lines + [".ends"])
+
+
+def extracted_dut(cell, path):
+    """A drawn cell's extracted netlist, included as it is."""
+    if not os.path.isfile(path):
+        raise StudyError(f"{path}: missing (`signoff extract signoff/ag.toml {cell}` writes it)")
+    with open(path) as f:
+        for line in f:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                if len(fields) < 2 or fields[1] != cell:
+                    raise StudyError(f"{path}: '{line.strip()}', expected subckt {cell}")
+                if sorted(fields[2:]) != sorted(CELLS[cell]["ports"]):
+                    raise StudyError(f"{path}: ports {' '.join(fields[2:])}, expected "
+                                     + " ".join(CELLS[cell]["ports"]))
+                return Dut(cell, cell, fields[2:], [f".include {os.path.abspath(path)}"])
+    raise StudyError(f"{path}: no .subckt line")
+
+
+def timing(half, step):
+    """A bench's times: the input rises at t0 and falls half a period later."""
+    t0 = 2 * TRAMP
+    return dict(t0=t0, half=half, step=step, stop=t0 + 2 * half)
+
+
+def pulse(t, edge):
+    return (f"PWL(0 0 {t['t0']:.6g} 0 {t['t0'] + edge:.6g} {VDD} {t['t0'] + t['half']:.6g} {VDD} "
+            f"{t['t0'] + t['half'] + edge:.6g} 0)")
+
+
+def instance(key, name, dut, arc, inp, outp, vpwr="vdd"):
+    """A copy of the DUT's cell with the arc's other inputs at their values."""
+    c = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": vpwr,
+         CELLS[dut.cell]["out"]: outp, arc.pin: inp}
+    for q, v in arc.static.items():
+        c[q] = "vdd" if v else "0"
+    return f"X{key}{name} " + " ".join(c[q] for q in dut.ports) + f" {dut.subckt}"
+
+
+def loaded_copy(key, dut, arc, fanout, source):
+    """A copy whose pin the source V<key>pin drives, loaded like the DUT."""
+    pin, out = f"{key}pin", f"{key}pout"
+    lines = [f"V{key}pin {pin} 0 {source}", instance(key, "probe", dut, arc, pin, out)]
+    lines += [instance(key, f"pl{j}", dut, arc, out, f"{key}pl{j}") for j in range(fanout)]
+    return lines + [f"C{out} {out} 0 {WIRE:.4g}"]
+
+
+def pin_probe(key, dut, arc, fanout, t):
+    """Input capacitance: the charge an ideal ramp gives the pin of a loaded
+    copy over each half period, the swing settled.  The ramp takes 25 steps,
+    so that its 10-90 % slew meets the step rule."""
+    lines = loaded_copy(key, dut, arc, fanout, pulse(t, 25 * t["step"]))
+    t0, t1, t2 = t["t0"], t["t0"] + t["half"], t["stop"]
+    return lines, [f".meas tran {key}_c1 integ i(V{key}pin) from={t0:.6g} to={t1:.6g}",
+                   f".meas tran {key}_c2 integ i(V{key}pin) from={t1:.6g} to={t2:.6g}",
+                   f".meas tran {key}_p1 find v({key}pout) at={t1 - 0.01 * t['half']:.6g}",
+                   f".meas tran {key}_p2 find v({key}pout) at={t2 - 0.01 * t['half']:.6g}"]
+
+
+def chain(key, dut, arc, fanout, t, probes):
+    """One arc under one load; returns netlist lines and measure lines.
+
+    ideal ramp -> pre (+1 fF) -> driver (+ DUT, fanout-1 copies, 1 fF) ->
+    DUT (+ fanout copies, 1 fF).  With probes the DUT takes VPWR from a
+    source of its own (energy), and under FO4 a pin probe runs beside."""
+    src, pre, din, dout = (f"{key}{s}" for s in ("src", "pre", "in", "out"))
+    lines = [f"V{key}src {src} 0 {pulse(t, TRAMP)}",
+             instance(key, "pre", dut, arc, src, pre),
+             instance(key, "drv", dut, arc, pre, din),
+             instance(key, "dut", dut, arc, din, dout, f"{key}vp" if probes else "vdd")]
+    lines += [instance(key, f"dm{j}", dut, arc, din, f"{key}dm{j}") for j in range(fanout - 1)]
+    lines += [instance(key, f"ld{j}", dut, arc, dout, f"{key}ld{j}") for j in range(fanout)]
+    lines += [f"C{node} {node} 0 {WIRE:.4g}" for node in (pre, din, dout)]
+    # Both shaping copies have the DUT's parity, so the DUT input rises first
+    out_rise = "fall" if arc.inverting else "rise"
+    out_fall = "rise" if arc.inverting else "fall"
+    lo, mid, hi = 0.1 * VDD, 0.5 * VDD, 0.9 * VDD
+    t0, t1, t2 = t["t0"], t["t0"] + t["half"], t["stop"]
+    m = [f".meas tran {key}_tr trig v({din}) val={mid} {out_rise}=1 targ v({dout}) val={mid} rise=1",
+         f".meas tran {key}_tf trig v({din}) val={mid} {out_fall}=1 targ v({dout}) val={mid} fall=1",
+         f".meas tran {key}_sir trig v({din}) val={lo} rise=1 targ v({din}) val={hi} rise=1",
+         f".meas tran {key}_sif trig v({din}) val={hi} fall=1 targ v({din}) val={lo} fall=1",
+         f".meas tran {key}_sor trig v({dout}) val={lo} rise=1 targ v({dout}) val={hi} rise=1",
+         f".meas tran {key}_sof trig v({dout}) val={hi} fall=1 targ v({dout}) val={lo} fall=1",
+         f".meas tran {key}_v1 find v({dout}) at={t1 - 0.01 * t['half']:.6g}",
+         f".meas tran {key}_v2 find v({dout}) at={t2 - 0.01 * t['half']:.6g}"]
+    if probes:
+        lines.append(f"V{key}vp {key}vp 0 {VDD}")
+        m += [f".meas tran {key}_e1 integ i(V{key}vp) from={t0:.6g} to={t1:.6g}",
+              f".meas tran {key}_e2 integ i(V{key}vp) from={t1:.6g} to={t2:.6g}"]
+        if fanout == 4:
+            probe_lines, probe_meas = pin_probe(key, dut, arc, fanout, t)
+            lines += probe_lines
+            m += probe_meas
     return lines, m
 
 
-def deck(cell, corner, indexed, pdk_root):
-    """indexed: list of (candidate number, sizing)."""
+def chain_key(tag, arc_index, fanout):
+    return f"{tag}a{arc_index}f{fanout}"
+
+
+def deck_head(title, corner, pdk_root):
     lib = os.path.join(pdk_root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    out = [f"* sizing bench {cell} corner {corner}, generated by benches/sizing/sizing.py",
-           f".lib {lib} {corner}",
-           f".temp {TEMP}",
-           ".options tnom=25 reltol=1e-3 abstol=1e-15 vntol=1e-7 method=gear",
-           f"Vdd vdd 0 {VDD}"]
-    meas = []
-    for ci, p in indexed:
-        tag = f"c{ci}"
-        out += subckt(cell, tag, p)
-        for ai, arc in enumerate(CELLS[cell]["arcs"]):
-            l, m = chain(cell, tag, ai, arc, corner)
-            out += l
-            meas += m
-    out += meas
-    step = CELLS[cell]["maxstep"][corner]
-    tstop = T0 + 2 * CELLS[cell]["half"][corner]
-    out += [f".tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
-            ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
-    return "\n".join(out) + "\n"
+    return [f"* {title}, written by benches/sizing/sizing.py", f".lib {lib} {corner}",
+            f".temp {TEMP}", OPTIONS, f"Vdd vdd 0 {VDD}"]
+
+
+def deck(title, corner, duts, t, probes, pdk_root):
+    """Every arc and load of each DUT; duts: list of (tag, Dut)."""
+    out, meas = deck_head(title, corner, pdk_root), []
+    for tag, dut in duts:
+        out += dut.text
+        for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
+            for n in FANOUTS:
+                lines, m = chain(chain_key(tag, ai, n), dut, arc, n, t, probes)
+                out += lines
+                meas += m
+    return "\n".join(out + meas + transient(t)) + "\n"
+
+
+def transient(t, control=()):
+    return [f".tran {t['step']:.4g} {t['stop']:.6g} 0 {t['step']:.4g}", ".control",
+            "set num_threads=1", "run", *control, "rusage everything", "quit", ".endc", ".end"]
 
 
 MEAS_RE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)")
 
 
 def run_deck(folder, text, pdk_root):
+    """Run one deck in FOLDER with one thread; return (exit code, measures).
+
+    Also writes the run's CPU seconds (cpu_seconds) and, when the deck
+    prints rusage, its accepted time points (timepoints) into FOLDER."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(text)
-    # the kit's ngspice init (BSIM nf/W compatibility, no model check)
+    # Use the kit's ngspice init (BSIM nf/W compatibility, no model check)
     shutil.copy(os.path.join(pdk_root, "sky130A/libs.tech/combined/spinit"),
                 os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, ".spiceinit"), "a") as f:
         f.write("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    t = time.time()
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT, env=env).returncode
-    with open(os.path.join(folder, "wall_seconds"), "w") as f:
-        f.write(f"{time.time() - t:.1f}\n")
-    res = {}
+    # Keep stderr apart: ngspice buffers stdout, so notes on stderr would
+    # split its measure lines
+    with open(os.path.join(folder, "ngspice.log"), "w") as log, \
+            open(os.path.join(folder, "ngspice.err"), "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=err, env=env)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(folder, "cpu_seconds"), "w") as f:
+        f.write(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+    res, points = {}, None
     with open(os.path.join(folder, "ngspice.log")) as f:
         for line in f:
-            mm = MEAS_RE.match(line.strip())
+            line = line.strip()
+            mm = MEAS_RE.match(line)
             if mm:
                 try:
                     res[mm.group(1).lower()] = float(mm.group(2))
                 except ValueError:
                     pass
+            elif line.startswith("Accepted timepoints"):
+                points = (points or 0) + int(line.split("=")[1])
+    if points is not None:
+        with open(os.path.join(folder, "timepoints"), "w") as f:
+            f.write(f"{points}\n")
     return rc, res
 
 
-def evaluate(cell, cands, res_by_corner):
-    """Per candidate and corner: worst rise, worst fall, ratio, rail check."""
-    rows = []
-    for ci, p in enumerate(cands):
-        row = {"p": p, "fingers": CELLS[cell]["fingers"](p)}
-        for corner in CORNERS:
-            r = res_by_corner[corner]
-            trs, tfs, sl, his, los, ok = [], [], [], [], [], True
-            arcs = []
-            for ai, arc in enumerate(CELLS[cell]["arcs"]):
-                k = f"c{ci}a{ai}"
+class Runs:
+    """Runs decks JOBS at a time and keeps each run's folder by stage."""
+
+    def __init__(self, build, pdk_root, jobs):
+        self.build, self.pdk_root, self.jobs = build, pdk_root, jobs
+        self.pool = ThreadPoolExecutor(jobs)
+        self.folders = {}
+
+    def folder(self, stage, name):
+        folder = os.path.join(self.build, name)
+        self.folders.setdefault(stage, []).append(folder)
+        return folder
+
+    def submit(self, stage, name, text):
+        return self.pool.submit(run_deck, self.folder(stage, name), text, self.pdk_root)
+
+    def submit_fitted(self, stage, name, t, text_of, read):
+        """Run text_of(t); when read(measures, folder, t) returns a new timing
+        as well as figures, or raises StudyError, run once more with the new
+        timing (with a half period STRETCH times longer after an error).  The
+        future gives (figures, timing of the run that gave them)."""
+        def work(t):
+            for again in (False, True):
+                folder = self.folder(stage, name + ("_again" if again else ""))
+                rc, res = run_deck(folder, text_of(t), self.pdk_root)
+                if rc != 0:
+                    raise StudyError(f"ngspice exited {rc} in {folder}")
                 try:
-                    tr, tf = r[f"{k}_tr"], r[f"{k}_tf"]
-                    v1, v2 = r[f"{k}_v1"], r[f"{k}_v2"]
-                    sl += [r[f"{k}_sir"], r[f"{k}_sif"]]
-                except KeyError:
-                    ok = False
-                    arcs.append((arc[0], None, None))
-                    continue
-                hi, lo = max(v1, v2), min(v1, v2)
-                his.append(hi)
-                los.append(lo)
-                if hi < (1 - RAIL_FRAC) * VDD or lo > RAIL_FRAC * VDD or tr <= 0 or tf <= 0:
-                    ok = False
-                trs.append(tr)
-                tfs.append(tf)
-                arcs.append((arc[0], tr, tf))
-            if trs and tfs and ok:
-                tr, tf = max(trs), max(tfs)
-                row[corner] = dict(tr=tr, tf=tf, ratio=max(tr, tf) / min(tr, tf),
-                                   slew=max(sl), minslew=min(sl), ok=True, arcs=arcs,
-                                   vlow=max(los), vhigh=min(his))
-                if min(sl) < 20 * CELLS[cell]["maxstep"][corner]:
-                    row[corner]["stepwarn"] = True
-            else:
-                row[corner] = dict(ok=False, arcs=arcs)
-        rows.append(row)
-    return rows
+                    figures, better = read(res, folder, t)
+                except StudyError as e:
+                    if again:
+                        raise
+                    figures, better = None, timing(t["half"] * STRETCH, t["step"])
+                    print(f"note: {name}: {e}", flush=True)
+                if better is None or again:
+                    return figures, t
+                print(f"note: {name} again with half period {better['half'] * 1e9:g} ns, step "
+                      f"{better['step'] * 1e9:.3g} ns", flush=True)
+                t = better
+        return self.pool.submit(work, t)
+
+    def result(self, future, name):
+        rc, res = future.result()
+        if rc != 0:
+            raise StudyError(f"ngspice exited {rc} on {name} (see its ngspice.log and .err)")
+        return res
+
+    def ledger(self):
+        """CPU seconds and accepted time points by stage, as table rows; and the total."""
+        rows = ["| stage | ngspice runs | CPU s | accepted time points |", "|---|---|---|---|"]
+        total, all_points = 0.0, 0
+        for stage, folders in self.folders.items():
+            cpu = points = 0
+            for d in folders:
+                with open(os.path.join(d, "cpu_seconds")) as f:
+                    cpu += float(f.read())
+                if os.path.exists(os.path.join(d, "timepoints")):
+                    with open(os.path.join(d, "timepoints")) as f:
+                        points += int(f.read())
+            total += cpu
+            all_points += points
+            rows.append(f"| {stage} | {len(folders)} | {cpu:.0f} | {points} |")
+        runs = sum(map(len, self.folders.values()))
+        rows.append(f"| all | {runs} | {total:.0f} | {all_points} |")
+        return rows, total
 
 
-def passes(row):
-    """Balanced at tt, rail to rail at tt and ss, time step fine enough."""
-    return (row["tt"]["ok"] and row["ss"]["ok"] and row["tt"]["ratio"] <= BALANCE
-            and not row["tt"].get("stepwarn") and not row["ss"].get("stepwarn"))
+# ---------------------------------------------------------------- figures
+
+def arc_figures(res, key, probes):
+    """One arc under one load; raises StudyError naming a missing measurement.
+
+    A slew whose edge does not reach 10 % or 90 % of VDD within the half
+    period is None, and the arc then counts as not rail to rail."""
+    names = ["tr", "tf", "v1", "v2"] + (["e1", "e2"] if probes else [])
+    missing = [n for n in names if f"{key}_{n}" not in res]
+    if missing:
+        raise StudyError(f"missing measurement {key}_{missing[0]}")
+    g = {n: res.get(f"{key}_{n}") for n in names + ["sir", "sif", "sor", "sof"]}
+    high, low = max(g["v1"], g["v2"]), min(g["v1"], g["v2"])
+    slews = [g[n] for n in ("sir", "sif", "sor", "sof")]
+    f = dict(rise=g["tr"], fall=g["tf"], high=high, low=low,
+             in_slew=None if None in slews[:2] else min(slews[:2]),
+             out_slew=None if None in slews[2:] else max(slews[2:]),
+             settled=high >= (1 - RAIL) * VDD and low <= RAIL * VDD and None not in slews
+             and g["tr"] > 0 and g["tf"] > 0)
+    if probes:
+        # Take charge from the DUT's VPWR over both halves: one rise, one fall
+        f["energy"] = -(g["e1"] + g["e2"]) * VDD / 2
+    return f
+
+
+def pin_figures(res, key):
+    """Input capacitance from a pin probe, rise and fall; the probe's output
+    must have settled at both rails."""
+    for n in ("c1", "c2", "p1", "p2"):
+        if f"{key}_{n}" not in res:
+            raise StudyError(f"missing measurement {key}_{n}")
+    ends = sorted((res[f"{key}_p1"], res[f"{key}_p2"]))
+    if ends[0] > RAIL * VDD or ends[1] < (1 - RAIL) * VDD:
+        raise StudyError(f"pin probe {key} has not settled: output at {ends[0]:.3f} and "
+                         f"{ends[1]:.3f} V")
+    return dict(cin_rise=-res[f"{key}_c1"] / VDD, cin_fall=res[f"{key}_c2"] / VDD)
+
+
+def least(values):
+    """The least of VALUES, or None when any is None."""
+    return None if None in values else min(values)
+
+
+def load_figures(res, tag, cell, probes):
+    """Per fanout: worst rise and fall over the arcs, and each arc."""
+    out = {}
+    for n in FANOUTS:
+        arcs = []
+        for ai in range(len(CELLS[cell]["arcs"])):
+            key = chain_key(tag, ai, n)
+            a = arc_figures(res, key, probes)
+            if probes and n == 4:
+                a.update(pin_figures(res, key))
+            arcs.append(a)
+        out_slews = [a["out_slew"] for a in arcs]
+        out[n] = dict(rise=max(a["rise"] for a in arcs), fall=max(a["fall"] for a in arcs),
+                      in_slew=least([a["in_slew"] for a in arcs]),
+                      out_slew=None if None in out_slews else max(out_slews),
+                      settled=all(a["settled"] for a in arcs), arcs=arcs)
+    return out
+
+
+def ratio(f):
+    return max(f["rise"], f["fall"]) / min(f["rise"], f["fall"])
+
+
+def worst(f):
+    return max(f["rise"], f["fall"])
+
+
+def verdict(figures, steps):
+    """'' when a candidate passes, else why not.
+
+    figures[corner][fanout]: rise, fall, in_slew, settled; steps[corner]:
+    the maximum time step of that corner's run."""
+    reasons = []
+    for corner in CORNERS:
+        if not all(figures[corner][n]["settled"] for n in FANOUTS):
+            reasons.append(f"not rail to rail at {corner} within the half period")
+    if ratio(figures["ss"][4]) > RATIO:
+        reasons.append(f"ratio {ratio(figures['ss'][4]):.3f} at ss")
+    for corner in CORNERS:
+        slew = least([figures[corner][n]["in_slew"] for n in FANOUTS])
+        if slew is None:
+            reasons.append(f"input slew not measured at {corner}")
+        elif steps[corner] > slew / STEPS:
+            reasons.append(f"step {steps[corner] * 1e9:g} ns over 1/{STEPS} of "
+                           f"{slew * 1e9:.1f} ns at {corner}")
+    return "; ".join(reasons)
 
 
 def choose(rows):
-    ok = [r for r in rows if passes(r)]
+    """The passing row of least delay, or within NEAR of it, of fewest columns.
+
+    rows: dicts with reason ('' = passes), delay (worst arc at ss FO4) and
+    columns.  Returns None when no row passes."""
+    ok = [r for r in rows if not r["reason"]]
     if not ok:
         return None
-    return min(ok, key=lambda r: (r["fingers"], max(r["tt"]["tr"], r["tt"]["tf"])))
+    least_delay = min(r["delay"] for r in ok)
+    near = [r for r in ok if r["delay"] <= (1 + NEAR) * least_delay]
+    return min(near, key=lambda r: (r["columns"], r["delay"]))
 
+
+def within(measured, reference, low, high):
+    """measured / reference within [low, high]."""
+    return reference > 0 and low <= measured / reference <= high
+
+
+# ---------------------------------------------------------------- tables
 
 def ns(x):
-    return f"{x * 1e9:.1f}"
+    return "-" if x is None else f"{x * 1e9:.1f}"
 
 
-def fmt_row(cell, r):
-    cols = [label(cell, r["p"]), str(r["fingers"])]
-    for corner in CORNERS:
-        d = r[corner]
-        if d["ok"]:
-            cols += [ns(d["tr"]), ns(d["tf"]), f"{d['ratio']:.2f}"]
-        else:
-            cols += ["fail", "fail", "-"]
-    cols.append("/".join(ns(r[c]["minslew"]) if r[c]["ok"] else "-" for c in CORNERS))
-    step = any(r[c].get("stepwarn") for c in CORNERS)
-    cols.append("yes" if passes(r) else ("no (time step too coarse)" if step else "no"))
+def ff(x):
+    return f"{x * 1e15:.2f}"
+
+
+def row(cols):
     return "| " + " | ".join(cols) + " |"
 
 
-HEAD = ("| candidate | fingers | tt rise ns | tt fall ns | tt ratio | ss rise ns "
-        "| ss fall ns | ss ratio | min in slew tt/ss ns | passes |\n"
-        "|---|---|---|---|---|---|---|---|---|---|")
+def sweep_table(rows, chosen):
+    head = ["candidate", "columns", "ss FO4 rise", "ss FO4 fall", "ss FO4 ratio", "ss FO2 rise",
+            "ss FO2 fall", "tt FO4 rise", "tt FO4 fall", "tt FO2 rise", "tt FO2 fall",
+            "min in slew ss/tt", "passes"]
+    out = [row(head), "|" + "---|" * len(head)]
+    for r in sorted(rows, key=lambda r: r["delay"]):
+        cols = [f"**{r['label']}**" if r is chosen else r["label"], str(r["columns"])]
+        if "figures" in r:
+            f = r["figures"]
+            cols += [ns(f["ss"][4]["rise"]), ns(f["ss"][4]["fall"]), f"{ratio(f['ss'][4]):.2f}",
+                     ns(f["ss"][2]["rise"]), ns(f["ss"][2]["fall"]),
+                     ns(f["tt"][4]["rise"]), ns(f["tt"][4]["fall"]),
+                     ns(f["tt"][2]["rise"]), ns(f["tt"][2]["fall"]),
+                     "/".join(ns(least([f[c][n]["in_slew"] for n in FANOUTS])) for c in CORNERS)]
+        else:
+            cols += ["-"] * 10
+        cols.append("yes" if not r["reason"] else "no: " + r["reason"])
+        out.append(row(cols))
+    return out
 
 
-def arc_table(cell, r):
-    out = ["| arc | tt rise ns | tt fall ns | ss rise ns | ss fall ns |", "|---|---|---|---|---|"]
-    for i, arc in enumerate(CELLS[cell]["arcs"]):
-        cols = [arc[0]]
+def arc_table(cell, figures):
+    head = ["arc"] + [f"{c} FO{n} {e}" for c in CORNERS for n in FANOUTS for e in ("rise", "fall")]
+    out = [row(head), "|" + "---|" * len(head)]
+    for ai, arc in enumerate(CELLS[cell]["arcs"]):
+        out.append(row([arc.label] + [ns(figures[c][n]["arcs"][ai][e]) for c in CORNERS
+                                      for n in FANOUTS for e in ("rise", "fall")]))
+    return out
+
+
+def pin_capacitance(cell, arcs, pin):
+    """Largest rise and fall input capacitance of PIN over the arcs that switch it."""
+    own = [a for a, arc in zip(arcs, CELLS[cell]["arcs"]) if arc.pin == pin]
+    return max(a["cin_rise"] for a in own), max(a["cin_fall"] for a in own)
+
+
+def device_table(dut):
+    out = ["| device | type | W um, all fingers | L um | fingers | D G S B |",
+           "|---|---|---|---|---|---|"]
+    for line in dut.text:
+        mm = re.match(r"^X(\S+) (\S+ \S+ \S+ \S+) sky130_fd_pr__(\S+) W=(\S+) L=(\S+) nf=(\d+)",
+                      line)
+        if mm:
+            out.append(row([mm.group(1), mm.group(3), mm.group(4), mm.group(5), mm.group(6),
+                            mm.group(2)]))
+    return out
+
+
+# ---------------------------------------------------------------- stages
+
+def progress(start, text):
+    print(f"== {text} ({time.time() - start:.0f}s)", flush=True)
+
+
+def sweep(runs, wiring, start):
+    """Every candidate of every topology at ss and tt, one deck per topology
+    and corner; rows per cell."""
+    jobs = []
+    for t in TOPOLOGIES:
+        duts = [(f"c{i}", schematic_dut(t, p, wiring[t.name], f"c{i}"))
+                for i, p in enumerate(t.candidates)]
         for corner in CORNERS:
-            a = r[corner]["arcs"][i]
-            cols += [ns(a[1]), ns(a[2])] if a[1] is not None else ["fail", "fail"]
-        out.append("| " + " | ".join(cols) + " |")
-    return "\n".join(out)
+            name = "sweep_" + re.sub(r"\W+", "_", t.name) + "_" + corner
+            text = deck(f"sizing sweep {t.name} {corner}", corner, duts,
+                        timing(*t.timing[corner]), False, runs.pdk_root)
+            jobs.append((t, corner, name, runs.submit("sweep", name, text)))
+    progress(start, f"sweep: {len(jobs)} ngspice runs, {runs.jobs} at a time")
+    res = {}
+    for t, corner, name, future in jobs:
+        res[(t.name, corner)] = runs.result(future, name)
+        progress(start, f"sweep: {name} done")
+    rows = {}
+    for t in TOPOLOGIES:
+        steps = {c: t.timing[c][1] for c in CORNERS}
+        for i, p in enumerate(t.candidates):
+            r = dict(topology=t, p=p, columns=t.columns(p), label=t.label(p))
+            try:
+                r["figures"] = {c: load_figures(res[(t.name, c)], f"c{i}", t.cell, False)
+                                for c in CORNERS}
+            except StudyError as e:
+                r.update(reason=str(e), delay=math.inf)
+            else:
+                r.update(reason=verdict(r["figures"], steps), delay=worst(r["figures"]["ss"][4]))
+            rows.setdefault(t.cell, []).append(r)
+    return rows
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+def input_capacitance(runs, items, start):
+    """Each (name, Topology, Dut) item's input capacitance per arc under FO4,
+    at ss and tt, from pin probes alone (one stage: half the sweep's half period)."""
+    jobs = []
+    for corner in CORNERS:
+        lines, meas = deck_head(f"sizing input capacitance {corner}", corner, runs.pdk_root), []
+        t = timing(max(topo.timing[corner][0] for _, topo, _ in items) / 2,
+                   min(topo.timing[corner][1] for _, topo, _ in items))
+        for k, (name, _, dut) in enumerate(items):
+            lines += dut.text
+            for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
+                extra, m = pin_probe(f"d{k}a{ai}", dut, arc, 4, t)
+                lines += extra
+                meas += m
+        folder = f"input_capacitance_{corner}"
+        text = "\n".join(lines + meas + transient(t)) + "\n"
+        jobs.append((corner, folder, runs.submit("input capacitance", folder, text)))
+    out = {}
+    for corner, folder, future in jobs:
+        res = runs.result(future, folder)
+        for k, (name, _, dut) in enumerate(items):
+            out.setdefault(name, {})[corner] = [pin_figures(res, f"d{k}a{ai}")
+                                                for ai in range(len(CELLS[dut.cell]["arcs"]))]
+    progress(start, "input capacitance: done")
+    return out
+
+
+def sites(cell, netlists, lef_dir):
+    """The cell's width in unithd sites from SIZE in its LEF, and the LEF's path."""
+    for path in (os.path.join(netlists, cell + ".lef"), os.path.join(lef_dir, cell + ".lef")):
+        if os.path.isfile(path):
+            break
+    else:
+        raise StudyError(f"no LEF of {cell} in {netlists} or {lef_dir}")
+    with open(path) as f:
+        mm = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", f.read(), re.M)
+    if not mm:
+        raise StudyError(f"{path}: no SIZE line")
+    n = float(mm.group(1)) / SITE
+    if abs(n - round(n)) > 1e-6:
+        raise StudyError(f"{path}: width {mm.group(1)} is not a whole number of sites")
+    return round(n), path
+
+
+def refit(t, loads):
+    """A timing for a second run, or None when T fits: a half period STRETCH
+    times longer when an output has not settled, a step under 1/STEPS of the
+    fastest input slew when it is over."""
+    half, step = t["half"], t["step"]
+    if not all(g["settled"] for g in loads):
+        half *= STRETCH
+    slew = least([g["in_slew"] for g in loads])
+    if slew is not None and step > slew / STEPS:
+        step = 0.9 * slew / STEPS
+    return None if (half, step) == (t["half"], t["step"]) else timing(half, step)
+
+
+def extracted_runs(runs, netlists, cells, start):
+    """Each cell's extracted netlist through the bench with probes, at ss and
+    tt, at first with the longest half period and the coarsest step of the
+    cell's topologies; refitted once when that does not fit (slow cells such
+    as those of 5dafbef, or fast edges)."""
+    def submit(cell, corner):
+        dut = extracted_dut(cell, os.path.join(netlists, cell + ".spice"))
+        first = timing(*cell_timing(cell)[corner])
+
+        def text_of(t):
+            return deck(f"sizing extracted {cell} {corner}", corner, [("d", dut)], t, True,
+                        runs.pdk_root)
+
+        def read(res, folder, t):
+            f = load_figures(res, "d", cell, True)
+            return f, refit(t, [f[n] for n in FANOUTS])
+        return runs.submit_fitted("extracted", f"extracted_{cell}_{corner}", first, text_of, read)
+
+    jobs = [(cell, corner, submit(cell, corner)) for cell in cells for corner in CORNERS]
+    progress(start, f"extracted: {len(jobs)} benches")
+    out = {}
+    for cell, corner, future in jobs:
+        f, t = future.result()
+        out.setdefault(cell, {})[corner] = dict(f, timing=t)
+    progress(start, "extracted: done")
+    return out
+
+
+def extracted_stage(runs, netlists, lef_dir, cells, start):
+    """The extracted netlists through the same bench; report lines and failures."""
+    size = {cell: sites(cell, netlists, lef_dir) for cell in cells}
+    figures = extracted_runs(runs, netlists, cells, start)
+    out = [f"Netlists from `{netlists}`; every copy in the bench is extracted.  Energy per "
+           "output transition: charge from the DUT's own VPWR over one output rise and one "
+           "fall, times VDD, halved, the largest over the arcs; it includes charging the load "
+           "(fan-out gates and 1 fF wire).  Input capacitance per pin: charge from the ideal "
+           "source that drives the pin of a copy under FO4 over the swing, rise/fall, the "
+           "largest over the arcs that switch the pin; it does not depend on the load once the "
+           "swing has settled.", ""]
+    head = ["cell", "sites", "corner", "FO", "rise ns", "fall ns", "ratio", "out slew ns",
+            "energy fJ", "C in rise/fall fF", "step ns"]
+    out += [row(head), "|" + "---|" * len(head)]
+    fail = []
+    for cell in cells:
+        for c in CORNERS:
+            t = figures[cell][c]["timing"]
+            for n in FANOUTS:
+                g = figures[cell][c][n]
+                if not g["settled"]:
+                    fail.append(f"{cell} not rail to rail at {c} FO{n}")
+                pins = ", ".join("{} {}/{}".format(pin, *map(ff, pin_capacitance(
+                    cell, figures[cell][c][4]["arcs"], pin))) for pin in inputs(cell))
+                out.append(row([cell, str(size[cell][0]), c, str(n), ns(g["rise"]),
+                                ns(g["fall"]), f"{ratio(g):.2f}", ns(g["out_slew"]),
+                                f"{max(a['energy'] for a in g['arcs']) * 1e15:.2f}",
+                                pins if n == 4 else "", f"{t['step'] * 1e9:g}"]))
+            fastest = least([figures[cell][c][n]["in_slew"] for n in FANOUTS])
+            if fastest is None or t["step"] > fastest / STEPS:
+                fail.append(f"{cell} at {c}: step {t['step'] * 1e9:g} ns over 1/{STEPS} of "
+                            f"input slew {ns(fastest)} ns")
+    out += [""] + [f"Sites of {cell} from {size[cell][1]}." for cell in cells]
+    for cell in cells:
+        for c in CORNERS:
+            t, first = figures[cell][c]["timing"], timing(*cell_timing(cell)[c])
+            if (t["half"], t["step"]) != (first["half"], first["step"]):
+                out.append(f"{cell} at {c} ran again, with half period {t['half'] * 1e9:g} ns "
+                           f"and step {t['step'] * 1e9:.3g} ns, after "
+                           f"{first['half'] * 1e9:g} ns and {first['step'] * 1e9:g} ns.")
+    for cell in cells:
+        out += ["", f"{cell}, extracted, per arc (ns):", ""] + arc_table(cell, figures[cell])
+    return out, fail
+
+
+def check_deck(dut, corner, pdk_root, t):
+    """ag_inv_1 under FO4 with probes, run with timing T and at a quarter of
+    its step, and a further loaded copy's small-signal capacitance at 101
+    levels across the swing."""
+    arc = CELLS[dut.cell]["arcs"][0]
+    fine = dict(t, step=t["step"] / 4)
+    lines, meas = chain("k", dut, arc, 4, t, True)
+    lines += loaded_copy("ka", dut, arc, 4, "DC 0 AC 1")
+    control = []
+    for prefix, tt in (("m", t), ("q", fine)):
+        control.append(f"tran {tt['step']:.4g} {tt['stop']:.6g} 0 {tt['step']:.4g}")
+        control += [m.replace(".meas tran k_", f"meas tran {prefix}_") for m in meas]
+    # Take the capacitance at 1 Hz, far below the output pole even at ss
+    levels = " ".join(f"{VDD * k / 100:.6g}" for k in range(101))
+    control += [f"foreach level {levels}", "  alter Vkapin dc = $level", "  ac lin 1 1 1",
+                "  let cap = -imag(Vkapin#branch) / (2*pi)", '  echo "ac $level $&cap"',
+                "  destroy", "end", "rusage everything", "quit"]
+    out = deck_head(f"sizing check {dut.cell} {corner}", corner, pdk_root)
+    out += dut.text + lines + [".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def check_figures(log, res, out_wiring):
+    """The three comparisons of a check run: report lines and failures.
+    OUT_WIRING: the DUT's own wiring on its output, F."""
+    levels = []
+    with open(log) as f:
+        for line in f:
+            mm = re.match(r"^ac (\S+) (\S+)$", line.strip())
+            if mm:
+                levels.append((float(mm.group(1)), float(mm.group(2))))
+    if len(levels) != 101:
+        raise StudyError(f"{log}: {len(levels)} AC points, expected 101")
+    coarse, fine = arc_figures(res, "m", True), arc_figures(res, "q", True)
+    coarse.update(pin_figures(res, "m"))
+    if not coarse["settled"]:
+        raise StudyError(f"{log}: the check's output has not settled")
+    ac = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(levels, levels[1:])) / VDD
+    hand = (4 * coarse["cin_rise"] + WIRE + out_wiring) * VDD ** 2 / 2
+    lines = [f"FO4 at the sweep's step: rise {ns(coarse['rise'])} ns, fall {ns(coarse['fall'])} ns."]
+    fail = []
+
+    def judge(name, ok, text):
+        lines.append(f"check {name}: {text}: {'ok' if ok else 'FAIL'}")
+        if not ok:
+            fail.append(name)
+
+    tol = CIN_TOLERANCE
+    judge("input capacitance", within(coarse["cin_rise"], ac, 1 - tol, 1 + tol)
+          and within(coarse["cin_fall"], ac, 1 - tol, 1 + tol),
+          f"transient rise {ff(coarse['cin_rise'])} fF, fall {ff(coarse['cin_fall'])} fF; AC "
+          f"integrated over the swing {ff(ac)} fF (at mid-rail {ff(levels[50][1])} fF); "
+          f"limit {tol:.0%}")
+    low, high = ENERGY_RANGE
+    judge("energy", within(coarse["energy"], hand, low, high),
+          f"measured {coarse['energy'] * 1e15:.3f} fJ; (4 x {ff(coarse['cin_rise'])} fF + 1 fF "
+          f"wire + {ff(out_wiring)} fF output wiring) x VDD^2 / 2 = {hand * 1e15:.3f} fJ; "
+          f"ratio {coarse['energy'] / hand:.3f}, limit {low} to {high}")
+    tol = STEP_TOLERANCE
+    judge("time step", within(coarse["rise"], fine["rise"], 1 - tol, 1 + tol)
+          and within(coarse["fall"], fine["fall"], 1 - tol, 1 + tol),
+          f"FO4 rise {ns(coarse['rise'])} / {ns(fine['rise'])} ns, fall {ns(coarse['fall'])} / "
+          f"{ns(fine['fall'])} ns at the step / a quarter of it; limit {tol:.0%}")
+    return lines, fail
+
+
+def check(runs, dut, out_wiring, corner, start):
+    """The second simulations at the sweep's timing of ag_inv_1; once more
+    with a half period STRETCH times longer when the cell has not settled."""
+    def read(res, folder, t):
+        return check_figures(os.path.join(folder, "ngspice.log"), res, out_wiring), None
+
+    (lines, fail), t = runs.submit_fitted(
+        "check", f"check_{dut.cell}_{corner}", timing(*topology("inv").timing[corner]),
+        lambda t: check_deck(dut, corner, runs.pdk_root, t), read).result()
+    lines.append(f"(half period {t['half'] * 1e9:g} ns, step {t['step'] * 1e9:g} ns)")
+    progress(start, "check: done")
+    return lines, fail
+
+
+def cdl_sizes(path):
+    """ag_inv_1's sizes from its CDL."""
+    p = {}
+    with open(path) as f:
+        for line in f:
+            mm = re.match(r"^XM(N|P)\S* .* L=(\S+) W=(\S+) nf=(\d+)", line)
+            if mm:
+                nf = int(mm.group(4))
+                if mm.group(1) == "N":
+                    p.update(ln=float(mm.group(2)), nn=nf)
+                else:
+                    p.update(wp=float(mm.group(3)) / nf, np=nf)
+    if set(p) != {"ln", "nn", "wp", "np"}:
+        raise StudyError(f"{path}: cannot read both devices")
+    return p
+
+
+# ---------------------------------------------------------------- study
+
+BENCH = f"""## Bench
+
+- VDD {VDD} V, {TEMP} C, the kit's combined ngspice library at tt and ss, one
+  thread a run, `{OPTIONS[1:]}`.
+- An ideal {TRAMP * 1e9:g} ns ramp drives a copy of the cell, which drives a second
+  copy (the driver); the driver drives the DUT and fan-out - 1 more copies, the DUT
+  drives fan-out copies (FO2 and FO4), each on the input that switches.  Each of
+  the three driven outputs carries a routed wire of {WIRE * 1e15:g} fF to ground
+  (the review probe's figure for a net, architecture section 9).  Other inputs
+  sit at their non-controlling value; xor2 has four arcs, each input with the
+  other at 0 and at 1.
+- Delay from 50 % of VDD at the DUT input to 50 % at its output; rise and fall
+  name the output edge; a cell's figure is the worst rise and the worst fall
+  over its arcs.  Slews 10 % to 90 %.
+- Wiring at schematic level: every signal net of a candidate carries, lumped to
+  ground, the sum of the Cw lines touching that net in the drawn cell's
+  extraction.
+- Passes: settled within {RAIL:.0%} of each rail at the end of each half
+  period at tt and ss; worst rise over worst fall (or the inverse) at most
+  {RATIO} at ss FO4; maximum time step at most 1/{STEPS} of the fastest DUT
+  input slew at each corner.
+- Choice: among passing candidates, the least worst-arc delay at ss FO4; among
+  those within {NEAR:.0%} of it, the fewest poly columns, then the lesser delay.
+  Poly columns count the gate columns a cell needs, one nfet and one pfet
+  finger a column.
+"""
+
+
+def study(a, runs, start):
+    report, fail = [], []
+    wiring, mean = study_wiring(a.netlists)
+    note = ("wiring of the undrawn xor2 topologies estimated as the mean of the drawn cells' "
+            "nets of each kind: " + ", ".join(f"{k} {ff(v)} fF" for k, v in mean.items()))
+    print(f"note: {note}")
+    report += ["## Wiring", "",
+               "Each signal net of a candidate carries, lumped to ground, the sum of the Cw lines "
+               f"that touch it in the drawn cell's extraction (`{a.netlists}`).", "",
+               "| topology | source | per net, fF |", "|---|---|---|"]
+    for t in TOPOLOGIES:
+        source = {"extracted": f"{a.netlists}/{t.cell}.spice",
+                  "old": "ag_xor2_1 extracted at 5dafbef", "estimate": "estimate"}[t.wiring]
+        report.append(row([t.name, source, ", ".join(f"{n} {ff(c)}"
+                                                     for n, c in wiring[t.name].items())]))
+    report += ["", f"Note: {note}.", ""]
+    progress(start, "wiring read")
+
+    rows = sweep(runs, wiring, start)
+    best = {}
+    for t in TOPOLOGIES:
+        mine = [r for r in rows[t.cell] if r["topology"] is t]
+        best[t.name] = choose(mine) or min(mine, key=lambda r: r["delay"])
+    xor = [t for t in TOPOLOGIES if t.cell == "ag_xor2_1"]
+    cin = input_capacitance(runs, [(t.name, t, schematic_dut(t, best[t.name]["p"], wiring[t.name],
+                                                             f"b{k}"))
+                                   for k, t in enumerate(xor)], start)
+
+    for cell, cell_rows in rows.items():
+        pick = choose(cell_rows)
+        report += [f"## {cell}", ""]
+        if pick is None:
+            fail.append(f"no candidate of {cell} passes")
+            report += ["No candidate passes.", ""]
+        else:
+            f = pick["figures"]
+            report += [f"Chosen: {pick['label']} ({pick['topology'].name}, {pick['columns']} poly "
+                       f"columns): worst arc at ss FO4 {ns(pick['delay'])} ns, ratio "
+                       f"{ratio(f['ss'][4]):.2f}; tt FO4 {ns(worst(f['tt'][4]))} ns.", ""]
+            report += device_table(schematic_dut(pick["topology"], pick["p"], {}, "d")) + [""]
+            report += ["Per arc (ns):", ""] + arc_table(cell, f) + [""]
+        steps = "; ".join(f"{t.name} " + ", ".join(
+            f"{c} {t.timing[c][0] * 1e9:g}/{t.timing[c][1] * 1e9:g}" for c in CORNERS)
+            for t in TOPOLOGIES if t.cell == cell)
+        report += [f"Candidates by worst arc at ss FO4, in ns (half period/maximum time step, "
+                   f"ns: {steps}):", ""]
+        report += sweep_table(cell_rows, pick) + [""]
+
+    head = ["topology", "best candidate", "columns", "ss FO4 worst ns", "ss FO4 ratio",
+            "tt FO4 worst ns", "C A rise/fall fF ss", "C B rise/fall fF ss", "passing"]
+    report += ["## xor2 topologies", "", "Each topology's best candidate (its choice by the same "
+               "rule, or its least delay when none passes).  Input capacitance under FO4, the "
+               "largest over the other input's two values.  In the pass-gate xor2, pin B also "
+               "drives the pass gates' sources, so its load includes Z and the restoring "
+               "inverter's gate whenever a pass gate conducts.", "",
+               row(head), "|" + "---|" * len(head)]
+    for t in xor:
+        b = best[t.name]
+        passing = sum(1 for r in rows[t.cell] if r["topology"] is t and not r["reason"])
+        pins = ["{}/{}".format(*map(ff, pin_capacitance(t.cell, cin[t.name]["ss"], pin)))
+                for pin in ("A", "B")]
+        f = b.get("figures")
+        report.append(row([t.name, b["label"], str(b["columns"]),
+                           ns(worst(f["ss"][4])) if f else "-",
+                           f"{ratio(f['ss'][4]):.2f}" if f else "-",
+                           ns(worst(f["tt"][4])) if f else "-", *pins,
+                           f"{passing} of {len(t.candidates)}"]))
+    report += ["", "Input capacitance at tt: " + "; ".join(
+        f"{t.name} " + ", ".join("{} {}/{}".format(pin, *map(ff, pin_capacitance(
+            t.cell, cin[t.name]["tt"], pin))) for pin in ("A", "B")) for t in xor) + " fF.", ""]
+
+    inv = choose(rows["ag_inv_1"])
+    if inv is not None:
+        t = inv["topology"]
+        lines, why = check(runs, schematic_dut(t, inv["p"], wiring[t.name], "d"),
+                           wiring[t.name]["Y"], "ss", start)
+        report += ["## Second simulations (chosen ag_inv_1 with its wiring, ss, FO4)", ""]
+        report += lines + [""]
+        fail += [f"check {w}" for w in why]
+    return report, fail
+
+
+def extracted(a, runs, start):
+    """The extracted stage on a folder, and the check on its ag_inv_1."""
+    lines, fail = extracted_stage(runs, a.folder, a.lef, a.cells, start)
+    report = ["## Extracted cells", ""] + lines + [""]
+    if "ag_inv_1" in a.cells:
+        path = os.path.join(a.folder, "ag_inv_1.spice")
+        lines, why = check(runs, extracted_dut("ag_inv_1", path), read_wiring(path)["Y"], "ss",
+                           start)
+        report += ["## Second simulations (extracted ag_inv_1, ss, FO4)", ""] + lines + [""]
+        fail += [f"check {w}" for w in why]
+    return report, fail
+
+
+def commit():
+    """The commit of the tree, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Sizing study at 0.5 V")
+    ap.add_argument("mode", choices=["study", "extracted", "check"])
+    ap.add_argument("folder", nargs="?", help="a folder of extracted netlists CELL.spice")
     ap.add_argument("--build", default="build/sizing")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--netlists", default="build/extracted")
+    ap.add_argument("--lef", default="lef", help="LEF folder when the netlists' folder has none")
     ap.add_argument("--cells", nargs="*", default=list(CELLS))
-    a = ap.parse_args()
+    ap.add_argument("--corner", default="tt", choices=CORNERS)
+    ap.add_argument("--jobs", type=int, default=JOBS)
+    a = ap.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        sys.exit("sizing.py: PDK_ROOT is not set")
-    build = os.path.abspath(a.build)
-
-    # stage 1: sweeps, decks of up to "chunk" candidates per cell and corner
-    jobs = {}
-    with ThreadPoolExecutor(a.jobs) as ex:
-        for cell in a.cells:
-            cands = list(enumerate(candidates(cell)))
-            for corner in CORNERS:
-                ch = CELLS[cell]["chunk"]
-                for i in range(0, len(cands), ch):
-                    d = deck(cell, corner, cands[i:i + ch], pdk_root)
-                    folder = os.path.join(build, f"{cell}_{corner}_sweep{i // ch}")
-                    jobs[(cell, corner, i)] = ex.submit(run_deck, folder, d, pdk_root)
-    chosen, fail = {}, False
-    report = []
-    for cell in a.cells:
-        res = {}
-        for corner in CORNERS:
-            res[corner] = {}
-            for (c2, k2, i), job in sorted(jobs.items()):
-                if (c2, k2) != (cell, corner):
-                    continue
-                rc, r = job.result()
-                if rc != 0:
-                    print(f"sizing.py: ngspice failed for {cell} {corner} deck from {i}"
-                          f" (rc {rc})", file=sys.stderr)
-                    fail = True
-                res[corner].update(r)
-        rows = evaluate(cell, candidates(cell), res)
-        report.append(f"## {cell}: sweep (worst arc, FO4)\n\n{HEAD}")
-        report += [fmt_row(cell, r) for r in rows]
-        best = choose(rows)
-        if best is None:
-            print(f"sizing.py: no candidate of {cell} passes", file=sys.stderr)
-            fail = True
+        print("sizing.py: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    if shutil.which("ngspice") is None:
+        print("sizing.py: ngspice not found", file=sys.stderr)
+        return 1
+    start = time.time()
+    runs = Runs(os.path.abspath(a.build), pdk_root, a.jobs)
+    report = [f"# Sizing study, {a.mode}", "",
+              f"`sizing.py {' '.join(sys.argv[1:] if argv is None else argv)}` at commit "
+              f"{commit()}, ngspice with the kit at `{pdk_root}`.", "", BENCH]
+    try:
+        if a.mode == "study":
+            lines, fail = study(a, runs, start)
+        elif a.mode == "extracted":
+            if not a.folder:
+                raise StudyError("extracted: name the folder of extracted netlists")
+            lines, fail = extracted(a, runs, start)
+        elif a.folder:
+            path = os.path.join(a.folder, "ag_inv_1.spice")
+            lines, fail = check(runs, extracted_dut("ag_inv_1", path), read_wiring(path)["Y"],
+                                a.corner, start)
         else:
-            chosen[cell] = best["p"]
-        report.append("")
-
-    # stage 2: the chosen sizing alone, one deck per cell and corner
-    jobs = {}
-    with ThreadPoolExecutor(a.jobs) as ex:
-        for cell, p in chosen.items():
-            for corner in CORNERS:
-                d = deck(cell, corner, [(0, p)], pdk_root)
-                jobs[(cell, corner)] = ex.submit(
-                    run_deck, os.path.join(build, f"{cell}_{corner}_final"), d, pdk_root)
-    for cell, p in chosen.items():
-        res = {}
-        for corner in CORNERS:
-            rc, r = jobs[(cell, corner)].result()
-            if rc != 0:
-                fail = True
-            res[corner] = r
-        r = evaluate(cell, [p], res)[0]
-        report.append(f"## {cell}: chosen, simulated alone\n\n{HEAD}")
-        report.append(fmt_row(cell, r))
-        report.append("")
-        report.append(arc_table(cell, r))
-        for corner in CORNERS:
-            if r[corner]["ok"]:
-                report.append(f"\n{corner}: DUT input slew (10-90 %) "
-                              f"{ns(r[corner]['minslew'])} to {ns(r[corner]['slew'])} ns, "
-                              f"max step {CELLS[cell]['maxstep'][corner] * 1e9:g} ns; "
-                              f"settled output: high >= {r[corner]['vhigh'] * 1e3:.1f} mV, "
-                              f"low <= {r[corner]['vlow'] * 1e3:.2f} mV")
-        report.append("")
-        if not passes(r):
-            print(f"sizing.py: chosen {cell} fails when simulated alone", file=sys.stderr)
-            fail = True
-    text = "\n".join(report)
+            dut = schematic_dut(topology("inv"), cdl_sizes("cdl/ag_inv_1.cdl"), {}, "d")
+            lines, fail = check(runs, dut, 0.0, a.corner, start)
+    except StudyError as e:
+        print(f"sizing.py: {e}", file=sys.stderr)
+        return 1
+    rows, total = runs.ledger()
+    text = "\n".join(report + lines + ["## CPU", ""] + rows)
     print(text)
-    with open(os.path.join(build, "summary.md"), "w") as f:
+    os.makedirs(a.build, exist_ok=True)
+    with open(os.path.join(a.build, "summary.md" if a.mode == "study" else f"{a.mode}.md"),
+              "w") as f:
         f.write(text + "\n")
+    for w in fail:
+        print(f"sizing.py: FAIL: {w}", file=sys.stderr)
+    progress(start, f"{a.mode}: {'FAILED' if fail else 'done'}, ngspice {total / 60:.1f} "
+             "CPU-minutes")
     return 1 if fail else 0
 
 

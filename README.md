@@ -35,7 +35,8 @@ Stage targets:
 | `make views` | writes the CDL from the xschem schematics and the Verilog models into `build/` |
 | `make update` | copies the built CDL, LEF and Verilog over the committed `cdl/`, `lef/`, `verilog/` |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
-| `make sizing` | the sizing study |
+| `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 20 CPU-minutes) |
+| `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
 | `make seam` | the seam study |
 
 CI runs `.ci/run` from a clean clone.
