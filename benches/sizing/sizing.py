@@ -260,8 +260,7 @@ TOPOLOGIES = [
              lambda p: 2 * p["np_in"] + 2 * p["np_pass"] + max(p["nn_out"], p["np_out"]),
              lambda p: (f"pass gates: n L {p['ln']:.2f}, out {p['nn_out']}; p in {p['np_in']}, "
                         f"pass {p['np_pass']}, out {p['np_out']}"),
-             [dict(ln=0.35, wp=0.67, np_in=3, np_pass=b, np_out=4, nn_out=d)
-              for b, d in ((2, 2), (3, 1))],
+             [dict(ln=0.35, wp=0.67, np_in=3, np_pass=2, np_out=4, nn_out=2)],
              "estimate", {"ss": (1800e-9, 1.8e-9), "tt": (700e-9, 0.85e-9)}),
 ]
 
@@ -772,28 +771,22 @@ def sweep(runs, wiring, start):
 
 
 def input_capacitance(runs, items, start):
-    """Each (name, Topology, Dut) item's input capacitance per arc under FO4,
-    at ss and tt, from pin probes alone (one stage: half the sweep's half period)."""
-    jobs = []
-    for corner in CORNERS:
-        lines, meas = deck_head(f"sizing input capacitance {corner}", corner, runs.pdk_root), []
-        t = timing(max(topo.timing[corner][0] for _, topo, _ in items) / 2,
-                   min(topo.timing[corner][1] for _, topo, _ in items))
-        for k, (name, _, dut) in enumerate(items):
-            lines += dut.text
-            for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
-                extra, m = pin_probe(f"d{k}a{ai}", dut, arc, 4, t)
-                lines += extra
-                meas += m
-        folder = f"input_capacitance_{corner}"
-        text = "\n".join(lines + meas + transient(t)) + "\n"
-        jobs.append((corner, folder, runs.submit("input capacitance", folder, text)))
-    out = {}
-    for corner, folder, future in jobs:
-        res = runs.result(future, folder)
-        for k, (name, _, dut) in enumerate(items):
-            out.setdefault(name, {})[corner] = [pin_figures(res, f"d{k}a{ai}")
-                                                for ai in range(len(CELLS[dut.cell]["arcs"]))]
+    """Each (name, Topology, Dut) item's input capacitance per arc under FO4
+    at ss, from pin probes alone (one stage: half the sweep's half period)."""
+    lines, meas = deck_head("sizing input capacitance ss", "ss", runs.pdk_root), []
+    t = timing(max(topo.timing["ss"][0] for _, topo, _ in items) / 2,
+               min(topo.timing["ss"][1] for _, topo, _ in items))
+    for k, (name, _, dut) in enumerate(items):
+        lines += dut.text
+        for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
+            extra, m = pin_probe(f"d{k}a{ai}", dut, arc, 4, t)
+            lines += extra
+            meas += m
+    folder = "input_capacitance_ss"
+    text = "\n".join(lines + meas + transient(t)) + "\n"
+    res = runs.result(runs.submit("input capacitance", folder, text), folder)
+    out = {name: [pin_figures(res, f"d{k}a{ai}") for ai in range(len(CELLS[dut.cell]["arcs"]))]
+           for k, (name, _, dut) in enumerate(items)}
     progress(start, "input capacitance: done")
     return out
 
@@ -1087,7 +1080,7 @@ def study(a, runs, start):
     for t in xor:
         b = best[t.name]
         passing = sum(1 for r in rows[t.cell] if r["topology"] is t and not r["reason"])
-        pins = ["{}/{}".format(*map(ff, pin_capacitance(t.cell, cin[t.name]["ss"], pin)))
+        pins = ["{}/{}".format(*map(ff, pin_capacitance(t.cell, cin[t.name], pin)))
                 for pin in ("A", "B")]
         f = b.get("figures")
         report.append(row([t.name, b["label"], str(b["columns"]),
@@ -1095,9 +1088,7 @@ def study(a, runs, start):
                            f"{ratio(f['ss'][4]):.2f}" if f else "-",
                            ns(worst(f["tt"][4])) if f else "-", *pins,
                            f"{passing} of {len(t.candidates)}"]))
-    report += ["", "Input capacitance at tt: " + "; ".join(
-        f"{t.name} " + ", ".join("{} {}/{}".format(pin, *map(ff, pin_capacitance(
-            t.cell, cin[t.name]["tt"], pin))) for pin in ("A", "B")) for t in xor) + " fF.", ""]
+    report.append("")
 
     inv = choose(rows["ag_inv_1"])
     if inv is not None:
