@@ -229,11 +229,8 @@ test sizing-5.5 {second simulations of ag_inv_1 at tt agree with the first} -bod
     agtest::need_tool ngspice
     agtest::pdk_root
     set build [agtest::tmpdir check]
-    set here [pwd]
-    cd [agtest::path]
     lassign [agtest::run [agtest::python] [agtest::path benches sizing sizing.py] check \
                  --corner tt --build $build] status out
-    cd $here
     set got {}
     foreach line [split $out \n] {
         if {[regexp {^check ([a-z ]+): .*: (ok|FAIL)$} $line -> name verdict]} {

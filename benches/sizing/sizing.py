@@ -29,6 +29,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 VDD = 0.5
 TEMP = 25
 CORNERS = ("ss", "tt")
@@ -1118,9 +1119,9 @@ def commit():
     """The commit of the tree, marked when the tree has changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
+                              text=True, check=True, cwd=ROOT).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+                               capture_output=True, text=True, check=True, cwd=ROOT).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + (" with uncommitted changes" if dirty else "")
@@ -1131,8 +1132,9 @@ def main(argv=None):
     ap.add_argument("mode", choices=["study", "extracted", "check"])
     ap.add_argument("folder", nargs="?", help="a folder of extracted netlists CELL.spice")
     ap.add_argument("--build", default="build/sizing")
-    ap.add_argument("--netlists", default="build/extracted")
-    ap.add_argument("--lef", default="lef", help="LEF folder when the netlists' folder has none")
+    ap.add_argument("--netlists", default=os.path.join(ROOT, "build", "extracted"))
+    ap.add_argument("--lef", default=os.path.join(ROOT, "lef"),
+                    help="LEF folder when the netlists' folder has none")
     ap.add_argument("--cells", nargs="*", default=list(CELLS))
     ap.add_argument("--corner", default="tt", choices=CORNERS)
     ap.add_argument("--jobs", type=int, default=JOBS)
@@ -1161,7 +1163,8 @@ def main(argv=None):
             lines, fail = check(runs, extracted_dut("ag_inv_1", path), read_wiring(path)["Y"],
                                 a.corner, start)
         else:
-            dut = schematic_dut(topology("inv"), cdl_sizes("cdl/ag_inv_1.cdl"), {}, "d")
+            dut = schematic_dut(topology("inv"), cdl_sizes(os.path.join(ROOT, "cdl", "ag_inv_1.cdl")),
+                                {}, "d")
             lines, fail = check(runs, dut, 0.0, a.corner, start)
     except StudyError as e:
         print(f"sizing.py: {e}", file=sys.stderr)
