@@ -152,8 +152,8 @@ def inv_body(p):
 
 def nand2_body(p):
     # Stack A next to the output and B next to VGND, as drawn
-    return [fet("MNA", NMOS, "Y", "A", "n1", "VNB", WN, p["ln"], p["nn"]),
-            fet("MNB", NMOS, "n1", "B", "VGND", "VNB", WN, p["ln"], p["nn"]),
+    return [fet("MNA", NMOS, "Y", "A", "stack", "VNB", WN, p["ln"], p["nn"]),
+            fet("MNB", NMOS, "stack", "B", "VGND", "VNB", WN, p["ln"], p["nn"]),
             fet("MPA", PMOS, "Y", "A", "VPWR", "VPB", p["wp"], LP, p["np"]),
             fet("MPB", PMOS, "Y", "B", "VPWR", "VPB", p["wp"], LP, p["np"])]
 
@@ -175,20 +175,21 @@ def nor2_a21oi_body(p):
     ]
 
 
-def nand2_stage(tag, near, far, out, p, np_):
+def nand2_stage(tag, near, far, out, stack, p, np_):
     """A nand2 gate: NEAR gates the nfet at the output, FAR the one at VGND."""
-    return [fet(f"MN{tag}n", NMOS, out, near, f"s_{tag}", "VNB", WN, p["ln"], 1),
-            fet(f"MN{tag}f", NMOS, f"s_{tag}", far, "VGND", "VNB", WN, p["ln"], 1),
+    return [fet(f"MN{tag}n", NMOS, out, near, stack, "VNB", WN, p["ln"], 1),
+            fet(f"MN{tag}f", NMOS, stack, far, "VGND", "VNB", WN, p["ln"], 1),
             fet(f"MP{tag}n", PMOS, out, near, "VPWR", "VPB", p["wp"], LP, np_),
             fet(f"MP{tag}f", PMOS, out, far, "VPWR", "VPB", p["wp"], LP, np_)]
 
 
 def nand4_body(p):
-    # Put the later input (mid, then the sides) next to each output
-    return (nand2_stage("mid", "A", "B", "mid", p, p["np_mid"])
-            + nand2_stage("sa", "mid", "A", "side_a", p, p["np_side"])
-            + nand2_stage("sb", "mid", "B", "side_b", p, p["np_side"])
-            + nand2_stage("x", "side_a", "side_b", "X", p, p["np_out"]))
+    # Order each stack as cells/ag_xor2_1 draws it: B next to mid, mid next
+    # to side_a but B next to side_b, side_a next to X
+    return (nand2_stage("mid", "B", "A", "mid", "mid_stack", p, p["np_mid"])
+            + nand2_stage("sa", "mid", "A", "side_a", "side_a_stack", p, p["np_side"])
+            + nand2_stage("sb", "B", "mid", "side_b", "side_b_stack", p, p["np_side"])
+            + nand2_stage("x", "side_a", "side_b", "X", "out_stack", p, p["np_out"]))
 
 
 def pass_body(p):
@@ -239,7 +240,7 @@ TOPOLOGIES = [
              lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
              grid(ln=(0.25, 0.30, 0.35, 0.42, 0.50), nn=(1, 2), np=(1, 2, 3, 4), wp=(0.55, 0.67)),
              "extracted", {"ss": (800e-9, 1.2e-9), "tt": (350e-9, 0.6e-9)}),
-    Topology("nand2", "ag_nand2_1", nand2_body, ["n1"],
+    Topology("nand2", "ag_nand2_1", nand2_body, ["stack"],
              lambda p: 2 * max(p["nn"], p["np"]),
              lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
              grid(ln=(0.25, 0.35, 0.50), nn=(1, 2), np=(1, 2, 3), wp=(0.55, 0.67)),
@@ -250,13 +251,17 @@ TOPOLOGIES = [
              [dict(ln=0.25, wp=0.67, np_nor=4, np_oi=3)],
              "old", {"ss": (3000e-9, 3.5e-9), "tt": (1000e-9, 1.5e-9)}),
     Topology("4 nand2", "ag_xor2_1", nand4_body,
-             ["mid", "side_a", "side_b", "s_mid", "s_sa", "s_sb", "s_x"],
+             ["mid", "side_a", "side_b", "mid_stack", "side_a_stack", "side_b_stack",
+              "out_stack"],
              lambda p: 2 * (p["np_mid"] + 2 * p["np_side"] + p["np_out"]),
              lambda p: (f"4 nand2: n L {p['ln']:.2f}; p mid {p['np_mid']}, "
                         f"side {p['np_side']}, out {p['np_out']}"),
-             [dict(ln=0.50, wp=0.67, np_mid=a, np_side=b, np_out=c)
-              for a, b, c in ((2, 2, 2), (2, 2, 3), (3, 2, 4))],
-             "estimate", {"ss": (2000e-9, 4.3e-9), "tt": (800e-9, 2e-9)}),
+             # Keep to what cells/ag_xor2_1 draws: 0.55 um pfet fingers (its
+             # poly track above the p row leaves no room for 0.67) and 1 to 3
+             # fingers a stage
+             [dict(ln=0.50, wp=0.55, np_mid=a, np_side=b, np_out=c)
+              for a, b, c in ((2, 2, 2), (2, 2, 3), (3, 2, 3), (2, 3, 3), (3, 3, 3))],
+             "extracted", {"ss": (2000e-9, 4.3e-9), "tt": (800e-9, 2e-9)}),
     Topology("pass gates", "ag_xor2_1", pass_body, ["Ab", "Bb", "Z"],
              lambda p: 2 * p["np_in"] + 2 * p["np_pass"] + max(p["nn_out"], p["np_out"]),
              lambda p: (f"pass gates: n L {p['ln']:.2f}, out {p['nn_out']}; p in {p['np_in']}, "
