@@ -210,7 +210,7 @@ namespace eval rules {
     # the pfets of its nand2 stages mid, side_a and side_b, and X).  Every
     # nfet finger is tpl.nfet_w wide.
     array set R {
-        size.ag_inv_1.ln            0.42
+        size.ag_inv_1.ln            0.35
         size.ag_inv_1.lp            0.15
         size.ag_inv_1.wp            0.55
         size.ag_inv_1.nn            1

@@ -45,7 +45,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN0
-L=0.42
+L=0.35
 W=0.42
 nf=1
 mult=1
