@@ -74,8 +74,17 @@ First review of the plan
      - The next release's corners with their own rows, time scaled from FO4.
      - pending: ``agtrip:next:corners_045v``, ``agtrip:next:corners_temp``
    * - DR-15
-     - Cells sized for the least delay at ss, and the path ledger at ss.
-     - pending: ``agtrip:sizing:speed_at_ss``, ``agtrip:ledger``
+     - The sizing study picks the least worst-arc delay at ss under FO2 and
+       FO4 plus 1 fF (``make sizing`` at 6a9772f).  On the extracted netlists
+       (``make sizing-extracted`` at 75d81fd) the worst arc at ss FO4 fell
+       from 393.9 to 182.9 ns (inverter), 456.9 to 246.8 ns (nand2) and
+       2266.2 to 584.3 ns (xor2, now four nand2).  The ledger's path probe
+       (``make path`` at 75d81fd) sums 1797.6 ns at ss with a dual-rail
+       prefix carry and the sum with clr in one a22oi; a ripple carry sums
+       3463.7 ns.  Planning figures: the flops and the cells not drawn yet
+       are probe netlists.
+     - built; pending for the cells the ledger needs: ``agtrip:ag_dfxbp_1``,
+       ``agtrip:ag_o21ai_1``, ``agtrip:ag_a22oi_1``
    * - DR-16
      - ``ag_edfxtp_1``'s comparator reads the master latch's stored node, or
        is enabled past the worst CLK-to-Q; the window bench's early-D case.
