@@ -268,7 +268,9 @@ Worst path at ss: in[5] propagate through nor2, nor2, nand2, launched rise (b5 -
 ## What was not run
 
 - The candidates are not drawn and extracted one by one: only the chosen
-  sizing of each cell is, and the inverter's second choice.
+  sizing of each cell is, and the inverter's second choice. Of the xor2
+  circuits only the four nand2 are drawn; the choice among circuits was made
+  at schematic level, and the extracted comparison is with the old drawing.
 - Corners tt and ss at 25 C only; no ff, no other temperature or supply, no
   mismatch. No leakage; no Liberty tables (the characteriser's issue).
 - No comparison with the kit's inv_1, nand2_1 and xor2_1 beyond the xor2's
