@@ -115,7 +115,9 @@ namespace eval rulecheck {
                 if {$idx >= 0} {
                     set desc [string trim [string range $rest 0 [expr {$idx - 1}]]]
                     set field [string trim [string range $rest [expr {$end + 1}] end]]
-                    if {[regexp {^([0-9]*\.?[0-9]+)\s*(um²|um\^2|um)$} $field -> v]} {
+                    # Write the square sign as \u00b2: tclsh reads this file in
+                    # the locale's encoding, which with no LANG is not UTF-8
+                    if {[regexp {^([0-9]*\.?[0-9]+)\s*(um\u00b2|um\^2|um)$} $field -> v]} {
                         dict lappend out $name [list [expr {double($v)}] $desc]
                     } else {
                         dict set garbled $name $msg
