@@ -14,7 +14,7 @@ Every figure is planning data for the characteriser; none is a Liberty value.
 | new cells, extracted | `make sizing-extracted` | 75d81fd | 4.6 CPU-minutes |
 | old cells, extracted (the drawing at 5dafbef, netlists from `signoff extract` at that commit) | `benches/sizing/sizing.py extracted FOLDER` | afe9b5d | 8.7 CPU-minutes |
 | candidates (schematic with the drawn cells' extracted wiring) | `make sizing` | 6a9772f | 22.3 CPU-minutes |
-| ledger and path probe | `make path` | 75d81fd | see the ledger |
+| ledger and path probe | `make path` | 75d81fd | 10.6 CPU-minutes |
 
 The candidate run at 6a9772f read the wiring of the cells as redrawn at
 that commit, whose ag_inv_1 had nfet L 0.42; 75d81fd changed only that length
@@ -177,7 +177,7 @@ short-circuit current.
 ## Timing ledger at ss
 
 The ledger comes from one schematic-level probe of the whole flop-adder-flop
-path (`make path` at 75d81fd, 10.6 CPU-minutes, `build/path/ledger.md`). These
+path (`make path` at 75d81fd, `build/path/ledger.md`). These
 are planning figures: the flops and the cells not drawn yet (nor2, a21oi,
 o21ai, a22oi, the clock driver) are netlists drawn for this probe only, sized
 as the drawn cells are; the three drawn cells are their committed CDL with
