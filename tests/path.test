@@ -289,7 +289,7 @@ name = os.path.join(r'$a', 'ag_inv_1.spice')
 lines = \[l for l in open(name) if not l.startswith('Cw')\]
 open(name, 'w').writelines(lines)
 raises(path.read_extracted, r'$a')"
-} -match glob -result {PathError: */ag_inv_1.spice has no Cw lines}
+} -match glob -result {PathError: */ag_inv_1.spice: no Cw line}
 
 # The kit's FET models
 test path-8.1 {a kit library without the corner's section fails} -body {

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from sizing import fet, run_deck
+from sizing import StudyError, fet, read_wiring, run_deck
 
 VDD = 0.5
 CORNERS = ("ss", "tt")
@@ -228,30 +228,27 @@ def read_extracted(folder):
         if not os.path.exists(path):
             raise PathError(f"{path} is missing: run `signoff extract signoff/ag.toml "
                             f"{' '.join(EXTRACTED.values())}` after `make cells views`")
-        caps, counts, seen = {}, {}, 0
+        # Sum the wiring as the sizing study does
+        try:
+            total = read_wiring(path)
+        except StudyError as e:
+            raise PathError(str(e)) from None
+        caps = {node: c for node, c in total.items() if node not in RAILS}
+        # Count the device terminals on each node; any other line fails
+        counts = {}
         with open(path) as f:
             for number, line in enumerate(f, 1):
                 words = line.split()
                 if not words or words[0].startswith("*") or \
-                        words[0].lower() in (".subckt", ".ends"):
+                        words[0].lower() in (".subckt", ".ends") or \
+                        words[0].lower().startswith("cw"):
                     continue
-                if words[0].startswith("Cw") and len(words) == 4:
-                    try:
-                        value = float(words[3])
-                    except ValueError:
-                        raise PathError(f"{path}:{number}: cannot read '{line.strip()}'")
-                    for node in words[1:3]:
-                        if node not in RAILS:
-                            caps[node] = caps.get(node, 0.0) + value
-                    seen += 1
-                elif words[0].startswith("X") and len(words) >= 6:
+                if words[0].startswith("X") and len(words) >= 6:
                     for node in words[1:4]:
                         if node not in RAILS:
                             counts[node] = counts.get(node, 0) + 1
                 else:
                     raise PathError(f"{path}:{number}: cannot read '{line.strip()}'")
-        if not seen:
-            raise PathError(f"{path} has no Cw lines")
         out[short] = (caps, counts)
     return out
 
