@@ -1,15 +1,16 @@
 # Cell functions
 
-# Each cell's function, pins and port order, for the view writers
-# (char/verilog.tcl now; the Liberty writer later).  The port order is the
-# kit's: inputs, VGND VNB VPB VPWR, outputs.
+# Each cell's function, pins and port order, for the view writers and the
+# characteriser.  The port order is the kit's: inputs, VGND VNB VPB VPWR,
+# outputs.  speed is the cell's worst FO4 delay over ag_inv_1's, rounded up;
+# the characteriser sizes its stop times by it.
 
 namespace eval cells {
     variable C
     array set C {
-        ag_inv_1   {inputs {A}   outputs {Y} function {Y {!A}}        kit sky130_fd_sc_hd__inv_1}
-        ag_nand2_1 {inputs {A B} outputs {Y} function {Y {!(A&B)}}    kit sky130_fd_sc_hd__nand2_1}
-        ag_xor2_1  {inputs {A B} outputs {X} function {X {(A^B)}}     kit sky130_fd_sc_hd__xor2_1}
+        ag_inv_1   {inputs {A}   outputs {Y} function {Y {!A}}     speed 1 kit sky130_fd_sc_hd__inv_1}
+        ag_nand2_1 {inputs {A B} outputs {Y} function {Y {!(A&B)}} speed 2 kit sky130_fd_sc_hd__nand2_1}
+        ag_xor2_1  {inputs {A B} outputs {X} function {X {(A^B)}}  speed 4 kit sky130_fd_sc_hd__xor2_1}
     }
     variable supplies {VGND VNB VPB VPWR}
 
@@ -24,5 +25,67 @@ namespace eval cells {
     proc ports {cell} {
         variable supplies
         return [concat [get $cell inputs] $supplies [get $cell outputs]]
+    }
+
+    # Evaluate a Liberty function for one input state (a dict PIN 0|1)
+    proc evaluate {function state} {
+        set e $function
+        # Replace longer names first, so A1 is not read as A then 1
+        foreach pin [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $state]] {
+            regsub -all "\\m${pin}\\M" $e [dict get $state $pin] e
+        }
+        if {[regexp {[A-Za-z_]} $e]} { error "cells: '$function' names a pin with no value in '$state'" }
+        return [expr "($e) ? 1 : 0"]
+    }
+
+    # Every input state of a cell, as dicts PIN 0|1, in binary order
+    proc states {cell} {
+        set ins [get $cell inputs]
+        set out {}
+        for {set n 0} {$n < (1 << [llength $ins])} {incr n} {
+            set s {}
+            set k [llength $ins]
+            foreach p $ins { incr k -1; dict set s $p [expr {($n >> $k) & 1}] }
+            lappend out $s
+        }
+        return $out
+    }
+
+    # Arcs of a cell: one list entry a timing group, as a dict with pin,
+    # out, sense, when ("" for none) and sides (the side states it stands
+    # for; its delay is the slowest of them).  A pin that drives its output
+    # in both senses gets one group a side state, each with its when.
+    proc arcs {cell} {
+        set ins [get $cell inputs]
+        set out {}
+        foreach {o f} [get $cell function] {
+            foreach pin $ins {
+                set by_sense [dict create]
+                foreach s [states $cell] {
+                    if {[dict get $s $pin]} { continue }
+                    set low [evaluate $f $s]
+                    set high [evaluate $f [dict replace $s $pin 1]]
+                    if {$low == $high} { continue }
+                    set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+                    dict lappend by_sense $sense [dict remove $s $pin]
+                }
+                if {[dict size $by_sense] == 0} { error "cells: $cell pin $pin never changes $o" }
+                if {[dict size $by_sense] == 1} {
+                    dict for {sense list} $by_sense {
+                        lappend out [dict create pin $pin out $o sense $sense when "" sides $list]
+                    }
+                } else {
+                    dict for {sense list} $by_sense {
+                        foreach side $list {
+                            set terms {}
+                            dict for {p v} $side { lappend terms [expr {$v ? $p : "!$p"}] }
+                            lappend out [dict create pin $pin out $o sense $sense \
+                                when [join $terms &] sides [list $side]]
+                        }
+                    }
+                }
+            }
+        }
+        return $out
     }
 }
