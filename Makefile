@@ -14,9 +14,17 @@ BUILT_LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 BUILT_CDL     := $(CELLS:%=$(BUILD)/cdl/%.cdl)
 BUILT_VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
+# Characterisation: corners of the locked limits, cells longest first
+CORNERS     := ss_025C_0v50 tt_025C_0v50
+CHAR_CELLS  := ag_xor2_1 ag_nand2_1 ag_inv_1
+CHAR_DEPS   := char/cells.tcl char/deck.tcl char/measure.tcl char/run.tcl signoff/ag.limits.toml
+EXTRACTED   := $(CELLS:%=$(BUILD)/extracted/%.spice)
+BUILT_LIB   := $(CORNERS:%=$(BUILD)/lib/ag_%.lib)
+CHAR_DATA   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(BUILD)/char/$(k)/$(c)/$(c).data))
+
 LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devices.tcl layout/write.tcl
 
-.PHONY: all cells views update signoff test sizing sizing-extracted path seam clean
+.PHONY: all cells views extract char update signoff test sizing sizing-extracted path seam clean
 .DELETE_ON_ERROR:
 
 # Build every view and sign off
@@ -43,12 +51,45 @@ views: $(BUILT_LEF) $(BUILT_CDL) $(BUILT_VERILOG)
 $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem_cdl.sh cells/xschemrc
 	bash scripts/xschem_cdl.sh $* $(BUILD)/cdl
 
-$(BUILD)/verilog/%.v: char/verilog.tcl char/cells.tcl
-	tclsh char/verilog.tcl $(BUILD)/verilog $*
+# Take the Verilog delays from the committed ss Liberty
+$(BUILD)/verilog/%.v: char/verilog.tcl char/cells.tcl char/libread.tcl lib/ag_ss_025C_0v50.lib
+	tclsh char/verilog.tcl -lib lib/ag_ss_025C_0v50.lib $(BUILD)/verilog $*
 
-# Copy the built CDL, LEF and Verilog over the committed views
-update: views
-	mkdir -p cdl lef verilog
+# Extract every drawn cell, as the sign-off does, for the characteriser
+extract: $(BUILD)/extracted/.done
+$(BUILD)/extracted/.done: $(BUILT_GDS)
+	signoff extract signoff/ag.toml $(CELLS)
+	@for c in $(CELLS); do test -s $(BUILD)/extracted/$$c.spice || { echo "no extracted $$c"; exit 1; }; done
+	touch $@
+$(EXTRACTED): $(BUILD)/extracted/.done ;
+
+# Characterise every cell at every corner: the scale run first (ag_inv_1's
+# FO4 sets the corner's time scale), then one ngspice session a cell and
+# corner, longest first, one thread each
+char: $(CHAR_DATA) $(BUILT_LIB)
+
+$(BUILD)/char/%/scale.txt: $(BUILD)/extracted/.done $(CHAR_DEPS)
+	tclsh char/run.tcl scale $*
+
+define char_session
+$(BUILD)/char/$(2)/$(1)/$(1).data: $(BUILD)/char/$(2)/scale.txt $(BUILD)/extracted/.done $(CHAR_DEPS)
+	tclsh char/run.tcl cell $(1) $(2)
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call char_session,$(c),$(k)))))
+
+define char_library
+$(BUILD)/lib/ag_$(1).lib: char/liberty.tcl $(foreach c,$(CELLS),$(BUILD)/char/$(1)/$(c)/$(c).data) $(CELLS:%=lef/%.lef)
+	@mkdir -p $(BUILD)/lib
+	tclsh char/liberty.tcl $$@ $(foreach c,$(CELLS),$(BUILD)/char/$(1)/$(c)/$(c).data)
+endef
+$(foreach k,$(CORNERS),$(eval $(call char_library,$(k))))
+
+# Copy the fresh Liberty over the committed one, then the built CDL, LEF
+# and Verilog (whose delays come from the copied Liberty)
+update: char
+	mkdir -p cdl lef verilog lib
+	cp $(BUILT_LIB) lib/
+	$(MAKE) views
 	cp $(BUILT_CDL) cdl/
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_VERILOG) verilog/

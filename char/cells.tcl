@@ -2,15 +2,16 @@
 
 # Each cell's function, pins and port order, for the view writers and the
 # characteriser.  The port order is the kit's: inputs, VGND VNB VPB VPWR,
-# outputs.  speed is the cell's worst FO4 delay over ag_inv_1's, rounded up;
-# the characteriser sizes its stop times by it.
+# outputs.  settle is the time the output takes to come within 5% of its
+# rail after the input's midpoint, in FO4 delays a fanout-4 load, rounded up
+# from the first characterisation; the characteriser allows twice that.
 
 namespace eval cells {
     variable C
     array set C {
-        ag_inv_1   {inputs {A}   outputs {Y} function {Y {!A}}     speed 1 kit sky130_fd_sc_hd__inv_1}
-        ag_nand2_1 {inputs {A B} outputs {Y} function {Y {!(A&B)}} speed 2 kit sky130_fd_sc_hd__nand2_1}
-        ag_xor2_1  {inputs {A B} outputs {X} function {X {(A^B)}}  speed 4 kit sky130_fd_sc_hd__xor2_1}
+        ag_inv_1   {inputs {A}   outputs {Y} function {Y {!A}}     settle 3 kit sky130_fd_sc_hd__inv_1}
+        ag_nand2_1 {inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3 kit sky130_fd_sc_hd__nand2_1}
+        ag_xor2_1  {inputs {A B} outputs {X} function {X {(A^B)}}  settle 3 kit sky130_fd_sc_hd__xor2_1}
     }
     variable supplies {VGND VNB VPB VPWR}
 

@@ -1,24 +1,171 @@
 # Verilog writer
 
-# Write each cell's Verilog model from char/cells.tcl.
-#   tclsh char/verilog.tcl OUTDIR [CELL ...]
+# Write each cell's Verilog model from char/cells.tcl, with a specify block
+# whose delays come from one Liberty file.
+#   tclsh char/verilog.tcl -lib LIBERTY OUTDIR [CELL ...]
 # A functional model with the supplies as ports (USE_POWER_PINS, as the
-# kit's models).  The specify block with delays, setup and hold from the
-# Liberty files comes with the characteriser; until then there is none.
+# kit's models).  Each path's (rise, fall) is (cell_rise, cell_fall) at one
+# point of the tables: the third input transition and the third load.
 
-source [file join [file dirname [info script]] cells.tcl]
+set here [file dirname [info script]]
+source [file join $here cells.tcl]
+source [file join $here libread.tcl]
+
+# Index point of the delays, 1-based: third slew, third load (FO4)
+set point {3 3}
 
 proc verilog_expr {e} {
     # Liberty-style function to Verilog: ! becomes ~, the rest is shared.
     return [string map {! ~} $e]
 }
 
-proc write_model {cell outdir} {
+# Turn a Liberty when into a Verilog condition, as the kit's models write it
+proc verilog_condition {when where} {
+    # A space between two names is an AND in Liberty, which Verilog has no form for
+    if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $when] || [regexp {[\w)]\s+[\w(!]} $when]} {
+        error "$where: when \"$when\" has an operator the writer does not translate"
+    }
+    return [string map {* & + |} [string trim $when]]
+}
+
+# Give a specify path the polarity of its groups' senses
+proc polarity {senses} {
+    set s [lsort -unique $senses]
+    if {$s eq "positive_unate"} { return "+=>" }
+    if {$s eq "negative_unate"} { return "-=>" }
+    return "=>"
+}
+
+# Print a number for the header
+proc short {x} { return [format %.6g $x] }
+
+# Name the library's corner: its default operating conditions, else its
+# only operating_conditions group, else the library's name
+proc corner {lib} {
+    set c [libread::attr $lib default_operating_conditions]
+    if {$c ne ""} { return $c }
+    set oc [libread::groups $lib operating_conditions]
+    if {[llength $oc] == 1} { return [lindex [dict get [lindex $oc 0] args] 0] }
+    return [libread::name $lib]
+}
+
+# Convert the library's load unit to pF
+proc pf_per_unit {lib} {
+    set file [dict get $lib file]
+    set u [libread::complex $lib capacitive_load_unit]
+    if {$u eq ""} { error "$file: no capacitive_load_unit" }
+    lassign $u args line
+    lassign $args n unit
+    if {![string is double -strict $n]} { error "$file:$line: capacitive_load_unit($args) is not a number and a unit" }
+    switch -- [string tolower $unit] {
+        pf { return $n }
+        ff { return [expr {$n / 1000.0}] }
+        default { error "$file:$line: capacitive_load_unit in '$unit', not pf or ff" }
+    }
+}
+
+# Read one cell's specify entries and its index point:
+# {ENTRIES SLEW LOAD MERGED}, ENTRIES a list of {CONDITION PIN POLARITY OUT
+# RISE FALL}, MERGED 1 where an entry is the slowest of several groups
+proc delays {lib cell} {
+    global point
+    lassign $point pi pj
+    set file [dict get $lib file]
+    set groups {}
+    foreach t [libread::timings $lib $cell] {
+        set type [dict get $t timing_type]
+        if {$type ne "combinational"} {
+            error "$file:[dict get $t line]: $cell timing_type $type: the writer has only combinational delays"
+        }
+        lappend groups $t
+    }
+    # Pair each arc of the cell's function with its timing groups
+    set pairs {}
+    foreach arc [cells::arcs $cell] {
+        set pair [list [dict get $arc pin] [dict get $arc out]]
+        if {$pair ni $pairs} { lappend pairs $pair }
+    }
+    foreach t $groups {
+        set pair [list [dict get $t related_pin] [dict get $t pin]]
+        if {$pair ni $pairs} {
+            error "$file:[dict get $t line]: $cell has a timing group from [lindex $pair 0] to [lindex $pair 1], which is no arc of its function"
+        }
+    }
+    set slew ""
+    set load ""
+    set merged 0
+    set entries {}
+    foreach pair $pairs {
+        lassign $pair pin out
+        set mine {}
+        foreach t $groups {
+            if {[dict get $t related_pin] eq $pin && [dict get $t pin] eq $out} { lappend mine $t }
+        }
+        if {![llength $mine]} { error "$file: $cell has no timing group from $pin to $out" }
+        # Read each group's delays at the point; all tables share its index values
+        set rows {}
+        foreach t $mine {
+            set d {}
+            foreach kind {cell_rise cell_fall} {
+                if {![dict exists $t tables $kind]} {
+                    error "$file:[dict get $t line]: $cell timing group from $pin to $out has no $kind"
+                }
+                set table [dict get $t tables $kind]
+                set i1 [libread::index $lib $table 1]
+                set i2 [libread::index $lib $table 2]
+                lappend d [libread::value $lib $table $pi $pj]
+                set s [lindex $i1 [expr {$pi - 1}]]
+                set l [lindex $i2 [expr {$pj - 1}]]
+                if {$slew eq ""} { set slew $s; set load $l }
+                if {$s != $slew || $l != $load} {
+                    error "$file:[dict get $table line]: $cell $kind from $pin has its point at $s ns, $l load; the cell's first table at $slew ns, $load"
+                }
+            }
+            lappend rows [list [dict get $t when] [dict get $t timing_sense] {*}$d]
+        }
+        # One entry a when where every group has its own; else the slowest
+        set whens [lmap r $rows { lindex $r 0 }]
+        set conditional [expr {[llength [lsort -unique $whens]] == [llength $whens] && "" ni $whens}]
+        if {$conditional} {
+            foreach r $rows {
+                lassign $r when sense rise fall
+                set cond [verilog_condition $when "$file: $cell $pin to $out"]
+                lappend entries [list $cond $pin [polarity [list $sense]] $out $rise $fall]
+            }
+        } else {
+            set rise [tcl::mathfunc::max {*}[lmap r $rows { lindex $r 2 }]]
+            set fall [tcl::mathfunc::max {*}[lmap r $rows { lindex $r 3 }]]
+            lappend entries [list "" $pin [polarity [lmap r $rows { lindex $r 1 }]] $out $rise $fall]
+            if {[llength $rows] > 1} { set merged 1 }
+        }
+    }
+    return [list $entries $slew $load $merged]
+}
+
+proc write_model {cell outdir lib} {
     set ins [cells::get $cell inputs]
     set outs [cells::get $cell outputs]
+    lassign [delays $lib $cell] entries slew load merged
+    set unit [pf_per_unit $lib]
+    set load_pf [expr {$load * $unit}]
+    # Say what four ag_inv_1 inputs come to, where the library has the inverter
+    set fo4 ""
+    if {![catch {libread::cell $lib ag_inv_1} inv]} {
+        set a [libread::groups $inv pin A]
+        set c [libread::attr [lindex $a 0] capacitance]
+        if {[llength $a] == 1 && [string is double -strict $c]} {
+            set fo4 " (FO4; four ag_inv_1 A pins are [short [expr {4 * $c * $unit}]] pF)"
+        }
+    }
     set f [open [file join $outdir $cell.v] w]
-    puts $f "// $cell: functional model."
-    puts $f "// Generated by char/verilog.tcl from char/cells.tcl; do not edit."
+    puts $f "// $cell: functional model with delays."
+    puts $f "// Generated by char/verilog.tcl from char/cells.tcl and [file tail [dict get $lib file]]; do not edit."
+    puts $f "// Delays (rise, fall) are cell_rise and cell_fall of library [libread::name $lib],"
+    puts $f "// corner [corner $lib], at the third input transition of the tables, [short $slew] ns,"
+    puts $f "// and their third load, [short $load_pf] pF$fo4."
+    if {$merged} {
+        puts $f "// A path whose timing groups do not each have a when takes their slowest rise and fall."
+    }
     puts $f "`timescale 1ns / 1ps"
     puts $f "`default_nettype none"
     puts $f "module $cell ("
@@ -34,14 +181,40 @@ proc write_model {cell outdir} {
     foreach {o e} [cells::get $cell function] {
         puts $f "    assign $o = [verilog_expr $e];"
     }
+    puts $f "    specify"
+    foreach e $entries {
+        lassign $e cond pin arrow out rise fall
+        set path [format "(%s %s %s) = (%.3f, %.3f);" $pin $arrow $out $rise $fall]
+        if {$cond ne ""} { set path "if ($cond) $path" }
+        puts $f "        $path"
+    }
+    puts $f "    endspecify"
     puts $f "endmodule"
     puts $f "`default_nettype wire"
     close $f
 }
 
-set outdir [lindex $argv 0]
-if {$outdir eq ""} { puts stderr "usage: tclsh char/verilog.tcl OUTDIR \[CELL ...\]"; exit 2 }
-file mkdir $outdir
-set list [lrange $argv 1 end]
+# Read the options
+set usage "usage: tclsh char/verilog.tcl -lib LIBERTY OUTDIR \[CELL ...\]"
+if {[lindex $argv 0] ne "-lib" || [llength $argv] < 3} { puts stderr $usage; exit 2 }
+set libfile [lindex $argv 1]
+set outdir [lindex $argv 2]
+set list [lrange $argv 3 end]
 if {![llength $list]} { set list [cells::names] }
-foreach c $list { write_model $c $outdir }
+
+# Write each model; stop at the first that fails and leave no file of it
+if {[catch {libread::read $libfile} lib]} { puts stderr "verilog: $lib"; exit 1 }
+# Refuse a time unit other than 1ns: the models print Liberty's numbers as ns
+if {[libread::attr $lib time_unit] ne "1ns"} {
+    puts stderr "verilog: $libfile: time_unit is '[libread::attr $lib time_unit]', not 1ns"
+    exit 1
+}
+file mkdir $outdir
+foreach c $list {
+    if {[catch {write_model $c $outdir $lib} message]} {
+        file delete [file join $outdir $c.v]
+        puts stderr "verilog: $message"
+        exit 1
+    }
+    puts "verilog: $c"
+}

@@ -1,0 +1,357 @@
+# Characterisation decks
+
+# Write the ngspice decks of the characteriser: for one corner, the scale
+# deck (ag_inv_1's FO4, which sets every time quantity of the corner) and,
+# for one cell, a deck that runs every point of its tables in one .control
+# session, one output line a point.
+#
+#   tclsh char/deck.tcl scale CORNER FOLDER ?-window NS? ?options?
+#   tclsh char/deck.tcl cell CELL CORNER FOLDER -scale FILE ?options?
+#   options: -extracted DIR (build/extracted)  -kit NAME (sky130A)
+#            -limits FILE (signoff/ag.limits.toml)  -divisor N (20)
+#            -only ARC,SLEW,LOAD (one point, for the step comparison)
+#
+# Corners are read from the locked limits; the models are the kit's
+# combined library, the corner's section, loaded once a deck.
+
+source [file join [file dirname [info script]] cells.tcl]
+
+namespace eval deck {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+
+    # Loads: one ag_inv_1 input (3.10 fF, extracted) to 16 of them plus a
+    # long routed wire; the middle points are the adder's real fanouts
+    variable loads {0.0031 0.0062 0.0124 0.0217 0.0350 0.0550 0.0850}
+    # Slews as shares of the corner's FO4 delay: from the fastest edge an
+    # ag_ cell makes (ag_inv_1 into one input) to the slowest the adder's
+    # cells give at the largest load
+    variable slew_factors {0.13 0.3 0.6 1.0 1.8 3.5 7}
+    # Inputs of ag_inv_1 in its FO4 load, and the grid point the pin
+    # capacitance is taken at (1-based slew, load: the FO4 point)
+    variable fanout 4
+    variable capacitance_point {3 3}
+
+    # Read one corner of the locked limits: dict of name process vdd temp
+    proc corner {name limits} {
+        if {![file isfile $limits]} { error "deck: no limits file $limits" }
+        set f [open $limits r]
+        set text [read $f]
+        close $f
+        set corners {}
+        set inside 0
+        set current {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$inside} { lappend corners $current }
+                set inside [expr {$line eq {[[corner]]}}]
+                set current {}
+                continue
+            }
+            if {$inside && [regexp {^(name|process|vdd|temp)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+                dict set current $key $value
+            }
+        }
+        if {$inside} { lappend corners $current }
+        foreach c $corners {
+            if {[dict exists $c name] && [dict get $c name] eq $name} {
+                foreach key {process vdd temp} {
+                    if {![dict exists $c $key]} { error "deck: corner $name has no $key in $limits" }
+                }
+                return $c
+            }
+        }
+        error "deck: no corner $name in $limits"
+    }
+
+    # The kit's combined model library, which must exist
+    proc models {kit} {
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set lib [file join $pdk $kit libs.tech combined sky130.lib.spice]
+        if {![file isfile $lib]} { error "deck: kit $kit has no combined models at $lib" }
+        return $lib
+    }
+
+    proc netlist {cell extracted} {
+        set path [file normalize [file join $extracted $cell.spice]]
+        if {![file isfile $path]} {
+            error "deck: no extracted netlist $path (run: signoff extract signoff/ag.toml $cell)"
+        }
+        return $path
+    }
+
+    # Read the scale file that the scale run wrote: dict of its figures
+    proc read_scale {path} {
+        if {![file isfile $path]} { error "deck: no scale file $path" }
+        set f [open $path r]
+        set d [dict create]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^\s*(#.*)?$} $line]} { continue }
+            if {![regexp {^(\w+)\s+(\S+)$} $line -> key value]} {
+                close $f
+                error "deck: $path: unparsed line '$line'"
+            }
+            dict set d $key $value
+        }
+        close $f
+        if {![dict exists $d fo4_ns] || ![string is double -strict [dict get $d fo4_ns]]
+                || [dict get $d fo4_ns] <= 0} {
+            error "deck: $path has no positive fo4_ns"
+        }
+        return $d
+    }
+
+    # Index slews of a corner, ns
+    proc slews {fo4} {
+        variable slew_factors
+        set out {}
+        foreach k $slew_factors { lappend out [format %.4g [expr {$k * $fo4}]] }
+        return $out
+    }
+
+    proc g {x} { return [format %.6g $x] }
+
+    # Common head of every deck: title, models, temperature, netlist,
+    # supplies
+    proc head {title corner lib net} {
+        set vdd [dict get $corner vdd]
+        append s "* $title\n"
+        append s ".lib \"$lib\" [dict get $corner process]\n"
+        append s ".temp [dict get $corner temp]\n"
+        append s ".include \"$net\"\n"
+        append s ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 gmin=1e-15\n"
+        append s "vvgnd vgnd 0 0\nvvnb vnb 0 0\nvvpb vpb 0 $vdd\nvvpwr vpwr 0 $vdd\n"
+        return $s
+    }
+
+    # Scale deck: ag_inv_1 at FO4 and FO1, driven by a shaping ag_inv_1
+    # with its own FO4 load, over a window of NS ns with 4000 steps at
+    # most; the run retries with a longer window when an edge is missing
+    proc scale_deck {corner_name window options} {
+        variable fanout
+        set corner [corner $corner_name [dict get $options limits]]
+        set vdd [dict get $corner vdd]
+        set lib [models [dict get $options kit]]
+        set net [netlist ag_inv_1 [dict get $options extracted]]
+        set s [head "ag_inv_1 FO4 and FO1 at $corner_name, window $window ns" $corner $lib $net]
+        set w [expr {$window * 1e-9}]
+        set t1 [expr {0.02 * $w}]
+        set t2 [expr {0.5 * $w}]
+        set ramp [expr {0.01 * $w}]
+        append s "vin in 0 pwl(0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd [g $t2] $vdd [g [expr {$t2 + $ramp}]] 0)\n"
+        # Shape the edge with one inverter, loaded as the DUT is
+        append s "xshape in vgnd vnb vpb vpwr drive ag_inv_1\n"
+        for {set i 1} {$i < $fanout} {incr i} {
+            append s "xshape_load$i drive vgnd vnb vpb vpwr shape_out$i ag_inv_1\n"
+        }
+        append s "xfo4 drive vgnd vnb vpb vpwr fo4 ag_inv_1\n"
+        for {set i 1} {$i <= $fanout} {incr i} {
+            append s "xfo4_load$i fo4 vgnd vnb vpb vpwr fo4_out$i ag_inv_1\n"
+        }
+        append s "xfo1_shape in vgnd vnb vpb vpwr drive1 ag_inv_1\n"
+        append s "xfo1 drive1 vgnd vnb vpb vpwr fo1 ag_inv_1\n"
+        append s "xfo1_load fo1 vgnd vnb vpb vpwr fo1_out ag_inv_1\n"
+        set half [expr {$vdd / 2.0}]
+        set lo [expr {0.2 * $vdd}]
+        set hi [expr {0.8 * $vdd}]
+        append s ".control\n"
+        append s "tran [g [expr {$w / 4000}]] [g $w] 0 [g [expr {$w / 4000}]]\n"
+        append s "meas tran fall TRIG v(drive) VAL=$half RISE=1 TARG v(fo4) VAL=$half FALL=1\n"
+        append s "meas tran rise TRIG v(drive) VAL=$half FALL=1 TARG v(fo4) VAL=$half RISE=1\n"
+        append s "meas tran fall_slew TRIG v(fo4) VAL=$hi FALL=1 TARG v(fo4) VAL=$lo FALL=1\n"
+        append s "meas tran rise_slew TRIG v(fo4) VAL=$lo RISE=1 TARG v(fo4) VAL=$hi RISE=1\n"
+        append s "meas tran fo1_fall_slew TRIG v(fo1) VAL=$hi FALL=1 TARG v(fo1) VAL=$lo FALL=1\n"
+        append s "meas tran fo1_rise_slew TRIG v(fo1) VAL=$lo RISE=1 TARG v(fo1) VAL=$hi RISE=1\n"
+        # Settled means within 5% of the rail just before each next edge
+        append s "meas tran high_end FIND v(fo4) AT=[g [expr {$t2 * 0.999}]]\n"
+        append s "meas tran low_end FIND v(fo4) AT=[g [expr {$w * 0.999}]]\n"
+        append s "echo \"SCALE fall \$&fall rise \$&rise fall_slew \$&fall_slew rise_slew \$&rise_slew\
+fo1_fall_slew \$&fo1_fall_slew fo1_rise_slew \$&fo1_rise_slew low_end \$&low_end high_end \$&high_end\"\n"
+        append s "rusage all\n.endc\n.end\n"
+        return $s
+    }
+
+    # One point's input waveform: rise at t1, fall at t2, each a straight
+    # ramp rail to rail lasting slew / 0.6 (the 20%-80% thresholds)
+    proc edges {vdd slew window} {
+        set ramp [expr {$slew / 0.6}]
+        set t1 [expr {0.1 * $ramp}]
+        set t2 [expr {$t1 + $ramp + $window}]
+        set end [expr {$t2 + $ramp + $window}]
+        return [list $t1 $t2 $end $ramp]
+    }
+
+    # Cell deck: every arc, side state, slew and load of CELL at CORNER
+    proc cell_deck {cell corner_name options} {
+        variable loads
+        variable fanout
+        set corner [corner $corner_name [dict get $options limits]]
+        set vdd [dict get $corner vdd]
+        set lib [models [dict get $options kit]]
+        set net [netlist $cell [dict get $options extracted]]
+        set scale [read_scale [dict get $options scale]]
+        set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
+        set slews [slews [dict get $scale fo4_ns]]
+        set settle_factor [cells::get $cell settle]
+        set divisor [dict get $options divisor]
+        set ins [cells::get $cell inputs]
+        set out [lindex [cells::get $cell outputs] 0]
+        set half [expr {$vdd / 2.0}]
+        set lo [expr {0.2 * $vdd}]
+        set hi [expr {0.8 * $vdd}]
+
+        set s [head "$cell at $corner_name: characterisation, FO4 [dict get $scale fo4_ns] ns" $corner $lib $net]
+        set ports [string tolower [cells::ports $cell]]
+        append s "xdut $ports $cell\n"
+        foreach p $ins {
+            set n [string tolower $p]
+            append s "v$n $n 0 pwl(0 0 1 0)\n"
+        }
+        append s "cload [string tolower $out] 0 1f\n"
+        append s ".control\n"
+        # Name the grid in the log, so the reader can check it
+        append s "echo \"GRID slews $slews loads $loads fo4_ns [dict get $scale fo4_ns] vdd $vdd\"\n"
+
+        # Leakage: one operating point an input state
+        foreach state [cells::states $cell] {
+            set label [state_label $state]
+            dict for {p v} $state {
+                set n [string tolower $p]
+                append s "alter @v$n\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
+            }
+            append s "op\n"
+            set terms {}
+            foreach src [concat {vpwr vpb} [string tolower $ins]] {
+                lappend terms "-v($src)*i(v$src)"
+            }
+            append s "let power = [join $terms +]\n"
+            append s "echo \"LEAK $label \$&power\"\n"
+            append s "destroy all\n"
+        }
+
+        # Transients: per arc, side state, slew and load; input rises at
+        # t1 and falls at t2, and both output edges are measured
+        set only [dict get $options only]
+        set arc_index 0
+        foreach arc [cells::arcs $cell] {
+            incr arc_index
+            set pin [string tolower [dict get $arc pin]]
+            set positive [expr {[dict get $arc sense] eq "positive_unate"}]
+            # Output edge after the input's rise and after its fall
+            set first [expr {$positive ? "RISE" : "FALL"}]
+            set second [expr {$positive ? "FALL" : "RISE"}]
+            foreach side [dict get $arc sides] {
+                set side_label [expr {[dict size $side] ? [state_label $side] : "none"}]
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        if {$only ne "" && $only ne [list $arc_index [expr {$i + 1}] [expr {$j + 1}]]} {
+                            continue
+                        }
+                        set slew [expr {[lindex $slews $i] * 1e-9}]
+                        set load [lindex $loads $j]
+                        # Allow each edge twice its settling time after the
+                        # input ramp
+                        set settle [expr {2.0 * $settle_factor * $fo4 * (1.0 + $load / (0.0031 * $fanout))}]
+                        lassign [edges $vdd $slew $settle] t1 t2 end ramp
+                        set step [expr {$slew / $divisor}]
+                        dict for {p v} $side {
+                            set n [string tolower $p]
+                            append s "alter @v$n\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
+                        }
+                        append s "alter @v$pin\[pwl\] = \[ 0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd\
+[g $t2] $vdd [g [expr {$t2 + $ramp}]] 0 [g [expr {$end * 2}]] 0 \]\n"
+                        append s "alter cload = [g [expr {$load * 1e-12}]]\n"
+                        append s "tran [g $step] [g $end] 0 [g $step]\n"
+                        set o [string tolower $out]
+                        append s "meas tran delay1 TRIG v($pin) VAL=$half RISE=1 TARG v($o) VAL=$half $first=1\n"
+                        append s "meas tran delay2 TRIG v($pin) VAL=$half FALL=1 TARG v($o) VAL=$half $second=1\n"
+                        append s [slew_meas slew1 $o $first $lo $hi]
+                        append s [slew_meas slew2 $o $second $lo $hi]
+                        append s "meas tran supply1 INTEG i(vvpwr) FROM=[g $t1] TO=[g $t2]\n"
+                        append s "meas tran supply2 INTEG i(vvpwr) FROM=[g $t2] TO=[g $end]\n"
+                        append s "meas tran well1 INTEG i(vvpb) FROM=[g $t1] TO=[g $t2]\n"
+                        append s "meas tran well2 INTEG i(vvpb) FROM=[g $t2] TO=[g $end]\n"
+                        append s "meas tran charge1 INTEG i(v$pin) FROM=[g $t1] TO=[g $t2]\n"
+                        append s "meas tran charge2 INTEG i(v$pin) FROM=[g $t2] TO=[g $end]\n"
+                        # Settled: the output within 5% of its rail at the
+                        # end of each window
+                        append s "meas tran end1 FIND v($o) AT=[g [expr {$t2 * 0.999}]]\n"
+                        append s "meas tran end2 FIND v($o) AT=[g [expr {$end * 0.999}]]\n"
+                        append s "echo \"POINT arc [list $arc_index] side $side_label slew [expr {$i + 1}] load [expr {$j + 1}]\
+window [g [expr {$t2 - $t1}]] delay1 \$&delay1 delay2 \$&delay2 slew1 \$&slew1 slew2 \$&slew2\
+supply1 \$&supply1 supply2 \$&supply2 well1 \$&well1 well2 \$&well2 charge1 \$&charge1 charge2 \$&charge2\
+end1 \$&end1 end2 \$&end2\"\n"
+                        append s "destroy all\n"
+                    }
+                }
+            }
+        }
+        append s "rusage all\n.endc\n.end\n"
+        return $s
+    }
+
+    # 20%-80% of an output edge, in the edge's own direction
+    proc slew_meas {name node edge lo hi} {
+        if {$edge eq "RISE"} {
+            return "meas tran $name TRIG v($node) VAL=$lo RISE=1 TARG v($node) VAL=$hi RISE=1\n"
+        }
+        return "meas tran $name TRIG v($node) VAL=$hi FALL=1 TARG v($node) VAL=$lo FALL=1\n"
+    }
+
+    # A state as A0B1
+    proc state_label {state} {
+        set s ""
+        dict for {p v} $state { append s $p$v }
+        return $s
+    }
+
+    proc options {argv} {
+        set o [dict create extracted [file join $deck::root build extracted] kit sky130A \
+            limits [file join $deck::root signoff ag.limits.toml] divisor 20 scale "" only "" window 2000]
+        foreach {k v} $argv {
+            set key [string range $k 1 end]
+            if {[string index $k 0] ne "-" || ![dict exists $o $key]} { error "deck: unknown option $k" }
+            if {$key eq "only"} { set v [split $v ,] }
+            dict set o $key $v
+        }
+        if {![string is double -strict [dict get $o divisor]] || [dict get $o divisor] <= 0} {
+            error "deck: -divisor must be a positive number"
+        }
+        return $o
+    }
+
+    proc write {path text} {
+        file mkdir [file dirname $path]
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+    }
+}
+
+# Write a deck from the command line
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh char/deck.tcl scale CORNER FOLDER ?options? | cell CELL CORNER FOLDER -scale FILE ?options?"
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            scale {
+                lassign $argv - corner folder
+                if {$folder eq ""} { error $usage }
+                set o [deck::options [lrange $argv 3 end]]
+                deck::write [file join $folder scale.sp] [deck::scale_deck $corner [dict get $o window] $o]
+                puts "deck: wrote [file join $folder scale.sp]"
+            }
+            cell {
+                lassign $argv - cell corner folder
+                if {$folder eq ""} { error $usage }
+                set o [deck::options [lrange $argv 4 end]]
+                deck::write [file join $folder $cell.sp] [deck::cell_deck $cell $corner $o]
+                puts "deck: wrote [file join $folder $cell.sp]"
+            }
+            default { error $usage }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

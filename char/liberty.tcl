@@ -1,0 +1,457 @@
+# Liberty writer
+
+# Write one corner's Liberty file from the data files that char/measure.tcl
+# writes, one a cell, and each cell's area from its LEF.
+#   tclsh char/liberty.tcl ?-lef DIR? OUT.lib DATAFILE ...
+# DIR holds CELL.lef (default: lef).  All data files must be of one corner,
+# with the same slews and loads, seven of each.  A table point takes the
+# slowest side state of its arc, and that state's transition and energy;
+# a pin takes its greatest capacitance.  Any value that is missing or not a
+# finite number stops the run with the cell, table and value, and no file
+# is written.
+
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
+namespace eval liberty {
+    # Points of each index, as the templates' 7 x 7
+    variable size 7
+    variable keys {cell corner process vdd temp slews loads capacitance leakage arcs}
+    variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    # Each output edge: its delay, then the tables that follow the delay's side state
+    variable edges {
+        {cell_rise rise_transition rise_power}
+        {cell_fall fall_transition fall_power}
+    }
+
+    # Stop the run with a message
+    proc fail {message} {
+        return -code error -errorcode {LIBERTY} "liberty: $message"
+    }
+
+    # Read a finite decimal number; WHAT names it in the message.  Check
+    # the text before Tcl reads it: Tcl takes nan and inf, and 010 as octal.
+    proc number {value what} {
+        if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+            || [scan $value %g x] != 1 || !($x > -Inf && $x < Inf)} {
+            fail "$what: '$value' is not a finite number"
+        }
+        return $x
+    }
+
+    # Read one data file into a dict; check it has every key
+    proc read_data {path} {
+        if {![file isfile $path]} { fail "$path: no such data file" }
+        set f [open $path r]
+        set text [read $f]
+        close $f
+        if {[catch {llength $text} n]} { fail "$path: not a Tcl dict ($n)" }
+        if {$n == 0 || $n % 2} { fail "$path: not a Tcl dict ($n words)" }
+        variable keys
+        set cell [expr {[dict exists $text cell] ? [dict get $text cell] : $path}]
+        foreach key $keys {
+            if {![dict exists $text $key]} { fail "$cell: missing key '$key' in $path" }
+        }
+        return $text
+    }
+
+    # Check an index: as many points as the templates, rising strictly
+    proc index {cell name values} {
+        variable size
+        if {[catch {llength $values} n]} { fail "$cell: $name is no list ($values)" }
+        if {$n != $size} {
+            fail "$cell: $name has $n points ($values); the templates take $size"
+        }
+        set out {}
+        set i 0
+        foreach v $values {
+            incr i
+            set x [number $v "$cell: $name point $i"]
+            if {$i > 1 && !($x > [lindex $out end])} {
+                fail "$cell: $name point $i ($v) does not rise above point [expr {$i - 1}] ([lindex $values [expr {$i - 2}]])"
+            }
+            lappend out $x
+        }
+        return $out
+    }
+
+    # Check a table: size x size finite numbers
+    proc table {what rows} {
+        variable size
+        if {[catch {llength $rows} n] || $n != $size} {
+            fail "$what has [expr {[string is integer -strict $n] ? $n : {no list of}}] rows; the index has $size"
+        }
+        set out {}
+        set r 0
+        foreach row $rows {
+            incr r
+            if {[catch {llength $row} n] || $n != $size} {
+                fail "$what row $r has [expr {[string is integer -strict $n] ? $n : {no list of}}] values ($row); the index has $size"
+            }
+            set line {}
+            set c 0
+            foreach v $row {
+                incr c
+                lappend line [number $v "$what row $r column $c"]
+            }
+            lappend out $line
+        }
+        return $out
+    }
+
+    # A side or input state in a fixed order, the cell's inputs'; WHAT
+    # names it in the message
+    proc canonical {cell state what} {
+        set inputs [cells::get $cell inputs]
+        if {[catch {dict size $state}]} { fail "$cell: $what {$state} is not a dict" }
+        dict for {p v} $state {
+            if {$p ni $inputs || $v ni {0 1}} { fail "$cell: $what {$state} sets '$p' to '$v'" }
+        }
+        set out {}
+        foreach p $inputs {
+            if {[dict exists $state $p]} { lappend out $p [dict get $state $p] }
+        }
+        return $out
+    }
+
+    # A state as a Liberty condition: !A&B
+    proc condition {state} {
+        set terms {}
+        dict for {p v} $state { lappend terms [expr {$v ? $p : "!$p"}] }
+        return [join $terms &]
+    }
+
+    # Pick, at each point and output edge, the side state of greatest delay;
+    # the transition and energy come from the same state.  A tie keeps the
+    # first.  POINTS: checked point dicts (side, the six tables).
+    proc slowest {points} {
+        variable edges
+        set first [lindex $points 0]
+        set out [dict create]
+        foreach edge $edges {
+            set delay [lindex $edge 0]
+            foreach name $edge { dict set out $name {} }
+            set rows [llength [dict get $first $delay]]
+            for {set i 0} {$i < $rows} {incr i} {
+                set lines [dict create]
+                foreach name $edge { dict set lines $name {} }
+                set columns [llength [lindex [dict get $first $delay] $i]]
+                for {set j 0} {$j < $columns} {incr j} {
+                    set pick $first
+                    foreach p [lrange $points 1 end] {
+                        if {[lindex [dict get $p $delay] $i $j] > [lindex [dict get $pick $delay] $i $j]} {
+                            set pick $p
+                        }
+                    }
+                    foreach name $edge { dict lappend lines $name [lindex [dict get $pick $name] $i $j] }
+                }
+                foreach name $edge { dict lappend out $name [dict get $lines $name] }
+            }
+        }
+        return $out
+    }
+
+    # Check a data dict against char/cells.tcl and itself; return the cell's
+    # model: corner figures, indexes, pins' capacitance, leakage, arcs
+    proc model {data} {
+        variable tables
+        set cell [dict get $data cell]
+        if {$cell ni [cells::names]} { fail "$cell: not a cell of char/cells.tcl" }
+        set inputs [cells::get $cell inputs]
+        set m [dict create cell $cell corner [dict get $data corner] process [dict get $data process]]
+        dict set m vdd [number [dict get $data vdd] "$cell: vdd"]
+        dict set m temp [number [dict get $data temp] "$cell: temp"]
+        dict set m slews [index $cell slews [dict get $data slews]]
+        dict set m loads [index $cell loads [dict get $data loads]]
+
+        # Take each input's greatest capacitance over side states, rise and fall apart
+        set cap [dict create]
+        foreach entry [dict get $data capacitance] {
+            foreach key {pin side rise fall} {
+                if {![dict exists $entry $key]} { fail "$cell: capacitance entry '$entry' has no '$key'" }
+            }
+            set pin [dict get $entry pin]
+            if {$pin ni $inputs} { fail "$cell: capacitance of '$pin', which is no input" }
+            foreach edge {rise fall} {
+                set x [number [dict get $entry $edge] "$cell: capacitance $pin side {[dict get $entry side]} $edge"]
+                if {![dict exists $cap $pin $edge] || $x > [dict get $cap $pin $edge]} {
+                    dict set cap $pin $edge $x
+                }
+            }
+        }
+        foreach pin $inputs {
+            if {![dict exists $cap $pin]} { fail "$cell: capacitance has no entry for pin $pin" }
+        }
+        dict set m capacitance $cap
+
+        # Take one leakage a state, every state once
+        set leak [dict create]
+        foreach entry [dict get $data leakage] {
+            foreach key {state power} {
+                if {![dict exists $entry $key]} { fail "$cell: leakage entry '$entry' has no '$key'" }
+            }
+            set state [canonical $cell [dict get $entry state] "leakage state"]
+            if {[dict size $state] != [llength $inputs]} {
+                fail "$cell: leakage state {[dict get $entry state]} does not name each input once"
+            }
+            if {[dict exists $leak $state]} { fail "$cell: leakage state {$state} comes twice" }
+            dict set leak $state [number [dict get $entry power] "$cell: leakage state {$state} power"]
+        }
+        foreach state [cells::states $cell] {
+            if {![dict exists $leak $state]} { fail "$cell: leakage has no state {$state}" }
+        }
+        dict set m leakage $leak
+
+        # Check each arc against char/cells.tcl's, in its order, and its tables
+        set want [cells::arcs $cell]
+        set have [dict get $data arcs]
+        if {[llength $have] != [llength $want]} {
+            fail "$cell: arcs has [llength $have] entries; char/cells.tcl gives [llength $want]"
+        }
+        set arcs {}
+        foreach w $want h $have {
+            foreach key {pin out sense when points} {
+                if {![dict exists $h $key]} { fail "$cell: arc '[string range $h 0 60]' has no '$key'" }
+            }
+            set label "arc [dict get $w pin] to [dict get $w out]"
+            if {[dict get $w when] ne ""} { append label " when [dict get $w when]" }
+            foreach key {pin out sense when} {
+                if {[dict get $h $key] ne [dict get $w $key]} {
+                    fail "$cell: $label: $key is '[dict get $h $key]'; char/cells.tcl gives '[dict get $w $key]'"
+                }
+            }
+            set points {}
+            set sides {}
+            foreach p [dict get $h points] {
+                if {![dict exists $p side]} { fail "$cell: $label: a point has no 'side'" }
+                set side [canonical $cell [dict get $p side] "$label side"]
+                set checked [dict create side $side]
+                foreach name $tables {
+                    if {![dict exists $p $name]} { fail "$cell: $label side {$side}: missing key '$name'" }
+                    dict set checked $name [table "$cell: $label side {$side} $name" [dict get $p $name]]
+                }
+                lappend points $checked
+                lappend sides $side
+            }
+            set expected {}
+            foreach side [dict get $w sides] { lappend expected [canonical $cell $side "char/cells.tcl side"] }
+            if {[lsort $sides] ne [lsort $expected]} {
+                fail "$cell: $label: side states {[join $sides {, }]}; char/cells.tcl gives {[join $expected {, }]}"
+            }
+            lappend arcs [dict create pin [dict get $w pin] out [dict get $w out] \
+                sense [dict get $w sense] when [dict get $w when] tables [slowest $points]]
+        }
+        dict set m arcs $arcs
+        return $m
+    }
+
+    # Area of a cell from the SIZE line of its LEF macro, in um2
+    proc area {dir cell} {
+        set path [file join $dir $cell.lef]
+        if {![file isfile $path]} { fail "$cell: no LEF $path" }
+        set f [open $path r]
+        set text [read $f]
+        close $f
+        if {![regexp "MACRO\\s+[string map {. \\.} $cell]\\s(.*?)\\sEND\\s+$cell\\M" $text -> body]} {
+            fail "$cell: $path has no MACRO $cell"
+        }
+        if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+            fail "$cell: $path has no SIZE line in MACRO $cell"
+        }
+        return [expr {[number $width "$cell: LEF width"] * [number $height "$cell: LEF height"]}]
+    }
+
+    proc figure {x} { return [format %.6g $x] }
+    proc row {values} {
+        set out {}
+        foreach x $values { lappend out [figure $x] }
+        return [join $out ", "]
+    }
+
+    # Lines of one table group at indent PAD
+    proc group {pad name template slews loads values} {
+        set lines [list "$pad$name (\"$template\") \{"]
+        lappend lines "$pad  index_1 (\"[row $slews]\");"
+        lappend lines "$pad  index_2 (\"[row $loads]\");"
+        set rows {}
+        foreach r $values { lappend rows "\"[row $r]\"" }
+        lappend lines "$pad  values ([join $rows ", \\\n$pad          "]);"
+        lappend lines "$pad\}"
+        return $lines
+    }
+
+    # The Liberty text of one corner from checked cell models and areas
+    proc library {models areas} {
+        set first [lindex $models 0]
+        set corner [dict get $first corner]
+        set vdd [figure [dict get $first vdd]]
+        set temp [figure [dict get $first temp]]
+        set slews [dict get $first slews]
+        set loads [dict get $first loads]
+        set L {}
+        lappend L "/* Generated by char/liberty.tcl from ngspice runs of the extracted netlists"
+        lappend L "   by char/deck.tcl; do not edit. */"
+        lappend L "library (\"ag_$corner\") \{"
+        lappend L "  delay_model : table_lookup;"
+        lappend L "  time_unit : \"1ns\";"
+        lappend L "  voltage_unit : \"1V\";"
+        lappend L "  current_unit : \"1mA\";"
+        lappend L "  leakage_power_unit : \"1nW\";"
+        lappend L "  pulling_resistance_unit : \"1kohm\";"
+        lappend L "  capacitive_load_unit (1, pf);"
+        foreach edge {rise fall} {
+            lappend L "  input_threshold_pct_$edge : 50;"
+            lappend L "  output_threshold_pct_$edge : 50;"
+            lappend L "  slew_lower_threshold_pct_$edge : 20;"
+            lappend L "  slew_upper_threshold_pct_$edge : 80;"
+        }
+        lappend L "  slew_derate_from_library : 1;"
+        lappend L "  /* Input waveform: a straight ramp from rail to rail lasting the 20%-80%"
+        lappend L "     transition over 0.6. */"
+        lappend L "  nom_process : 1;"
+        lappend L "  nom_voltage : $vdd;"
+        lappend L "  nom_temperature : $temp;"
+        foreach {net level} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+            lappend L "  voltage_map (\"$net\", $level);"
+        }
+        lappend L "  operating_conditions (\"$corner\") \{"
+        lappend L "    process : 1;"
+        lappend L "    voltage : $vdd;"
+        lappend L "    temperature : $temp;"
+        lappend L "  \}"
+        lappend L "  default_operating_conditions : \"$corner\";"
+        foreach {kind name} {lu_table_template delay_template power_lut_template energy_template} {
+            lappend L "  $kind (\"$name\") \{"
+            lappend L "    variable_1 : input_net_transition;"
+            lappend L "    variable_2 : total_output_net_capacitance;"
+            lappend L "    index_1 (\"[row $slews]\");"
+            lappend L "    index_2 (\"[row $loads]\");"
+            lappend L "  \}"
+        }
+        lappend L "  /* Energies: internal energy per output edge in pJ, from VPWR and VPB over"
+        lappend L "     the edge, less leakage, less the load's C VDD^2 on the rising edge. */"
+
+        foreach m $models {
+            set cell [dict get $m cell]
+            set inputs [cells::get $cell inputs]
+            lappend L "  cell (\"$cell\") \{"
+            lappend L "    area : [format %.10g [dict get $areas $cell]];"
+            set leak [dict get $m leakage]
+            set sum 0.0
+            dict for {state power} $leak { set sum [expr {$sum + $power}] }
+            lappend L "    cell_leakage_power : [figure [expr {$sum / [dict size $leak]}]];"
+            foreach state [cells::states $cell] {
+                lappend L "    leakage_power () \{"
+                lappend L "      when : \"[condition $state]\";"
+                lappend L "      value : [figure [dict get $leak $state]];"
+                lappend L "    \}"
+            }
+            foreach {net type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+                lappend L "    pg_pin (\"$net\") \{"
+                lappend L "      pg_type : $type;"
+                lappend L "      voltage_name : \"$net\";"
+                lappend L "    \}"
+            }
+            foreach pin $inputs {
+                set rise [dict get $m capacitance $pin rise]
+                set fall [dict get $m capacitance $pin fall]
+                lappend L "    pin (\"$pin\") \{"
+                lappend L "      direction : input;"
+                lappend L "      capacitance : [figure [expr {max($rise, $fall)}]];"
+                lappend L "      rise_capacitance : [figure $rise];"
+                lappend L "      fall_capacitance : [figure $fall];"
+                lappend L "      related_power_pin : \"VPWR\";"
+                lappend L "      related_ground_pin : \"VGND\";"
+                lappend L "    \}"
+            }
+            foreach {out function} [cells::get $cell function] {
+                lappend L "    pin (\"$out\") \{"
+                lappend L "      direction : output;"
+                lappend L "      function : \"$function\";"
+                lappend L "      related_power_pin : \"VPWR\";"
+                lappend L "      related_ground_pin : \"VGND\";"
+                lappend L "      max_capacitance : [figure [lindex $loads end]];"
+                foreach arc [dict get $m arcs] {
+                    if {[dict get $arc out] ne $out} { continue }
+                    set t [dict get $arc tables]
+                    lappend L "      timing () \{"
+                    lappend L "        related_pin : \"[dict get $arc pin]\";"
+                    lappend L "        timing_sense : [dict get $arc sense];"
+                    lappend L "        timing_type : combinational;"
+                    if {[dict get $arc when] ne ""} { lappend L "        when : \"[dict get $arc when]\";" }
+                    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                        lappend L {*}[group "        " $name delay_template $slews $loads [dict get $t $name]]
+                    }
+                    lappend L "      \}"
+                    lappend L "      internal_power () \{"
+                    lappend L "        related_pin : \"[dict get $arc pin]\";"
+                    if {[dict get $arc when] ne ""} { lappend L "        when : \"[dict get $arc when]\";" }
+                    foreach name {rise_power fall_power} {
+                        lappend L {*}[group "        " $name energy_template $slews $loads [dict get $t $name]]
+                    }
+                    lappend L "      \}"
+                }
+                lappend L "    \}"
+            }
+            lappend L "  \}"
+        }
+        lappend L "\}"
+        return [join $L \n]\n
+    }
+
+    # Read, check and write; ARGS as the command line
+    proc main {args} {
+        set usage "usage: tclsh char/liberty.tcl ?-lef DIR? OUT.lib DATAFILE ..."
+        set lefdir lef
+        while {[string match -* [lindex $args 0]]} {
+            set args [lassign $args option]
+            switch -- $option {
+                -lef {
+                    if {![llength $args]} { fail $usage }
+                    set args [lassign $args lefdir]
+                }
+                default { fail "unknown option '$option'; $usage" }
+            }
+        }
+        if {[llength $args] < 2} { fail $usage }
+        set args [lassign $args out]
+
+        set models {}
+        set areas [dict create]
+        foreach path $args {
+            set m [model [read_data $path]]
+            set cell [dict get $m cell]
+            if {[dict exists $areas $cell]} { fail "$cell: comes in two data files ($path)" }
+            puts "liberty: read $cell at [dict get $m corner] from $path"
+            if {[llength $models]} {
+                # Refuse a second corner, or another grid, in one library
+                set first [lindex $models 0]
+                foreach key {corner process vdd temp slews loads} {
+                    if {[dict get $m $key] ne [dict get $first $key]} {
+                        fail "$cell: $key is {[dict get $m $key]}; [dict get $first cell]'s is {[dict get $first $key]}"
+                    }
+                }
+            }
+            lappend models $m
+            dict set areas $cell [area $lefdir $cell]
+        }
+        set models [lsort -command {apply {{a b} {string compare [dict get $a cell] [dict get $b cell]}}} $models]
+
+        # Write beside the target and rename, so a failed run leaves no file
+        set text [library $models $areas]
+        set dir [file dirname $out]
+        file mkdir $dir
+        set temporary $out.part
+        set f [open $temporary w]
+        puts -nonewline $f $text
+        close $f
+        file rename -force $temporary $out
+        puts "liberty: wrote $out: [llength $models] cells at [dict get [lindex $models 0] corner]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {liberty::main {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,323 @@
+# Characterisation reader
+
+# Read what a characterisation deck printed and turn it into tables.  Any
+# unparsed line of ours, a failed meas (an empty or non-finite field), a
+# missing or repeated point, or an output that did not settle fails, naming
+# cell, corner and point.
+#
+#   tclsh char/measure.tcl cell CELL CORNER LOG OUT.data -scale FILE
+#   tclsh char/measure.tcl scale CORNER LOG OUT.txt
+#
+# Sourced by char/run.tcl, which runs the decks.
+
+source [file join [file dirname [info script]] deck.tcl]
+
+namespace eval measure {
+    # Fields of each line the decks print, in order
+    variable fields
+    array set fields {
+        SCALE {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew low_end high_end}
+        POINT {arc side slew load window delay1 delay2 slew1 slew2 supply1 supply2
+               well1 well2 charge1 charge2 end1 end2}
+    }
+    # Share of the swing within which an output counts as settled
+    variable settled 0.05
+
+    proc finite {x} {
+        return [expr {[string is double -strict $x] && $x == $x && abs($x) < 1e300}]
+    }
+
+    # Lines of a log that the decks print: {KIND {key value ...}} each
+    proc lines {log where} {
+        variable fields
+        if {![file isfile $log]} { error "measure: $where: no output $log" }
+        set f [open $log r]
+        set text [read $f]
+        close $f
+        set out {}
+        foreach line [split $text \n] {
+            set kind [lindex [split [string trim $line]] 0]
+            switch -- $kind {
+                GRID {
+                    if {![regexp {^GRID slews (.+) loads (.+) fo4_ns (\S+) vdd (\S+)$} [string trim $line] -> s l fo4 vdd]} {
+                        error "measure: $where: unparsed line '$line'"
+                    }
+                    lappend out [list GRID [dict create slews $s loads $l fo4_ns $fo4 vdd $vdd]]
+                }
+                LEAK {
+                    if {![regexp {^LEAK (\S+) (\S*)$} [string trim $line] -> state power]} {
+                        error "measure: $where: unparsed line '$line'"
+                    }
+                    if {![finite $power]} {
+                        error "measure: $where: leakage of state $state is '$power', not a number (failed op)"
+                    }
+                    lappend out [list LEAK [dict create state $state power $power]]
+                }
+                SCALE - POINT {
+                    lappend out [list $kind [fields_of $kind $line $where]]
+                }
+            }
+        }
+        return $out
+    }
+
+    # Split "KIND key value key value ..." where a failed meas leaves an
+    # empty value, so keys are matched by position
+    proc fields_of {kind line where} {
+        variable fields
+        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+        set names $fields($kind)
+        set d [dict create]
+        set k 0
+        set n [llength $words]
+        foreach name $names {
+            if {$k >= $n || [lindex $words $k] ne $name} {
+                error "measure: $where: unparsed line '$line' (expected '$name')"
+            }
+            incr k
+            set value ""
+            if {$k < $n && [lindex $words $k] ni $names} {
+                set value [lindex $words $k]
+                incr k
+            }
+            dict set d $name $value
+        }
+        if {$k != $n} { error "measure: $where: unparsed line '$line' (extra words)" }
+        return $d
+    }
+
+    proc number {d key where} {
+        set v [dict get $d $key]
+        if {![finite $v]} {
+            error "measure: $where: $key is '$v', not a finite number (a failed meas)"
+        }
+        return $v
+    }
+
+    # Scale figures from the scale deck's output: dict with fo4_ns etc.,
+    # or an error when an edge is missing or the window was too short
+    proc scale {corner log vdd} {
+        variable settled
+        set found {}
+        foreach item [lines $log "ag_inv_1 scale at $corner"] {
+            if {[lindex $item 0] eq "SCALE"} { lappend found [lindex $item 1] }
+        }
+        if {[llength $found] != 1} {
+            error "measure: ag_inv_1 scale at $corner: [llength $found] SCALE lines in $log, not 1"
+        }
+        set d [lindex $found 0]
+        set where "ag_inv_1 scale at $corner"
+        set out [dict create]
+        foreach key {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew} {
+            set v [number $d $key $where]
+            if {$v <= 0} { error "measure: $where: $key is $v, not positive" }
+            dict set out ${key}_ns [format %.6g [expr {$v * 1e9}]]
+        }
+        if {[number $d low_end $where] > $settled * $vdd
+                || [number $d high_end $where] < (1 - $settled) * $vdd} {
+            error "measure: $where: the output did not settle within the window"
+        }
+        dict set out fo4_ns [format %.6g [expr {max([dict get $out fall_ns], [dict get $out rise_ns])}]]
+        return $out
+    }
+
+    # Tables of one cell at one corner from its deck's output, as the data
+    # file holds them
+    proc cell {cell corner log scale_file options} {
+        variable settled
+        set where "$cell at $corner"
+        set c [deck::corner $corner [dict get $options limits]]
+        set vdd [dict get $c vdd]
+        set scale [deck::read_scale $scale_file]
+        set slews [deck::slews [dict get $scale fo4_ns]]
+        set loads $deck::loads
+        set grid ""
+        set leak [dict create]
+        set points [dict create]
+        foreach item [lines $log $where] {
+            lassign $item kind d
+            switch -- $kind {
+                GRID { set grid $d }
+                LEAK {
+                    set state [dict get $d state]
+                    if {[dict exists $leak $state]} { error "measure: $where: leakage of $state twice" }
+                    dict set leak $state [dict get $d power]
+                }
+                POINT {
+                    set key [list [dict get $d arc] [dict get $d side] [dict get $d slew] [dict get $d load]]
+                    if {[dict exists $points $key]} { error "measure: $where: point $key twice" }
+                    dict set points $key $d
+                }
+                SCALE { error "measure: $where: a SCALE line in a cell's output" }
+            }
+        }
+        if {$grid eq ""} { error "measure: $where: no GRID line in $log" }
+        if {[dict get $grid slews] ne $slews || [dict get $grid loads] ne $loads} {
+            error "measure: $where: the deck's grid differs from the scale file's"
+        }
+
+        # Leakage of every input state, nW
+        set leakage {}
+        foreach state [cells::states $cell] {
+            set label [deck::state_label $state]
+            if {![dict exists $leak $label]} { error "measure: $where: no leakage for state $label" }
+            lappend leakage [dict create state $state power [format %.6g [expr {[dict get $leak $label] * 1e9}]]]
+        }
+
+        # Arcs: every side state, slew and load must be there
+        set arcs {}
+        set capacitance {}
+        set arc_index 0
+        lassign $deck::capacitance_point cap_i cap_j
+        foreach arc [cells::arcs $cell] {
+            incr arc_index
+            set positive [expr {[dict get $arc sense] eq "positive_unate"}]
+            set entries {}
+            foreach side [dict get $arc sides] {
+                set side_label [expr {[dict size $side] ? [deck::state_label $side] : "none"}]
+                set before [deck::state_label [dict merge $side [dict create [dict get $arc pin] 0]]]
+                set after [deck::state_label [dict merge $side [dict create [dict get $arc pin] 1]]]
+                set tables [dict create]
+                foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    dict set tables $t {}
+                }
+                for {set i 1} {$i <= 7} {incr i} {
+                    set rows [dict create]
+                    for {set j 1} {$j <= 7} {incr j} {
+                        set key [list $arc_index $side_label $i $j]
+                        set at "point arc $arc_index ([dict get $arc pin] [dict get $arc sense]) side $side_label slew $i load $j"
+                        if {![dict exists $points $key]} { error "measure: $where: missing $at" }
+                        set d [dict get $points $key]
+                        set load [lindex $loads [expr {$j - 1}]]
+                        set figures [point $d $vdd $load $positive \
+                            [leak_of $leak [sort_label $before $cell]] \
+                            [leak_of $leak [sort_label $after $cell]] "$where: $at"]
+                        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                            dict lappend rows $t [dict get $figures $t]
+                        }
+                        if {$i == $cap_i && $j == $cap_j} {
+                            lappend capacitance [dict create pin [dict get $arc pin] side $side \
+                                rise [dict get $figures rise_capacitance] fall [dict get $figures fall_capacitance]]
+                        }
+                    }
+                    foreach t [dict keys $rows] { dict lappend tables $t [dict get $rows $t] }
+                }
+                lappend entries [dict merge [dict create side $side] $tables]
+            }
+            lappend arcs [dict create pin [dict get $arc pin] out [dict get $arc out] \
+                sense [dict get $arc sense] when [dict get $arc when] points $entries]
+        }
+        # Points that no arc asked for mean the deck and reader disagree
+        set expected 0
+        foreach arc [cells::arcs $cell] { incr expected [expr {[llength [dict get $arc sides]] * 49}] }
+        if {[dict size $points] != $expected} {
+            error "measure: $where: [dict size $points] points in $log, expected $expected"
+        }
+        return [dict create cell $cell corner $corner process [dict get $c process] vdd $vdd \
+            temp [dict get $c temp] fo4_ns [dict get $scale fo4_ns] slews $slews loads $loads \
+            capacitance $capacitance leakage $leakage arcs $arcs]
+    }
+
+    # A state label in the cell's pin order (A0B1)
+    proc sort_label {label cell} {
+        set s ""
+        foreach p [cells::get $cell inputs] {
+            if {![regexp "${p}(\[01\])" $label -> v]} { error "measure: no $p in state $label" }
+            append s $p$v
+        }
+        return $s
+    }
+
+    proc leak_of {leak label} {
+        if {![dict exists $leak $label]} { error "measure: no leakage for state $label" }
+        return [dict get $leak $label]
+    }
+
+    # One point's figures in Liberty units: delays and transitions in ns,
+    # energies in pJ, capacitances in pF.  Edge 1 follows the input's rise,
+    # edge 2 its fall.
+    proc point {d vdd load positive leak_before leak_after where} {
+        variable settled
+        foreach key {window delay1 delay2 slew1 slew2 supply1 supply2 well1 well2 charge1 charge2 end1 end2} {
+            set $key [number $d $key $where]
+        }
+        foreach key {delay1 delay2 slew1 slew2} {
+            if {[set $key] <= 0} { error "measure: $where: $key is [set $key], not positive" }
+        }
+        # Check that each edge settled at the right rail
+        set high [expr {(1 - $settled) * $vdd}]
+        set low [expr {$settled * $vdd}]
+        if {$positive} {
+            set ok [expr {$end1 >= $high && $end2 <= $low}]
+        } else {
+            set ok [expr {$end1 <= $low && $end2 >= $high}]
+        }
+        if {!$ok} { error "measure: $where: the output did not settle (ends $end1 V, $end2 V)" }
+        set cv2 [expr {$load * 1e-12 * $vdd * $vdd}]
+        # Energy delivered by VPWR and VPB, less leakage over the window
+        set energy1 [expr {-$vdd * ($supply1 + $well1) - $leak_after * $window}]
+        set energy2 [expr {-$vdd * ($supply2 + $well2) - $leak_before * $window}]
+        if {$positive} {
+            set energy1 [expr {$energy1 - $cv2}]
+        } else {
+            set energy2 [expr {$energy2 - $cv2}]
+        }
+        set c_rise [expr {-$charge1 / $vdd}]
+        set c_fall [expr {$charge2 / $vdd}]
+        if {$c_rise <= 0 || $c_fall <= 0} {
+            error "measure: $where: input charge has the wrong sign ($charge1, $charge2 C)"
+        }
+        set r [dict create rise_capacitance [f [expr {$c_rise * 1e12}]] fall_capacitance [f [expr {$c_fall * 1e12}]]]
+        if {$positive} {
+            dict set r cell_rise [f [expr {$delay1 * 1e9}]]
+            dict set r rise_transition [f [expr {$slew1 * 1e9}]]
+            dict set r rise_power [f [expr {$energy1 * 1e12}]]
+            dict set r cell_fall [f [expr {$delay2 * 1e9}]]
+            dict set r fall_transition [f [expr {$slew2 * 1e9}]]
+            dict set r fall_power [f [expr {$energy2 * 1e12}]]
+        } else {
+            dict set r cell_fall [f [expr {$delay1 * 1e9}]]
+            dict set r fall_transition [f [expr {$slew1 * 1e9}]]
+            dict set r fall_power [f [expr {$energy1 * 1e12}]]
+            dict set r cell_rise [f [expr {$delay2 * 1e9}]]
+            dict set r rise_transition [f [expr {$slew2 * 1e9}]]
+            dict set r rise_power [f [expr {$energy2 * 1e12}]]
+        }
+        return $r
+    }
+
+    proc f {x} { return [format %.6g $x] }
+
+    # Write a data file: one key and value a line
+    proc write_data {path d} {
+        file mkdir [file dirname $path]
+        set f [open $path w]
+        dict for {k v} $d { puts $f [list $k $v] }
+        close $f
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            cell {
+                lassign $argv - cell corner log out
+                set o [deck::options [lrange $argv 5 end]]
+                measure::write_data $out [measure::cell $cell $corner $log [dict get $o scale] $o]
+            }
+            scale {
+                lassign $argv - corner log out
+                set o [deck::options [lrange $argv 4 end]]
+                set c [deck::corner $corner [dict get $o limits]]
+                set d [measure::scale $corner $log [dict get $c vdd]]
+                set f [open $out w]
+                dict for {k v} $d { puts $f "$k $v" }
+                close $f
+            }
+            default { error "usage: tclsh char/measure.tcl cell CELL CORNER LOG OUT ?options? | scale CORNER LOG OUT ?options?" }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,145 @@
+# Characterisation runs
+
+# Run one characterisation session: write its deck with char/deck.tcl, run
+# ngspice on one thread in the session's own folder, read the output with
+# char/measure.tcl and write the result.
+#
+#   tclsh char/run.tcl scale CORNER ?options?       -> build/char/CORNER/scale.txt
+#   tclsh char/run.tcl cell CELL CORNER ?options?   -> build/char/CORNER/CELL/CELL.data
+#   options as char/deck.tcl's, and -build DIR (build/char)
+#
+# Each session prints its CPU seconds and accepted time points, the units
+# of the characterisation budget (design review DR-10).
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval run {
+    # Windows the scale run tries, ns: a fixed count, each ten times the
+    # last, so a slow corner costs one more model load, not a guess
+    variable windows {2000 20000 200000 2000000 20000000}
+
+    # Run ngspice on DECK in its folder with one thread; return a dict of
+    # cpu seconds and accepted time points
+    proc ngspice {deck} {
+        set folder [file dirname $deck]
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        # Use the kit's init file beside the deck, as the kit asks, with
+        # one thread added
+        set init [file join $pdk sky130A libs.tech combined spinit]
+        set f [open [file join $folder .spiceinit] w]
+        if {[file isfile $init]} {
+            set g [open $init r]
+            puts -nonewline $f [read $g]
+            close $g
+        }
+        puts $f "set num_threads=1"
+        close $f
+        set log [file join $folder [file rootname [file tail $deck]].log]
+        set err [file join $folder [file rootname [file tail $deck]].err]
+        set ::env(OMP_NUM_THREADS) 1
+        # Run under bash so that `times` reports ngspice's CPU seconds
+        set script "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list $log] 2> [list $err]; rc=\$?; times; exit \$rc"
+        if {[catch {exec bash -c $script} out opts]} {
+            set code [lindex [dict get $opts -errorcode] end]
+            error "run: ngspice failed on $deck (exit $code); see $log and $err"
+        }
+        # The second line of `times` is the children's user and system time
+        set cpu 0
+        set lines [split [string trim $out] \n]
+        if {[llength $lines] < 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines end] -> um us sm ss]} {
+            error "run: no CPU time for $deck in '$out'"
+        }
+        set cpu [expr {60 * $um + $us + 60 * $sm + $ss}]
+        set points ""
+        set f [open $log r]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^Accepted timepoints = (\d+)} [string trim $line] -> n]} { set points $n }
+        }
+        close $f
+        if {$points eq ""} { error "run: $log has no count of accepted time points" }
+        return [dict create cpu [format %.1f $cpu] points $points log $log]
+    }
+
+    proc scale {corner options} {
+        variable windows
+        set folder [file join [dict get $options build] $corner scale]
+        file delete -force $folder
+        file mkdir $folder
+        set c [deck::corner $corner [dict get $options limits]]
+        set cpu 0
+        set tries 0
+        foreach window $windows {
+            incr tries
+            deck::write [file join $folder scale.sp] [deck::scale_deck $corner $window $options]
+            set r [ngspice [file join $folder scale.sp]]
+            set cpu [expr {$cpu + [dict get $r cpu]}]
+            if {![catch {measure::scale $corner [dict get $r log] [dict get $c vdd]} d]} {
+                set out [file join [dict get $options build] $corner scale.txt]
+                set f [open $out w]
+                puts $f "# ag_inv_1 FO4 at $corner, from char/run.tcl scale; window $window ns"
+                dict for {k v} $d { puts $f "$k $v" }
+                puts $f "window_ns $window"
+                puts $f "cpu_seconds [format %.1f $cpu]"
+                puts $f "timepoints [dict get $r points]"
+                close $f
+                puts "char: $corner scale: FO4 [dict get $d fo4_ns] ns, window $window ns, $tries tries, [format %.1f $cpu] s CPU"
+                return
+            }
+            puts "char: $corner scale: window $window ns too short or failed: $d"
+        }
+        error "run: $corner scale: no window of $windows ns gave every edge"
+    }
+
+    proc cell {cell corner options} {
+        set folder [file join [dict get $options build] $corner $cell]
+        file delete -force $folder
+        file mkdir $folder
+        if {[dict get $options scale] eq ""} {
+            dict set options scale [file join [dict get $options build] $corner scale.txt]
+        }
+        set deckfile [file join $folder $cell.sp]
+        deck::write $deckfile [deck::cell_deck $cell $corner $options]
+        puts "char: $cell at $corner: running [file tail $deckfile]"
+        set r [ngspice $deckfile]
+        set d [measure::cell $cell $corner [dict get $r log] [dict get $options scale] $options]
+        measure::write_data [file join $folder $cell.data] $d
+        set f [open [file join $folder budget.txt] w]
+        puts $f "cpu_seconds [dict get $r cpu]"
+        puts $f "timepoints [dict get $r points]"
+        close $f
+        puts "char: $cell at $corner: [dict get $r points] time points, [dict get $r cpu] s CPU"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            scale {
+                set corner [lindex $argv 1]
+                set rest [lrange $argv 2 end]
+            }
+            cell {
+                set cell [lindex $argv 1]
+                set corner [lindex $argv 2]
+                set rest [lrange $argv 3 end]
+            }
+            default { error "usage: tclsh char/run.tcl scale CORNER ?options? | cell CELL CORNER ?options?" }
+        }
+        set build [file join $deck::root build char]
+        set i [lsearch -exact $rest -build]
+        if {$i >= 0} {
+            set build [lindex $rest [expr {$i + 1}]]
+            set rest [lreplace $rest $i [expr {$i + 1}]]
+        }
+        set o [deck::options $rest]
+        dict set o build $build
+        if {[lindex $argv 0] eq "scale"} {
+            run::scale $corner $o
+        } else {
+            run::cell $cell $corner $o
+        }
+    } message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

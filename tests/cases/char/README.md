@@ -1,0 +1,24 @@
+# tests/cases/char
+
+Inputs written for the Liberty writer's tests (nothing here is taken from elsewhere).
+
+| file | used by | what it is |
+| --- | --- | --- |
+| `ag_inv_1.data` | liberty.test | a characterisation data file of ag_inv_1 at tt_025C_0v50, as char/measure.tcl writes one; its numbers are made up, each table a plane in slew s (ns) and load C (pF): cell_rise 6 + 0.25 s + 6000 C, cell_fall 5 + 0.2 s + 4500 C, rise_transition 8 + 0.15 s + 11000 C, fall_transition 6 + 0.12 s + 8000 C, rise_power 1.5e-4 + 4e-6 s + 0.002 C, fall_power 1e-4 + 3e-6 s + 0.001 C, rounded to 4 digits |
+
+liberty.test builds the nand2 and xor2 data it needs from this file's tables, and each broken case by
+changing one entry of it.
+
+Liberty cases of verilog.test, written by `specify_lib.tcl` in this folder (its header says how):
+
+| file | what it is |
+| --- | --- |
+| `specify_ss.lib`, `specify_tt.lib` | the three cells at each corner, made-up delays that differ at every index point |
+| `specify_nowhen.lib` | xor2 with arcs without `when`, so the writer takes the slowest group |
+| `specify_3x3.lib`, `specify_3x2.lib` | grids of 3 x 3 (the point on the last index) and 3 x 2 (one load short, must fail) |
+| `specify_odd_slew.lib` | a cell whose tables put the third point at different slews (must fail) |
+| `specify_ps.lib` | a library in ps (must fail) |
+
+Broken Liberty files, each of which the reader must refuse with its line: `specify_unbalanced.lib` (a brace
+left open), `specify_extra_brace.lib`, `specify_short_row.lib` (a values row one short) and
+`specify_no_semicolon.lib`.
