@@ -32,8 +32,10 @@ Stage targets:
 | target | what it does |
 |---|---|
 | `make cells` | draws each cell in Magic: GDS, LEF and .mag into `build/` |
-| `make views` | writes the CDL from the xschem schematics and the Verilog models into `build/` |
-| `make update` | copies the built CDL, LEF and Verilog over the committed `cdl/`, `lef/`, `verilog/` |
+| `make views` | writes the CDL from the xschem schematics and the Verilog models (delays from the committed ss Liberty) into `build/` |
+| `make extract` | `signoff extract` of every drawn cell into `build/extracted/`, the netlists the characteriser reads |
+| `make char` | characterises every cell at tt and ss, 0.5 V, one ngspice session a cell and corner, in parallel with `-j`; Liberty into `build/lib/` |
+| `make update` | copies the fresh Liberty over `lib/`, then the built CDL, LEF and Verilog over `cdl/`, `lef/`, `verilog/` |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
 | `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 20 CPU-minutes) |
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
@@ -62,13 +64,13 @@ CI runs `.ci/run` from a clean clone.
 | `layout/` | Magic Tcl procs: `template.tcl` (start a cell: boundary, rails, wells, implants by mask hints), `devices.tcl` (fet rows, contacts, gate contacts, wires, pins), `write.tcl` (GDS, LEF, .mag), `cell.tcl` (sources the three for a cell script) |
 | `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol; `cells/xschemrc` |
 | `scripts/xschem_cdl.sh` | writes a cell's CDL from its schematic |
-| `cdl/`, `lef/`, `verilog/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
-| `char/` | view writers: `cells.tcl` (functions and pins), `verilog.tcl` |
+| `cdl/`, `lef/`, `verilog/`, `lib/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
+| `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader), `verilog.tcl` (models with delays) |
 | `benches/sizing/` | the sizing study at 0.5 V; `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
 | `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `faults/` planted bugs, `known_misses.txt` |
-| `reports/` | short study reports: sizing, seam, CI budget |
+| `reports/` | short study reports: characterisation, sizing, seam, CI budget |
 | `doc/design_review.rst` | the project's review table: each finding of the plan's reviews with the test or run that covers it, or its pending row |
 
 `build/` holds every built file and is never committed, nor any GDS, extraction, log or waveform.
