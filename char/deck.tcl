@@ -95,8 +95,7 @@ namespace eval deck {
             dict set d $key $value
         }
         close $f
-        if {![dict exists $d fo4_ns] || ![string is double -strict [dict get $d fo4_ns]]
-                || [dict get $d fo4_ns] <= 0} {
+        if {![dict exists $d fo4_ns] || ![finite [dict get $d fo4_ns]] || [dict get $d fo4_ns] <= 0} {
             error "deck: $path has no positive fo4_ns"
         }
         return $d
@@ -111,6 +110,12 @@ namespace eval deck {
     }
 
     proc g {x} { return [format %.6g $x] }
+
+    # A number that is neither nan nor infinite (Tcl's string is double
+    # takes both)
+    proc finite {x} {
+        return [expr {[string is double -strict $x] && $x == $x && abs($x) < 1e300}]
+    }
 
     # Common head of every deck: title, models, temperature, netlist,
     # supplies

@@ -23,9 +23,7 @@ namespace eval measure {
     # Share of the swing within which an output counts as settled
     variable settled 0.05
 
-    proc finite {x} {
-        return [expr {[string is double -strict $x] && $x == $x && abs($x) < 1e300}]
-    }
+    proc finite {x} { return [deck::finite $x] }
 
     # Lines of a log that the decks print: {KIND {key value ...}} each
     proc lines {log where} {
@@ -45,7 +43,8 @@ namespace eval measure {
                     lappend out [list GRID [dict create slews $s loads $l fo4_ns $fo4 vdd $vdd]]
                 }
                 LEAK {
-                    if {![regexp {^LEAK (\S+) (\S*)$} [string trim $line] -> state power]} {
+                    # Keep the line's end: a failed op leaves the power empty
+                    if {![regexp {^\s*LEAK (\S+) ?(\S*)\s*$} $line -> state power]} {
                         error "measure: $where: unparsed line '$line'"
                     }
                     if {![finite $power]} {
@@ -154,6 +153,12 @@ namespace eval measure {
         if {$grid eq ""} { error "measure: $where: no GRID line in $log" }
         if {[dict get $grid slews] ne $slews || [dict get $grid loads] ne $loads} {
             error "measure: $where: the deck's grid differs from the scale file's"
+        }
+        if {[dict get $grid fo4_ns] ne [dict get $scale fo4_ns]} {
+            error "measure: $where: the deck's GRID fo4_ns [dict get $grid fo4_ns] differs from the scale file's [dict get $scale fo4_ns]"
+        }
+        if {![finite [dict get $grid vdd]] || [dict get $grid vdd] != $vdd} {
+            error "measure: $where: the deck's GRID vdd [dict get $grid vdd] differs from the corner's $vdd V"
         }
 
         # Leakage of every input state, nW
