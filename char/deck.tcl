@@ -27,6 +27,13 @@ namespace eval deck {
     # ag_ cell makes (ag_inv_1 into one input) to the slowest the adder's
     # cells give at the largest load
     variable slew_factors {0.13 0.3 0.6 1.0 1.8 3.5 7}
+    # Input edge: time in 20%-80% transitions from the start, share of the
+    # swing; the mean of the rising and falling edges of an ag_inv_1 in a
+    # fanout-4 chain at ss (the input waveform study), the same as
+    # [models] waveform in signoff/ag.toml.  Gate loads give the edge a
+    # long tail near the rail, and at 0.5 V the next stage switches in
+    # that tail: a straight ramp gives inverter delays 15% to 25% short.
+    variable waveform {{0 0} {0.333 0.1} {0.572 0.2} {1.064 0.5} {1.572 0.8} {1.841 0.9} {2.443 1}}
     # Inputs of ag_inv_1 in its FO4 load, and the grid point the pin
     # capacitance is taken at (1-based slew, load: the FO4 point)
     variable fanout 4
@@ -145,8 +152,14 @@ namespace eval deck {
         set t2 [expr {0.5 * $w}]
         set ramp [expr {0.01 * $w}]
         append s "vin in 0 pwl(0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd [g $t2] $vdd [g [expr {$t2 + $ramp}]] 0)\n"
-        # Shape the edge with one inverter, loaded as the DUT is
-        append s "xshape in vgnd vnb vpb vpwr drive ag_inv_1\n"
+        # Shape the edge with two inverters, each loaded as the DUT is, so
+        # that the DUT sees an edge that a chain makes: one stage driven
+        # by the source's fast ramp gives an edge with a longer tail
+        append s "xfirst in vgnd vnb vpb vpwr first ag_inv_1\n"
+        for {set i 1} {$i < $fanout} {incr i} {
+            append s "xfirst_load$i first vgnd vnb vpb vpwr first_out$i ag_inv_1\n"
+        }
+        append s "xshape first vgnd vnb vpb vpwr drive ag_inv_1\n"
         for {set i 1} {$i < $fanout} {incr i} {
             append s "xshape_load$i drive vgnd vnb vpb vpwr shape_out$i ag_inv_1\n"
         }
@@ -169,22 +182,58 @@ namespace eval deck {
         append s "meas tran fo1_fall_slew TRIG v(fo1) VAL=$hi FALL=1 TARG v(fo1) VAL=$lo FALL=1\n"
         append s "meas tran fo1_rise_slew TRIG v(fo1) VAL=$lo RISE=1 TARG v(fo1) VAL=$hi RISE=1\n"
         # Settled means within 5% of the rail just before each next edge
-        append s "meas tran high_end FIND v(fo4) AT=[g [expr {$t2 * 0.999}]]\n"
-        append s "meas tran low_end FIND v(fo4) AT=[g [expr {$w * 0.999}]]\n"
+        append s "meas tran low_end FIND v(fo4) AT=[g [expr {$t2 * 0.999}]]\n"
+        append s "meas tran high_end FIND v(fo4) AT=[g [expr {$w * 0.999}]]\n"
+        append s "meas tran drive_rise_slew TRIG v(drive) VAL=$lo RISE=1 TARG v(drive) VAL=$hi RISE=1\n"
+        append s "meas tran drive_fall_slew TRIG v(drive) VAL=$hi FALL=1 TARG v(drive) VAL=$lo FALL=1\n"
         append s "echo \"SCALE fall \$&fall rise \$&rise fall_slew \$&fall_slew rise_slew \$&rise_slew\
-fo1_fall_slew \$&fo1_fall_slew fo1_rise_slew \$&fo1_rise_slew low_end \$&low_end high_end \$&high_end\"\n"
+fo1_fall_slew \$&fo1_fall_slew fo1_rise_slew \$&fo1_rise_slew drive_rise_slew \$&drive_rise_slew\
+drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         append s "rusage all\n.endc\n.end\n"
         return $s
     }
 
-    # One point's input waveform: rise at t1, fall at t2, each a straight
-    # ramp rail to rail lasting slew / 0.6 (the 20%-80% thresholds)
-    proc edges {vdd slew window} {
-        set ramp [expr {$slew / 0.6}]
-        set t1 [expr {0.1 * $ramp}]
-        set t2 [expr {$t1 + $ramp + $window}]
-        set end [expr {$t2 + $ramp + $window}]
-        return [list $t1 $t2 $end $ramp]
+    # Time of a share of the swing along the waveform
+    proc shape_time {share} {
+        variable waveform
+        foreach a [lrange $waveform 0 end-1] b [lrange $waveform 1 end] {
+            lassign $a ta va
+            lassign $b tb vb
+            if {$share >= $va && $share <= $vb && $vb > $va} {
+                return [expr {$ta + ($tb - $ta) * ($share - $va) / ($vb - $va)}]
+            }
+        }
+        error "deck: the waveform never reaches $share of the swing"
+    }
+
+    # Points of one input edge starting at T0 whose 20%-80% transition is
+    # SLEW: a list of time and level pairs, rising or falling
+    proc edge_points {t0 slew vdd rising} {
+        variable waveform
+        set unit [expr {$slew / ([shape_time 0.8] - [shape_time 0.2])}]
+        set out {}
+        foreach point $waveform {
+            lassign $point t share
+            set level [expr {$rising ? $share * $vdd : (1 - $share) * $vdd}]
+            lappend out [g [expr {$t0 + $t * $unit}]] [g $level]
+        }
+        return $out
+    }
+
+    # Length of an edge of 20%-80% transition SLEW
+    proc edge_length {slew} {
+        variable waveform
+        return [expr {[lindex $waveform end 0] * $slew / ([shape_time 0.8] - [shape_time 0.2])}]
+    }
+
+    # One point's timing: the input rises at t1 and falls at t2, each edge
+    # followed by WINDOW to settle
+    proc edges {slew window} {
+        set length [edge_length $slew]
+        set t1 [expr {0.1 * $length}]
+        set t2 [expr {$t1 + $length + $window}]
+        set end [expr {$t2 + $length + $window}]
+        return [list $t1 $t2 $end $length]
     }
 
     # Cell deck: every arc, side state, slew and load of CELL at CORNER
@@ -256,16 +305,16 @@ fo1_fall_slew \$&fo1_fall_slew fo1_rise_slew \$&fo1_rise_slew low_end \$&low_end
                         set slew [expr {[lindex $slews $i] * 1e-9}]
                         set load [lindex $loads $j]
                         # Allow each edge twice its settling time after the
-                        # input ramp
+                        # input edge
                         set settle [expr {2.0 * $settle_factor * $fo4 * (1.0 + $load / (0.0031 * $fanout))}]
-                        lassign [edges $vdd $slew $settle] t1 t2 end ramp
+                        lassign [edges $slew $settle] t1 t2 end length
                         set step [expr {$slew / $divisor}]
                         dict for {p v} $side {
                             set n [string tolower $p]
                             append s "alter @v$n\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
                         }
-                        append s "alter @v$pin\[pwl\] = \[ 0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd\
-[g $t2] $vdd [g [expr {$t2 + $ramp}]] 0 [g [expr {$end * 2}]] 0 \]\n"
+                        append s "alter @v$pin\[pwl\] = \[ 0 0 [edge_points $t1 $slew $vdd 1]\
+[edge_points $t2 $slew $vdd 0] [g [expr {$end * 2}]] 0 \]\n"
                         append s "alter cload = [g [expr {$load * 1e-12}]]\n"
                         append s "tran [g $step] [g $end] 0 [g $step]\n"
                         set o [string tolower $out]

@@ -15,7 +15,7 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 namespace eval liberty {
     # Points of each index, as the templates' 7 x 7
     variable size 7
-    variable keys {cell corner process vdd temp slews loads capacitance leakage arcs}
+    variable keys {cell corner process vdd temp slews loads waveform capacitance leakage arcs}
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     # Each output edge: its delay, then the tables that follow the delay's side state
     variable edges {
@@ -52,6 +52,29 @@ namespace eval liberty {
             if {![dict exists $text $key]} { fail "$cell: missing key '$key' in $path" }
         }
         return $text
+    }
+
+    # Check an input waveform: time and share pairs from (0, 0) to share 1,
+    # both rising
+    proc waveform {cell points} {
+        if {[catch {llength $points} n] || $n < 2} { fail "$cell: waveform '$points' is not a list of points" }
+        set last {}
+        set out {}
+        foreach point $points {
+            if {[catch {llength $point} k] || $k != 2} { fail "$cell: waveform point '$point' is not a time and a share" }
+            lassign $point t v
+            set t [number $t "$cell: waveform time"]
+            set v [number $v "$cell: waveform share"]
+            if {$last ne "" && ($t <= [lindex $last 0] || $v <= [lindex $last 1])} {
+                fail "$cell: waveform point ($t, $v) does not rise from ([join $last {, }])"
+            }
+            set last [list $t $v]
+            lappend out $last
+        }
+        lassign [lindex $out 0] t0 v0
+        if {$t0 != 0 || $v0 != 0} { fail "$cell: waveform starts at ($t0, $v0), not (0, 0)" }
+        if {[lindex $out end 1] != 1} { fail "$cell: waveform ends at share [lindex $out end 1], not 1" }
+        return $points
     }
 
     # Check an index: as many points as the templates, rising strictly
@@ -162,6 +185,7 @@ namespace eval liberty {
         dict set m temp [number [dict get $data temp] "$cell: temp"]
         dict set m slews [index $cell slews [dict get $data slews]]
         dict set m loads [index $cell loads [dict get $data loads]]
+        dict set m waveform [waveform $cell [dict get $data waveform]]
 
         # Take each input's greatest capacitance over side states, rise and fall apart
         set cap [dict create]
@@ -305,8 +329,13 @@ namespace eval liberty {
             lappend L "  slew_upper_threshold_pct_$edge : 80;"
         }
         lappend L "  slew_derate_from_library : 1;"
-        lappend L "  /* Input waveform: a straight ramp from rail to rail lasting the 20%-80%"
-        lappend L "     transition over 0.6. */"
+        set pairs {}
+        foreach point [dict get $first waveform] { lappend pairs "([join $point {, }])" }
+        lappend L "  /* Input waveform: piecewise linear through (time in 20%-80% transitions"
+        lappend L "     from the edge's start, share of the swing) [join [lrange $pairs 0 3] { }]"
+        lappend L "     [join [lrange $pairs 4 end] { }], scaled to each index's transition;"
+        lappend L "     the shape of an ag_inv_1 output edge, as \[models\] waveform in"
+        lappend L "     signoff/ag.toml.  Leakage at gmin 1e-15 S. */"
         lappend L "  nom_process : 1;"
         lappend L "  nom_voltage : $vdd;"
         lappend L "  nom_temperature : $temp;"
@@ -425,7 +454,7 @@ namespace eval liberty {
             if {[llength $models]} {
                 # Refuse a second corner, or another grid, in one library
                 set first [lindex $models 0]
-                foreach key {corner process vdd temp slews loads} {
+                foreach key {corner process vdd temp slews loads waveform} {
                     if {[dict get $m $key] ne [dict get $first $key]} {
                         fail "$cell: $key is {[dict get $m $key]}; [dict get $first cell]'s is {[dict get $first $key]}"
                     }

@@ -16,7 +16,8 @@ namespace eval measure {
     # Fields of each line the decks print, in order
     variable fields
     array set fields {
-        SCALE {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew low_end high_end}
+        SCALE {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew drive_rise_slew drive_fall_slew
+               low_end high_end}
         POINT {arc side slew load window delay1 delay2 slew1 slew2 supply1 supply2
                well1 well2 charge1 charge2 end1 end2}
     }
@@ -107,7 +108,7 @@ namespace eval measure {
         set d [lindex $found 0]
         set where "ag_inv_1 scale at $corner"
         set out [dict create]
-        foreach key {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew} {
+        foreach key {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew drive_rise_slew drive_fall_slew} {
             set v [number $d $key $where]
             if {$v <= 0} { error "measure: $where: $key is $v, not positive" }
             dict set out ${key}_ns [format %.6g [expr {$v * 1e9}]]
@@ -220,6 +221,7 @@ namespace eval measure {
         }
         return [dict create cell $cell corner $corner process [dict get $c process] vdd $vdd \
             temp [dict get $c temp] fo4_ns [dict get $scale fo4_ns] slews $slews loads $loads \
+            waveform $deck::waveform \
             capacitance $capacitance leakage $leakage arcs $arcs]
     }
 

@@ -164,8 +164,11 @@ library ("ag_tt_025C_0v50") {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  /* Input waveform: a straight ramp from rail to rail lasting the 20%-80%
-     transition over 0.6. */
+  /* Input waveform: piecewise linear through (time in 20%-80% transitions
+     from the edge's start, share of the swing) (0, 0) (0.324, 0.1) (0.558, 0.2) (1.053, 0.5)
+     (1.558, 0.8) (1.760, 0.9) (2.149, 1), scaled to each index's transition;
+     the shape of an ag_inv_1 output edge, as [models] waveform in
+     signoff/ag.toml.  Leakage at gmin 1e-15 S. */
   nom_process : 1;
   nom_voltage : 0.5;
   nom_temperature : 25;
@@ -486,7 +489,7 @@ test liberty-6.3 {a data file of an odd number of words, no dict, fails} -body {
     set path [write_text [file join [agtest::tmpdir] ag_inv_1.data] "[read_text [case ag_inv_1.data]] stray\n"]
     lassign [run_writer [list $path]] code log out
     list $code [file exists $out] $log
-} -match glob -result {1 0 {liberty: *ag_inv_1.data: not a Tcl dict (23 words)}}
+} -match glob -result {1 0 {liberty: *ag_inv_1.data: not a Tcl dict (25 words)}}
 
 test liberty-6.4 {a missing LEF fails} -body {
     lassign [run_writer [data_files [inverter]] [agtest::tmpdir nolef]] code log out
