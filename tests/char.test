@@ -470,4 +470,25 @@ test char-4.3 {the ss scale run's FO4 rise and the committed Liberty's cell_rise
     fo4_agrees rise
 } -result 1
 
+# The sign-off re-simulates the tables with [models] waveform, so it must
+# be the deck's shape point for point
+test char-4.4 {signoff/ag.toml's [models] waveform is the deck's input edge} -body {
+    set f [open [agtest::path signoff ag.toml] r]
+    set text [read $f]
+    close $f
+    if {![regexp {\n\[models\][^\[]*?\nwaveform\s*=\s*\[(.*?)\]\s*\n} $text -> body]} {
+        error "signoff/ag.toml has no waveform under \[models\]"
+    }
+    set points {}
+    foreach {- t v} [regexp -all -inline {\[\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\]} $body] {
+        lappend points [list $t $v]
+    }
+    set same [expr {[llength $points] == [llength $deck::waveform]}]
+    foreach a $points b $deck::waveform {
+        if {!$same} { break }
+        set same [expr {[lindex $a 0] == [lindex $b 0] && [lindex $a 1] == [lindex $b 1]}]
+    }
+    list [llength $points] $same
+} -result {7 1}
+
 agtest::finish
