@@ -24,7 +24,7 @@ CHAR_DATA   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(BUILD)/char/$(
 
 LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devices.tcl layout/write.tcl
 
-.PHONY: all cells views extract char update signoff test sizing sizing-extracted path seam clean
+.PHONY: all cells views extract char update signoff test sizing sizing-extracted path seam waveform clean
 .DELETE_ON_ERROR:
 
 # Build every view and sign off
@@ -117,6 +117,11 @@ path: cells views
 
 seam: cells
 	$(PYTHON_EXE) studies/seam/seam.py
+
+# Compare real chain edges, a ramp and fitted shapes as the cells' input
+# (about 5 CPU-minutes)
+waveform: extract
+	tclsh studies/waveform/waveform.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -57,9 +57,15 @@ First review of the plan
        pair).
      - built
    * - DR-10
-     - Characterisation budgets in time points, bracketed bisection, 3 x 3
-       constraint grids.
-     - pending: ``agtrip:characteriser``
+     - Every time quantity of a corner follows ``ag_inv_1``'s FO4 measured
+       first at that corner (``char/run.tcl scale``); each point's maximum
+       step is its input slew over 20, so a session costs the same time
+       points at tt and ss (95,304 and 95,226 for ``ag_inv_1``, ``make
+       char`` at 10bfcf3); each session prints its CPU seconds and time
+       points; test char-3.1 compares the FO4 point with a run at a quarter
+       of the step.  Bracketed bisection and 3 x 3 constraint grids come
+       with the first flop.
+     - built for the combinational cells; pending: ``agtrip:ag_dfxtp_1``
    * - DR-11
      - Block transient at ss only, state by ``.ic``, two one-thread runs.
      - pending: ``agtrip:block_err``
@@ -98,8 +104,13 @@ First review of the plan
        cells.
      - pending: ``agtrip:chain_delta``
    * - DR-19
-     - A CPU ledger of at most 90 CPU-minutes for a whole CI run.
-     - pending: ``agtrip:cpu_ledger``
+     - A CPU ledger of at most 90 CPU-minutes for a whole CI run, with
+       ``signoff``'s re-simulation as its own row: "CI budget" gives the
+       characterisation by cell and corner, the re-simulation, the
+       projection to every cell of the plan and the CI wall times on 8 and
+       2 cores at this landing.
+     - built for the three cells; pending until the block, its error test
+       and the Vmin bench are measured: ``agtrip:cpu_ledger``
 
 Second review: four cases
 -------------------------

@@ -1,16 +1,18 @@
 # Input waveform study
 
-# Compare each cell's delay when a real ag_inv_1 edge drives its slowest
-# input with the delay under the characteriser's straight ramp of the same
-# 20%-80% transition, and under a piecewise-linear shape fitted to the real
-# edges.  Run from the repository root after `make cells extract`:
+# Compare each cell's delay when a real edge from an ag_inv_1 in a chain of
+# gates drives its slowest input with the delay under a straight ramp of
+# the same 20%-80% transition, under the shape fitted to edges of an
+# ag_inv_1 loaded by a linear trim capacitor, and under the shape fitted
+# to the chain's own edges.  Run from the repository root after
+# `make cells extract`:
 #
 #   tclsh studies/waveform/waveform.tcl ?CORNER ...?
 #
-# Corners default to ss_025C_0v50 and tt_025C_0v50; the shape is fitted at
-# the first corner and used at every corner.  Work goes in build/waveform/.
-# The slowest arc, the slew and the load grid are read from the committed
-# Liberty of each corner.
+# Corners default to ss_025C_0v50 and tt_025C_0v50; the chain shape is
+# fitted at the first corner and used at every corner.  Work goes in
+# build/waveform/.  The slowest arc, the slew and the load grid are read
+# from the committed Liberty of each corner.
 
 source [file join [file dirname [info script]] .. .. char run.tcl]
 source [file join $deck::root char libread.tcl]
@@ -18,7 +20,9 @@ source [file join $deck::root char libread.tcl]
 namespace eval waveform {
     variable root $deck::root
     variable build [file join $root build waveform]
+    # Output loads: the table's load, pF, and the same four ag_inv_1 inputs as gates
     variable load 0.0124
+    variable fanout 4
     # Slew index (1-based) of the driving edge's target: the table's third
     variable slew_point 3
     # Shares of the swing whose crossing times are measured on every edge
@@ -28,9 +32,16 @@ namespace eval waveform {
     # stand at 0 and 1 but are timed where the edge crosses 1% and 99%,
     # since a real edge only reaches its rail asymptotically
     variable knots {0.01 0.10 0.20 0.50 0.80 0.90 0.99}
-    # Trim capacitances of the first two driver runs, F; the third is
-    # interpolated from them to the target transition
-    variable trims {0 10e-15}
+    # Inputs of ag_inv_1 that load the driving inverter beside the cell's
+    # pin; both counts run, and the one whose edge lands nearer the target
+    # transition is taken.  Run two counts only: each copy of the chain
+    # costs about 3 s of CPU at ss, and since the edge slows with every
+    # load, two counts that bracket the target hold the nearest count
+    variable counts {3 4}
+    # Take the trim shape as fixed points: this study fitted it at
+    # ss_025C_0v50 (commit 05f9e08) to edges of an ag_inv_1 loaded by the
+    # cell's pin and a linear trim capacitor, a bench it no longer builds
+    variable trim_shape {0 0 0.324 0.1 0.558 0.2 1.053 0.5 1.558 0.8 1.760 0.9 2.149 1}
     # Time step: the target transition over this
     variable divisor 50
     # Window after each edge, in FO4 delays of the corner
@@ -82,40 +93,70 @@ namespace eval waveform {
             if {[llength [dict get $arc sides]] != 1} {
                 error "waveform: $cell pin [dict get $best pin] stands for [llength [dict get $arc sides]] side states; the study takes one"
             }
-            return [dict merge $best [dict create sense [dict get $arc sense] side [lindex [dict get $arc sides] 0]]]
+            return [dict merge $best [dict create cell $cell sense [dict get $arc sense] side [lindex [dict get $arc sides] 0]]]
         }
         error "waveform: $cell has no arc of pin [dict get $best pin] when '[dict get $best when]'"
     }
 
-    # Deck head: models, every netlist, supplies, and each cell under
-    # test with its side inputs held and its load; a cell's nodes are its
-    # pins, prefixed with its name
-    proc head {title corner arcs} {
+    # Benches of a corner: each cell's slowest arc with the table's load
+    # (named as the cell) and with four ag_inv_1 inputs (the cell and
+    # _fanout); dict of each bench's arc, cell and output load
+    proc benches {cells grid} {
+        set out [dict create]
+        foreach cell $cells {
+            set arc [slowest $cell $grid]
+            dict set out $cell [dict merge $arc {output capacitor}]
+            dict set out ${cell}_fanout [dict merge $arc {output gates}]
+        }
+        return $out
+    }
+
+    # Output load of a bench as the tables print it
+    proc output_of {arc} {
         variable load
+        variable fanout
+        if {[dict get $arc output] eq "gates"} { return "$fanout ag_inv_1" }
+        return "[g [expr {$load * 1000}]] fF"
+    }
+
+    # Deck head: models, every netlist, supplies, and each copy of a cell
+    # with its side inputs held and its output load; a copy's nodes are
+    # its cell's pins, prefixed with the copy's name
+    proc head {title corner copies} {
+        variable load
+        variable fanout
         set c [deck::corner $corner [file join $deck::root signoff ag.limits.toml]]
         set vdd [dict get $c vdd]
         set extracted [file join $deck::root build extracted]
         set s [deck::head $title $c [deck::models sky130A] [deck::netlist ag_inv_1 $extracted]]
-        dict for {cell arc} $arcs {
+        foreach cell [lsort -unique [lmap {name arc} $copies {dict get $arc cell}]] {
             if {$cell ne "ag_inv_1"} { append s ".include \"[deck::netlist $cell $extracted]\"\n" }
         }
-        dict for {cell arc} $arcs {
+        dict for {name arc} $copies {
+            set cell [dict get $arc cell]
             set ports {}
             foreach p [cells::ports $cell] {
-                lappend ports [expr {$p in $cells::supplies ? [string tolower $p] : [node $cell $p]}]
+                lappend ports [expr {$p in $cells::supplies ? [string tolower $p] : [node $name $p]}]
             }
-            append s "x$cell [join $ports] $cell\n"
+            append s "x$name [join $ports] $cell\n"
             dict for {p v} [dict get $arc side] {
-                append s "v[node $cell $p] [node $cell $p] 0 [expr {$v * $vdd}]\n"
+                append s "v[node $name $p] [node $name $p] 0 [expr {$v * $vdd}]\n"
             }
-            append s "cload_$cell [node $cell [lindex [cells::get $cell outputs] 0]] 0 [g [expr {$load * 1e-12}]]\n"
+            set o [node $name [lindex [cells::get $cell outputs] 0]]
+            if {[dict get $arc output] eq "gates"} {
+                for {set k 1} {$k <= $fanout} {incr k} {
+                    append s "x${name}_load$k $o vgnd vnb vpb vpwr ${name}_load_out$k ag_inv_1\n"
+                }
+            } else {
+                append s "cload_$name $o 0 [g [expr {$load * 1e-12}]]\n"
+            }
         }
         return $s
     }
 
-    proc node {cell pin} { return ${cell}_[string tolower $pin] }
+    proc node {name pin} { return ${name}_[string tolower $pin] }
 
-    # Keys of every figure a transient gives a cell
+    # Keys of every figure a transient gives a copy
     proc keys {} {
         variable shares
         set keys {}
@@ -123,13 +164,13 @@ namespace eval waveform {
         return [concat $keys delay1 delay2 in1 in2 out1 out2]
     }
 
-    # Measurements of one cell in one transient: the input's crossings,
+    # Measurements of one copy in one transient: the input's crossings,
     # the delays of both edges and the levels at the end of each window,
     # as one echo line of KIND
-    proc measures {kind label cell index arc vdd t2 end} {
+    proc measures {kind label name index arc vdd t2 end} {
         set prefix c$index
-        set pin [node $cell [dict get $arc pin]]
-        set o [node $cell [lindex [cells::get $cell outputs] 0]]
+        set pin [node $name [dict get $arc pin]]
+        set o [node $name [lindex [cells::get [dict get $arc cell] outputs] 0]]
         set positive [expr {[dict get $arc sense] eq "positive_unate"}]
         set first [expr {$positive ? "RISE" : "FALL"}]
         set second [expr {$positive ? "FALL" : "RISE"}]
@@ -144,7 +185,7 @@ namespace eval waveform {
         append s "meas tran ${prefix}_in2 FIND v($pin) AT=[g [expr {$end * 0.999}]]\n"
         append s "meas tran ${prefix}_out1 FIND v($o) AT=[g [expr {$t2 * 0.999}]]\n"
         append s "meas tran ${prefix}_out2 FIND v($o) AT=[g [expr {$end * 0.999}]]\n"
-        set words [list $kind label $label cell $cell]
+        set words [list $kind label $label cell $name]
         foreach k [keys] { lappend words $k \$&${prefix}_$k }
         append s "echo \"[join $words]\"\n"
         return $s
@@ -161,76 +202,84 @@ namespace eval waveform {
         return [list $t1 $t2 $end [expr {[dict get $grid slew] / $divisor}]]
     }
 
-    # Real edge deck: for each cell, a ramp into a shaping ag_inv_1 with a
+    # Copies of every bench at every count, named BENCH_countN
+    proc copies {benches} {
+        variable counts
+        set out [dict create]
+        dict for {bench arc} $benches {
+            foreach count $counts {
+                dict set out ${bench}_count$count [dict merge $arc [dict create bench $bench count $count]]
+            }
+        }
+        return $out
+    }
+
+    # Chain deck: for each copy, a ramp into a shaping ag_inv_1 with a
     # fanout-4 load, into the driving ag_inv_1, whose load is the cell's
-    # pin and a trim capacitor; one transient a run, a run a dict of each
-    # cell's trim
-    proc edge_deck {corner grid arcs runs} {
+    # pin and the copy's count of ag_inv_1 inputs; one transient
+    proc chain_deck {corner grid copies} {
         set vdd [dict get [deck::corner $corner [file join $deck::root signoff ag.limits.toml]] vdd]
         set ramp [expr {[dict get $grid slew] / 0.6}]
         # Allow both inverters' delays in each window
         set length [expr {$ramp + 4 * [dict get $grid fo4]}]
         lassign [times $grid $length $length] t1 t2 end step
-        set s [head "[dict keys $arcs] at $corner driven by ag_inv_1" $corner $arcs]
+        set s [head "[dict size $copies] copies at $corner driven by a chain of ag_inv_1" $corner $copies]
         append s "vsource source 0 pwl(0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd [g $t2] $vdd [g [expr {$t2 + $ramp}]] 0)\n"
-        dict for {cell arc} $arcs {
-            append s "xshape_$cell source vgnd vnb vpb vpwr ${cell}_shaped ag_inv_1\n"
+        dict for {name arc} $copies {
+            set pin [node $name [dict get $arc pin]]
+            append s "xshape_$name source vgnd vnb vpb vpwr ${name}_shaped ag_inv_1\n"
             for {set k 1} {$k <= 3} {incr k} {
-                append s "xshape_load${k}_$cell ${cell}_shaped vgnd vnb vpb vpwr ${cell}_shape_out$k ag_inv_1\n"
+                append s "xshape_load${k}_$name ${name}_shaped vgnd vnb vpb vpwr ${name}_shape_out$k ag_inv_1\n"
             }
-            append s "xdrive_$cell ${cell}_shaped vgnd vnb vpb vpwr [node $cell [dict get $arc pin]] ag_inv_1\n"
-            append s "ctrim_$cell [node $cell [dict get $arc pin]] 0 1f\n"
+            append s "xdrive_$name ${name}_shaped vgnd vnb vpb vpwr $pin ag_inv_1\n"
+            for {set k 1} {$k <= [dict get $arc count]} {incr k} {
+                append s "xdrive_load${k}_$name $pin vgnd vnb vpb vpwr ${name}_drive_out$k ag_inv_1\n"
+            }
         }
         append s ".control\n"
-        set label 0
-        foreach run $runs {
-            incr label
-            dict for {cell cap} $run { append s "alter ctrim_$cell = [g $cap]\n" }
-            append s "tran [g $step] [g $end] 0 [g $step]\n"
-            set index 0
-            dict for {cell arc} $arcs {
-                append s [measures EDGE $label $cell [incr index] $arc $vdd $t2 $end]
-            }
-            append s "destroy all\n"
+        append s "tran [g $step] [g $end] 0 [g $step]\n"
+        set index 0
+        dict for {name arc} $copies {
+            append s [measures CHAIN 1 $name [incr index] $arc $vdd $t2 $end]
         }
         append s "rusage all\n.endc\n.end\n"
         return $s
     }
 
-    # Driven deck: each cell's pin from a voltage source, one transient a
-    # wave; a wave is {label WAVES}, WAVES a dict of each cell's {RISE
+    # Driven deck: each bench's pin from a voltage source, one transient a
+    # wave; a wave is {label WAVES}, WAVES a dict of each bench's {RISE
     # FALL}, each a list of {time share} from the edge's start
-    proc drive_deck {corner grid arcs waves} {
+    proc drive_deck {corner grid benches waves} {
         set vdd [dict get [deck::corner $corner [file join $deck::root signoff ag.limits.toml]] vdd]
-        set s [head "[dict keys $arcs] at $corner driven by a source" $corner $arcs]
-        dict for {cell arc} $arcs {
-            set pin [node $cell [dict get $arc pin]]
+        set s [head "[dict keys $benches] at $corner driven by a source" $corner $benches]
+        dict for {name arc} $benches {
+            set pin [node $name [dict get $arc pin]]
             append s "v$pin $pin 0 pwl(0 0 1 0)\n"
         }
         append s ".control\n"
         foreach wave $waves {
-            lassign $wave label by_cell
-            # Size one window for every cell by its longest edges
+            lassign $wave label by_bench
+            # Size one window for every bench by its longest edges
             set length1 0
             set length2 0
-            dict for {cell edges} $by_cell {
+            dict for {name edges} $by_bench {
                 lassign $edges rise fall
                 set length1 [expr {max($length1, [lindex $rise end-1])}]
                 set length2 [expr {max($length2, [lindex $fall end-1])}]
             }
             lassign [times $grid $length1 $length2] t1 t2 end step
-            dict for {cell edges} $by_cell {
+            dict for {name edges} $by_bench {
                 lassign $edges rise fall
                 set points [list 0 0]
                 foreach {t share} $rise { lappend points [g [expr {$t1 + $t}]] [g [expr {$share * $vdd}]] }
                 foreach {t share} $fall { lappend points [g [expr {$t2 + $t}]] [g [expr {(1 - $share) * $vdd}]] }
                 lappend points [g [expr {$end * 2}]] 0
-                append s "alter @v[node $cell [dict get $arcs $cell pin]]\[pwl\] = \[ [join $points] \]\n"
+                append s "alter @v[node $name [dict get $benches $name pin]]\[pwl\] = \[ [join $points] \]\n"
             }
             append s "tran [g $step] [g $end] 0 [g $step]\n"
             set index 0
-            dict for {cell arc} $arcs {
-                append s [measures DRIVE $label $cell [incr index] $arc $vdd $t2 $end]
+            dict for {name arc} $benches {
+                append s [measures DRIVE $label $name [incr index] $arc $vdd $t2 $end]
             }
             append s "destroy all\n"
         }
@@ -241,7 +290,7 @@ namespace eval waveform {
     # Write and run a deck in its own folder; return the lines of KIND as
     # dicts, every field a finite number and every node settled at its
     # rail by the end of each window
-    proc simulate {name text kind arcs vdd} {
+    proc simulate {name text kind copies vdd} {
         variable build
         variable settled
         variable cpu
@@ -261,11 +310,12 @@ namespace eval waveform {
         foreach line [split $text \n] {
             if {[lindex [split [string trim $line]] 0] ne $kind} { continue }
             set d [measure::fields_of $kind $line $name]
-            set cell [dict get $d cell]
-            set where "$name transient [dict get $d label] $cell"
+            set copy [dict get $d cell]
+            set where "$name transient [dict get $d label] $copy"
+            if {![dict exists $copies $copy]} { error "waveform: $where is no copy of the deck" }
             foreach key [keys] { dict set d $key [measure::number $d $key $where] }
             # Check the rails: the input rises first, the output follows in the arc's sense
-            set positive [expr {[dict get $arcs $cell sense] eq "positive_unate"}]
+            set positive [expr {[dict get $copies $copy sense] eq "positive_unate"}]
             foreach {level rail} [list in1 1 in2 0 out1 $positive out2 [expr {!$positive}]] {
                 set v [dict get $d $level]
                 if {abs($v - $rail * $vdd) > $settled * $vdd} {
@@ -274,19 +324,19 @@ namespace eval waveform {
             }
             lappend out $d
         }
-        set want [expr {[llength [dict keys $arcs]] * [llength [lsort -unique [lmap d $out {dict get $d label}]]]}]
+        set want [expr {[dict size $copies] * [llength [lsort -unique [lmap d $out {dict get $d label}]]]}]
         if {![llength $out] || [llength $out] != $want} {
-            error "waveform: $name: [llength $out] $kind lines in [dict get $r log], not one a cell and transient"
+            error "waveform: $name: [llength $out] $kind lines in [dict get $r log], not one a copy and transient"
         }
         return $out
     }
 
-    # The line of one cell and transient label
-    proc pick {lines cell label} {
+    # The line of one copy and transient label
+    proc pick {lines copy label} {
         foreach d $lines {
-            if {[dict get $d cell] eq $cell && [dict get $d label] eq $label} { return $d }
+            if {[dict get $d cell] eq $copy && [dict get $d label] eq $label} { return $d }
         }
-        error "waveform: no $label transient of $cell"
+        error "waveform: no $label transient of $copy"
     }
 
     # One edge of a transient: its 20%-80% transition, its normalised
@@ -307,37 +357,34 @@ namespace eval waveform {
         return [dict create transition $transition shape $shape delay $delay]
     }
 
-    # Real edges of every cell: two runs at fixed trims, then one at the
-    # trim interpolated to the target transition (the mean of rise and
-    # fall); dict of each cell's trim, rise and fall
-    proc real {corner grid arcs vdd} {
-        variable trims
-        set runs {}
-        foreach cap $trims {
-            lappend runs [dict map {cell arc} $arcs { set cap }]
-        }
-        set lines [simulate $corner/trim [edge_deck $corner $grid $arcs $runs] EDGE $arcs $vdd]
+    # Chain edges of every bench: every count in one transient, then the
+    # count whose mean of rise and fall transition lies nearest the
+    # target; dict of each bench's count, rise, fall and the mean
+    # transition at every count
+    proc chain {corner grid benches vdd} {
+        variable counts
+        set copies [copies $benches]
+        set lines [simulate $corner/chain [chain_deck $corner $grid $copies] CHAIN $copies $vdd]
         set target [dict get $grid slew]
-        set final [dict create]
-        dict for {cell arc} $arcs {
-            set means {}
-            foreach label {1 2} {
-                set d [pick $lines $cell $label]
-                lappend means [expr {([dict get [edge_of $d rise] transition] + [dict get [edge_of $d fall] transition]) / 2}]
-            }
-            lassign $trims c0 c1
-            lassign $means s0 s1
-            set cap [expr {$c0 + ($target - $s0) * ($c1 - $c0) / ($s1 - $s0)}]
-            if {$cap < 0} {
-                error "waveform: $cell at $corner: the driver with no trim is slower ([g $s0] s) than the target [g $target] s"
-            }
-            dict set final $cell $cap
-        }
-        set lines [simulate $corner/edge [edge_deck $corner $grid $arcs [list $final]] EDGE $arcs $vdd]
         set out [dict create]
-        dict for {cell cap} $final {
-            set d [pick $lines $cell 1]
-            dict set out $cell [dict create trim $cap rise [edge_of $d rise] fall [edge_of $d fall]]
+        dict for {bench arc} $benches {
+            set best ""
+            set means {}
+            foreach count $counts {
+                set d [pick $lines ${bench}_count$count 1]
+                set rise [edge_of $d rise]
+                set fall [edge_of $d fall]
+                set mean [expr {([dict get $rise transition] + [dict get $fall transition]) / 2}]
+                lappend means $mean
+                if {$best eq "" || abs($mean - $target) < abs([dict get $best mean] - $target)} {
+                    set best [dict create count $count mean $mean rise $rise fall $fall]
+                }
+            }
+            # Check that the counts bracket the target
+            if {$target < [lindex $means 0] || $target > [lindex $means end]} {
+                error "waveform: $bench at $corner: the driving edge lasts [lmap m $means {g $m}] s with [join $counts ,] loads, which do not bracket the target [g $target] s"
+            }
+            dict set out $bench [dict merge $best [dict create means $means]]
         }
         return $out
     }
@@ -372,11 +419,40 @@ namespace eval waveform {
         return $worst
     }
 
-    # Scale a shape's points to a transition, as {time share} from 0
+    # Largest gap, in transitions, between two shapes at the same shares
+    proc gap {a b} {
+        set worst 0.0
+        foreach {ta sa} $a {tb sb} $b {
+            if {$sa != $sb} { error "waveform: shapes with points at different shares: $sa and $sb" }
+            set worst [expr {max($worst, abs($ta - $tb))}]
+        }
+        return $worst
+    }
+
+    # Time of a share of the swing along a shape of {time share} points
+    proc share_time {points share} {
+        foreach {ta sa} [lrange $points 0 end-2] {tb sb} [lrange $points 2 end] {
+            if {$share >= $sa && $share <= $sb && $sb > $sa} {
+                return [expr {$ta + ($tb - $ta) * ($share - $sa) / ($sb - $sa)}]
+            }
+        }
+        error "waveform: the shape '$points' never reaches $share of the swing"
+    }
+
+    # Scale a shape's points so that its 20%-80% transition is TRANSITION,
+    # as {time share} from 0
     proc scaled {points transition} {
+        set unit [expr {$transition / ([share_time $points 0.8] - [share_time $points 0.2])}]
         set out {}
-        foreach {t share} $points { lappend out [expr {$t * $transition}] $share }
+        foreach {t share} $points { lappend out [expr {$t * $unit}] $share }
         return $out
+    }
+
+    # The characteriser's input edge as {time share} points: its shape
+    # deck::waveform where it has one, else a straight ramp
+    proc characteriser {} {
+        if {[info exists deck::waveform]} { return [concat {*}$deck::waveform] }
+        return {0 0 1 1}
     }
 
     # A shape as [models] waveform writes it
@@ -384,16 +460,12 @@ namespace eval waveform {
         return "\[[join [lmap {t share} $points {format {[%s, %s]} $t [format %g $share]}] {, }]\]"
     }
 
-    proc ramp {transition} {
-        return [list 0 0 [expr {$transition / 0.6}] 1]
-    }
-
     proc percent {x reference} { return [expr {100.0 * ($x - $reference) / $reference}] }
 
     # Liberty delay of an arc at transition T, linear between the slews
-    proc liberty_delay {grid cell arc edge transition} {
+    proc liberty_delay {grid arc edge transition} {
         set lib [dict get $grid lib]
-        foreach t [libread::timings $lib $cell] {
+        foreach t [libread::timings $lib [dict get $arc cell]] {
             if {[dict get $t related_pin] ne [dict get $arc pin] || [dict get $t when] ne [dict get $arc when]} { continue }
             set table [dict get $t tables cell_$edge]
             set slews [libread::index $lib $table 1]
@@ -416,45 +488,43 @@ namespace eval waveform {
     # Print the tables of delays and the errors against the real edge
     proc report {rows corners} {
         puts ""
-        puts "| corner | cell | edge | transition ns | real ns | ramp ns | shape ns | ramp error % | shape error % |"
+        puts "| corner | cell | load | edge | transition ns | real ns | ramp ns | trim shape ns | chain shape ns | ramp error % | trim shape error % | chain shape error % |"
+        puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        foreach row $rows {
+            dict with row {
+                puts [format "| %s | %s | %s | %s | %.1f | %.1f | %.1f | %.1f | %.1f | %+.1f | %+.1f | %+.1f |" \
+                    $corner $cell $output $edge $transition $real $ramp $trim $chain \
+                    [waveform::percent $ramp $real] [waveform::percent $trim $real] [waveform::percent $chain $real]]
+            }
+        }
+        puts ""
+        puts "Check of the bench against the committed Liberty (ns), and the Liberty's delay at the real edge's transition:"
+        puts "| corner | cell | load | edge | characteriser's edge at the table slew | Liberty at the table slew | real | Liberty at the real edge's transition | Liberty error % |"
         puts "|---|---|---|---|---|---|---|---|---|"
         foreach row $rows {
             dict with row {
-                puts [format "| %s | %s | %s | %.1f | %.1f | %.1f | %.1f | %+.1f | %+.1f |" $corner $cell $edge \
-                    $transition $real $ramp $shape [waveform::percent $ramp $real] [waveform::percent $shape $real]]
+                puts [format "| %s | %s | %s | %s | %.1f | %.1f | %.1f | %.1f | %+.1f |" $corner $cell $output $edge \
+                    $table $liberty $real $between [waveform::percent $between $real]]
             }
         }
         puts ""
-        puts "A shape for each direction of the input edge (the rise shape on rising inputs, the fall shape on falling):"
-        puts "| corner | cell | edge | real ns | split shape ns | split shape error % |"
-        puts "|---|---|---|---|---|---|"
-        foreach row $rows {
-            dict with row {
-                puts [format "| %s | %s | %s | %.1f | %.1f | %+.1f |" $corner $cell $edge $real $split [waveform::percent $split $real]]
-            }
-        }
-        puts ""
-        puts "Check of the ramp bench against the committed Liberty (ns):"
-        puts "| corner | cell | edge | ramp at the edge's transition | Liberty, between slews | ramp at the table slew | Liberty at the table slew |"
-        puts "|---|---|---|---|---|---|---|"
-        foreach row $rows {
-            dict with row {
-                puts [format "| %s | %s | %s | %.1f | %.1f | %.1f | %.1f |" $corner $cell $edge $ramp $between $table $liberty]
-            }
-        }
+        puts "| corner | load | ramp mean | ramp worst | trim shape mean | trim shape worst | chain shape mean | chain shape worst |"
+        puts "|---|---|---|---|---|---|---|---|"
         foreach corner $corners {
-            set words {}
-            foreach label {ramp shape split} {
-                set errors {}
-                foreach row $rows {
-                    if {[dict get $row corner] eq $corner} {
-                        lappend errors [expr {abs([waveform::percent [dict get $row $label] [dict get $row real]])}]
+            foreach output [lsort -unique [lmap row $rows {dict get $row output}]] {
+                set words [list $corner $output]
+                foreach label {ramp trim chain} {
+                    set errors {}
+                    foreach row $rows {
+                        if {[dict get $row corner] eq $corner && [dict get $row output] eq $output} {
+                            lappend errors [expr {abs([waveform::percent [dict get $row $label] [dict get $row real]])}]
+                        }
                     }
+                    lappend words [format %.1f%% [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]] \
+                        [format %.1f%% [tcl::mathfunc::max {*}$errors]]
                 }
-                set mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
-                lappend words [format "%s %.1f%% mean, %.1f%% worst" $label $mean [tcl::mathfunc::max {*}$errors]]
+                puts "| [join $words { | }] |"
             }
-            puts "waveform: $corner: |error| against the real edge: [join $words {; }]"
         }
     }
 }
@@ -467,95 +537,109 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set limits [file join $deck::root signoff ag.limits.toml]
         set shape ""
         set rows {}
+        set characteriser [waveform::characteriser]
+        puts "waveform: the characteriser's input edge: [waveform::toml $characteriser]"
         foreach corner $corners {
             set vdd [dict get [deck::corner $corner $limits] vdd]
             set grid [waveform::grid $corner]
-            puts "waveform: $corner: target transition [format %.1f [expr {[dict get $grid slew] * 1e9}]] ns, load $waveform::load pF"
+            puts "waveform: $corner: target transition [format %.1f [expr {[dict get $grid slew] * 1e9}]] ns"
 
-            # Measure the real edges of every cell
-            set arcs [dict create]
-            foreach cell $cells { dict set arcs $cell [waveform::slowest $cell $grid] }
-            set real [waveform::real $corner $grid $arcs $vdd]
-            set edges {}
-            dict for {cell r} $real {
-                lappend edges [dict get $r rise] [dict get $r fall]
-                puts [format "waveform: %s pin %s: trim %.2f fF, real edge rise %.1f ns, fall %.1f ns" \
-                    $cell [dict get $arcs $cell pin] [expr {[dict get $r trim] * 1e15}] \
-                    [expr {[dict get $r rise transition] * 1e9}] [expr {[dict get $r fall transition] * 1e9}]]
+            # Measure the chain edges of every bench
+            set benches [waveform::benches $cells $grid]
+            set chain [waveform::chain $corner $grid $benches $vdd]
+            dict for {bench r} $chain {
+                set arc [dict get $benches $bench]
+                puts [format "waveform: %s pin %s, load %s: mean edge %s ns with %s loads; %d taken: rise %.1f ns, fall %.1f ns" \
+                    [dict get $arc cell] [dict get $arc pin] [waveform::output_of $arc] \
+                    [join [lmap m [dict get $r means] {format %.1f [expr {$m * 1e9}]}] /] [join $waveform::counts /] \
+                    [dict get $r count] [expr {[dict get $r rise transition] * 1e9}] [expr {[dict get $r fall transition] * 1e9}]]
             }
 
-            # Fit the shapes at the first corner: one for both edges, and one
-            # for each direction; print this corner's own
+            # Fit the shapes to the benches with the table's load: one for
+            # both edges, and one for each direction; keep the first corner's
+            set edges {}
+            set others {}
+            dict for {bench r} $chain {
+                if {[dict get $benches $bench output] eq "capacitor"} {
+                    lappend edges [dict get $r rise] [dict get $r fall]
+                } else {
+                    lappend others [dict get $r rise] [dict get $r fall]
+                }
+            }
             set rises [lmap {r f} $edges {set r}]
             set falls [lmap {r f} $edges {set f}]
             set own [dict create both [waveform::fit $edges] rise [waveform::fit $rises] fall [waveform::fit $falls]]
-            if {$shape eq ""} { set shape $own }
-            puts "waveform: $corner: mean real edges, time over the 20%-80% transition from the 1% point:"
+            if {$shape eq ""} { set shape [dict get $own both] }
+            puts "waveform: $corner: mean chain edges, time over the 20%-80% transition from the 1% point:"
             foreach {key group} [list both $edges rise $rises fall $falls] {
-                puts [format "  %-4s waveform = %s  (cells differ by %.3f at most)" $key \
+                puts [format "  %-4s waveform = %s  (its edges lie within %.3f of it)" $key \
                     [waveform::toml [dict get $own $key]] [waveform::spread $group [dict get $own $key]]]
             }
-
-            # Drive every cell with the ramp, the fitted shapes and the table's own ramp
-            set waves {}
-            foreach label {ramp shape split table} {
-                set by_cell [dict create]
-                dict for {cell r} $real {
-                    set rise [dict get $r rise transition]
-                    set fall [dict get $r fall transition]
-                    switch -- $label {
-                        ramp { dict set by_cell $cell [list [waveform::ramp $rise] [waveform::ramp $fall]] }
-                        shape {
-                            set both [dict get $shape both]
-                            dict set by_cell $cell [list [waveform::scaled $both $rise] [waveform::scaled $both $fall]]
-                        }
-                        split {
-                            dict set by_cell $cell [list [waveform::scaled [dict get $shape rise] $rise] \
-                                [waveform::scaled [dict get $shape fall] $fall]]
-                        }
-                        table { dict set by_cell $cell [list [waveform::ramp [dict get $grid slew]] [waveform::ramp [dict get $grid slew]]] }
-                    }
-                }
-                lappend waves [list $label $by_cell]
+            puts [format "  edges into the cells loaded by gates lie within %.3f of their direction's shape" \
+                [expr {max([waveform::spread [lmap {r f} $others {set r}] [dict get $own rise]], \
+                           [waveform::spread [lmap {r f} $others {set f}] [dict get $own fall]])}]]
+            puts [format "  both differs from the trim shape by %.3f at most" [waveform::gap [dict get $own both] $waveform::trim_shape]]
+            if {[llength $characteriser] == [llength $shape]} {
+                puts [format "  both differs from the characteriser's edge by %.3f at most" [waveform::gap [dict get $own both] $characteriser]]
             }
-            set lines [waveform::simulate $corner/drive [waveform::drive_deck $corner $grid $arcs $waves] DRIVE $arcs $vdd]
-            dict for {cell r} $real {
-                set arc [dict get $arcs $cell]
-                # Check that each driven edge has the transition it was given
-                foreach label {ramp shape split} {
+
+            # Drive every bench with the ramp, both shapes and the characteriser's edge at the table slew
+            set waves {}
+            set ramp {0 0 1 1}
+            foreach label {ramp trim chain table} {
+                set by_bench [dict create]
+                dict for {bench r} $chain {
+                    set pair {}
                     foreach edge {rise fall} {
-                        set got [dict get [waveform::edge_of [waveform::pick $lines $cell $label] $edge] transition]
-                        set want [dict get $r $edge transition]
+                        set transition [dict get $r $edge transition]
+                        switch -- $label {
+                            ramp { lappend pair [waveform::scaled $ramp $transition] }
+                            trim { lappend pair [waveform::scaled $waveform::trim_shape $transition] }
+                            chain { lappend pair [waveform::scaled $shape $transition] }
+                            table { lappend pair [waveform::scaled $characteriser [dict get $grid slew]] }
+                        }
+                    }
+                    dict set by_bench $bench $pair
+                }
+                lappend waves [list $label $by_bench]
+            }
+            set lines [waveform::simulate $corner/drive [waveform::drive_deck $corner $grid $benches $waves] DRIVE $benches $vdd]
+            dict for {bench r} $chain {
+                set arc [dict get $benches $bench]
+                set cell [dict get $arc cell]
+                # Check that each driven edge has the transition it was given
+                foreach label {ramp trim chain table} {
+                    foreach edge {rise fall} {
+                        set got [dict get [waveform::edge_of [waveform::pick $lines $bench $label] $edge] transition]
+                        set want [expr {$label eq "table" ? [dict get $grid slew] : [dict get $r $edge transition]}]
                         if {abs([waveform::percent $got $want]) > 1.0} {
-                            error "waveform: $cell at $corner: the $label $edge lasts [waveform::g $got] s, not [waveform::g $want] s"
+                            error "waveform: $bench at $corner: the $label $edge lasts [waveform::g $got] s, not [waveform::g $want] s"
                         }
                     }
                 }
                 set positive [expr {[dict get $arc sense] eq "positive_unate"}]
                 foreach edge {rise fall} {
                     set out [expr {($edge eq "rise") == $positive ? "rise" : "fall"}]
-                    set real_delay [dict get $r $edge delay]
-                    foreach label {ramp shape split table} {
-                        set delay($label) [dict get [waveform::edge_of [waveform::pick $lines $cell $label] $edge] delay]
+                    foreach label {ramp trim chain table} {
+                        set delay($label) [dict get [waveform::edge_of [waveform::pick $lines $bench $label] $edge] delay]
                     }
                     set liberty [dict get $arc $out]
-                    # Compare the table's ramp with the committed Liberty at its grid point
-                    if {abs([waveform::percent $delay(table) [expr {$liberty * 1e-9}]]) > 5.0} {
+                    # Compare the characteriser's edge with the committed Liberty at its grid point
+                    if {[dict get $arc output] eq "capacitor" && abs([waveform::percent $delay(table) [expr {$liberty * 1e-9}]]) > 5.0} {
                         error "waveform: $cell at $corner: cell_$out at the grid point is [waveform::g $delay(table)] s here, $liberty ns in the Liberty"
                     }
-                    lappend rows [dict create corner $corner cell $cell \
+                    lappend rows [dict create corner $corner cell $cell output [waveform::output_of $arc] \
                         edge "[dict get $arc pin] $edge, [cells::get $cell outputs] $out" \
-                        transition [expr {[dict get $r $edge transition] * 1e9}] real [expr {$real_delay * 1e9}] \
-                        ramp [expr {$delay(ramp) * 1e9}] shape [expr {$delay(shape) * 1e9}] \
-                        split [expr {$delay(split) * 1e9}] table [expr {$delay(table) * 1e9}] liberty $liberty \
-                        between [expr {[waveform::liberty_delay $grid $cell $arc $out [dict get $r $edge transition]] * 1e9}]]
+                        transition [expr {[dict get $r $edge transition] * 1e9}] real [expr {[dict get $r $edge delay] * 1e9}] \
+                        ramp [expr {$delay(ramp) * 1e9}] trim [expr {$delay(trim) * 1e9}] chain [expr {$delay(chain) * 1e9}] \
+                        table [expr {$delay(table) * 1e9}] liberty $liberty \
+                        between [expr {[waveform::liberty_delay $grid $arc $out [dict get $r $edge transition]] * 1e9}]]
                 }
             }
         }
 
         waveform::report $rows $corners
-        puts "waveform: shapes fitted at [lindex $corners 0]:"
-        dict for {key points} $shape { puts "  $key waveform = [waveform::toml $points]" }
+        puts "waveform: chain shape fitted at [lindex $corners 0]: waveform = [waveform::toml $shape]"
         puts [format "waveform: done, %.1f s CPU in ngspice" $waveform::cpu]
     } message]} {
         puts stderr "waveform: $message"

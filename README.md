@@ -41,6 +41,7 @@ Stage targets:
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
 | `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
 | `make seam` | the seam study |
+| `make waveform` | the input waveform study: real chain edges against a ramp and fitted shapes as the cells' input |
 
 CI runs `.ci/run` from a clean clone.
 
@@ -68,6 +69,7 @@ CI runs `.ci/run` from a clean clone.
 | `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader), `verilog.tcl` (models with delays) |
 | `benches/sizing/` | the sizing study at 0.5 V; `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
+| `studies/waveform/` | the input waveform study, which chose the characteriser's input edge |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
 | `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `faults/` planted bugs, `known_misses.txt` |
 | `reports/` | short study reports: characterisation, sizing, seam, CI budget |

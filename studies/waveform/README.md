@@ -1,33 +1,42 @@
 # Input waveform study
 
-The characteriser drives every input with a straight ramp from rail to rail lasting the 20%-80% transition
-over 0.6. This study asks whether a real edge, the one an `ag_inv_1` output makes, gives the cells other
-delays, and whether a piecewise-linear shape fitted to such edges, as `[models] waveform` takes it, does better
-than the ramp.
+The characteriser drives every input with one shape, `[models] waveform`: the edge that an `ag_inv_1` makes in a
+chain of gates. This study is the evidence for that shape. It drives each cell's slowest input with such a real
+chain edge and compares the delay with three stand-ins of the same 20%-80% transition: a straight ramp, the shape
+fitted earlier to an `ag_inv_1` loaded by a linear trim capacitor, and the shape fitted to the chain edges.
 
 ## The bench
 
 For each cell you get its slowest arc: the timing group with the greatest mean of rise and fall delay in the
 committed Liberty, at the table's third slew and the load 0.0124 pF. That is pin A of `ag_inv_1`, pin B of
-`ag_nand2_1` and pin B of `ag_xor2_1` when A is high. The side inputs are held, the output carries 0.0124 pF,
-and the netlists are the extracted ones in `build/extracted/`.
+`ag_nand2_1` and pin B of `ag_xor2_1` when A is high. The side inputs are held and the netlists are the extracted
+ones in `build/extracted/`. Each cell is run twice, with one of these output loads:
+
+| load | what the cell's output drives |
+|---|---|
+| 12.4 fF | a linear capacitor, the table's load |
+| 4 ag_inv_1 | the inputs of four `ag_inv_1`, whose outputs are open |
+
+Each bench is driven four ways, all with the real edge's 20%-80% transition, each direction its own:
 
 | drive | what reaches the cell's pin |
 |---|---|
-| real | a ramp into a shaping `ag_inv_1` with a fanout-4 load, into the driving `ag_inv_1`, whose load is the cell's pin and a trim capacitor |
-| ramp | a straight ramp with the real edge's 20%-80% transition, each direction its own |
-| shape | the shape fitted to all real edges, scaled to the real edge's transition |
-| split | a shape fitted to the rising real edges on rising inputs, one fitted to the falling on falling inputs |
+| real | a ramp into a shaping `ag_inv_1` with a fanout-4 load, into the driving `ag_inv_1`, whose load is the cell's pin and three or four `ag_inv_1` inputs |
+| ramp | a straight ramp |
+| trim shape | `[[0, 0], [0.324, 0.1], [0.558, 0.2], [1.053, 0.5], [1.558, 0.8], [1.760, 0.9], [2.149, 1]]`, fitted by this study at commit 05f9e08 to edges of the driving `ag_inv_1` loaded by the cell's pin and a linear trim capacitor |
+| chain shape | the shape fitted to this run's real edges at the first corner |
 
-The trim capacitor is set so that the mean of the driving edge's rise and fall transitions is the table's third
-slew: two runs at 0 and 10 fF, then one at the interpolated value. An `ag_inv_1` rises about twice as slowly as
-it falls, so the two directions can't both sit on that slew. Delays are taken from 50% of the pin to 50% of the
-output.
+The driving inverter's load is all gates, as in a real block. Both counts of extra inputs run side by side in one
+transient, and the bench takes the count whose mean of rise and fall transition lies nearer the table's third
+slew. Since the edge slows with every load, two counts that bracket the slew hold the nearest one. In the run
+below every bench took three, so the driving `ag_inv_1` sees about a fanout of 4. An `ag_inv_1` rises about
+twice as slowly as it falls, so the two directions can't both sit on that slew. Delays are taken from 50% of the
+pin to 50% of the output.
 
 A shape is normalised as `[models] waveform` reads it: time from the edge's 0% point in units of its 20%-80%
 transition, against share of the swing. A real edge reaches its rails only asymptotically, so its 1% and 99%
-crossings stand for 0 and 1. The points are at 0, 10, 20, 50, 80, 90 and 100% of the swing, each the mean of the
-edges' times there. Shapes are fitted at the first corner and used at every corner.
+crossings stand for 0 and 1. The points are at 0, 10, 20, 50, 80, 90 and 100% of the swing. The chain shape is
+the mean, at each point, of the rising and falling edges into the three 12.4 fF benches.
 
 ## Running it
 
@@ -37,73 +46,99 @@ Build and extract the cells first, then run the study from the repository root:
     tclsh studies/waveform/waveform.tcl               # ss_025C_0v50, then tt_025C_0v50
     tclsh studies/waveform/waveform.tcl ss_025C_0v50  # one corner
 
-The script prints each ngspice session with its CPU seconds and time points, the trim and transitions, the
-fitted shapes, the tables below and, last, the total CPU. It works in `build/waveform/CORNER/{trim,edge,drive}/`
-and runs three ngspice sessions a corner, one thread each. Every count is fixed: two trim runs, a step of the
-target slew over 50, a window of 16 FO4 delays after each edge.
+The script prints each ngspice session with its CPU seconds and time points, each bench's edge transitions and the
+count it took, the shapes fitted at each corner, the tables below and, last, the total CPU. It works in
+`build/waveform/CORNER/{chain,drive}/` and runs two ngspice sessions a corner, one thread each: the chain session
+holds twelve copies of the chain in one transient and costs most of the CPU; the drive session runs one transient
+for each stand-in and one for the characteriser's own edge. Every count is fixed: two load counts, a step of the target slew over 50, a window of 16 FO4 delays after
+each edge.
 
 It stops with an error when:
 
 - a measurement fails or a line of its output can't be parsed;
 - an input or output has not settled within 5% of the rail that the arc's sense calls for by the end of its window;
+- the two load counts do not bracket the target slew;
 - a driven edge's 20%-80% transition is more than 1% off the one it was given;
-- the ramp at the table's own slew gives a delay more than 5% off the committed Liberty's at that grid point.
+- on a 12.4 fF bench, the characteriser's own edge at the table's slew gives a delay more than 5% off the
+  committed Liberty's at that grid point.
 
-The last check compares this bench with the characteriser. It also prints the ramp's delays at the real edges'
-transitions beside the Liberty's, interpolated between slews. In the run below, both comparisons agree within
-0.3 ns.
+The last check compares this bench with the characteriser. It drives the pin with `deck::waveform` from
+`char/deck.tcl`, or with a straight ramp where that file has none, and prints the edge it used. The run below
+predates `deck::waveform`, so it checked against a ramp, and agreed within 0.3 ns. The script also prints the
+Liberty's delay at each real edge's transition, interpolated between slews, beside the real delay.
 
 ## Results
 
-Printed by `tclsh studies/waveform/waveform.tcl` at commit 05f9e08 with this study added: 86.1 s of ngspice CPU
-for both corners, most of it spent loading the models in each session. Errors are against the real edge.
+Printed by `tclsh studies/waveform/waveform.tcl` at commit 05f9e08 with this study added: 279.9 s of ngspice CPU
+for both corners, 195.0 s of it in the two chain sessions. Errors are against the real edge.
 
-| corner | cell | edge | transition ns | real ns | ramp ns | shape ns | ramp error % | shape error % | split error % |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_025C_0v50 | ag_inv_1 | A rise, Y fall | 133.4 | 164.7 | 141.5 | 158.5 | -14.1 | -3.8 | +3.4 |
-| ss_025C_0v50 | ag_inv_1 | A fall, Y rise | 70.8 | 149.3 | 148.1 | 154.2 | -0.8 | +3.3 | -0.2 |
-| ss_025C_0v50 | ag_nand2_1 | B rise, Y fall | 133.4 | 175.3 | 153.9 | 167.0 | -12.2 | -4.8 | +1.2 |
-| ss_025C_0v50 | ag_nand2_1 | B fall, Y rise | 70.4 | 180.6 | 179.4 | 185.6 | -0.7 | +2.7 | -0.1 |
-| ss_025C_0v50 | ag_xor2_1 | B rise, X fall | 133.4 | 455.1 | 435.9 | 447.6 | -4.2 | -1.7 | +0.5 |
-| ss_025C_0v50 | ag_xor2_1 | B fall, X rise | 70.0 | 505.3 | 504.0 | 509.9 | -0.3 | +0.9 | -0.1 |
-| tt_025C_0v50 | ag_inv_1 | A rise, Y fall | 49.4 | 62.7 | 53.4 | 59.4 | -14.9 | -5.3 | +1.6 |
-| tt_025C_0v50 | ag_inv_1 | A fall, Y rise | 27.9 | 54.1 | 53.2 | 55.7 | -1.6 | +3.0 | -0.8 |
-| tt_025C_0v50 | ag_nand2_1 | B rise, Y fall | 49.3 | 66.2 | 57.8 | 62.3 | -12.7 | -5.9 | -0.3 |
-| tt_025C_0v50 | ag_nand2_1 | B fall, Y rise | 27.8 | 67.5 | 66.7 | 69.1 | -1.2 | +2.4 | -0.6 |
-| tt_025C_0v50 | ag_xor2_1 | B rise, X fall | 49.3 | 181.6 | 173.8 | 178.0 | -4.3 | -2.0 | -0.0 |
-| tt_025C_0v50 | ag_xor2_1 | B fall, X rise | 27.6 | 187.5 | 186.6 | 189.0 | -0.5 | +0.8 | -0.3 |
+| corner | cell | load | edge | transition ns | real ns | ramp ns | trim shape ns | chain shape ns | ramp error % | trim shape error % | chain shape error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_025C_0v50 | ag_inv_1 | 12.4 fF | A rise, Y fall | 123.2 | 176.7 | 134.4 | 150.1 | 169.0 | -23.9 | -15.1 | -4.4 |
+| ss_025C_0v50 | ag_inv_1 | 12.4 fF | A fall, Y rise | 66.9 | 151.6 | 145.8 | 151.6 | 159.0 | -3.8 | +0.0 | +4.9 |
+| ss_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A rise, Y fall | 123.2 | 171.3 | 129.4 | 145.1 | 163.9 | -24.4 | -15.3 | -4.3 |
+| ss_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 66.9 | 138.7 | 132.9 | 138.7 | 146.1 | -4.2 | -0.0 | +5.3 |
+| ss_025C_0v50 | ag_nand2_1 | 12.4 fF | B rise, Y fall | 128.6 | 189.2 | 150.8 | 163.4 | 179.2 | -20.3 | -13.7 | -5.3 |
+| ss_025C_0v50 | ag_nand2_1 | 12.4 fF | B fall, Y rise | 68.3 | 184.4 | 178.1 | 184.1 | 191.7 | -3.4 | -0.1 | +4.0 |
+| ss_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B rise, Y fall | 128.6 | 183.8 | 145.6 | 158.2 | 174.0 | -20.8 | -13.9 | -5.3 |
+| ss_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B fall, Y rise | 68.3 | 170.7 | 164.4 | 170.4 | 178.0 | -3.7 | -0.2 | +4.3 |
+| ss_025C_0v50 | ag_xor2_1 | 12.4 fF | B rise, X fall | 134.3 | 471.9 | 436.5 | 448.3 | 463.4 | -7.5 | -5.0 | -1.8 |
+| ss_025C_0v50 | ag_xor2_1 | 12.4 fF | B fall, X rise | 69.8 | 510.7 | 503.9 | 509.8 | 517.5 | -1.3 | -0.2 | +1.3 |
+| ss_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B rise, X fall | 134.3 | 464.6 | 429.2 | 440.9 | 456.0 | -7.6 | -5.1 | -1.8 |
+| ss_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B fall, X rise | 69.8 | 493.7 | 486.9 | 492.8 | 500.5 | -1.4 | -0.2 | +1.4 |
+| tt_025C_0v50 | ag_inv_1 | 12.4 fF | A rise, Y fall | 44.8 | 66.5 | 50.2 | 55.7 | 62.4 | -24.4 | -16.2 | -6.1 |
+| tt_025C_0v50 | ag_inv_1 | 12.4 fF | A fall, Y rise | 26.2 | 55.0 | 52.2 | 54.5 | 57.4 | -5.1 | -0.8 | +4.5 |
+| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A rise, Y fall | 44.8 | 64.7 | 48.6 | 54.1 | 60.8 | -24.9 | -16.4 | -6.0 |
+| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 26.2 | 51.5 | 48.7 | 51.0 | 53.9 | -5.4 | -0.9 | +4.8 |
+| tt_025C_0v50 | ag_nand2_1 | 12.4 fF | B rise, Y fall | 47.0 | 70.7 | 56.3 | 60.5 | 65.9 | -20.4 | -14.3 | -6.7 |
+| tt_025C_0v50 | ag_nand2_1 | 12.4 fF | B fall, Y rise | 26.8 | 69.1 | 66.1 | 68.5 | 71.5 | -4.2 | -0.8 | +3.6 |
+| tt_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B rise, Y fall | 47.0 | 68.9 | 54.6 | 58.9 | 64.3 | -20.8 | -14.6 | -6.8 |
+| tt_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B fall, Y rise | 26.8 | 65.2 | 62.3 | 64.6 | 67.6 | -4.5 | -0.8 | +3.8 |
+| tt_025C_0v50 | ag_xor2_1 | 12.4 fF | B rise, X fall | 48.9 | 187.2 | 173.5 | 177.7 | 183.0 | -7.3 | -5.1 | -2.3 |
+| tt_025C_0v50 | ag_xor2_1 | 12.4 fF | B fall, X rise | 27.4 | 189.7 | 186.5 | 188.8 | 191.9 | -1.7 | -0.4 | +1.2 |
+| tt_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B rise, X fall | 48.9 | 184.5 | 170.9 | 175.0 | 180.3 | -7.4 | -5.2 | -2.3 |
+| tt_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B fall, X rise | 27.4 | 185.1 | 182.0 | 184.3 | 187.3 | -1.7 | -0.4 | +1.2 |
 
-| error against the real edge | ramp | shape | split |
-|---|---|---|---|
-| mean, ss_025C_0v50 | 5.4% | 2.9% | 0.9% |
-| worst, ss_025C_0v50 | 14.1% | 4.8% | 3.4% |
-| mean, tt_025C_0v50 | 5.9% | 3.2% | 0.6% |
-| worst, tt_025C_0v50 | 14.9% | 5.9% | 1.6% |
+| corner | load | ramp mean | ramp worst | trim shape mean | trim shape worst | chain shape mean | chain shape worst |
+|---|---|---|---|---|---|---|---|
+| ss_025C_0v50 | 12.4 fF | 10.1% | 23.9% | 5.7% | 15.1% | 3.6% | 5.3% |
+| ss_025C_0v50 | 4 ag_inv_1 | 10.3% | 24.4% | 5.8% | 15.3% | 3.8% | 5.3% |
+| tt_025C_0v50 | 12.4 fF | 10.5% | 24.4% | 6.3% | 16.2% | 4.0% | 6.7% |
+| tt_025C_0v50 | 4 ag_inv_1 | 10.8% | 24.9% | 6.4% | 16.4% | 4.1% | 6.8% |
 
-The shapes fitted at ss_025C_0v50, in the form `[models] waveform` takes:
+The shapes of the chain edges at ss_025C_0v50, in the form `[models] waveform` takes:
 
-| shape | points |
-|---|---|
-| both directions | `[[0.000, 0], [0.324, 0.1], [0.558, 0.2], [1.053, 0.5], [1.558, 0.8], [1.760, 0.9], [2.149, 1]]` |
-| rising edges | `[[0.000, 0], [0.175, 0.1], [0.329, 0.2], [0.784, 0.5], [1.329, 0.8], [1.556, 0.9], [2.013, 1]]` |
-| falling edges | `[[0.000, 0], [0.472, 0.1], [0.787, 0.2], [1.322, 0.5], [1.787, 0.8], [1.963, 0.9], [2.286, 1]]` |
+| edges | points | each edge within |
+|---|---|---|
+| both directions (the chain shape) | `[[0.000, 0], [0.333, 0.1], [0.570, 0.2], [1.058, 0.5], [1.570, 0.8], [1.847, 0.9], [2.438, 1]]` | 0.287 |
+| rising | `[[0.000, 0], [0.179, 0.1], [0.332, 0.2], [0.778, 0.5], [1.332, 0.8], [1.683, 0.9], [2.256, 1]]` | 0.032 |
+| falling | `[[0.000, 0], [0.487, 0.1], [0.808, 0.2], [1.338, 0.5], [1.808, 0.8], [2.010, 0.9], [2.619, 1]]` | 0.012 |
 
-The shapes that the tt_025C_0v50 edges give lie within 0.04 transitions of these at every point. Each cell's edges
-lie within 0.02 transitions of their direction's shape.
+The characteriser's `[models] waveform`, taken from the edge into the scale run's FO4 inverter, lies within
+0.006 transitions of the chain shape at every point. The edges into the benches loaded by gates lie within 0.032
+transitions of their direction's shape, and the shapes that the tt_025C_0v50 edges give lie within 0.044 of
+these.
 
 ## Reading
 
-The ramp is too fast on rising inputs. The rising `ag_inv_1` edge takes 0.68 transitions to climb from 80% to
-99%, where a ramp takes 0.32, and the `ag_inv_1` and `ag_nand2_1` outputs cross 50% about when the input reaches
-99%, so the whole tail counts. `ag_xor2_1`, about three times slower, feels it less. The falling edge starts and
-ends more slowly than a ramp too, but it is over well before the outputs cross 50%, and on falling inputs the ramp
-gives the real delays closely.
+The ramp is too fast on rising inputs. A rising chain edge takes 0.92 transitions to climb from 80% to 99%, where
+a ramp takes 0.32, and the `ag_inv_1` and `ag_nand2_1` outputs cross 50% about when the input reaches 99%, so
+the whole tail counts. The tail is longer than the trim shape's because the driving inverter is loaded by gates,
+whose capacitance at 0.5 V is largest near the rails, where a linear capacitor stays the same. The trim shape
+therefore still gives rising inputs 14% to 16% short on the fast cells, though it fits the falling inputs within
+1%. `ag_xor2_1`, about three times slower, feels the tail less.
 
-One fitted shape fits the cells better than the ramp. It halves the mean error and cuts the worst to about a third.
-The cost is on falling inputs, where it makes the delays a little long and the ramp is closer. The rising and
-falling edges have different shapes, and a shape for each direction (the split column) does best of all.
-`[models] waveform` takes one shape. Where a shape goes into the Liberty header, the single fitted shape is the
-one this study supports.
+The chain shape fits the cells best. Against the ramp it cuts the mean error from about 10% to about 4% and the
+worst from about 24% to 5% to 7%. It does so by splitting the difference between the directions: rising inputs
+come out 2% to 7% short and falling inputs 1% to 5% long. Each direction's edges are close to their own shape,
+but the two shapes differ by up to 0.29 transitions, and `[models] waveform` takes one shape, so these few
+percent are its price.
 
-The study covers one driver (`ag_inv_1`), one slew and one load. Edges from `ag_nand2_1` or `ag_xor2_1`
-outputs, or at the table's other slews, are not measured.
+The kind of output load does not change the comparison: each error with four `ag_inv_1` loads lies within about
+half a point of the same error with 12.4 fF. The delays themselves differ. Four `ag_inv_1` inputs give delays up
+to 8.5% shorter than 12.4 fF, which the Liberty gives as the capacitance of the same four inputs, most on rising
+outputs.
+
+The study covers one driver (`ag_inv_1`), one slew, two loads and each cell's slowest arc, and compares delays
+only. Output transitions, energy, edges from `ag_nand2_1` or `ag_xor2_1` outputs and the table's other slews are
+not measured. The chain shape is fitted at ss_025C_0v50 and used at tt_025C_0v50.

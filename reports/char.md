@@ -1,0 +1,104 @@
+# Characterisation at 0.5 V
+
+You get one Liberty file per corner of the specification, `lib/ag_tt_025C_0v50.lib` and
+`lib/ag_ss_025C_0v50.lib`, for `ag_inv_1`, `ag_nand2_1` and `ag_xor2_1`. `make char` makes them from the
+netlists that `signoff extract` writes, one ngspice session a cell and corner, and `make update` copies them
+over `lib/`. The Verilog models take their `specify` delays from the ss file. `signoff` re-simulates the tables
+(`logic`, `liberty`, `arcs`) and holds the committed files equal to a fresh run (`rebuilt`).
+
+## How a corner is made
+
+| step | what runs | what it gives |
+|---|---|---|
+| scale | `char/run.tcl scale CORNER`: a ramp into two `ag_inv_1` stages, each with a fanout-4 load of `ag_inv_1` gates, into the `ag_inv_1` under test, loaded by four more | the corner's FO4 delay (the slower edge), which sets every time quantity of the corner |
+| cell | `char/run.tcl cell CELL CORNER`: `char/deck.tcl` writes one deck, ngspice runs it in `build/char/CORNER/CELL/` on one thread, `char/measure.tcl` reads it | leakage of every input state (one `op` each), and for every arc, side state, slew and load one transient with the input rising and then falling |
+| library | `char/liberty.tcl` | the Liberty file, with area from the LEF |
+
+Every time quantity follows the corner's FO4 delay: the index slews are fixed shares of it, each edge gets twice
+its settling time (3 FO4 delays a fanout-4 load, from `char/cells.tcl`) before the next, and each point's
+maximum step is its input slew over 20. A point therefore costs the same count of time points at either corner:
+95,304 for `ag_inv_1` at tt against 95,226 at ss.
+
+## Conventions
+
+| item | value |
+|---|---|
+| delay | 50% of the input to 50% of the output |
+| transition | 20% to 80% of the edge, `slew_derate_from_library` 1 |
+| input edge | piecewise linear, the shape of an `ag_inv_1` edge in a fanout-4 chain (below), scaled so that its 20%-80% time is the index slew; stated in each file's header and as `[models] waveform` |
+| pin capacitance | charge drawn from the input's source over the whole edge, over the swing, at the third slew and third load; the greatest of the side states, rise and fall apart |
+| leakage | power from every source at each input state, at gmin 1e-15 S; the cell's figure is the mean |
+| energy | per output edge, from VPWR and VPB over the edge, less leakage over it, less the load's C V² on a rising output; in pJ |
+| side states | a pin with one sense gets one arc, with the slowest of its side states at each point; a pin with both senses (`ag_xor2_1`) gets one arc per side state, with its `when` |
+
+A falling output's energy comes out slightly negative (about -0.15 fJ for `ag_inv_1`): the input's edge pushes
+charge back into VPWR through the pfet's gate overlap. The rise and fall energies are summed wherever they are
+used.
+
+## Index values
+
+| index | points | basis |
+|---|---|---|
+| load, pF | 0.0031, 0.0062, 0.0124, 0.0217, 0.035, 0.055, 0.085 | one `ag_inv_1` input (3.10 fF at ss) is the first point; 2 and 4 of them and about 7 (the adder's real fanouts, 1 to 4 inputs of 3.7 to 4.5 fF each plus up to 3 fF of wire, land between the first and fourth points); the last is 16 inputs (49.6 fF) plus about 300 um of routed wire (35 fF) |
+| slew, FO4 delays | 0.13, 0.3, 0.6, 1.0, 1.8, 3.5, 7 | from the fastest edge a cell makes (`ag_inv_1` into one input: 23.1 ns at ss, 0.135 FO4) to the slowest (`ag_xor2_1` into 85 fF: 1147 ns at ss, 6.7 FO4); the adder's cells see 0.3 to 1.8 |
+
+| corner | FO4, ns | slews, ns |
+|---|---|---|
+| tt_025C_0v50 | 64.7 | 8.414, 19.42, 38.83, 64.72, 116.5, 226.5, 453.1 |
+| ss_025C_0v50 | 171.3 | 22.27, 51.38, 102.8, 171.3, 308.3, 599.5, 1199 |
+
+## Input edge
+
+At 0.5 V the next stage switches in the tail of its input edge, where a real edge is much slower than a ramp, so
+the shape of the edge sets the delay. The input waveform study (`studies/waveform/`) measured it: a straight ramp
+of the same 20%-80% time makes the inverter's and nand2's delays 12% to 15% short on a rising input. The
+characteriser therefore drives every input with the mean shape of the rising and falling edges of an `ag_inv_1`
+in the scale run's fanout-4 chain at ss, time from the edge's 1% point in 20%-80% transitions:
+
+| share of swing | 0 | 0.1 | 0.2 | 0.5 | 0.8 | 0.9 | 1 |
+|---|---|---|---|---|---|---|---|
+| time | 0 | 0.333 | 0.572 | 1.064 | 1.572 | 1.841 | 2.443 |
+
+One shape serves both edges, as `[models] waveform` takes one. Driving an `ag_inv_1` in that chain with it gives
+its FO4 fall 4.8% short and its rise 5.0% long of the chain's own edges (a probe on the scale deck at ss, not
+committed); with the rising chain edge's own shape the fall is within 1.8% and the rise 8.9% long.
+
+## Results at the FO4 point
+
+The third slew and the third load (12.4 fF), the slowest arc of each cell, from the committed files (`make char`
+at 10bfcf3):
+
+| cell | area um² | corner | rise ns | fall ns | rise transition ns | fall transition ns | input pF | energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|
+| `ag_inv_1` | 7.51 | tt | 67.2 | 56.4 | 50.1 | 25.5 | A 0.00320 | 0.530 | 5.91 |
+| | | ss | 186.8 | 148.3 | 140.3 | 66.3 | A 0.00310 | 0.538 | 0.935 |
+| `ag_nand2_1` | 11.26 | tt | 80.8 | 58.7 | 65.1 | 27.0 | A 0.00388, B 0.00385 | 1.286 | 5.70 |
+| | | ss | 218.5 | 155.8 | 172.2 | 69.9 | A 0.00373, B 0.00371 | 1.287 | 0.876 |
+| `ag_xor2_1` | 32.53 | tt | 200.6 | 174.5 | 70.0 | 45.3 | A 0.00462, B 0.00414 | 5.412 | 17.8 |
+| | | ss | 542.5 | 436.3 | 197.7 | 100.2 | A 0.00447, B 0.00403 | 5.355 | 2.84 |
+
+Energy is the rise plus fall internal energy of the costliest arc. The kit's cells beside these come with the
+next issue.
+
+## Checks
+
+| check | run | result |
+|---|---|---|
+| `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps | `signoff run --only liberty,arcs,logic,rebuilt` at 10bfcf3 | 91 of 91 items pass; the greatest difference is 1.2% (a slew of `ag_xor2_1` at ss) |
+| `signoff` liberty, logic, rebuilt | the same run | 41, 13 and 11 items pass |
+| time step: the FO4 point of `ag_inv_1` at tt at slew/20 and slew/80 (test char-3.1) | `make test` | delays within 0.10%, transitions within 0.17%, energies within 0.31%; 973 against 3,666 time points |
+| hand calculation of cell_fall and rise_power from one logged point (char-2.2) | `make test` | equal to the last printed digit |
+| the scale run's FO4 against the ss Liberty at its slew and load (char-4.2, char-4.3) | `make test` | fall: 171.3 ns run, 167.2 ns table (-2.4%); rise: 138.7 ns run, 158.6 ns table (+14.3%), a listed miss |
+
+The FO4 rise misses its 10% bound. About 8 points of it come from the load: four `ag_inv_1` gates load a rising
+output less, up to its 50% point, than a linear capacitor of their charge over swing, which is what the tables and
+OpenSTA use (a probe on the scale deck at ss gave the rise 8.5% faster into the gates than into 12.4 fF). About 5
+points come from the single input shape, which is slower near the rail than a falling chain edge. Both bear on
+OpenSTA's path delays against ngspice (design review DR-18), which the next issue measures on a chain.
+
+## Not done
+
+- Only the ag_ cells are characterised; the kit's cells beside them, the chain and the adder's timing come next.
+- Pin capacitance is charge over swing, as the architecture's conventions say; a delay-equivalent capacitance
+  of the gates, which would close most of the FO4 rise miss, was not tried.
+- The input waveform is fitted at one slew and one load; edges from nand2 and xor2 outputs are not measured.
