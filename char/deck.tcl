@@ -24,15 +24,15 @@ namespace eval deck {
     # long routed wire; the middle points are the adder's real fanouts
     variable loads {0.0031 0.0062 0.0124 0.0217 0.0350 0.0550 0.0850}
     # Slews as shares of the corner's FO4 delay: from the fastest edge an
-    # ag_ cell makes (ag_inv_1 into one input) to the slowest the adder's
-    # cells give at the largest load
+    # ag_ cell makes (ag_inv_1 into one input) to the slowest (ag_xor2_1
+    # into the largest load)
     variable slew_factors {0.13 0.3 0.6 1.0 1.8 3.5 7}
     # Input edge: time in 20%-80% transitions from the start, share of the
     # swing; the mean of the rising and falling edges of an ag_inv_1 in a
     # fanout-4 chain at ss (the input waveform study), the same as
     # [models] waveform in signoff/ag.toml.  Gate loads give the edge a
     # long tail near the rail, and at 0.5 V the next stage switches in
-    # that tail: a straight ramp gives inverter delays 15% to 25% short.
+    # that tail: a straight ramp gives inverter delays up to 25% short.
     variable waveform {{0 0} {0.333 0.1} {0.572 0.2} {1.064 0.5} {1.572 0.8} {1.841 0.9} {2.443 1}}
     # Inputs of ag_inv_1 in its FO4 load, and the grid point the pin
     # capacitance is taken at (1-based slew, load: the FO4 point)

@@ -460,7 +460,12 @@ namespace eval waveform {
         return "\[[join [lmap {t share} $points {format {[%s, %s]} $t [format %g $share]}] {, }]\]"
     }
 
-    proc percent {x reference} { return [expr {100.0 * ($x - $reference) / $reference}] }
+    # Error of X against a reference delay, which must be positive: at
+    # 0.5 V a slow input can give a delay of zero or below
+    proc percent {x reference} {
+        if {!($reference > 0)} { error "waveform: a reference delay of $reference s is not positive" }
+        return [expr {100.0 * ($x - $reference) / $reference}]
+    }
 
     # Liberty delay of an arc at transition T, linear between the slews
     proc liberty_delay {grid arc edge transition} {
@@ -642,7 +647,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "waveform: chain shape fitted at [lindex $corners 0]: waveform = [waveform::toml $shape]"
         puts [format "waveform: done, %.1f s CPU in ngspice" $waveform::cpu]
     } message]} {
-        puts stderr "waveform: $message"
+        puts stderr $message
         exit 1
     }
 }

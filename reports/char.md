@@ -50,18 +50,24 @@ used.
 ## Input edge
 
 At 0.5 V the next stage switches in the tail of its input edge, where a real edge is much slower than a ramp, so
-the shape of the edge sets the delay. The input waveform study (`studies/waveform/`) measured it: a straight ramp
-of the same 20%-80% time makes the inverter's and nand2's delays 12% to 15% short on a rising input. The
-characteriser therefore drives every input with the mean shape of the rising and falling edges of an `ag_inv_1`
-in the scale run's fanout-4 chain at ss, time from the edge's 1% point in 20%-80% transitions:
+the shape of the edge sets the delay. The characteriser drives every input with the mean shape of the rising and
+falling edges of an `ag_inv_1` in the scale run's fanout-4 chain at ss, time from the edge's 1% point in 20%-80%
+transitions:
 
 | share of swing | 0 | 0.1 | 0.2 | 0.5 | 0.8 | 0.9 | 1 |
 |---|---|---|---|---|---|---|---|
 | time | 0 | 0.333 | 0.572 | 1.064 | 1.572 | 1.841 | 2.443 |
 
-One shape serves both edges, as `[models] waveform` takes one. Driving an `ag_inv_1` in that chain with it gives
-its FO4 fall 4.8% short and its rise 5.0% long of the chain's own edges (a probe on the scale deck at ss, not
-committed); with the rising chain edge's own shape the fall is within 1.8% and the rise 8.9% long.
+One shape serves both edges, as `[models] waveform` takes one. The input waveform study (`make waveform` at
+0ecfd1c, `studies/waveform/`) drives each cell's slowest input with real chain edges and compares:
+
+| input edge, same 20%-80% transition | mean error at ss | worst error at ss |
+|---|---|---|
+| straight ramp | 10.1% | 23.9% |
+| shape of an `ag_inv_1` loaded by a linear capacitor | 5.7% | 15.1% |
+| the chain shape above | 3.6% | 5.3% |
+
+With the chain shape, rising inputs come out 2% to 7% short and falling inputs 1% to 5% long.
 
 ## Results at the FO4 point
 
@@ -86,15 +92,18 @@ next issue.
 |---|---|---|
 | `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps | `signoff run --only liberty,arcs,logic,rebuilt` at 10bfcf3 | 91 of 91 items pass; the greatest difference is 1.2% (a slew of `ag_xor2_1` at ss) |
 | `signoff` liberty, logic, rebuilt | the same run | 41, 13 and 11 items pass |
+| two characterisations byte for byte | `make char` in the work tree at 10bfcf3 and in a clean clone (`.ci/run`) at 57e689a, the same characteriser | both Liberty files identical |
 | time step: the FO4 point of `ag_inv_1` at tt at slew/20 and slew/80 (test char-3.1) | `make test` | delays within 0.10%, transitions within 0.17%, energies within 0.31%; 973 against 3,666 time points |
 | hand calculation of cell_fall and rise_power from one logged point (char-2.2) | `make test` | equal to the last printed digit |
 | the scale run's FO4 against the ss Liberty at its slew and load (char-4.2, char-4.3) | `make test` | fall: 171.3 ns run, 167.2 ns table (-2.4%); rise: 138.7 ns run, 158.6 ns table (+14.3%), a listed miss |
 
 The FO4 rise misses its 10% bound. About 8 points of it come from the load: four `ag_inv_1` gates load a rising
 output less, up to its 50% point, than a linear capacitor of their charge over swing, which is what the tables and
-OpenSTA use (a probe on the scale deck at ss gave the rise 8.5% faster into the gates than into 12.4 fF). About 5
-points come from the single input shape, which is slower near the rail than a falling chain edge. Both bear on
-OpenSTA's path delays against ngspice (design review DR-18), which the next issue measures on a chain.
+OpenSTA use (the input waveform study: delays into four gates up to 8.5% shorter than into 12.4 fF, most on
+rising outputs). About 5 points come from the single input shape, which is slower near the rail than a falling
+chain edge. Read at the real edges' transitions, the Liberty gives the study's delays from 7.5% short to 14.3%
+long, the long end on rising outputs into gates. Both bear on OpenSTA's path delays against ngspice (design review
+DR-18), which the next issue measures on a chain.
 
 ## Not done
 

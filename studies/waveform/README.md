@@ -63,23 +63,23 @@ It stops with an error when:
   committed Liberty's at that grid point.
 
 The last check compares this bench with the characteriser. It drives the pin with `deck::waveform` from
-`char/deck.tcl`, or with a straight ramp where that file has none, and prints the edge it used. The run below
-predates `deck::waveform`, so it checked against a ramp, and agreed within 0.3 ns. The script also prints the
+`char/deck.tcl`, or with a straight ramp where that file has none, and prints the edge it used. In the run below
+it used `deck::waveform` and agreed with the committed Liberty within 0.2 ns. The script also prints the
 Liberty's delay at each real edge's transition, interpolated between slews, beside the real delay.
 
 ## Results
 
-Printed by `tclsh studies/waveform/waveform.tcl` at commit 05f9e08 with this study added: 279.9 s of ngspice CPU
-for both corners, 195.0 s of it in the two chain sessions. Errors are against the real edge.
+Printed by `make waveform` at commit 0ecfd1c: 233.5 s of ngspice CPU for both corners, most of it in the two
+chain sessions. Errors are against the real edge.
 
 | corner | cell | load | edge | transition ns | real ns | ramp ns | trim shape ns | chain shape ns | ramp error % | trim shape error % | chain shape error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_025C_0v50 | ag_inv_1 | 12.4 fF | A rise, Y fall | 123.2 | 176.7 | 134.4 | 150.1 | 169.0 | -23.9 | -15.1 | -4.4 |
 | ss_025C_0v50 | ag_inv_1 | 12.4 fF | A fall, Y rise | 66.9 | 151.6 | 145.8 | 151.6 | 159.0 | -3.8 | +0.0 | +4.9 |
 | ss_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A rise, Y fall | 123.2 | 171.3 | 129.4 | 145.1 | 163.9 | -24.4 | -15.3 | -4.3 |
-| ss_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 66.9 | 138.7 | 132.9 | 138.7 | 146.1 | -4.2 | -0.0 | +5.3 |
+| ss_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 66.9 | 138.7 | 132.9 | 138.7 | 146.1 | -4.2 | +0.0 | +5.3 |
 | ss_025C_0v50 | ag_nand2_1 | 12.4 fF | B rise, Y fall | 128.6 | 189.2 | 150.8 | 163.4 | 179.2 | -20.3 | -13.7 | -5.3 |
-| ss_025C_0v50 | ag_nand2_1 | 12.4 fF | B fall, Y rise | 68.3 | 184.4 | 178.1 | 184.1 | 191.7 | -3.4 | -0.1 | +4.0 |
+| ss_025C_0v50 | ag_nand2_1 | 12.4 fF | B fall, Y rise | 68.3 | 184.4 | 178.1 | 184.1 | 191.7 | -3.4 | -0.2 | +4.0 |
 | ss_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B rise, Y fall | 128.6 | 183.8 | 145.6 | 158.2 | 174.0 | -20.8 | -13.9 | -5.3 |
 | ss_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B fall, Y rise | 68.3 | 170.7 | 164.4 | 170.4 | 178.0 | -3.7 | -0.2 | +4.3 |
 | ss_025C_0v50 | ag_xor2_1 | 12.4 fF | B rise, X fall | 134.3 | 471.9 | 436.5 | 448.3 | 463.4 | -7.5 | -5.0 | -1.8 |
@@ -87,23 +87,23 @@ for both corners, 195.0 s of it in the two chain sessions. Errors are against th
 | ss_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B rise, X fall | 134.3 | 464.6 | 429.2 | 440.9 | 456.0 | -7.6 | -5.1 | -1.8 |
 | ss_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B fall, X rise | 69.8 | 493.7 | 486.9 | 492.8 | 500.5 | -1.4 | -0.2 | +1.4 |
 | tt_025C_0v50 | ag_inv_1 | 12.4 fF | A rise, Y fall | 44.8 | 66.5 | 50.2 | 55.7 | 62.4 | -24.4 | -16.2 | -6.1 |
-| tt_025C_0v50 | ag_inv_1 | 12.4 fF | A fall, Y rise | 26.2 | 55.0 | 52.2 | 54.5 | 57.4 | -5.1 | -0.8 | +4.5 |
-| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A rise, Y fall | 44.8 | 64.7 | 48.6 | 54.1 | 60.8 | -24.9 | -16.4 | -6.0 |
-| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 26.2 | 51.5 | 48.7 | 51.0 | 53.9 | -5.4 | -0.9 | +4.8 |
+| tt_025C_0v50 | ag_inv_1 | 12.4 fF | A fall, Y rise | 26.2 | 55.0 | 52.2 | 54.5 | 57.4 | -5.1 | -0.9 | +4.5 |
+| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A rise, Y fall | 44.8 | 64.7 | 48.6 | 54.1 | 60.8 | -24.9 | -16.4 | -6.1 |
+| tt_025C_0v50 | ag_inv_1 | 4 ag_inv_1 | A fall, Y rise | 26.2 | 51.5 | 48.7 | 51.0 | 54.0 | -5.4 | -0.9 | +4.8 |
 | tt_025C_0v50 | ag_nand2_1 | 12.4 fF | B rise, Y fall | 47.0 | 70.7 | 56.3 | 60.5 | 65.9 | -20.4 | -14.3 | -6.7 |
 | tt_025C_0v50 | ag_nand2_1 | 12.4 fF | B fall, Y rise | 26.8 | 69.1 | 66.1 | 68.5 | 71.5 | -4.2 | -0.8 | +3.6 |
 | tt_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B rise, Y fall | 47.0 | 68.9 | 54.6 | 58.9 | 64.3 | -20.8 | -14.6 | -6.8 |
-| tt_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B fall, Y rise | 26.8 | 65.2 | 62.3 | 64.6 | 67.6 | -4.5 | -0.8 | +3.8 |
+| tt_025C_0v50 | ag_nand2_1 | 4 ag_inv_1 | B fall, Y rise | 26.8 | 65.2 | 62.3 | 64.6 | 67.7 | -4.5 | -0.8 | +3.8 |
 | tt_025C_0v50 | ag_xor2_1 | 12.4 fF | B rise, X fall | 48.9 | 187.2 | 173.5 | 177.7 | 183.0 | -7.3 | -5.1 | -2.3 |
 | tt_025C_0v50 | ag_xor2_1 | 12.4 fF | B fall, X rise | 27.4 | 189.7 | 186.5 | 188.8 | 191.9 | -1.7 | -0.4 | +1.2 |
 | tt_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B rise, X fall | 48.9 | 184.5 | 170.9 | 175.0 | 180.3 | -7.4 | -5.2 | -2.3 |
-| tt_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B fall, X rise | 27.4 | 185.1 | 182.0 | 184.3 | 187.3 | -1.7 | -0.4 | +1.2 |
+| tt_025C_0v50 | ag_xor2_1 | 4 ag_inv_1 | B fall, X rise | 27.4 | 185.1 | 182.0 | 184.3 | 187.4 | -1.7 | -0.4 | +1.2 |
 
 | corner | load | ramp mean | ramp worst | trim shape mean | trim shape worst | chain shape mean | chain shape worst |
 |---|---|---|---|---|---|---|---|
 | ss_025C_0v50 | 12.4 fF | 10.1% | 23.9% | 5.7% | 15.1% | 3.6% | 5.3% |
 | ss_025C_0v50 | 4 ag_inv_1 | 10.3% | 24.4% | 5.8% | 15.3% | 3.8% | 5.3% |
-| tt_025C_0v50 | 12.4 fF | 10.5% | 24.4% | 6.3% | 16.2% | 4.0% | 6.7% |
+| tt_025C_0v50 | 12.4 fF | 10.5% | 24.4% | 6.3% | 16.2% | 4.1% | 6.7% |
 | tt_025C_0v50 | 4 ag_inv_1 | 10.8% | 24.9% | 6.4% | 16.4% | 4.1% | 6.8% |
 
 The shapes of the chain edges at ss_025C_0v50, in the form `[models] waveform` takes:

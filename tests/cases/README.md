@@ -13,3 +13,4 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `seam/gen_cases.py` | seam.test | writes GDS cases for `studies/seam/maskcheck.py` into a temporary folder: for lvtn.3a, lvtn.4b, lvtn.9, hvtp.4 and licon.15 one exactly at the limit and one 0.005 um past it, a few at distance zero, overlapping or straddling, a poly contact with no NPC, a diffusion contact outside NPC, and inputs that are not GDS |
 | `runner/sample.test`, `runner/broken.test` | runner.test | a test file with one passing and one skipped test, and one that stops on an error before its end, run by a copy of `tests/all.tcl` |
 | `char/` | liberty.test, verilog.test, char.test | characterisation data and Liberty cases; `char/README.md` lists them |
+| `waveform/offline.tcl` | waveform.test | a stand-in for ngspice under the input waveform study: it answers each echo line of the study's decks with the figures of synthetic edges (a rising and a falling shape, delays set against the committed Liberty) and, run as a main script, runs the study's own main script with it; its settings drop, change or add lines and stretch edges |
