@@ -275,20 +275,13 @@ namespace eval measure {
             error "measure: $where: input charge has the wrong sign ($charge1, $charge2 C)"
         }
         set r [dict create rise_capacitance [f [expr {$c_rise * 1e12}]] fall_capacitance [f [expr {$c_fall * 1e12}]]]
-        if {$positive} {
-            dict set r cell_rise [f [expr {$delay1 * 1e9}]]
-            dict set r rise_transition [f [expr {$slew1 * 1e9}]]
-            dict set r rise_power [f [expr {$energy1 * 1e12}]]
-            dict set r cell_fall [f [expr {$delay2 * 1e9}]]
-            dict set r fall_transition [f [expr {$slew2 * 1e9}]]
-            dict set r fall_power [f [expr {$energy2 * 1e12}]]
-        } else {
-            dict set r cell_fall [f [expr {$delay1 * 1e9}]]
-            dict set r fall_transition [f [expr {$slew1 * 1e9}]]
-            dict set r fall_power [f [expr {$energy1 * 1e12}]]
-            dict set r cell_rise [f [expr {$delay2 * 1e9}]]
-            dict set r rise_transition [f [expr {$slew2 * 1e9}]]
-            dict set r rise_power [f [expr {$energy2 * 1e12}]]
+        # Name the edges: after the input's rise the output rises on a
+        # positive arc and falls on a negative one
+        lassign [expr {$positive ? {rise fall} : {fall rise}}] first second
+        foreach edge [list $first $second] k {1 2} {
+            dict set r cell_$edge [f [expr {[set delay$k] * 1e9}]]
+            dict set r ${edge}_transition [f [expr {[set slew$k] * 1e9}]]
+            dict set r ${edge}_power [f [expr {[set energy$k] * 1e12}]]
         }
         return $r
     }
