@@ -5,7 +5,7 @@ source [agtest::path char run.tcl]
 source [agtest::path char libread.tcl]
 
 # Feed the deck writer missing and garbled inputs; read the trimmed log of
-# a real ag_inv_1 session (tests/cases/char/char_inv_tt.log) intact and
+# a real ag_inv_1 session (tests/cases/char/char_inv_tt.txt) intact and
 # broken; run the FO4 point at two time steps; compare the scale run's FO4
 # with the committed ss Liberty.  ag_inv_1 is drawn and extracted afresh
 # into a temporary folder, so the file needs no build/.
@@ -157,7 +157,7 @@ test char-1.9 {a divisor of 0 fails; a divisor just above 0 is taken} -body {
 # --- the reader -------------------------------------------------------------
 
 # The case log's lines
-proc case_lines {} { split [string trimright [read_text [case char_inv_tt.log]] \n] \n }
+proc case_lines {} { split [string trimright [read_text [case char_inv_tt.txt]] \n] \n }
 
 # Read LINES as ag_inv_1's log at tt with SCALE: {0 data} or {1 message}
 proc read_log {lines {scale ""}} {

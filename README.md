@@ -14,7 +14,9 @@ drawn in 2.72 um rows on the kit's `unithd` site so that they abut the kit's tap
 | `ag_nand2_1` | Y = !(A & B) | 9 | `sky130_fd_sc_hd__nand2_1` (3 sites) |
 | `ag_xor2_1` | X = A ^ B, as four nand2 | 26 | `sky130_fd_sc_hd__xor2_1` (7 sites) |
 
-Each cell has the kit's ports in the kit's order: inputs, `VGND VNB VPB VPWR`, output. The rest of the
+Each cell has the kit's ports in the kit's order: inputs, `VGND VNB VPB VPWR`, output, and Liberty at tt and
+ss, 0.5 V, 25 C (`lib/`), characterised from its extracted netlist; `reports/char.md` gives its conventions
+and figures. The rest of the
 plan (flops, the error-detecting flop, the accumulator, the studies) is listed row by row in
 `signoff/pending`, which CI prints.
 

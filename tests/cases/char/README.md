@@ -4,7 +4,7 @@ Inputs written for the characteriser's and the Liberty writer's tests (nothing h
 
 | file | used by | what it is |
 | --- | --- | --- |
-| `char_inv_tt.log` | char.test | the GRID, LEAK and POINT lines of the log of a real ag_inv_1 session at tt_025C_0v50 (`tclsh char/run.tcl cell ag_inv_1 tt_025C_0v50` at commit 05f9e08, on the freshly extracted netlist), taken with `grep -E '^(GRID\|LEAK\|POINT)'` below a header line; char.test reads it intact and builds each broken log by changing one line of it |
+| `char_inv_tt.txt` | char.test | the GRID, LEAK and POINT lines of the log of a real ag_inv_1 session at tt_025C_0v50 (`tclsh char/run.tcl cell ag_inv_1 tt_025C_0v50` at commit 05f9e08, on the freshly extracted netlist), taken with `grep -E '^(GRID\|LEAK\|POINT)'` below a header line; char.test reads it intact and builds each broken log by changing one line of it |
 | `char_scale_tt.txt` | char.test | the scale file of the same run (`tclsh char/run.tcl scale tt_025C_0v50` at commit 05f9e08) that the session's deck was written with; its header line is replaced |
 | `ag_inv_1.data` | liberty.test | a characterisation data file of ag_inv_1 at tt_025C_0v50, as char/measure.tcl writes one; its numbers are made up, each table a plane in slew s (ns) and load C (pF): cell_rise 6 + 0.25 s + 6000 C, cell_fall 5 + 0.2 s + 4500 C, rise_transition 8 + 0.15 s + 11000 C, fall_transition 6 + 0.12 s + 8000 C, rise_power 1.5e-4 + 4e-6 s + 0.002 C, fall_power 1e-4 + 3e-6 s + 0.001 C, rounded to 4 digits |
 
