@@ -4,19 +4,21 @@ Wall times of `.ci/run` on a clean clone (`git clone` into a fresh folder, then
 `CI=true HOME=$(mktemp -d) bash .ci/run`), on this machine with its 8 cores, and the same run held to
 2 cores by `taskset -c 0,1` (so `nproc` and `make -j` see 2). Each step's time comes from the start
 times that `.ci/run` prints; totals and CPU time from `/usr/bin/time` around the whole run. The 8-core run
-is of commit 7595ba2, the 2-core run of CORE2_COMMIT; the two differ only in a refactor of the reader that
+is of commit 7595ba2, the 2-core run of 37a9957; the two differ only in a refactor of the reader that
 leaves the Liberty files byte for byte the same.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| install (tools present: nothing to install) | 0 s | CORE2_INSTALL |
-| `make test` (tcltest, 353 tests) | 110 s | CORE2_TEST |
-| build from source (`make cells views`: Magic, xschem, Verilog writer) | 1 s | CORE2_BUILD |
-| extract and characterise (`make extract`, `make -j char`) | 120 s | CORE2_CHAR |
-| seam study (`make seam`) | 67 s | CORE2_SEAM |
-| `signoff run signoff/ag.toml`, whole, with its one fault | 27 s | CORE2_SIGNOFF |
-| total | 325 s | CORE2_TOTAL |
-| CPU time of the whole run (user and system) | 15.6 CPU-minutes | CORE2_CPU |
+| install (tools present: nothing to install) | 0 s | 1 s |
+| `make test` (tcltest, 353 tests) | 110 s | 116 s |
+| build from source (`make cells views`: Magic, xschem, Verilog writer) | 1 s | 1 s |
+| extract and characterise (`make extract`, `make -j char`) | 120 s | 144 s |
+| seam study (`make seam`) | 67 s | 145 s |
+| `signoff run signoff/ag.toml`, whole, with its one fault | 27 s | 26 s |
+| total | 325 s | 433 s |
+| CPU time of the whole run (user and system) | 15.6 CPU-minutes | 12.2 CPU-minutes |
+
+On 8 cores the parallel sessions slow each other, so the same work counts more CPU time there than on 2.
 
 ## Characterisation by cell and corner
 
