@@ -44,7 +44,6 @@ namespace eval run {
             error "run: ngspice failed on $deck (exit $code); see $log and $err"
         }
         # The second line of `times` is the children's user and system time
-        set cpu 0
         set lines [split [string trim $out] \n]
         if {[llength $lines] < 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines end] -> um us sm ss]} {
             error "run: no CPU time for $deck in '$out'"

@@ -42,6 +42,9 @@ used.
 | load, pF | 0.0031, 0.0062, 0.0124, 0.0217, 0.035, 0.055, 0.085 | one `ag_inv_1` input (3.10 fF at ss) is the first point; 2 and 4 of them and about 7 (the adder's real fanouts, 1 to 4 inputs of 3.7 to 4.5 fF each plus up to 3 fF of wire, land between the first and fourth points); the last is 16 inputs (49.6 fF) plus about 300 um of routed wire (35 fF) |
 | slew, FO4 delays | 0.13, 0.3, 0.6, 1.0, 1.8, 3.5, 7 | from the fastest edge a cell makes (`ag_inv_1` into one input: 23.1 ns at ss, 0.135 FO4) to the slowest (`ag_xor2_1` into 85 fF: 1147 ns at ss, 6.7 FO4); the adder's cells see 0.3 to 1.8 |
 
+The edge and capacitance figures are from the scale run and the committed ss Liberty (`make char` at 10bfcf3);
+the adder's wiring is the extracted cells' from the sizing report.
+
 | corner | FO4, ns | slews, ns |
 |---|---|---|
 | tt_025C_0v50 | 64.7 | 8.414, 19.42, 38.83, 64.72, 116.5, 226.5, 453.1 |
