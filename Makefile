@@ -17,7 +17,7 @@ BUILT_VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 # Characterisation: corners of the locked limits, cells longest first
 CORNERS     := ss_025C_0v50 tt_025C_0v50
 CHAR_CELLS  := ag_xor2_1 ag_nand2_1 ag_inv_1
-CHAR_DEPS   := char/cells.tcl char/deck.tcl char/measure.tcl char/run.tcl signoff/ag.limits.toml
+CHAR_DEPS   := char/cells.tcl char/deck.tcl char/waveform.txt char/measure.tcl char/run.tcl signoff/ag.limits.toml
 EXTRACTED   := $(CELLS:%=$(BUILD)/extracted/%.spice)
 BUILT_LIB   := $(CORNERS:%=$(BUILD)/lib/ag_%.lib)
 CHAR_DATA   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(BUILD)/char/$(k)/$(c)/$(c).data))
@@ -27,8 +27,8 @@ LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devic
 .PHONY: all cells views extract char update signoff test sizing sizing-extracted path seam waveform clean
 .DELETE_ON_ERROR:
 
-# Build every view and sign off
-all: cells views signoff
+# Build every view that signoff run reads, then sign off
+all: signoff
 
 # Draw each cell: GDS, LEF and .mag into build/
 cells: $(BUILT_GDS)
@@ -55,24 +55,25 @@ $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch scripts/xschem_cdl.sh cells/xschemrc
 $(BUILD)/verilog/%.v: char/verilog.tcl char/cells.tcl char/libread.tcl lib/ag_ss_025C_0v50.lib
 	tclsh char/verilog.tcl -lib lib/ag_ss_025C_0v50.lib $(BUILD)/verilog $*
 
-# Extract every drawn cell, as the sign-off does, for the characteriser
-extract: $(BUILD)/extracted/.done
-$(BUILD)/extracted/.done: $(BUILT_GDS)
+# Extract every drawn cell, as the sign-off does, for the characteriser.
+# One signoff extract makes every netlist (a grouped target), so that
+# parallel runs never share its report folder.
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(BUILT_GDS) $(CELLS:%=cdl/%.cdl) signoff/ag.toml
 	signoff extract signoff/ag.toml $(CELLS)
 	@for c in $(CELLS); do test -s $(BUILD)/extracted/$$c.spice || { echo "no extracted $$c"; exit 1; }; done
-	touch $@
-$(EXTRACTED): $(BUILD)/extracted/.done ;
+	@touch $(EXTRACTED)
 
 # Characterise every cell at every corner: the scale run first (ag_inv_1's
 # FO4 sets the corner's time scale), then one ngspice session a cell and
 # corner, longest first, one thread each
 char: $(CHAR_DATA) $(BUILT_LIB)
 
-$(BUILD)/char/%/scale.txt: $(BUILD)/extracted/.done $(CHAR_DEPS)
+$(BUILD)/char/%/scale.txt: $(BUILD)/extracted/ag_inv_1.spice $(CHAR_DEPS)
 	tclsh char/run.tcl scale $*
 
 define char_session
-$(BUILD)/char/$(2)/$(1)/$(1).data: $(BUILD)/char/$(2)/scale.txt $(BUILD)/extracted/.done $(CHAR_DEPS)
+$(BUILD)/char/$(2)/$(1)/$(1).data: $(BUILD)/char/$(2)/scale.txt $(BUILD)/extracted/$(1).spice $(CHAR_DEPS)
 	tclsh char/run.tcl cell $(1) $(2)
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(call char_session,$(c),$(k)))))
@@ -84,17 +85,13 @@ $(BUILD)/lib/ag_$(1).lib: char/liberty.tcl $(foreach c,$(CELLS),$(BUILD)/char/$(
 endef
 $(foreach k,$(CORNERS),$(eval $(call char_library,$(k))))
 
-# Copy the fresh Liberty over the committed one, then the built CDL, LEF
-# and Verilog (whose delays come from the copied Liberty)
-update: char
-	mkdir -p cdl lef verilog lib
-	cp $(BUILT_LIB) lib/
-	$(MAKE) views
-	cp $(BUILT_CDL) cdl/
-	cp $(BUILT_LEF) lef/
-	cp $(BUILT_VERILOG) verilog/
+# Read every built view back, then copy the fresh Liberty, CDL, LEF and
+# Verilog (its delays from the fresh ss Liberty) over the committed ones;
+# nothing is copied when one view fails
+update: char cells views
+	bash scripts/update.sh $(BUILD) $(CELLS)
 
-signoff: cells views
+signoff: cells views char
 	signoff run signoff/ag.toml
 
 # Run the tcltest suite; its last line is "N passed, N failed"
