@@ -1,15 +1,5 @@
 # Liberty writer
 
-# Write one corner's Liberty file from the data files that char/measure.tcl
-# writes, one a cell, and each cell's area from its LEF.
-#   tclsh char/liberty.tcl ?-lef DIR? OUT.lib DATAFILE ...
-# DIR holds CELL.lef (default: lef).  All data files must be of one corner,
-# with the same slews and loads, seven of each.  A table point takes the
-# slowest side state of its arc, and that state's transition and energy;
-# a pin takes its greatest capacitance.  Any value that is missing or not a
-# finite number stops the run with the cell, table and value, and no file
-# is written.
-
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval liberty {
@@ -303,6 +293,55 @@ namespace eval liberty {
         return $lines
     }
 
+    # An SDF condition from a Liberty when, in the kit's form: !B becomes
+    # B==1'b0, and & becomes &&
+    proc sdf_condition {when} {
+        set terms {}
+        foreach term [split $when &] {
+            if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> not pin]} {
+                fail "when \"$when\" is not a conjunction of pins"
+            }
+            lappend terms [expr {$not eq "!" ? "$pin==1'b0" : "$pin==1'b1"}]
+        }
+        return [join $terms " && "]
+    }
+
+    # The library's default input edge: at each index slew, the times (ns
+    # from the edge's start) at which it reaches each share of the swing
+    proc driver_waveform {slews points} {
+        set shares [lmap p $points { lindex $p 1 }]
+        set times [lmap p $points { lindex $p 0 }]
+        set t20 [share_time $points 0.2]
+        set t80 [share_time $points 0.8]
+        set L {}
+        lappend L "  lu_table_template (\"driver_waveform_template\") \{"
+        lappend L "    variable_1 : input_net_transition;"
+        lappend L "    variable_2 : normalized_voltage;"
+        lappend L "    index_1 (\"[row $slews]\");"
+        lappend L "    index_2 (\"[row $shares]\");"
+        lappend L "  \}"
+        set rows {}
+        foreach slew $slews {
+            set unit [expr {$slew / ($t80 - $t20)}]
+            lappend rows [lmap t $times { expr {$t * $unit} }]
+        }
+        lappend L {*}[group "  " normalized_driver_waveform driver_waveform_template $slews $shares $rows]
+        return $L
+    }
+
+    # Time at which a waveform reaches a share of the swing, straight
+    # between its points
+    proc share_time {points share} {
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            lassign $a ta va
+            lassign $b tb vb
+            if {$share >= $va && $share <= $vb} {
+                return [expr {$ta + ($tb - $ta) * ($share - $va) / ($vb - $va)}]
+            }
+        }
+        fail "the waveform never reaches $share of the swing"
+    }
+
     # The Liberty text of one corner from checked cell models and areas
     proc library {models areas} {
         set first [lindex $models 0]
@@ -329,13 +368,10 @@ namespace eval liberty {
             lappend L "  slew_upper_threshold_pct_$edge : 80;"
         }
         lappend L "  slew_derate_from_library : 1;"
-        set pairs {}
-        foreach point [dict get $first waveform] { lappend pairs "([join $point {, }])" }
-        lappend L "  /* Input waveform: piecewise linear through (time in 20%-80% transitions"
-        lappend L "     from the edge's start, share of the swing) [join [lrange $pairs 0 3] { }]"
-        lappend L "     [join [lrange $pairs 4 end] { }], scaled to each index's transition;"
-        lappend L "     the shape of an ag_inv_1 output edge, as \[models\] waveform in"
-        lappend L "     signoff/ag.toml.  Leakage at gmin 1e-15 S. */"
+        lappend L "  /* Leakage at gmin 1e-15 S.  Every input edge has the shape of an ag_inv_1"
+        lappend L "     output edge (normalized_driver_waveform below), scaled to its"
+        lappend L "     transition; the largest slew index is the slowest edge characterised. */"
+        lappend L "  default_max_transition : [figure [lindex $slews end]];"
         lappend L "  nom_process : 1;"
         lappend L "  nom_voltage : $vdd;"
         lappend L "  nom_temperature : $temp;"
@@ -348,14 +384,18 @@ namespace eval liberty {
         lappend L "    temperature : $temp;"
         lappend L "  \}"
         lappend L "  default_operating_conditions : \"$corner\";"
-        foreach {kind name} {lu_table_template delay_template power_lut_template energy_template} {
+        foreach {kind name variable} {
+            lu_table_template delay_template input_net_transition
+            power_lut_template energy_template input_transition_time
+        } {
             lappend L "  $kind (\"$name\") \{"
-            lappend L "    variable_1 : input_net_transition;"
+            lappend L "    variable_1 : $variable;"
             lappend L "    variable_2 : total_output_net_capacitance;"
             lappend L "    index_1 (\"[row $slews]\");"
             lappend L "    index_2 (\"[row $loads]\");"
             lappend L "  \}"
         }
+        lappend L {*}[driver_waveform $slews [dict get $first waveform]]
         lappend L "  /* Energies: internal energy per output edge in pJ, from VPWR and VPB over"
         lappend L "     the edge, less leakage, less the load's C VDD^2 on the rising edge. */"
 
@@ -388,6 +428,7 @@ namespace eval liberty {
                 lappend L "      capacitance : [figure [expr {max($rise, $fall)}]];"
                 lappend L "      rise_capacitance : [figure $rise];"
                 lappend L "      fall_capacitance : [figure $fall];"
+                lappend L "      max_transition : [figure [lindex $slews end]];"
                 lappend L "      related_power_pin : \"VPWR\";"
                 lappend L "      related_ground_pin : \"VGND\";"
                 lappend L "    \}"
@@ -406,7 +447,10 @@ namespace eval liberty {
                     lappend L "        related_pin : \"[dict get $arc pin]\";"
                     lappend L "        timing_sense : [dict get $arc sense];"
                     lappend L "        timing_type : combinational;"
-                    if {[dict get $arc when] ne ""} { lappend L "        when : \"[dict get $arc when]\";" }
+                    if {[dict get $arc when] ne ""} {
+                        lappend L "        when : \"[dict get $arc when]\";"
+                        lappend L "        sdf_cond : \"[sdf_condition [dict get $arc when]]\";"
+                    }
                     foreach name {cell_rise cell_fall rise_transition fall_transition} {
                         lappend L {*}[group "        " $name delay_template $slews $loads [dict get $t $name]]
                     }
