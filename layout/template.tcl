@@ -73,7 +73,7 @@ namespace eval ag {
         property FIXED_BBOX "0 0 [u $W] [u $H]"
         property LEFclass CORE
         property LEFsite unithd
-        property LEFsymmetry "X Y"
+        property LEFsymmetry "X Y R90"
 
         # Draw the rails: met1 and li1 full width, mcon on the site grid
         set m1_half [rules::get kit.rail_m1_half]
@@ -105,9 +105,10 @@ namespace eval ag {
         hint NPC 0 [rules::get tpl.npc_y0] $W [rules::get tpl.npc_y1]
         hint STDCELL 0 0 $W $H
 
-        # Label the supplies; port_order numbers them
-        label_at VGND metal1 [expr {$W/2.0}] 0 ground
-        label_at VPWR metal1 [expr {$W/2.0}] $H power
+        # Label the supplies, the rails as abutment shapes as in the kit's
+        # LEF; port_order numbers them
+        label_at VGND metal1 [expr {$W/2.0}] 0 ground_rail
+        label_at VPWR metal1 [expr {$W/2.0}] $H power_rail
         label_at VNB pwell [expr {$W/2.0}] 0 ground
         label_at VPB nwell [expr {$W/2.0}] $H power
     }
@@ -145,6 +146,12 @@ namespace eval ag {
             switch -- $use($name) {
                 power  { port $name class bidirectional; port $name use power }
                 ground { port $name class bidirectional; port $name use ground }
+                power_rail {
+                    port $name class bidirectional; port $name use power; port $name shape abutment
+                }
+                ground_rail {
+                    port $name class bidirectional; port $name use ground; port $name shape abutment
+                }
                 input  { port $name class input;  port $name use signal }
                 output { port $name class output; port $name use signal }
             }

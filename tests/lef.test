@@ -59,6 +59,28 @@ foreach cell $cells {
     } -result {1 {} {}}
 }
 
+# The kit's sky130_fd_sc_hd__inv_1 as the cells' model: its symmetry and
+# the pins it marks as abutment shapes
+proc symmetry_and_shapes {path cell} {
+    set m [dict get [lefcheck::parse $path] $cell]
+    set shapes {}
+    dict for {pname p} [dict get $m pins] {
+        if {[dict get $p shape] ne ""} { lappend shapes $pname [dict get $p shape] }
+    }
+    list [dict get $m symmetry] [lsort -stride 2 $shapes]
+}
+set kit_lef [file join [agtest::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+
+test lef-2.0 {the kit's inverter has SYMMETRY X Y R90 and its rails SHAPE ABUTMENT} -body {
+    symmetry_and_shapes [agtest::need_file $kit_lef "the kit's LEF"] sky130_fd_sc_hd__inv_1
+} -result {{X Y R90} {VGND ABUTMENT VPWR ABUTMENT}}
+
+foreach cell $cells {
+    test lef-2.$cell "$cell: SYMMETRY and the rails' SHAPE ABUTMENT as the kit's inverter" -body {
+        symmetry_and_shapes [build_lef $cell] $cell
+    } -result {{X Y R90} {VGND ABUTMENT VPWR ABUTMENT}}
+}
+
 # Check the committed LEF views (lef/*.lef) the same way
 foreach lef [lsort [glob -nocomplain [agtest::path lef *.lef]]] {
     test lef-6.[file rootname [file tail $lef]] "committed lef/[file tail $lef] passes the check" -body {

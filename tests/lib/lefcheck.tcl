@@ -190,7 +190,7 @@ namespace eval lefcheck {
 
     proc pin {pname mwhat} {
         set what "PIN $pname of $mwhat"
-        set p [dict create direction "" use "" shapes {}]
+        set p [dict create direction "" use "" shape "" shapes {}]
         while 1 {
             set t [peek]
             switch -- $t {
@@ -208,6 +208,7 @@ namespace eval lefcheck {
                     switch -- [lindex $body 0] {
                         DIRECTION { dict set p direction [lindex $body 1] }
                         USE { dict set p use [lindex $body 1] }
+                        SHAPE { dict set p shape [lindex $body 1] }
                     }
                 }
             }
