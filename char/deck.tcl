@@ -1,19 +1,5 @@
 # Characterisation decks
 
-# Write the ngspice decks of the characteriser: for one corner, the scale
-# deck (ag_inv_1's FO4, which sets every time quantity of the corner) and,
-# for one cell, a deck that runs every point of its tables in one .control
-# session, one output line a point.
-#
-#   tclsh char/deck.tcl scale CORNER FOLDER ?-window NS? ?options?
-#   tclsh char/deck.tcl cell CELL CORNER FOLDER -scale FILE ?options?
-#   options: -extracted DIR (build/extracted)  -kit NAME (sky130A)
-#            -limits FILE (signoff/ag.limits.toml)  -divisor N (20)
-#            -only ARC,SLEW,LOAD (one point, for the step comparison)
-#
-# Corners are read from the locked limits; the models are the kit's
-# combined library, the corner's section, loaded once a deck.
-
 source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval deck {
@@ -27,13 +13,13 @@ namespace eval deck {
     # ag_ cell makes (ag_inv_1 into one input) to the slowest (ag_xor2_1
     # into the largest load)
     variable slew_factors {0.13 0.3 0.6 1.0 1.8 3.5 7}
-    # Input edge: time in 20%-80% transitions from the start, share of the
-    # swing; the mean of the rising and falling edges of an ag_inv_1 in a
-    # fanout-4 chain at ss (the input waveform study), the same as
-    # [models] waveform in signoff/ag.toml.  Gate loads give the edge a
-    # long tail near the rail, and at 0.5 V the next stage switches in
-    # that tail: a straight ramp gives inverter delays up to 25% short.
-    variable waveform {{0 0} {0.333 0.1} {0.572 0.2} {1.064 0.5} {1.572 0.8} {1.841 0.9} {2.443 1}}
+    # Input edge, from char/waveform.txt (the input waveform study's
+    # output): time in 20%-80% transitions from the start, share of the
+    # swing.  Gate loads give the edge a long tail near the rail, and at
+    # 0.5 V the next stage switches in that tail: a straight ramp gives
+    # inverter delays up to 25% short.
+    variable waveform_file [file join $here waveform.txt]
+    variable waveform {}
     # Inputs of ag_inv_1 in its FO4 load, and the grid point the pin
     # capacitance is taken at (1-based slew, load: the FO4 point)
     variable fanout 4
@@ -116,13 +102,44 @@ namespace eval deck {
         return $out
     }
 
-    proc g {x} { return [format %.6g $x] }
+    # A number as the decks print it: six significant digits
+    proc figure {x} { return [format %.6g $x] }
 
-    # A number that is neither nan nor infinite (Tcl's string is double
-    # takes both)
+    # A finite decimal number: Tcl's string is double also takes nan, inf
+    # and hexadecimal
     proc finite {x} {
-        return [expr {[string is double -strict $x] && $x == $x && abs($x) < 1e300}]
+        return [expr {[regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $x]
+                      && [scan $x %g v] == 1 && $v > -Inf && $v < Inf}]
     }
+
+    # Read a waveform file: one "time share" pair a line, from (0, 0) to
+    # share 1, both rising; # starts a comment
+    proc read_waveform {path} {
+        if {![file isfile $path]} { error "deck: no waveform file $path" }
+        set f [open $path r]
+        set lines [split [read $f] \n]
+        close $f
+        set out {}
+        set n 0
+        foreach line $lines {
+            incr n
+            if {[regexp {^\s*(#.*)?$} $line]} { continue }
+            if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> t v] || ![finite $t] || ![finite $v]} {
+                error "deck: $path:$n: '$line' is not a time and a share"
+            }
+            if {[llength $out] && ($t <= [lindex $out end 0] || $v <= [lindex $out end 1])} {
+                error "deck: $path:$n: ($t, $v) does not rise from ([join [lindex $out end] {, }])"
+            }
+            lappend out [list $t $v]
+        }
+        if {[llength $out] < 2} { error "deck: $path holds [llength $out] points, not two or more" }
+        if {[lindex $out 0 0] != 0 || [lindex $out 0 1] != 0} {
+            error "deck: $path starts at ([join [lindex $out 0] {, }]), not (0, 0)"
+        }
+        if {[lindex $out end 1] != 1} { error "deck: $path ends at share [lindex $out end 1], not 1" }
+        return $out
+    }
+    set waveform [read_waveform $waveform_file]
 
     # Common head of every deck: title, models, temperature, netlist,
     # supplies
@@ -151,7 +168,7 @@ namespace eval deck {
         set t1 [expr {0.02 * $w}]
         set t2 [expr {0.5 * $w}]
         set ramp [expr {0.01 * $w}]
-        append s "vin in 0 pwl(0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd [g $t2] $vdd [g [expr {$t2 + $ramp}]] 0)\n"
+        append s "vin in 0 pwl(0 0 [figure $t1] 0 [figure [expr {$t1 + $ramp}]] $vdd [figure $t2] $vdd [figure [expr {$t2 + $ramp}]] 0)\n"
         # Shape the edge with two inverters, each loaded as the DUT is, so
         # that the DUT sees an edge that a chain makes: one stage driven
         # by the source's fast ramp gives an edge with a longer tail
@@ -174,7 +191,7 @@ namespace eval deck {
         set lo [expr {0.2 * $vdd}]
         set hi [expr {0.8 * $vdd}]
         append s ".control\n"
-        append s "tran [g [expr {$w / 4000}]] [g $w] 0 [g [expr {$w / 4000}]]\n"
+        append s "tran [figure [expr {$w / 4000}]] [figure $w] 0 [figure [expr {$w / 4000}]]\n"
         append s "meas tran fall TRIG v(drive) VAL=$half RISE=1 TARG v(fo4) VAL=$half FALL=1\n"
         append s "meas tran rise TRIG v(drive) VAL=$half FALL=1 TARG v(fo4) VAL=$half RISE=1\n"
         append s "meas tran fall_slew TRIG v(fo4) VAL=$hi FALL=1 TARG v(fo4) VAL=$lo FALL=1\n"
@@ -182,8 +199,8 @@ namespace eval deck {
         append s "meas tran fo1_fall_slew TRIG v(fo1) VAL=$hi FALL=1 TARG v(fo1) VAL=$lo FALL=1\n"
         append s "meas tran fo1_rise_slew TRIG v(fo1) VAL=$lo RISE=1 TARG v(fo1) VAL=$hi RISE=1\n"
         # Settled means within 5% of the rail just before each next edge
-        append s "meas tran low_end FIND v(fo4) AT=[g [expr {$t2 * 0.999}]]\n"
-        append s "meas tran high_end FIND v(fo4) AT=[g [expr {$w * 0.999}]]\n"
+        append s "meas tran low_end FIND v(fo4) AT=[figure [expr {$t2 * 0.999}]]\n"
+        append s "meas tran high_end FIND v(fo4) AT=[figure [expr {$w * 0.999}]]\n"
         append s "meas tran drive_rise_slew TRIG v(drive) VAL=$lo RISE=1 TARG v(drive) VAL=$hi RISE=1\n"
         append s "meas tran drive_fall_slew TRIG v(drive) VAL=$hi FALL=1 TARG v(drive) VAL=$lo FALL=1\n"
         append s "echo \"SCALE fall \$&fall rise \$&rise fall_slew \$&fall_slew rise_slew \$&rise_slew\
@@ -215,7 +232,7 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         foreach point $waveform {
             lassign $point t share
             set level [expr {$rising ? $share * $vdd : (1 - $share) * $vdd}]
-            lappend out [g [expr {$t0 + $t * $unit}]] [g $level]
+            lappend out [figure [expr {$t0 + $t * $unit}]] [figure $level]
         }
         return $out
     }
@@ -287,9 +304,13 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         # Transients: per arc, side state, slew and load; input rises at
         # t1 and falls at t2, and both output edges are measured
         set only [dict get $options only]
+        set arcs [cells::arcs $cell]
         set arc_index 0
-        foreach arc [cells::arcs $cell] {
+        foreach arc $arcs {
             incr arc_index
+            # Name the arc in the output, for the run's progress
+            set sides [lmap side [dict get $arc sides] { expr {[dict size $side] ? [state_label $side] : "none"} }]
+            append s "echo \"ARC $arc_index of [llength $arcs]: [dict get $arc pin] to $out, side [join $sides /]\"\n"
             set pin [string tolower [dict get $arc pin]]
             set positive [expr {[dict get $arc sense] eq "positive_unate"}]
             # Output edge after the input's rise and after its fall
@@ -314,26 +335,26 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
                             append s "alter @v$n\[pwl\] = \[ 0 [expr {$v * $vdd}] 1 [expr {$v * $vdd}] \]\n"
                         }
                         append s "alter @v$pin\[pwl\] = \[ 0 0 [edge_points $t1 $slew $vdd 1]\
-[edge_points $t2 $slew $vdd 0] [g [expr {$end * 2}]] 0 \]\n"
-                        append s "alter cload = [g [expr {$load * 1e-12}]]\n"
-                        append s "tran [g $step] [g $end] 0 [g $step]\n"
+[edge_points $t2 $slew $vdd 0] [figure [expr {$end * 2}]] 0 \]\n"
+                        append s "alter cload = [figure [expr {$load * 1e-12}]]\n"
+                        append s "tran [figure $step] [figure $end] 0 [figure $step]\n"
                         set o [string tolower $out]
                         append s "meas tran delay1 TRIG v($pin) VAL=$half RISE=1 TARG v($o) VAL=$half $first=1\n"
                         append s "meas tran delay2 TRIG v($pin) VAL=$half FALL=1 TARG v($o) VAL=$half $second=1\n"
                         append s [slew_meas slew1 $o $first $lo $hi]
                         append s [slew_meas slew2 $o $second $lo $hi]
-                        append s "meas tran supply1 INTEG i(vvpwr) FROM=[g $t1] TO=[g $t2]\n"
-                        append s "meas tran supply2 INTEG i(vvpwr) FROM=[g $t2] TO=[g $end]\n"
-                        append s "meas tran well1 INTEG i(vvpb) FROM=[g $t1] TO=[g $t2]\n"
-                        append s "meas tran well2 INTEG i(vvpb) FROM=[g $t2] TO=[g $end]\n"
-                        append s "meas tran charge1 INTEG i(v$pin) FROM=[g $t1] TO=[g $t2]\n"
-                        append s "meas tran charge2 INTEG i(v$pin) FROM=[g $t2] TO=[g $end]\n"
+                        append s "meas tran supply1 INTEG i(vvpwr) FROM=[figure $t1] TO=[figure $t2]\n"
+                        append s "meas tran supply2 INTEG i(vvpwr) FROM=[figure $t2] TO=[figure $end]\n"
+                        append s "meas tran well1 INTEG i(vvpb) FROM=[figure $t1] TO=[figure $t2]\n"
+                        append s "meas tran well2 INTEG i(vvpb) FROM=[figure $t2] TO=[figure $end]\n"
+                        append s "meas tran charge1 INTEG i(v$pin) FROM=[figure $t1] TO=[figure $t2]\n"
+                        append s "meas tran charge2 INTEG i(v$pin) FROM=[figure $t2] TO=[figure $end]\n"
                         # Settled: the output within 5% of its rail at the
                         # end of each window
-                        append s "meas tran end1 FIND v($o) AT=[g [expr {$t2 * 0.999}]]\n"
-                        append s "meas tran end2 FIND v($o) AT=[g [expr {$end * 0.999}]]\n"
+                        append s "meas tran end1 FIND v($o) AT=[figure [expr {$t2 * 0.999}]]\n"
+                        append s "meas tran end2 FIND v($o) AT=[figure [expr {$end * 0.999}]]\n"
                         append s "echo \"POINT arc [list $arc_index] side $side_label slew [expr {$i + 1}] load [expr {$j + 1}]\
-window [g [expr {$t2 - $t1}]] delay1 \$&delay1 delay2 \$&delay2 slew1 \$&slew1 slew2 \$&slew2\
+window [figure [expr {$t2 - $t1}]] delay1 \$&delay1 delay2 \$&delay2 slew1 \$&slew1 slew2 \$&slew2\
 supply1 \$&supply1 supply2 \$&supply2 well1 \$&well1 well2 \$&well2 charge1 \$&charge1 charge2 \$&charge2\
 end1 \$&end1 end2 \$&end2\"\n"
                         append s "destroy all\n"

@@ -1,15 +1,5 @@
 # Characterisation reader
 
-# Read what a characterisation deck printed and turn it into tables.  Any
-# unparsed line of ours, a failed meas (an empty or non-finite field), a
-# missing or repeated point, or an output that did not settle fails, naming
-# cell, corner and point.
-#
-#   tclsh char/measure.tcl cell CELL CORNER LOG OUT.data -scale FILE
-#   tclsh char/measure.tcl scale CORNER LOG OUT.txt
-#
-# Sourced by char/run.tcl, which runs the decks.
-
 source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval measure {
@@ -52,6 +42,11 @@ namespace eval measure {
                         error "measure: $where: leakage of state $state is '$power', not a number (failed op)"
                     }
                     lappend out [list LEAK [dict create state $state power $power]]
+                }
+                ARC {
+                    if {![regexp {^ARC \d+ of \d+: \S+ to \S+, side \S+$} [string trim $line]]} {
+                        error "measure: $where: unparsed line '$line'"
+                    }
                 }
                 SCALE - POINT {
                     lappend out [list $kind [fields_of $kind $line $where]]
@@ -274,19 +269,19 @@ namespace eval measure {
         if {$c_rise <= 0 || $c_fall <= 0} {
             error "measure: $where: input charge has the wrong sign ($charge1, $charge2 C)"
         }
-        set r [dict create rise_capacitance [f [expr {$c_rise * 1e12}]] fall_capacitance [f [expr {$c_fall * 1e12}]]]
+        set r [dict create rise_capacitance [figure [expr {$c_rise * 1e12}]] fall_capacitance [figure [expr {$c_fall * 1e12}]]]
         # Name the edges: after the input's rise the output rises on a
         # positive arc and falls on a negative one
         lassign [expr {$positive ? {rise fall} : {fall rise}}] first second
         foreach edge [list $first $second] k {1 2} {
-            dict set r cell_$edge [f [expr {[set delay$k] * 1e9}]]
-            dict set r ${edge}_transition [f [expr {[set slew$k] * 1e9}]]
-            dict set r ${edge}_power [f [expr {[set energy$k] * 1e12}]]
+            dict set r cell_$edge [figure [expr {[set delay$k] * 1e9}]]
+            dict set r ${edge}_transition [figure [expr {[set slew$k] * 1e9}]]
+            dict set r ${edge}_power [figure [expr {[set energy$k] * 1e12}]]
         }
         return $r
     }
 
-    proc f {x} { return [format %.6g $x] }
+    proc figure {x} { return [format %.6g $x] }
 
     # Write a data file: one key and value a line
     proc write_data {path d} {

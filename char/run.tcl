@@ -1,16 +1,5 @@
 # Characterisation runs
 
-# Run one characterisation session: write its deck with char/deck.tcl, run
-# ngspice on one thread in the session's own folder, read the output with
-# char/measure.tcl and write the result.
-#
-#   tclsh char/run.tcl scale CORNER ?options?       -> build/char/CORNER/scale.txt
-#   tclsh char/run.tcl cell CELL CORNER ?options?   -> build/char/CORNER/CELL/CELL.data
-#   options as char/deck.tcl's, and -build DIR (build/char)
-#
-# Each session prints its CPU seconds and accepted time points, the units
-# of the characterisation budget (design review DR-10).
-
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval run {
@@ -20,7 +9,7 @@ namespace eval run {
 
     # Run ngspice on DECK in its folder with one thread; return a dict of
     # cpu seconds and accepted time points
-    proc ngspice {deck} {
+    proc ngspice {deck {label char}} {
         set folder [file dirname $deck]
         set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
         # Use the kit's init file beside the deck, as the kit asks, with
@@ -37,16 +26,27 @@ namespace eval run {
         set log [file join $folder [file rootname [file tail $deck]].log]
         set err [file join $folder [file rootname [file tail $deck]].err]
         set ::env(OMP_NUM_THREADS) 1
-        # Run under bash so that `times` reports ngspice's CPU seconds
-        set script "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list $log] 2> [list $err]; rc=\$?; times; exit \$rc"
-        if {[catch {exec bash -c $script} out opts]} {
-            set code [lindex [dict get $opts -errorcode] end]
+        # Run under bash so that `times` reports ngspice's CPU seconds; tee
+        # the output to the log and read it as it comes, line-buffered by
+        # stdbuf, to print each ARC line the deck echoes
+        set script "cd [list $folder] && stdbuf -oL ngspice -b [list [file tail $deck]] 2> [list $err] | tee [list $log];\
+rc=\${PIPESTATUS\[0\]}; times; exit \$rc"
+        set chan [open |[list bash -c $script] r]
+        set last {}
+        while {[gets $chan line] >= 0} {
+            if {[regexp {^ARC (\d+ of \d+): (.*)$} $line -> count what]} {
+                puts "$label: arc $count, $what"
+                flush stdout
+            }
+            set last [lrange [concat $last [list $line]] end-1 end]
+        }
+        if {[catch {close $chan} message options]} {
+            set code [lindex [dict get $options -errorcode] end]
             error "run: ngspice failed on $deck (exit $code); see $log and $err"
         }
         # The second line of `times` is the children's user and system time
-        set lines [split [string trim $out] \n]
-        if {[llength $lines] < 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines end] -> um us sm ss]} {
-            error "run: no CPU time for $deck in '$out'"
+        if {[llength $last] < 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $last end] -> um us sm ss]} {
+            error "run: no CPU time for $deck in '[join $last \n]'"
         }
         set cpu [expr {60 * $um + $us + 60 * $sm + $ss}]
         set points ""
@@ -99,7 +99,7 @@ namespace eval run {
         set deckfile [file join $folder $cell.sp]
         deck::write $deckfile [deck::cell_deck $cell $corner $options]
         puts "char: $cell at $corner: running [file tail $deckfile]"
-        set r [ngspice $deckfile]
+        set r [ngspice $deckfile "char: $cell at $corner"]
         set d [measure::cell $cell $corner [dict get $r log] [dict get $options scale] $options]
         measure::write_data [file join $folder $cell.data] $d
         set f [open [file join $folder budget.txt] w]
