@@ -5,8 +5,8 @@ This table tells you, for each finding of the reviews of the plan, which test
 or run of the project covers it, or which row of ``signoff/pending`` holds it
 while the part it concerns is not built.  The findings themselves, with their
 failing cases, are in "Design review of the plan, first round" (DR-1 to
-DR-14, and its later findings DR-15 to DR-19); the second review's four cases
-follow the table.
+DR-14, its later findings DR-15 to DR-19 and its third turn DR-20 to DR-24);
+the second review's four cases follow the table.
 
 First review of the plan
 ------------------------
@@ -111,6 +111,39 @@ First review of the plan
        2 cores at this landing.
      - built for the three cells; pending until the block, its error test
        and the Vmin bench are measured: ``agtrip:cpu_ledger``
+   * - DR-20
+     - A fourth window figure, window_open, bisected like the others by the
+       window bench; the comparator samples only after the master's worst
+       recovery; the block test keeps late endpoints inside [window_open +
+       delta, window_ns - delta] and every endpoint out of delta of [T -
+       setup, T + window_open]; the cell is drawn to keep that band narrow.
+     - pending: ``agtrip:window_bench``, ``agtrip:ag_edfxtp_1``,
+       ``agtrip:block_err``
+   * - DR-21
+     - Delta is 50 ns absolute on the tested block's worst path, first
+       measured on a chain of cells; the block error test runs on a block of
+       the adder cells and the Q/Q_N flop, which can meet the spec period.
+     - pending: ``agtrip:chain_delta``, ``agtrip:block_err``
+   * - DR-22
+     - The window bench and the block test drive the clock pin with one
+       stated edge, the routed block's from OpenSTA; until ``ag_inv_4``
+       exists the block's clock port carries it in OpenSTA
+       (``set_input_transition``) and in ngspice alike.
+     - pending: ``agtrip:window_bench``, ``agtrip:block_err``
+   * - DR-23
+     - The Vmin bench times a sequential cell from its own CLK-to-Q measured
+       first at the supply tried, with a test case of a cell slower than FO4
+       predicts.
+     - pending: ``agtrip:vmin_bench``
+   * - DR-24
+     - The pin capacitance the Liberty states is the linear capacitor that
+       reproduces a gate's delay, and the rest of the pin's charge is the
+       input pin's own internal energy; a test compares one net's total
+       power from ``report_power`` with a simulated supply charge within 5%.
+       ``report_power`` now runs on both Liberty files, and test
+       power-1 holds one cell's internal and switching power to the hand
+       figure from its tables.
+     - pending: ``agtrip:pin_energy``
 
 Second review: four cases
 -------------------------
