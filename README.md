@@ -22,8 +22,11 @@ plan (flops, the error-detecting flop, the accumulator, the studies) is listed r
 
 ## Commands
 
-    make            # build every view from source and sign off (signoff run signoff/ag.toml)
+    make            # build every view from source, extract and characterise, then sign off
     make test       # the test suite (tcltest); its last line is "N passed, N failed"
+
+Its last line is the verdict of `signoff run signoff/ag.toml`. `make -j8` runs the characterisation
+sessions side by side; "CI budget" gives the times.
 
 The Makefile looks for the kit under `/opt/pdk` and for the Python with the `klayout` module at
 `/opt/eda/bin/python3`. If yours are elsewhere, set `PDK_ROOT` (the folder that holds `sky130A`) and
@@ -37,7 +40,7 @@ Stage targets:
 | `make views` | writes the CDL from the xschem schematics and the Verilog models (delays from the committed ss Liberty) into `build/` |
 | `make extract` | `signoff extract` of every drawn cell into `build/extracted/`, the netlists the characteriser reads |
 | `make char` | characterises every cell at tt and ss, 0.5 V, one ngspice session a cell and corner, in parallel with `-j`; Liberty into `build/lib/` |
-| `make update` | copies the fresh Liberty over `lib/`, then the built CDL, LEF and Verilog over `cdl/`, `lef/`, `verilog/` |
+| `make update` | reads every built view back (each Liberty through the Verilog writer, each CDL and LEF for its cell), then copies the fresh Liberty, CDL, LEF and Verilog over `lib/`, `cdl/`, `lef/`, `verilog/`; copies nothing when one fails |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
 | `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 20 CPU-minutes) |
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
@@ -46,6 +49,42 @@ Stage targets:
 | `make waveform` | the input waveform study: real chain edges against a ramp and fitted shapes as the cells' input |
 
 CI runs `.ci/run` from a clean clone.
+
+## Using the views
+
+| view | files | notes |
+|---|---|---|
+| Liberty | `lib/ag_tt_025C_0v50.lib`, `lib/ag_ss_025C_0v50.lib` | times in ns, loads in pF, energies in pJ; `default_max_transition` and each input's `max_transition` are the slowest edge characterised; the input edge's shape is the library's `normalized_driver_waveform`; `report_power` and `write_sdf` run on them in OpenSTA |
+| LEF | `lef/CELL.lef` | site `unithd`, `SYMMETRY X Y R90`, the rails `SHAPE ABUTMENT`; read with the kit's technology LEF |
+| Verilog | `verilog/CELL.v` | functional models with `specify` delays from the ss Liberty; Icarus Verilog needs `-gspecify` (without it every delay is 0), and `-DUSE_POWER_PINS` adds the supply ports |
+| CDL | `cdl/CELL.cdl` | the schematics' LVS netlists, ports in the kit's order |
+
+## The characteriser
+
+`make char` runs these for you; you run them by hand to look at one session.
+
+    tclsh char/run.tcl scale CORNER ?options?        # ag_inv_1's FO4: build/char/CORNER/scale.txt
+    tclsh char/run.tcl cell CELL CORNER ?options?    # one session: build/char/CORNER/CELL/CELL.data
+    tclsh char/deck.tcl scale CORNER FOLDER ?options?              # the scale deck alone
+    tclsh char/deck.tcl cell CELL CORNER FOLDER -scale FILE ?options?  # a cell's deck alone
+    tclsh char/measure.tcl cell CELL CORNER LOG OUT.data -scale FILE   # read a session's log again
+    tclsh char/liberty.tcl ?-lef DIR? OUT.lib DATAFILE ...           # one corner's Liberty
+    tclsh char/verilog.tcl -lib LIBERTY OUTDIR ?CELL ...?             # the Verilog models
+
+| option | default | what |
+|---|---|---|
+| `-extracted DIR` | `build/extracted` | the extracted netlists, `CELL.spice` |
+| `-build DIR` | `build/char` | the runs' folders (`run.tcl` only) |
+| `-kit NAME` | `sky130A` | the kit under `PDK_ROOT` whose combined models the decks load |
+| `-limits FILE` | `signoff/ag.limits.toml` | the corners |
+| `-divisor N` | 20 | each point's maximum step is its input slew over N |
+| `-only ARC,SLEW,LOAD` | all | one point of the tables (1-based), for the step comparison |
+
+Each session runs ngspice on one thread in its own folder, prints a line as each arc starts and, at the end,
+its accepted time points and CPU seconds. The reader stops on any line of the deck's own it can't parse, a
+failed `meas`, a missing or repeated point, or an output that did not settle; the Liberty writer stops on any
+value that is not a finite number, and writes no file. The input edge's shape is `char/waveform.txt`, which
+the input waveform study writes (`make waveform`).
 
 ## Tools the project needs
 
