@@ -1,16 +1,5 @@
 # Liberty reader
 
-# Read a Liberty file into nested dicts, for the view writers and the tests.
-#   source char/libread.tcl
-#   set lib [libread::read lib/ag_ss_025C_0v50.lib]
-#   foreach t [libread::timings $lib ag_inv_1] { ... }
-#   libread::value $lib [dict get $t tables cell_rise] 3 3
-# A group is a dict: type, args (a list), line, attrs (simple attributes,
-# NAME VALUE), complex (a list of {NAME ARGS LINE LINES}, LINES the line of
-# each argument) and groups (a list of groups).  Strings lose their quotes;
-# a values row is one argument.  The library dict also has file.  Every
-# error names the file and the line.
-
 namespace eval libread {
 
     # Error with the file and line in front
@@ -81,6 +70,36 @@ namespace eval libread {
         return $out
     }
 
+    # Complex attributes that may repeat in a group, each entry under its
+    # own key, the number of leading arguments given; the kit's
+    # sky130_fd_sc_hd Liberty repeats all three
+    variable keyed {define 2 voltage_map 1 fanout_length 1}
+
+    # A finite decimal number as a double; else fail naming FILE and LINE.
+    # Return the double, not the text: Tcl's expr reads 010 as octal 8.
+    proc number {file line what text} {
+        set x [string trim $text]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]
+            || [scan $x %g value] != 1 || !($value > -Inf && $value < Inf)} {
+            fail $file $line "$what has '$x', which is not a finite decimal number"
+        }
+        return $value
+    }
+
+    # Fail on a bare word that Tcl takes for a number but that is no finite
+    # decimal (inf, nan, 0x1F, 1e999), so that no caller's expr sees one
+    proc plain {file line what t} {
+        if {[lindex $t 0] ne "w"} { return }
+        set x [lindex $t 1]
+        if {[string is double -strict $x]} { number $file $line $what $x }
+    }
+
+    # A group's name for messages
+    proc title {group} {
+        if {[dict get $group type] eq ""} { return "the top of the file" }
+        return "[dict get $group type] ([join [dict get $group args] {, }])"
+    }
+
     # Parser state: the tokens, the next one's index, the file
     variable toks {}
     variable at 0
@@ -141,17 +160,24 @@ namespace eval libread {
                     fail $fname [lindex $v 2] "missing ';' after attribute $n"
                 }
                 next
+                plain $fname [lindex $v 2] $n $v
+                if {[dict exists $group lines $n]} {
+                    fail $fname $line "attribute $n given twice in [title $group], on lines [dict get $group lines $n] and $line"
+                }
                 dict set group attrs $n [lindex $v 1]
+                dict set group lines $n $line
             } elseif {[is $t p "("]} {
-                lassign [arguments $n $line] args lines
+                lassign [arguments $n $line] args lines kinds
                 set t [peek]
                 if {[is $t p "\{"]} {
                     next
-                    set sub [dict create type $n args $args line $line attrs {} complex {} groups {}]
+                    set sub [dict create type $n args $args line $line attrs {} lines {} complex {} groups {}]
                     set sub [statements $sub]
                     dict lappend group groups $sub
                 } elseif {[is $t p ";"]} {
                     next
+                    foreach a $args l $lines k $kinds { plain $fname $l "${n}(...)" [list $k $a] }
+                    once $group $n $args $line
                     dict lappend group complex [list $n $args $line $lines]
                 } else {
                     fail $fname $lastline "missing ';' after ${n}(...)"
@@ -162,13 +188,30 @@ namespace eval libread {
         }
     }
 
-    # Arguments of a group or complex attribute, after its '(': {ARGS LINES}
+    # Fail when the group already has complex attribute N, or for a keyed
+    # one, one with the same key
+    proc once {group n given line} {
+        variable fname
+        variable keyed
+        set k [expr {[dict exists $keyed $n] ? [dict get $keyed $n] : 0}]
+        foreach c [dict get $group complex] {
+            lassign $c name before first
+            if {$name ne $n} { continue }
+            if {$k && [lrange $before 0 [expr {$k - 1}]] ne [lrange $given 0 [expr {$k - 1}]]} { continue }
+            set same [expr {$k ? " with ([join [lrange $given 0 [expr {$k - 1}]] {, }])" : ""}]
+            fail $fname $line "${n}(...)$same given twice in [title $group], on lines $first and $line"
+        }
+    }
+
+    # Arguments of a group or complex attribute, after its '(': {ARGS LINES
+    # KINDS}, KINDS w or s of each
     proc arguments {n line} {
         variable fname
         set args {}
         set lines {}
+        set kinds {}
         set t [next]
-        if {[is $t p ")"]} { return [list $args $lines] }
+        if {[is $t p ")"]} { return [list $args $lines $kinds] }
         while 1 {
             if {[is $t eof]} {
                 fail $fname $line "${n}(...) is not closed at the end of the file"
@@ -178,8 +221,9 @@ namespace eval libread {
             }
             lappend args [lindex $t 1]
             lappend lines [lindex $t 2]
+            lappend kinds [lindex $t 0]
             set t [next]
-            if {[is $t p ")"]} { return [list $args $lines] }
+            if {[is $t p ")"]} { return [list $args $lines $kinds] }
             if {![is $t p ,]} {
                 fail $fname $line "${n}(...) is not closed"
             }
@@ -187,16 +231,10 @@ namespace eval libread {
         }
     }
 
-    # Numbers of a complex attribute's arguments, each a comma list
+    # Numbers of a comma list, each a finite decimal
     proc numbers {file line what text} {
         set out {}
-        foreach x [split $text ,] {
-            set x [string trim $x]
-            if {![string is double -strict $x]} {
-                fail $file $line "$what has '$x', which is not a number"
-            }
-            lappend out $x
-        }
+        foreach x [split $text ,] { lappend out [number $file $line $what $x] }
         return $out
     }
 
@@ -212,6 +250,15 @@ namespace eval libread {
     proc attr {group name {default ""}} {
         if {[dict exists $group attrs $name]} { return [dict get $group attrs $name] }
         return $default
+    }
+
+    # A simple attribute as a finite number; fails when it is missing
+    proc attr_number {lib group name} {
+        set file [dict get $lib file]
+        if {![dict exists $group attrs $name]} {
+            fail $file [dict get $group line] "[title $group] has no $name"
+        }
+        return [number $file [dict get $group lines $name] $name [dict get $group attrs $name]]
     }
 
     # Subgroups of one type, and with the first argument NAME if given
@@ -231,19 +278,17 @@ namespace eval libread {
         set own [complex $table index_$n]
         if {$own ne ""} {
             lassign $own args line
-            return [numbers $file $line "index_$n" [join $args ,]]
+            return [numbers $file $line "[dict get $table type] index_$n" [join $args ,]]
         }
         set tname [lindex [dict get $table args] 0]
         if {$tname eq "" || $tname eq "scalar"} { return {} }
-        foreach g [dict get $lib groups] {
-            if {![string match *template [dict get $g type]]} { continue }
-            if {[lindex [dict get $g args] 0] ne $tname} { continue }
-            set from [complex $g index_$n]
-            if {$from eq ""} { return {} }
-            lassign $from args line
-            return [numbers $file $line "index_$n of template $tname" [join $args ,]]
+        if {![dict exists $lib templates $tname]} {
+            fail $file [dict get $table line] "[dict get $table type] uses template $tname, which the library does not define"
         }
-        fail $file [dict get $table line] "[dict get $table type] uses template $tname, which the library does not define"
+        set from [complex [dict get $lib templates $tname] index_$n]
+        if {$from eq ""} { return {} }
+        lassign $from args line
+        return [numbers $file $line "index_$n of template $tname" [join $args ,]]
     }
 
     # A table's values as a list of rows, checked against its index sizes
@@ -253,7 +298,7 @@ namespace eval libread {
         if {$v eq ""} { fail $file [dict get $table line] "[dict get $table type] has no values" }
         lassign $v args line lines
         set rows {}
-        foreach a $args l $lines { lappend rows [numbers $file $l values $a] }
+        foreach a $args l $lines { lappend rows [numbers $file $l "[dict get $table type] values" $a] }
         set n1 [llength [index $lib $table 1]]
         set n2 [llength [index $lib $table 2]]
         set n3 [llength [index $lib $table 3]]
@@ -289,7 +334,15 @@ namespace eval libread {
         }
     }
 
-    # Read FILE; return its library group, with file added
+    # Read FILE into nested dicts.  A group is a dict: type, args (a list),
+    # line, attrs (simple attributes, NAME VALUE), lines (NAME LINE of each
+    # simple attribute), complex (a list of {NAME ARGS LINE LINES}, LINES the
+    # line of each argument) and groups (a list of groups).  Strings lose
+    # their quotes; a values row is one argument.  The library dict also has
+    # file and templates (NAME GROUP of each *_template group).  A number
+    # that is no finite decimal, an attribute given twice in one group and a
+    # template defined twice fail; define, voltage_map and fanout_length may
+    # repeat with another key, as lists by nature.  Return the library group
     proc read {file} {
         variable toks
         variable at
@@ -303,13 +356,24 @@ namespace eval libread {
         set toks [tokens $file $text]
         set at 0
         set lastline 1
-        set top [statements [dict create type "" args {} line 0 attrs {} complex {} groups {}]]
+        set top [statements [dict create type "" args {} line 0 attrs {} lines {} complex {} groups {}]]
         set libs [groups $top library]
         if {[llength $libs] != 1} {
             fail $file 1 "[llength $libs] library groups, not one"
         }
         set lib [lindex $libs 0]
         dict set lib file $file
+        # Gather the templates by name; refuse a name two share, for a
+        # table could then take either
+        dict set lib templates {}
+        foreach g [dict get $lib groups] {
+            if {![string match *template [dict get $g type]]} { continue }
+            set tname [lindex [dict get $g args] 0]
+            if {[dict exists $lib templates $tname]} {
+                fail $file [dict get $g line] "template $tname defined twice, on lines [dict get $lib templates $tname line] and [dict get $g line]"
+            }
+            dict set lib templates $tname $g
+        }
         check_tables $lib $lib
         return $lib
     }

@@ -1,17 +1,11 @@
 # Verilog writer
 
-# Write each cell's Verilog model from char/cells.tcl, with a specify block
-# whose delays come from one Liberty file.
-#   tclsh char/verilog.tcl -lib LIBERTY OUTDIR [CELL ...]
-# A functional model with the supplies as ports (USE_POWER_PINS, as the
-# kit's models).  Each path's (rise, fall) is (cell_rise, cell_fall) at one
-# point of the tables: the third input transition and the third load.
-
 set here [file dirname [info script]]
 source [file join $here cells.tcl]
 source [file join $here libread.tcl]
 
-# Index point of the delays, 1-based: third slew, third load (FO4)
+# Take each path's (rise, fall) from cell_rise and cell_fall at one index
+# point, 1-based: the third slew and the third load (FO4)
 set point {3 3}
 
 proc verilog_expr {e} {
@@ -39,6 +33,12 @@ proc polarity {senses} {
 # Print a number for the header
 proc short {x} { return [format %.6g $x] }
 
+# Refuse a figure that overflowed: a model never prints inf or nan
+proc finite {x what} {
+    if {!($x > -Inf && $x < Inf)} { error "$what comes to $x, not a finite number" }
+    return $x
+}
+
 # Name the library's corner: its default operating conditions, else its
 # only operating_conditions group, else the library's name
 proc corner {lib} {
@@ -55,8 +55,9 @@ proc pf_per_unit {lib} {
     set u [libread::complex $lib capacitive_load_unit]
     if {$u eq ""} { error "$file: no capacitive_load_unit" }
     lassign $u args line
+    if {[llength $args] != 2} { error "$file:$line: capacitive_load_unit($args) is not a number and a unit" }
     lassign $args n unit
-    if {![string is double -strict $n]} { error "$file:$line: capacitive_load_unit($args) is not a number and a unit" }
+    set n [libread::number $file $line capacitive_load_unit $n]
     switch -- [string tolower $unit] {
         pf { return $n }
         ff { return [expr {$n / 1000.0}] }
@@ -118,7 +119,7 @@ proc delays {lib cell} {
                 set l [lindex $i2 [expr {$pj - 1}]]
                 if {$slew eq ""} { set slew $s; set load $l }
                 if {$s != $slew || $l != $load} {
-                    error "$file:[dict get $table line]: $cell $kind from $pin has its point at $s ns, $l load; the cell's first table at $slew ns, $load"
+                    error "$file:[dict get $table line]: $cell $kind from $pin has its point at [short $s] ns, [short $l] load; the cell's first table at [short $slew] ns, [short $load]"
                 }
             }
             lappend rows [list [dict get $t when] [dict get $t timing_sense] {*}$d]
@@ -147,14 +148,16 @@ proc write_model {cell outdir lib} {
     set outs [cells::get $cell outputs]
     lassign [delays $lib $cell] entries slew load merged
     set unit [pf_per_unit $lib]
-    set load_pf [expr {$load * $unit}]
-    # Say what four ag_inv_1 inputs come to, where the library has the inverter
+    set load_pf [finite [expr {$load * $unit}] "$cell: the third load in pF"]
+    # Say what four ag_inv_1 inputs come to, where the library has the
+    # inverter and its A pin a capacitance
     set fo4 ""
     if {![catch {libread::cell $lib ag_inv_1} inv]} {
         set a [libread::groups $inv pin A]
-        set c [libread::attr [lindex $a 0] capacitance]
-        if {[llength $a] == 1 && [string is double -strict $c]} {
-            set fo4 " (FO4; four ag_inv_1 A pins are [short [expr {4 * $c * $unit}]] pF)"
+        if {[llength $a] == 1 && [dict exists [lindex $a 0] attrs capacitance]} {
+            set c [libread::attr_number $lib [lindex $a 0] capacitance]
+            set c4 [finite [expr {4 * $c * $unit}] "$cell: four ag_inv_1 A pins in pF"]
+            set fo4 " (FO4; four ag_inv_1 A pins are [short $c4] pF)"
         }
     }
     set f [open [file join $outdir $cell.v] w]
@@ -202,7 +205,8 @@ set outdir [lindex $argv 2]
 set list [lrange $argv 3 end]
 if {![llength $list]} { set list [cells::names] }
 
-# Write each model; stop at the first that fails and leave no file of it
+# Write each model; stop at the first that fails and delete every model of
+# the run
 if {[catch {libread::read $libfile} lib]} { puts stderr "verilog: $lib"; exit 1 }
 # Refuse a time unit other than 1ns: the models print Liberty's numbers as ns
 if {[libread::attr $lib time_unit] ne "1ns"} {
@@ -210,9 +214,11 @@ if {[libread::attr $lib time_unit] ne "1ns"} {
     exit 1
 }
 file mkdir $outdir
+set written {}
 foreach c $list {
+    lappend written [file join $outdir $c.v]
     if {[catch {write_model $c $outdir $lib} message]} {
-        file delete [file join $outdir $c.v]
+        file delete {*}$written
         puts stderr "verilog: $message"
         exit 1
     }

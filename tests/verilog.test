@@ -205,7 +205,7 @@ test verilog-2.3 {a 3 x 2 grid has no third load: the writer fails and names the
 test verilog-2.4 {a cell whose tables put the point at other slews fails} -body {
     lassign [write_models [case specify_odd_slew.lib] ag_inv_1] code log out
     list [expr {$code != 0}] [file exists [file join $out ag_inv_1.v]] \
-        [regexp {specify_odd_slew.lib:\d+: ag_inv_1 cell_fall from A has its point at 110.0000 ns} $log]
+        [regexp {specify_odd_slew.lib:\d+: ag_inv_1 cell_fall from A has its point at 110 ns} $log]
 } -result {1 0 1}
 
 # Garbled files: the reader fails and names the file and line
