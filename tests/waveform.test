@@ -6,9 +6,11 @@ source [agtest::path tests cases waveform offline.tcl]
 
 # Fit synthetic edges of known shape; pick from unequal values in both
 # orders; feed the study's reader garbled output; set each limit just
-# inside and just outside.  ngspice never runs: the stand-in in
-# tests/cases/waveform/offline.tcl answers every deck with the figures of
-# synthetic edges, in this process or under the study's own main script.
+# inside and just outside; write the study's output into a temporary copy
+# of char/waveform.txt, never the committed file.  ngspice never runs: the
+# stand-in in tests/cases/waveform/offline.tcl answers every deck with the
+# figures of synthetic edges, in this process or under the study's main
+# procedure.
 
 set corner ss_025C_0v50
 set grid [waveform::grid $corner]
@@ -23,10 +25,27 @@ dict for {bench arc} $benches {
 
 proc case {name} { agtest::path tests cases waveform $name }
 
-# Settings of the stand-in for this corner, with ARGS over them
+# A temporary copy of the committed char/waveform.txt
+proc output_copy {} {
+    set path [file join [agtest::tmpdir output] waveform.txt]
+    file copy [agtest::path char waveform.txt] $path
+    return $path
+}
+
+# Text of a file
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Settings of the stand-in for this corner, with ARGS over them; the
+# study writes into a fresh copy of char/waveform.txt
 proc settings {args} {
     global vdd grid arcs
-    dict merge [dict create vdd $vdd slew [dict get $grid slew] arcs $arcs build [agtest::tmpdir build]] $args
+    dict merge [dict create vdd $vdd slew [dict get $grid slew] arcs $arcs build [agtest::tmpdir build] \
+        output [output_copy]] $args
 }
 
 # Time of each share the study measures along an edge whose shape is
@@ -250,8 +269,8 @@ test waveform-3.3 {chain takes the count whose mean transition lies nearer the t
 # Report rows of two cells with hand errors: ramp -20 and -10, trim -5
 # and +20, chain +3 and -2 percent
 set rows {
-    {corner ss_025C_0v50 cell ag_inv_1 output {12.4 fF} edge {A rise, Y fall} transition 100 real 100 ramp 80 trim 95 chain 103 table 100 liberty 100 between 100}
-    {corner ss_025C_0v50 cell ag_nand2_1 output {12.4 fF} edge {B rise, Y fall} transition 100 real 50 ramp 45 trim 60 chain 49 table 50 liberty 50 between 50}
+    {corner ss_025C_0v50 cell ag_inv_1 output {12.4 fF} edge {A rise, Y fall} transition 100 real 100 ramp 80 trim 95 chain 103 between 100}
+    {corner ss_025C_0v50 cell ag_nand2_1 output {12.4 fF} edge {B rise, Y fall} transition 100 real 50 ramp 45 trim 60 chain 49 between 50}
 }
 
 # What SCRIPT prints to stdout
@@ -405,39 +424,36 @@ test waveform-5.2 {counts whose means reach just past the target either way pass
     }
 } -match glob -result {{0 *} {1 {which do not bracket the target}} {0 *} {1 {which do not bracket the target}}}
 
-# Run the study's main script at the corner with the stand-in's settings
-# ARGS; {exit-code last-line}
-proc study {args} {
-    global corner
+# Run the study's main procedure at CORNERS with the stand-in's settings
+# ARGS; {exit-code last-line}, the log in study_log and the file it
+# writes to in study_output
+proc study_at {corners args} {
     set s [settings {*}$args]
-    lassign [agtest::run [info nameofexecutable] [case offline.tcl] $s $corner] code log
+    set ::study_output [dict get $s output]
+    lassign [agtest::run [info nameofexecutable] [case offline.tcl] $s {*}$corners] code log
     regsub {\nchild process exited abnormally$} $log {} log
     set ::study_log $log
     return [list $code [lindex [split [string trim $log] \n] end]]
 }
 
-test waveform-5.3 {a driven edge 0.99% off the transition it was given passes and 1.01% fails, either sign, stand-in or table edge} -body {
+# The study at the corner alone
+proc study {args} {
+    study_at [list $::corner] {*}$args
+}
+
+test waveform-5.3 {a driven edge 0.99% off the transition it was given passes and 1.01% fails, either sign, each stand-in} -body {
     set out {}
     foreach {label edge factor} {trim fall 1.0099 trim fall 1.0101 chain rise 0.9901 chain rise 0.9899
-                                 table rise 0.9901 table rise 0.9899 ramp fall 1.0099 ramp fall 1.0101} {
+                                 ramp fall 1.0099 ramp fall 1.0101} {
         lassign [study stretch [list [list $label $edge] $factor]] code last
         lappend out [list $label $edge $factor $code [regexp "the $label $edge lasts \\S+ s, not \\S+ s$" $last]]
     }
     set out
-} -result {{trim fall 1.0099 0 0} {trim fall 1.0101 1 1} {chain rise 0.9901 0 0} {chain rise 0.9899 1 1} {table rise 0.9901 0 0} {table rise 0.9899 1 1} {ramp fall 1.0099 0 0} {ramp fall 1.0101 1 1}}
-
-test waveform-5.4 {the characteriser's edge 4.9% off the committed Liberty passes and 5.1% fails, either sign; the gate-loaded benches are not held to it} -body {
-    set out {}
-    foreach {table fanout} {1.049 1.0 1.051 1.0 0.951 1.0 0.949 1.0 1.0 0.90 1.0 1.10} {
-        lassign [study table $table fanout_table $fanout] code last
-        lappend out [list $table $fanout $code [regexp {at the grid point is \S+ s here, \S+ ns in the Liberty$} $last]]
-    }
-    set out
-} -result {{1.049 1.0 0 0} {1.051 1.0 1 1} {0.951 1.0 0 0} {0.949 1.0 1 1} {1.0 0.90 0 0} {1.0 1.10 0 0}}
+} -result {{trim fall 1.0099 0 0} {trim fall 1.0101 1 1} {chain rise 0.9901 0 0} {chain rise 0.9899 1 1} {ramp fall 1.0099 0 0} {ramp fall 1.0101 1 1}}
 
 # --- the whole study offline ------------------------------------------------
 
-puts "waveform: the study's main script offline at $corner"
+puts "waveform: the study's main procedure offline at $corner"
 
 test waveform-6.1 {the study prints the stand-in's hand delays and errors, the mean of its two shapes and the count nearest the target} -body {
     lassign [study] code last
@@ -451,12 +467,13 @@ test waveform-6.1 {the study prints the stand-in's hand delays and errors, the m
     set both {[[0.000, 0], [0.335, 0.1], [0.570, 0.2], [1.060, 0.5], [1.570, 0.8], [1.845, 0.9], [2.440, 1]]}
     list $code $errors $taken $row [expr {[string first "both waveform = $both" $log] >= 0}] \
          [expr {[string first {both differs from the trim shape by 0.291 at most} $log] >= 0}] \
-         [expr {[string first {| 12.4 fF | 20.0% | 20.0% | 12.0% | 12.0% | 3.0% | 3.0% |} $log] >= 0}] $last
-} -result {0 12 6 1 1 1 1 {waveform: done, 0.0 s CPU in ngspice}}
+         [expr {[string first {| 12.4 fF | 20.0% | 20.0% | 12.0% | 12.0% | 3.0% | 3.0% |} $log] >= 0}] \
+         [regexp -all -line {^waveform: ss_025C_0v50/(chain|drive): stand-in, no ngspice$} $log] $last
+} -result {0 12 6 1 1 1 1 2 {waveform: done, 0.0 s CPU in ngspice}}
 
-test waveform-6.2 {the characteriser's edge missing from every drive bench, or a drive delay's failed meas, fails, naming the transient} -body {
-    list [study drop {{DRIVE table *}}] [study set {{DRIVE chain ag_nand2_1_fanout delay2 {}}}]
-} -result {{1 {waveform: no table transient of ag_inv_1}} {1 {measure: ss_025C_0v50/drive transient chain ag_nand2_1_fanout: delay2 is '', not a finite number (a failed meas)}}}
+test waveform-6.2 {the trim shape's transient missing from every drive bench, or a drive delay's failed meas, fails, naming the transient} -body {
+    list [study drop {{DRIVE trim *}}] [study set {{DRIVE chain ag_nand2_1_fanout delay2 {}}}]
+} -result {{1 {waveform: no trim transient of ag_inv_1}} {1 {measure: ss_025C_0v50/drive transient chain ag_nand2_1_fanout: delay2 is '', not a finite number (a failed meas)}}}
 
 # A real delay of zero or below must stop the study, never give an error
 # of +inf or of the wrong sign
@@ -469,5 +486,139 @@ proc real_delay_refused {} {
 test waveform-6.3 {a real delay of zero or below fails where the intact run passes, never giving an error of infinite or wrong sign} -body {
     real_delay_refused
 } -result {0 1 1}
+
+# --- the study's output -----------------------------------------------------
+
+puts "waveform: the study's output, written into temporary copies of char/waveform.txt"
+
+# The stand-in's fitted shape by hand: the mean of its rise and fall
+# shapes at each point
+set hand_shape {0.000 0 0.335 0.1 0.570 0.2 1.060 0.5 1.570 0.8 1.845 0.9 2.440 1}
+
+# Whether two shapes hold the same numbers
+proc same {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {$x != $y} { return 0 } }
+    return 1
+}
+
+# Write POINTS with write_shape into a fresh copy of char/waveform.txt;
+# {code message unchanged beside}: whether the copy still holds the
+# committed text and whether a file beside it was left
+proc write_copy {points {header {title}}} {
+    set path [output_copy]
+    set code [catch {waveform::write_shape $points $path $header} message]
+    list $code $message [expr {[slurp $path] eq [slurp [agtest::path char waveform.txt]]}] [file exists $path.new]
+}
+
+test waveform-7.1 {the study writes its fitted shape, which reads back equal to it, under a header naming generator and run, and prints the [models] line} -body {
+    lassign [study] code last
+    set text [slurp $::study_output]
+    set head [lrange [split $text \n] 0 1]
+    set toml [waveform::toml $::hand_shape]
+    list $code [same [concat {*}[deck::read_waveform $::study_output]] $::hand_shape] \
+         [string match {# Generated by studies/waveform/waveform.tcl; do not edit*} [lindex $head 0]] \
+         [string match {# Run: studies/waveform/waveform.tcl, shape fitted at ss_025C_0v50*} [lindex $head 1]] \
+         [expr {[string first "for signoff/ag.toml \[models\]: waveform = $toml" $::study_log] >= 0}] \
+         [file exists $::study_output.new]
+} -result {0 1 1 1 1 0}
+
+test waveform-7.2 {write_shape writes a header and one time and share a line, which deck::read_waveform reads back as the shape} -body {
+    set path [output_copy]
+    waveform::write_shape $waveform::trim_shape $path {{Shape of a test} {second line}}
+    list [slurp $path] [same [concat {*}[deck::read_waveform $path]] $waveform::trim_shape] [file exists $path.new]
+} -result {{# Shape of a test
+# second line
+0 0
+0.324 0.1
+0.558 0.2
+1.053 0.5
+1.558 0.8
+1.760 0.9
+2.149 1
+} 1 0}
+
+test waveform-7.3 {a study that fails in its chain, in its drive benches or at its second corner leaves the old file whole and nothing beside it} -body {
+    set out {}
+    foreach {corners fault} [list $corner {set {{CHAIN 1 ag_inv_1_count3 delay1 0}}} \
+                                  $corner {stretch {{trim fall} 1.0101}} \
+                                  [list $corner tt_025C_0v50] {}] {
+        lassign [study_at $corners {*}$fault] code last
+        lappend out [list $code [regexp {^waveform: } $last] \
+            [expr {[slurp $::study_output] eq [slurp [agtest::path char waveform.txt]]}] [file exists $::study_output.new]]
+    }
+    # Hand: the stand-in's edges are sized for ss, so they miss the tt target
+    lappend out [regexp {at tt_025C_0v50: .* which do not bracket the target} $last]
+} -result {{1 1 1 0} {1 1 1 0} {1 1 1 0} 1}
+
+test waveform-7.4 {a shape that does not rise, starts off (0, 0), ends off 1 or is garbled is refused before writing; one that just rises is written} -body {
+    set out {}
+    foreach points {
+        {0 0 0.5 0.2 0.501 0.5 1 1}
+        {0 0 0.5 0.2 0.5 0.5 1 1}
+        {0 0 0.5 0.2 0.499 0.5 1 1}
+        {0 0 0.5 0.2 0.6 0.2 1 1}
+        {0 0 0.5 0.2 0.6 0.199 1 1}
+        {0.001 0 0.5 0.2 1 1}
+        {0 0.001 0.5 0.2 1 1}
+        {0 0 0.5 0.2 1 0.999}
+        {0 0 0.5 0.2 1 1.001}
+        {0 0 x 0.2 1 1}
+        {0 0 nan 0.2 1 1}
+        {0 0 1}
+        {0 0}
+    } {
+        lassign [write_copy $points] code message unchanged beside
+        lappend out [list $code [regsub {^waveform: the shape '[^']*' } $message {}] $unchanged $beside]
+    }
+    join $out \n
+} -result {0 {} 0 0
+1 {does not rise from (0.5, 0.2) to (0.5, 0.5)} 1 0
+1 {does not rise from (0.5, 0.2) to (0.499, 0.5)} 1 0
+1 {does not rise from (0.5, 0.2) to (0.6, 0.2)} 1 0
+1 {does not rise from (0.5, 0.2) to (0.6, 0.199)} 1 0
+1 {starts at (0.001, 0), not (0, 0)} 1 0
+1 {starts at (0, 0.001), not (0, 0)} 1 0
+1 {ends at share 0.999, not 1} 1 0
+1 {ends at share 1.001, not 1} 1 0
+1 {holds 'x', not a number} 1 0
+1 {holds 'nan', not a number} 1 0
+1 {is not two or more {time share} points} 1 0
+1 {is not two or more {time share} points} 1 0}
+
+test waveform-7.5 {the study refuses a fitted shape that does not rise, and leaves the old file whole} -body {
+    lassign [study set {{CHAIN 1 * r10 1e-09} {CHAIN 1 * f10 1e-06}}] code last
+    list $code $last [expr {[slurp $::study_output] eq [slurp [agtest::path char waveform.txt]]}] [file exists $::study_output.new]
+} -match glob -result {1 {waveform: the shape '0.000 0.0 0.000 0.1 *' does not rise from (0.000, 0.0) to (0.000, 0.1)} 1 0}
+
+# write_shape with deck::read_waveform giving the shape with its last
+# time moved by SHIFT
+proc read_shifted {shift points} {
+    rename ::deck::read_waveform ::deck::read_waveform_intact
+    proc ::deck::read_waveform {path} [format {
+        set out [::deck::read_waveform_intact $path]
+        lset out end 0 [expr {[lindex $out end 0] + %s}]
+        return $out
+    } $shift]
+    set code [catch {write_copy $points} r]
+    rename ::deck::read_waveform {}
+    rename ::deck::read_waveform_intact ::deck::read_waveform
+    if {$code} { error $r }
+    return $r
+}
+
+test waveform-7.6 {a file that reads back off the shape, or does not read, is not renamed over the old file} -body {
+    set out [list [read_shifted 0 $waveform::trim_shape] [read_shifted 0.001 $waveform::trim_shape]]
+    # A header line that holds a line break puts a garbled line in the file
+    lappend out [write_copy $waveform::trim_shape [list "title\ngarbled line"]]
+    lmap r $out { lreplace $r 1 1 [regsub -all {/\S*/} [lindex $r 1] {.../}] }
+} -result {{0 {} 0 0} {1 {waveform: .../waveform.txt not written: .../waveform.txt.new reads back as '0 0 0.324 0.1 0.558 0.2 1.053 0.5 1.558 0.8 1.760 0.9 2.15 1', not '0 0 0.324 0.1 0.558 0.2 1.053 0.5 1.558 0.8 1.760 0.9 2.149 1'} 1 0} {1 {waveform: .../waveform.txt not written: deck: .../waveform.txt.new:2: 'garbled line' is not a time and a share} 1 0}}
+
+test waveform-7.7 {a run that starts at another corner than the fit's leaves the old file whole} -body {
+    set tt [waveform::grid tt_025C_0v50]
+    lassign [study_at tt_025C_0v50 slew [dict get $tt slew]] code last
+    list $code [lindex [split [string trim $::study_log] \n] end-1] \
+         [expr {[slurp $::study_output] eq [slurp [agtest::path char waveform.txt]]}] [file exists $::study_output.new]
+} -match glob -result {0 {waveform: */waveform.txt left as it was: its shape is fitted at ss_025C_0v50} 1 0}
 
 agtest::finish

@@ -1,25 +1,16 @@
 # Input waveform study
 
-# Compare each cell's delay when a real edge from an ag_inv_1 in a chain of
-# gates drives its slowest input with the delay under a straight ramp of
-# the same 20%-80% transition, under the shape fitted to edges of an
-# ag_inv_1 loaded by a linear trim capacitor, and under the shape fitted
-# to the chain's own edges.  Run from the repository root after
-# `make cells extract`:
-#
-#   tclsh studies/waveform/waveform.tcl ?CORNER ...?
-#
-# Corners default to ss_025C_0v50 and tt_025C_0v50; the chain shape is
-# fitted at the first corner and used at every corner.  Work goes in
-# build/waveform/.  The slowest arc, the slew and the load grid are read
-# from the committed Liberty of each corner.
-
 source [file join [file dirname [info script]] .. .. char run.tcl]
 source [file join $deck::root char libread.tcl]
 
 namespace eval waveform {
     variable root $deck::root
     variable build [file join $root build waveform]
+    # The study's output, the characteriser's input edge, and the corner
+    # its shape is fitted at; a run that starts at another corner leaves it
+    variable output [file join $root char waveform.txt]
+    variable fit_corner ss_025C_0v50
+    variable corners {ss_025C_0v50 tt_025C_0v50}
     # Output loads: the table's load, pF, and the same four ag_inv_1 inputs as gates
     variable load 0.0124
     variable fanout 4
@@ -50,7 +41,8 @@ namespace eval waveform {
     variable settled 0.05
     variable cpu 0.0
 
-    proc g {x} { return [format %.6g $x] }
+    # A figure to six significant digits, as decks and messages write it
+    proc figure {x} { return [format %.6g $x] }
 
     # Key of a share's crossing on an edge: r20 for 20% of a rise
     proc key {edge share} {
@@ -116,7 +108,7 @@ namespace eval waveform {
         variable load
         variable fanout
         if {[dict get $arc output] eq "gates"} { return "$fanout ag_inv_1" }
-        return "[g [expr {$load * 1000}]] fF"
+        return "[figure [expr {$load * 1000}]] fF"
     }
 
     # Deck head: models, every netlist, supplies, and each copy of a cell
@@ -148,7 +140,7 @@ namespace eval waveform {
                     append s "x${name}_load$k $o vgnd vnb vpb vpwr ${name}_load_out$k ag_inv_1\n"
                 }
             } else {
-                append s "cload_$name $o 0 [g [expr {$load * 1e-12}]]\n"
+                append s "cload_$name $o 0 [figure [expr {$load * 1e-12}]]\n"
             }
         }
         return $s
@@ -176,15 +168,15 @@ namespace eval waveform {
         set second [expr {$positive ? "FALL" : "RISE"}]
         set half [expr {$vdd / 2.0}]
         foreach share $waveform::shares {
-            append s "meas tran ${prefix}_[key rise $share] WHEN v($pin)=[g [expr {$share * $vdd}]] RISE=1\n"
-            append s "meas tran ${prefix}_[key fall $share] WHEN v($pin)=[g [expr {(1 - $share) * $vdd}]] FALL=1\n"
+            append s "meas tran ${prefix}_[key rise $share] WHEN v($pin)=[figure [expr {$share * $vdd}]] RISE=1\n"
+            append s "meas tran ${prefix}_[key fall $share] WHEN v($pin)=[figure [expr {(1 - $share) * $vdd}]] FALL=1\n"
         }
         append s "meas tran ${prefix}_delay1 TRIG v($pin) VAL=$half RISE=1 TARG v($o) VAL=$half $first=1\n"
         append s "meas tran ${prefix}_delay2 TRIG v($pin) VAL=$half FALL=1 TARG v($o) VAL=$half $second=1\n"
-        append s "meas tran ${prefix}_in1 FIND v($pin) AT=[g [expr {$t2 * 0.999}]]\n"
-        append s "meas tran ${prefix}_in2 FIND v($pin) AT=[g [expr {$end * 0.999}]]\n"
-        append s "meas tran ${prefix}_out1 FIND v($o) AT=[g [expr {$t2 * 0.999}]]\n"
-        append s "meas tran ${prefix}_out2 FIND v($o) AT=[g [expr {$end * 0.999}]]\n"
+        append s "meas tran ${prefix}_in1 FIND v($pin) AT=[figure [expr {$t2 * 0.999}]]\n"
+        append s "meas tran ${prefix}_in2 FIND v($pin) AT=[figure [expr {$end * 0.999}]]\n"
+        append s "meas tran ${prefix}_out1 FIND v($o) AT=[figure [expr {$t2 * 0.999}]]\n"
+        append s "meas tran ${prefix}_out2 FIND v($o) AT=[figure [expr {$end * 0.999}]]\n"
         set words [list $kind label $label cell $name]
         foreach k [keys] { lappend words $k \$&${prefix}_$k }
         append s "echo \"[join $words]\"\n"
@@ -224,7 +216,7 @@ namespace eval waveform {
         set length [expr {$ramp + 4 * [dict get $grid fo4]}]
         lassign [times $grid $length $length] t1 t2 end step
         set s [head "[dict size $copies] copies at $corner driven by a chain of ag_inv_1" $corner $copies]
-        append s "vsource source 0 pwl(0 0 [g $t1] 0 [g [expr {$t1 + $ramp}]] $vdd [g $t2] $vdd [g [expr {$t2 + $ramp}]] 0)\n"
+        append s "vsource source 0 pwl(0 0 [figure $t1] 0 [figure [expr {$t1 + $ramp}]] $vdd [figure $t2] $vdd [figure [expr {$t2 + $ramp}]] 0)\n"
         dict for {name arc} $copies {
             set pin [node $name [dict get $arc pin]]
             append s "xshape_$name source vgnd vnb vpb vpwr ${name}_shaped ag_inv_1\n"
@@ -237,7 +229,7 @@ namespace eval waveform {
             }
         }
         append s ".control\n"
-        append s "tran [g $step] [g $end] 0 [g $step]\n"
+        append s "tran [figure $step] [figure $end] 0 [figure $step]\n"
         set index 0
         dict for {name arc} $copies {
             append s [measures CHAIN 1 $name [incr index] $arc $vdd $t2 $end]
@@ -271,12 +263,12 @@ namespace eval waveform {
             dict for {name edges} $by_bench {
                 lassign $edges rise fall
                 set points [list 0 0]
-                foreach {t share} $rise { lappend points [g [expr {$t1 + $t}]] [g [expr {$share * $vdd}]] }
-                foreach {t share} $fall { lappend points [g [expr {$t2 + $t}]] [g [expr {(1 - $share) * $vdd}]] }
-                lappend points [g [expr {$end * 2}]] 0
+                foreach {t share} $rise { lappend points [figure [expr {$t1 + $t}]] [figure [expr {$share * $vdd}]] }
+                foreach {t share} $fall { lappend points [figure [expr {$t2 + $t}]] [figure [expr {(1 - $share) * $vdd}]] }
+                lappend points [figure [expr {$end * 2}]] 0
                 append s "alter @v[node $name [dict get $benches $name pin]]\[pwl\] = \[ [join $points] \]\n"
             }
-            append s "tran [g $step] [g $end] 0 [g $step]\n"
+            append s "tran [figure $step] [figure $end] 0 [figure $step]\n"
             set index 0
             dict for {name arc} $benches {
                 append s [measures DRIVE $label $name [incr index] $arc $vdd $t2 $end]
@@ -285,6 +277,11 @@ namespace eval waveform {
         }
         append s "rusage all\n.endc\n.end\n"
         return $s
+    }
+
+    # Print one ngspice session's CPU seconds and accepted time points
+    proc session {name r} {
+        puts [format "waveform: %-28s %6s s CPU, %6s time points" $name [dict get $r cpu] [dict get $r points]]
     }
 
     # Write and run a deck in its own folder; return the lines of KIND as
@@ -301,7 +298,7 @@ namespace eval waveform {
         deck::write $deckfile $text
         set r [run::ngspice $deckfile]
         set cpu [expr {$cpu + [dict get $r cpu]}]
-        puts [format "waveform: %-28s %6s s CPU, %6s time points" $name [dict get $r cpu] [dict get $r points]]
+        session $name $r
         set measure::fields($kind) [concat label cell [keys]]
         set f [open [dict get $r log] r]
         set text [read $f]
@@ -382,7 +379,7 @@ namespace eval waveform {
             }
             # Check that the counts bracket the target
             if {$target < [lindex $means 0] || $target > [lindex $means end]} {
-                error "waveform: $bench at $corner: the driving edge lasts [lmap m $means {g $m}] s with [join $counts ,] loads, which do not bracket the target [g $target] s"
+                error "waveform: $bench at $corner: the driving edge lasts [lmap m $means {figure $m}] s with [join $counts ,] loads, which do not bracket the target [figure $target] s"
             }
             dict set out $bench [dict merge $best [dict create means $means]]
         }
@@ -448,16 +445,88 @@ namespace eval waveform {
         return $out
     }
 
-    # The characteriser's input edge as {time share} points: its shape
-    # deck::waveform where it has one, else a straight ramp
+    # The characteriser's input edge as {time share} points, as
+    # char/deck.tcl read it from the study's last output
     proc characteriser {} {
-        if {[info exists deck::waveform]} { return [concat {*}$deck::waveform] }
-        return {0 0 1 1}
+        return [concat {*}$deck::waveform]
     }
 
     # A shape as [models] waveform writes it
     proc toml {points} {
         return "\[[join [lmap {t share} $points {format {[%s, %s]} $t [format %g $share]}] {, }]\]"
+    }
+
+    # Refuse a shape that does not run from (0, 0) to share 1 with its time
+    # and its share rising at every point
+    proc rising {points} {
+        if {[llength $points] < 4 || [llength $points] % 2} {
+            error "waveform: the shape '$points' is not two or more {time share} points"
+        }
+        foreach x $points {
+            if {![deck::finite $x]} { error "waveform: the shape '$points' holds '$x', not a number" }
+        }
+        if {[lindex $points 0] != 0 || [lindex $points 1] != 0} {
+            error "waveform: the shape '$points' starts at ([join [lrange $points 0 1] {, }]), not (0, 0)"
+        }
+        foreach {ta sa} [lrange $points 0 end-2] {tb sb} [lrange $points 2 end] {
+            if {$tb <= $ta || $sb <= $sa} {
+                error "waveform: the shape '$points' does not rise from ($ta, $sa) to ($tb, $sb)"
+            }
+        }
+        if {[lindex $points end] != 1} {
+            error "waveform: the shape '$points' ends at share [lindex $points end], not 1"
+        }
+    }
+
+    # The work tree's commit, with a note where it has uncommitted
+    # changes; empty where git can't tell
+    proc commit {} {
+        variable root
+        if {[catch {exec git -C $root rev-parse --short HEAD} hash]} { return "" }
+        if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} { return "" }
+        return [expr {$changes eq "" ? $hash : "$hash with uncommitted changes"}]
+    }
+
+    # Header of the output: what made it and what it holds
+    proc header {corner} {
+        variable load
+        set run "studies/waveform/waveform.tcl, shape fitted at $corner"
+        set hash [commit]
+        if {$hash ne ""} { append run ", commit $hash" }
+        return [list \
+            "Generated by studies/waveform/waveform.tcl; do not edit: run `make waveform`, then `make char update`" \
+            "Run: $run" \
+            "Input edge of the characteriser: the mean of the rising and falling edges of an ag_inv_1" \
+            "in a chain of gates into each cell's slowest input, with the table's load of [figure [expr {$load * 1000}]] fF" \
+            "time in 20%-80% transitions from the edge's 1% point, share of the swing"]
+    }
+
+    # Write a shape to PATH as char/deck.tcl reads it, under HEADER lines.
+    # Write it beside PATH, read that back with deck::read_waveform and
+    # only then rename it over PATH: a failure leaves the old file whole.
+    proc write_shape {points path header} {
+        rising $points
+        set beside $path.new
+        set f ""
+        if {[catch {
+            set f [open $beside w]
+            foreach line $header { puts $f "# $line" }
+            foreach {t share} $points { puts $f "$t [format %g $share]" }
+            close $f
+            set f ""
+            set back [concat {*}[deck::read_waveform $beside]]
+            if {[llength $back] != [llength $points]} {
+                error "$beside reads back as '$back', not '$points'"
+            }
+            foreach x $back y $points {
+                if {$x != $y} { error "$beside reads back as '$back', not '$points'" }
+            }
+            file rename -force $beside $path
+        } message]} {
+            if {$f ne ""} { catch {close $f} }
+            file delete -force $beside
+            error "waveform: $path not written: $message"
+        }
     }
 
     # Error of X against a reference delay, which must be positive: at
@@ -485,7 +554,7 @@ namespace eval waveform {
                     return [expr {($da + ($x - $a) * ($db - $da) / ($b - $a)) * 1e-9}]
                 }
             }
-            error "waveform: transition [g $x] ns lies outside the slews $slews"
+            error "waveform: transition [figure $x] ns lies outside the slews [lmap s $slews {figure $s}]"
         }
         error "waveform: no timing group of [dict get $arc pin] when '[dict get $arc when]'"
     }
@@ -503,13 +572,13 @@ namespace eval waveform {
             }
         }
         puts ""
-        puts "Check of the bench against the committed Liberty (ns), and the Liberty's delay at the real edge's transition:"
-        puts "| corner | cell | load | edge | characteriser's edge at the table slew | Liberty at the table slew | real | Liberty at the real edge's transition | Liberty error % |"
-        puts "|---|---|---|---|---|---|---|---|---|"
+        puts "The Liberty's delay at each real edge's transition, linear between its slews, against the real delay (ns):"
+        puts "| corner | cell | load | edge | real | Liberty at the real edge's transition | Liberty error % |"
+        puts "|---|---|---|---|---|---|---|"
         foreach row $rows {
             dict with row {
-                puts [format "| %s | %s | %s | %s | %.1f | %.1f | %.1f | %.1f | %+.1f |" $corner $cell $output $edge \
-                    $table $liberty $real $between [waveform::percent $between $real]]
+                puts [format "| %s | %s | %s | %s | %.1f | %.1f | %+.1f |" $corner $cell $output $edge \
+                    $real $between [waveform::percent $between $real]]
             }
         }
         puts ""
@@ -532,31 +601,33 @@ namespace eval waveform {
             }
         }
     }
-}
 
-# Run the study
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set corners [expr {[llength $argv] ? $argv : {ss_025C_0v50 tt_025C_0v50}}]
+    # Run the study at CORNERS and print its tables; then write the chain
+    # shape, fitted at the first corner, to the output if that corner is
+    # fit_corner
+    proc main {corners} {
+        variable output
+        variable fit_corner
+        variable counts
         set cells {ag_inv_1 ag_nand2_1 ag_xor2_1}
         set limits [file join $deck::root signoff ag.limits.toml]
         set shape ""
         set rows {}
-        set characteriser [waveform::characteriser]
-        puts "waveform: the characteriser's input edge: [waveform::toml $characteriser]"
+        set characteriser [characteriser]
+        puts "waveform: the characteriser's input edge: [toml $characteriser]"
         foreach corner $corners {
             set vdd [dict get [deck::corner $corner $limits] vdd]
-            set grid [waveform::grid $corner]
+            set grid [grid $corner]
             puts "waveform: $corner: target transition [format %.1f [expr {[dict get $grid slew] * 1e9}]] ns"
 
             # Measure the chain edges of every bench
-            set benches [waveform::benches $cells $grid]
-            set chain [waveform::chain $corner $grid $benches $vdd]
+            set benches [benches $cells $grid]
+            set chain [chain $corner $grid $benches $vdd]
             dict for {bench r} $chain {
                 set arc [dict get $benches $bench]
                 puts [format "waveform: %s pin %s, load %s: mean edge %s ns with %s loads; %d taken: rise %.1f ns, fall %.1f ns" \
-                    [dict get $arc cell] [dict get $arc pin] [waveform::output_of $arc] \
-                    [join [lmap m [dict get $r means] {format %.1f [expr {$m * 1e9}]}] /] [join $waveform::counts /] \
+                    [dict get $arc cell] [dict get $arc pin] [output_of $arc] \
+                    [join [lmap m [dict get $r means] {format %.1f [expr {$m * 1e9}]}] /] [join $counts /] \
                     [dict get $r count] [expr {[dict get $r rise transition] * 1e9}] [expr {[dict get $r fall transition] * 1e9}]]
             }
 
@@ -573,80 +644,86 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             set rises [lmap {r f} $edges {set r}]
             set falls [lmap {r f} $edges {set f}]
-            set own [dict create both [waveform::fit $edges] rise [waveform::fit $rises] fall [waveform::fit $falls]]
+            set own [dict create both [fit $edges] rise [fit $rises] fall [fit $falls]]
             if {$shape eq ""} { set shape [dict get $own both] }
             puts "waveform: $corner: mean chain edges, time over the 20%-80% transition from the 1% point:"
             foreach {key group} [list both $edges rise $rises fall $falls] {
                 puts [format "  %-4s waveform = %s  (its edges lie within %.3f of it)" $key \
-                    [waveform::toml [dict get $own $key]] [waveform::spread $group [dict get $own $key]]]
+                    [toml [dict get $own $key]] [spread $group [dict get $own $key]]]
             }
             puts [format "  edges into the cells loaded by gates lie within %.3f of their direction's shape" \
-                [expr {max([waveform::spread [lmap {r f} $others {set r}] [dict get $own rise]], \
-                           [waveform::spread [lmap {r f} $others {set f}] [dict get $own fall]])}]]
-            puts [format "  both differs from the trim shape by %.3f at most" [waveform::gap [dict get $own both] $waveform::trim_shape]]
+                [expr {max([spread [lmap {r f} $others {set r}] [dict get $own rise]], \
+                           [spread [lmap {r f} $others {set f}] [dict get $own fall]])}]]
+            puts [format "  both differs from the trim shape by %.3f at most" [gap [dict get $own both] $waveform::trim_shape]]
             if {[llength $characteriser] == [llength $shape]} {
-                puts [format "  both differs from the characteriser's edge by %.3f at most" [waveform::gap [dict get $own both] $characteriser]]
+                puts [format "  both differs from the characteriser's edge by %.3f at most" [gap [dict get $own both] $characteriser]]
             }
 
-            # Drive every bench with the ramp, both shapes and the characteriser's edge at the table slew
+            # Drive every bench with the ramp and both shapes
             set waves {}
             set ramp {0 0 1 1}
-            foreach label {ramp trim chain table} {
+            foreach label {ramp trim chain} {
                 set by_bench [dict create]
                 dict for {bench r} $chain {
                     set pair {}
                     foreach edge {rise fall} {
                         set transition [dict get $r $edge transition]
                         switch -- $label {
-                            ramp { lappend pair [waveform::scaled $ramp $transition] }
-                            trim { lappend pair [waveform::scaled $waveform::trim_shape $transition] }
-                            chain { lappend pair [waveform::scaled $shape $transition] }
-                            table { lappend pair [waveform::scaled $characteriser [dict get $grid slew]] }
+                            ramp { lappend pair [scaled $ramp $transition] }
+                            trim { lappend pair [scaled $waveform::trim_shape $transition] }
+                            chain { lappend pair [scaled $shape $transition] }
                         }
                     }
                     dict set by_bench $bench $pair
                 }
                 lappend waves [list $label $by_bench]
             }
-            set lines [waveform::simulate $corner/drive [waveform::drive_deck $corner $grid $benches $waves] DRIVE $benches $vdd]
+            set lines [simulate $corner/drive [drive_deck $corner $grid $benches $waves] DRIVE $benches $vdd]
             dict for {bench r} $chain {
                 set arc [dict get $benches $bench]
                 set cell [dict get $arc cell]
                 # Check that each driven edge has the transition it was given
-                foreach label {ramp trim chain table} {
+                foreach label {ramp trim chain} {
                     foreach edge {rise fall} {
-                        set got [dict get [waveform::edge_of [waveform::pick $lines $bench $label] $edge] transition]
-                        set want [expr {$label eq "table" ? [dict get $grid slew] : [dict get $r $edge transition]}]
-                        if {abs([waveform::percent $got $want]) > 1.0} {
-                            error "waveform: $bench at $corner: the $label $edge lasts [waveform::g $got] s, not [waveform::g $want] s"
+                        set got [dict get [edge_of [pick $lines $bench $label] $edge] transition]
+                        set want [dict get $r $edge transition]
+                        if {abs([percent $got $want]) > 1.0} {
+                            error "waveform: $bench at $corner: the $label $edge lasts [figure $got] s, not [figure $want] s"
                         }
                     }
                 }
                 set positive [expr {[dict get $arc sense] eq "positive_unate"}]
                 foreach edge {rise fall} {
                     set out [expr {($edge eq "rise") == $positive ? "rise" : "fall"}]
-                    foreach label {ramp trim chain table} {
-                        set delay($label) [dict get [waveform::edge_of [waveform::pick $lines $bench $label] $edge] delay]
+                    foreach label {ramp trim chain} {
+                        set delay($label) [dict get [edge_of [pick $lines $bench $label] $edge] delay]
                     }
-                    set liberty [dict get $arc $out]
-                    # Compare the characteriser's edge with the committed Liberty at its grid point
-                    if {[dict get $arc output] eq "capacitor" && abs([waveform::percent $delay(table) [expr {$liberty * 1e-9}]]) > 5.0} {
-                        error "waveform: $cell at $corner: cell_$out at the grid point is [waveform::g $delay(table)] s here, $liberty ns in the Liberty"
-                    }
-                    lappend rows [dict create corner $corner cell $cell output [waveform::output_of $arc] \
+                    lappend rows [dict create corner $corner cell $cell output [output_of $arc] \
                         edge "[dict get $arc pin] $edge, [cells::get $cell outputs] $out" \
                         transition [expr {[dict get $r $edge transition] * 1e9}] real [expr {[dict get $r $edge delay] * 1e9}] \
                         ramp [expr {$delay(ramp) * 1e9}] trim [expr {$delay(trim) * 1e9}] chain [expr {$delay(chain) * 1e9}] \
-                        table [expr {$delay(table) * 1e9}] liberty $liberty \
-                        between [expr {[waveform::liberty_delay $grid $arc $out [dict get $r $edge transition]] * 1e9}]]
+                        between [expr {[liberty_delay $grid $arc $out [dict get $r $edge transition]] * 1e9}]]
                 }
             }
         }
 
-        waveform::report $rows $corners
-        puts "waveform: chain shape fitted at [lindex $corners 0]: waveform = [waveform::toml $shape]"
+        report $rows $corners
+        puts "waveform: chain shape fitted at [lindex $corners 0]: waveform = [toml $shape]"
+
+        # Write the shape once every check has passed
+        if {[lindex $corners 0] eq $fit_corner} {
+            write_shape $shape $output [header $fit_corner]
+            puts "waveform: wrote [file tail [file dirname $output]]/[file tail $output]; for signoff/ag.toml \[models\]: waveform = [toml $shape]"
+        } else {
+            puts "waveform: [file tail [file dirname $output]]/[file tail $output] left as it was: its shape is fitted at $fit_corner"
+        }
         puts [format "waveform: done, %.1f s CPU in ngspice" $waveform::cpu]
-    } message]} {
+    }
+}
+
+# Run the study
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {waveform::main [expr {[llength $argv] ? $argv : $waveform::corners}]} message]} {
         puts stderr $message
         exit 1
     }

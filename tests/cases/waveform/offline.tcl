@@ -4,7 +4,7 @@
 # line of a deck with the figures of synthetic edges, so that the tests
 # reach the study's reader and checks without a simulation.
 # tests/waveform.test sources it and calls offline::install; run as a
-# main script, it runs the study's own main script offline:
+# main script, it runs the study's main procedure offline:
 #
 #   tclsh tests/cases/waveform/offline.tcl SETTINGS ?CORNER ...?
 #
@@ -12,6 +12,7 @@
 # Liberty figures in SETTINGS arcs, so the printed errors have hand values:
 # the real edge gives the Liberty delay times 1.05, and the ramp, the trim
 # shape and the chain shape give 0.80, 0.88 and 0.97 of the real delay.
+# Each session prints "stand-in, no ngspice" in place of its CPU seconds.
 
 namespace eval offline {
     # Edge shapes: time from the 1% point in 20%-80% transitions at each
@@ -31,17 +32,16 @@ namespace eval offline {
     #   rise_share    a chain rise's transition over the mean (the fall's is
     #                 two less this)
     #   stretch       {LABEL EDGE} -> factor on that driven edge's transition
-    #   table         the characteriser's edge's delay over the Liberty's on
-    #                 the 12.4 fF benches, and fanout_table on the others
     #   real          the real delay over the Liberty's
     #   set           {KIND LABEL COPY KEY VALUE} each: a figure printed as
     #                 VALUE ("" for a failed meas); LABEL and COPY are globs
     #   drop          {KIND LABEL COPY} each: lines left out
     #   extra         lines added at the end
     #   build         the study's work folder
+    #   output        the file the study writes its shape to
     variable defaults {
         vdd 0.5 slew 1e-7 arcs {} means {3 0.97 4 1.06} rise_share 1.25 stretch {}
-        table 1.02 fanout_table 0.93 real 1.05 set {} drop {} extra {} build ""
+        real 1.05 set {} drop {} extra {} build "" output ""
     }
     variable settings $defaults
 
@@ -96,8 +96,6 @@ namespace eval offline {
             if {$kind eq "CHAIN"} {
                 regexp {_count(\d+)$} $copy -> count
                 set transition [chain_transition $count $edge]
-            } elseif {$label eq "table"} {
-                set transition [dict get $settings slew]
             } else {
                 set transition [chain_transition [nearest] $edge]
             }
@@ -113,10 +111,6 @@ namespace eval offline {
             set liberty [expr {[dict get $arc $out] * 1e-9}]
             set real [expr {$liberty * [dict get $settings real]}]
             if {$kind eq "CHAIN"} { return $real }
-            if {$label eq "table"} {
-                set factor [dict get $settings [expr {$bench eq $cell ? "table" : "fanout_table"}]]
-                return [expr {$liberty * $factor}]
-            }
             return [expr {$real * [dict get $ratios $label]}]
         }
         # Take the levels at the end of each window
@@ -168,34 +162,31 @@ namespace eval offline {
         return [dict create cpu 0.0 points 0 log $log]
     }
 
-    # Put the stand-in in place of ngspice and of the extracted netlists
+    # Put the stand-in in place of ngspice, of the extracted netlists and
+    # of the line that prints a session's CPU seconds
     proc install {} {
         proc ::run::ngspice {deck} { offline::ngspice $deck }
         proc ::deck::netlist {cell extracted} { return [file join $extracted $cell.spice] }
-    }
-
-    # Move the study's work folder once the study sets it, and install
-    proc redirect {args} {
-        variable settings
-        set ::waveform::build [dict get $settings build]
-        install
+        proc ::waveform::session {name r} { puts "waveform: $name: stand-in, no ngspice" }
     }
 }
 
-# Run the study's main script offline
+# Run the study's main procedure offline
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     offline::configure [lindex $argv 0]
-    if {[dict get $offline::settings build] eq ""} {
-        puts stderr "offline: the settings name no build folder"
+    foreach key {build output} {
+        if {[dict get $offline::settings $key] eq ""} {
+            puts stderr "offline: the settings name no $key"
+            exit 1
+        }
+    }
+    source [file join [file dirname [file normalize [info script]]] .. .. .. studies waveform waveform.tcl]
+    offline::install
+    set waveform::build [dict get $offline::settings build]
+    set waveform::output [dict get $offline::settings output]
+    set corners [lrange $argv 1 end]
+    if {[catch {waveform::main [expr {[llength $corners] ? $corners : $waveform::corners}]} message]} {
+        puts stderr $message
         exit 1
     }
-    set study [file normalize [file join [file dirname [info script]] .. .. .. studies waveform waveform.tcl]]
-    # Trace the study's first write of its work folder: it comes after the
-    # study has sourced the characteriser, whose procs the stand-in replaces
-    namespace eval ::waveform {}
-    trace add variable ::waveform::build write offline::redirect
-    set argv [lrange $argv 1 end]
-    set argc [llength $argv]
-    set argv0 $study
-    source $study
 }

@@ -1,9 +1,11 @@
 # Input waveform study
 
-The characteriser drives every input with one shape, `[models] waveform`: the edge that an `ag_inv_1` makes in a
-chain of gates. This study is the evidence for that shape. It drives each cell's slowest input with such a real
-chain edge and compares the delay with three stand-ins of the same 20%-80% transition: a straight ramp, the shape
-fitted earlier to an `ag_inv_1` loaded by a linear trim capacitor, and the shape fitted to the chain edges.
+The characteriser drives every input with one shape: the edge that an `ag_inv_1` makes in a chain of gates. This
+study fits that shape and is the evidence for it. It drives each cell's slowest input with such a real chain edge
+and compares the delay with three stand-ins of the same 20%-80% transition: a straight ramp, the shape fitted
+earlier to an `ag_inv_1` loaded by a linear trim capacitor, and the shape fitted to the chain edges. The last is
+the study's output, `char/waveform.txt`, which the characteriser reads and `[models] waveform` in `signoff/ag.toml`
+repeats.
 
 ## The bench
 
@@ -43,34 +45,49 @@ the mean, at each point, of the rising and falling edges into the three 12.4 fF 
 Build and extract the cells first, then run the study from the repository root:
 
     make cells extract
-    tclsh studies/waveform/waveform.tcl               # ss_025C_0v50, then tt_025C_0v50
+    tclsh studies/waveform/waveform.tcl               # ss_025C_0v50, then tt_025C_0v50 (make waveform)
     tclsh studies/waveform/waveform.tcl ss_025C_0v50  # one corner
 
 The script prints each ngspice session with its CPU seconds and time points, each bench's edge transitions and the
-count it took, the shapes fitted at each corner, the tables below and, last, the total CPU. It works in
-`build/waveform/CORNER/{chain,drive}/` and runs two ngspice sessions a corner, one thread each: the chain session
-holds twelve copies of the chain in one transient and costs most of the CPU; the drive session runs one transient
-for each stand-in and one for the characteriser's own edge. Every count is fixed: two load counts, a step of the target slew over 50, a window of 16 FO4 delays after
-each edge.
+count it took, the shapes fitted at each corner, the tables below, the `[models] waveform` line and, last, the
+total CPU. It works in `build/waveform/CORNER/{chain,drive}/` and runs two ngspice sessions a corner, one thread
+each: the chain session holds twelve copies of the chain in one transient and costs most of the CPU; the drive
+session runs one transient for each stand-in. Every count is fixed: two load counts, a step of the target slew
+over 50, a window of 16 FO4 delays after each edge.
 
-It stops with an error when:
+It stops with an error, and leaves `char/waveform.txt` as it was, when:
 
 - a measurement fails or a line of its output can't be parsed;
 - an input or output has not settled within 5% of the rail that the arc's sense calls for by the end of its window;
 - the two load counts do not bracket the target slew;
 - a driven edge's 20%-80% transition is more than 1% off the one it was given;
-- on a 12.4 fF bench, the characteriser's own edge at the table's slew gives a delay more than 5% off the
-  committed Liberty's at that grid point.
+- the fitted shape does not run from (0, 0) to share 1 with time and share rising at every point;
+- the file it writes does not read back, through the characteriser's reader, as the fitted shape.
 
-The last check compares this bench with the characteriser. It drives the pin with `deck::waveform` from
-`char/deck.tcl`, or with a straight ramp where that file has none, and prints the edge it used. In the run below
-it used `deck::waveform` and agreed with the committed Liberty within 0.2 ns. The script also prints the
-Liberty's delay at each real edge's transition, interpolated between slews, beside the real delay.
+The study compares the shapes with each other on the same benches; it does not re-simulate the Liberty's grid
+points, which is signoff's `arcs` check. It also prints the Liberty's delay at each real edge's transition,
+interpolated between slews, beside the real delay.
+
+## Its output
+
+Once every check has passed, the study writes the chain shape to `char/waveform.txt`: a header that names the
+generator and the run (corner and commit), then one "time share" pair a line, time in 20%-80% transitions from the
+edge's 1% point, rounded to 0.001. It writes the file beside its place and renames it over the old one only after
+reading it back, so a failed run leaves the old file whole. It writes the file only when the run starts at
+ss_025C_0v50, the corner the shape is fitted at; a run that starts at another corner says so and leaves it.
+
+The file is generated: do not edit it. To change the characteriser's input edge:
+
+1. `make waveform` writes `char/waveform.txt` and prints the line
+   `for signoff/ag.toml [models]: waveform = [[...]]`.
+2. Copy that `waveform = ...` line into `[models]` of `signoff/ag.toml`.
+3. `make char update` characterises every cell with the new edge and copies the Liberty over `lib/`.
 
 ## Results
 
-Printed by `make waveform` at commit 0ecfd1c: 233.5 s of ngspice CPU for both corners, most of it in the two
-chain sessions. Errors are against the real edge.
+Printed by `tclsh studies/waveform/waveform.tcl` (both corners) at commit 01a3abb with this study's changes not yet
+committed: 234.9 s of ngspice CPU, most of it in the two chain sessions. This run wrote `char/waveform.txt`. Errors
+are against the real edge.
 
 | corner | cell | load | edge | transition ns | real ns | ramp ns | trim shape ns | chain shape ns | ramp error % | trim shape error % | chain shape error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -110,14 +127,12 @@ The shapes of the chain edges at ss_025C_0v50, in the form `[models] waveform` t
 
 | edges | points | each edge within |
 |---|---|---|
-| both directions (the chain shape) | `[[0.000, 0], [0.333, 0.1], [0.570, 0.2], [1.058, 0.5], [1.570, 0.8], [1.847, 0.9], [2.438, 1]]` | 0.287 |
+| both directions (the chain shape) | in `char/waveform.txt` | 0.287 |
 | rising | `[[0.000, 0], [0.179, 0.1], [0.332, 0.2], [0.778, 0.5], [1.332, 0.8], [1.683, 0.9], [2.256, 1]]` | 0.032 |
-| falling | `[[0.000, 0], [0.487, 0.1], [0.808, 0.2], [1.338, 0.5], [1.808, 0.8], [2.010, 0.9], [2.619, 1]]` | 0.012 |
+| falling | `[[0.000, 0], [0.488, 0.1], [0.808, 0.2], [1.338, 0.5], [1.808, 0.8], [2.010, 0.9], [2.619, 1]]` | 0.012 |
 
-The characteriser's `[models] waveform`, taken from the edge into the scale run's FO4 inverter, lies within
-0.006 transitions of the chain shape at every point. The edges into the benches loaded by gates lie within 0.032
-transitions of their direction's shape, and the shapes that the tt_025C_0v50 edges give lie within 0.044 of
-these.
+The edges into the benches loaded by gates lie within 0.032 transitions of their direction's shape, and the shapes
+that the tt_025C_0v50 edges give lie within 0.044 of these.
 
 ## Reading
 
