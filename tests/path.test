@@ -369,4 +369,57 @@ write_cdl(r'$a', \[\])
 raises(path.drawn_body, 'ag_toy_1', r'$a')"
 } -match glob -result {PathError: */ag_toy_1.cdl has no device}
 
+# The ledger: each structure with its own clock.  Synthetic path runs of
+# ripple (dfxtp) and dual (dfxbp) whose clocks differ, as their flops' clock
+# pins differ
+set ledger {
+def synthetic(name, slew, delay):
+    """One structure's results at both corners: its clock SLEW (10-90 %) and
+    DELAY after the source at ss, and two thirds of them at tt."""
+    s = path.STRUCTURES[name]
+    adder = s["build"]()
+    out = {}
+    for corner, scale in (("ss", 1.0), ("tt", 2 / 3)):
+        res = {"clk_rise": path.edge(0) + delay * scale, "clk_fall": path.edge(2) + delay * scale,
+               "clk_slew": slew * scale}
+        for k, cand in enumerate(s["candidates"]):
+            _, before, after = path.trace(adder, cand)
+            for tag, logic in (("rise", after), ("fall", before)):
+                start = path.edge(path.LAUNCHES[tag]) + delay * scale
+                p = f"k{k}_{tag}_"
+                for i in range(len(cand.nets)):
+                    res[p + str(i)] = start + (i + 2) * 1e-7
+                res[p + "ckn"] = start + 1e-7
+                res[p + "d"] = res[p + "q"] = 0.5 * logic["d7"]
+        found, clock = path.path_results(res, name)
+        out[corner] = {"path": found, "clock": clock,
+                       "setup": {d: {"setup": 3e-7, "tcq": 2e-7} for d in ("rise", "fall")}}
+    return out
+
+def clock_lines(results):
+    """Each structure's name and the clock line of its own section."""
+    text = path.ledger(results, (1.65e-16, 3.14e-16), "Run: synthetic.")
+    for name in results:
+        section = text.split("### " + path.STRUCTURES[name]["title"])[1].split("###")[0]
+        print(name, [l for l in section.splitlines() if l.startswith("Clock")])
+}
+
+test path-10.1 {each structure's ledger gives its own clock, the unequal clocks in both orders} -body {
+    probe_ok "$ledger
+clock_lines({'ripple': synthetic('ripple', 408.1e-9, 284.7e-9),
+             'dual': synthetic('dual', 483.8e-9, 325.7e-9)})
+clock_lines({'ripple': synthetic('ripple', 483.8e-9, 325.7e-9),
+             'dual': synthetic('dual', 408.1e-9, 284.7e-9)})"
+} -result {ripple ['Clock on the 18 flop pins: 408.1 ns (10-90 %) at the pins, 284.7 ns after the source at ss; 272.1 ns (10-90 %) at the pins, 189.8 ns after the source at tt.']
+dual ['Clock on the 18 flop pins: 483.8 ns (10-90 %) at the pins, 325.7 ns after the source at ss; 322.5 ns (10-90 %) at the pins, 217.1 ns after the source at tt.']
+ripple ['Clock on the 18 flop pins: 483.8 ns (10-90 %) at the pins, 325.7 ns after the source at ss; 322.5 ns (10-90 %) at the pins, 217.1 ns after the source at tt.']
+dual ['Clock on the 18 flop pins: 408.1 ns (10-90 %) at the pins, 284.7 ns after the source at ss; 272.1 ns (10-90 %) at the pins, 189.8 ns after the source at tt.']}
+
+test path-10.2 {a missing or garbled clock measurement fails} -body {
+    probe_ok "$raises
+raises(path.path_results, {'clk_rise': 1.4e-6, 'clk_fall': 5.4e-6}, 'dual')
+raises(path.path_results, {'clk_rise': float('nan'), 'clk_fall': 5.4e-6, 'clk_slew': 4e-7}, 'dual')"
+} -result {PathError: measurement clk_slew is missing or garbled
+PathError: measurement clk_rise is missing or garbled}
+
 agtest::finish

@@ -186,29 +186,68 @@ test sizing-4.6 {sites come from the LEF's SIZE; a missing or fractional width f
 
 # --- second simulations ---------------------------------------------------------------
 
-# Judge a check run made of synthetic figures: the AC capacitance C_AC fF at
-# every level, pin charge for C_IN fF, supply charge for ENERGY fJ, and FO4
-# delays RISE/FALL at the step against 100/120 ns at a quarter of it
-proc judged_check {c_ac c_in energy rise fall} {
+# The voltage at T of the piecewise-linear wave through POINTS {t v t v ...}
+proc pwl {points t} {
+    set v [lindex $points 1]
+    foreach {t1 v1} $points {
+        if {$t >= $t1} { set v $v1; set t0 $t1; set v0 $v1; continue }
+        if {[info exists t0]} { set v [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}] }
+        break
+    }
+    return $v
+}
+
+# Write a check run's waveform as ngspice's wrdata does, sampled every 1 ns
+# (the synthetic run's step): kin crosses 0.25 V rising at 100 ns and falling
+# at 1000 ns, kout falls WAVE_FALL ns and rises WAVE_RISE ns after them; all
+# edges 20 ns long
+proc waveform_file {wave_rise wave_fall} {
+    set path [file join [agtest::tmpdir wave] waveform.txt]
+    set in {0 0 90 0 110 0.5 990 0.5 1010 0}
+    set fall [expr {100 + $wave_fall}]
+    set rise [expr {1000 + $wave_rise}]
+    set out [list 0 0.5 [expr {$fall - 10}] 0.5 [expr {$fall + 10}] 0 \
+                 [expr {$rise - 10}] 0 [expr {$rise + 10}] 0.5]
+    set f [open $path w]
+    puts $f " time            v(kin)          v(kout)         "
+    for {set t 0} {$t <= 2000} {incr t} {
+        puts $f [format " %.8e  %.8e  %.8e " [expr {$t * 1e-9}] [pwl $in $t] [pwl $out $t]]
+    }
+    close $f
+    return $path
+}
+
+# Judge a check run made of synthetic figures with the waveform WAVE: the AC
+# capacitance C_AC fF at every level, pin charge for C_IN fF, supply charge
+# for ENERGY fJ, FO4 delays RISE/FALL ns from the measure lines at the step
+# (1 ns) and FINE_RISE/FINE_FALL ns at a quarter of it.  Returns the failed
+# comparisons, "ok", or "raised: MESSAGE"
+proc check_run {wave c_ac c_in energy rise fall fine_rise fine_fall} {
     set log [file join [agtest::tmpdir check] ngspice.log]
     set f [open $log w]
     for {set k 0} {$k <= 100} {incr k} { puts $f "ac [expr {0.005 * $k}] ${c_ac}e-15" }
     close $f
-    sizing_py [string map [list LOG [pystr $log] CIN $c_in ENERGY $energy RISE $rise FALL $fall] {
+    study_error [string map [list LOG [pystr $log] WAVE [pystr $wave] CIN $c_in ENERGY $energy \
+                                 RISE $rise FALL $fall FINE_RISE $fine_rise FINE_FALL $fine_fall] {
 res = {}
-for prefix, rise, fall in (("m", RISE, FALL), ("q", 100, 120)):
+for prefix, rise, fall in (("m", RISE, FALL), ("q", FINE_RISE, FINE_FALL)):
     res.update({f"{prefix}_tr": rise * 1e-9, f"{prefix}_tf": fall * 1e-9, f"{prefix}_sir": 5e-8,
                 f"{prefix}_sif": 5e-8, f"{prefix}_sor": 5e-8, f"{prefix}_sof": 5e-8,
                 f"{prefix}_v1": 0.0, f"{prefix}_v2": 0.5,
                 f"{prefix}_e1": -ENERGY * 1e-15 / S.VDD, f"{prefix}_e2": -ENERGY * 1e-15 / S.VDD})
 res.update(m_c1=-CIN * 1e-15 * S.VDD, m_c2=CIN * 1e-15 * S.VDD, m_p1=0.0, m_p2=0.5)
-lines, fail = S.check_figures(LOG, res, 0.0)
-print(" ".join(sorted(fail)) or "ok")
-}]
+lines, fail = S.check_figures(LOG, WAVE, res, 0.0, 1e-9)
+print(" ".join(sorted(fail)) or "ok")}]
+}
+
+# A check run whose measure lines give RISE/FALL ns at the step and at a
+# quarter of it, and whose waveform gives WAVE {rise fall} ns
+proc judged_check {c_ac c_in energy rise fall {wave {100 120}}} {
+    check_run [waveform_file {*}$wave] $c_ac $c_in $energy $rise $fall $rise $fall
 }
 
 # (4 x 1 fF + 1 fF) x 0.25 V^2 / 2 = 0.625 fJ
-test sizing-5.1 {consistent figures pass the three comparisons} -body {
+test sizing-5.1 {consistent figures pass the four comparisons} -body {
     judged_check 1.0 1.0 0.7 100 120
 } -result ok
 
@@ -220,9 +259,12 @@ test sizing-5.3 {an energy off by a factor of 2 either way fails} -body {
     list [judged_check 1.0 1.0 1.4 100 120] [judged_check 1.0 1.0 0.35 100 120]
 } -result {energy energy}
 
-test sizing-5.4 {a delay off by a factor of 2, or a swapped edge, fails} -body {
-    list [judged_check 1.0 1.0 0.7 200 120] [judged_check 1.0 1.0 0.7 120 100]
-} -result {{time step} {time step}}
+# The measure lines give the same figures at both steps, as a wrong measure
+# line would; only the waveform's own crossings can tell
+test sizing-5.4 {a delay doubled in the measure lines, or its edges swapped, fails against the waveform} -body {
+    list [judged_check 1.0 1.0 0.7 200 120] [judged_check 1.0 1.0 0.7 100 240] \
+        [judged_check 1.0 1.0 0.7 120 100] [judged_check 1.0 1.0 0.7 100 120 {120 100}]
+} -result {{waveform crossings} {waveform crossings} {waveform crossings} {waveform crossings}}
 
 # The small deck: the committed CDL's ag_inv_1 at tt with only the 1 fF wire
 test sizing-5.5 {second simulations of ag_inv_1 at tt agree with the first} -body {
@@ -240,6 +282,58 @@ test sizing-5.5 {second simulations of ag_inv_1 at tt agree with the first} -bod
     }
     if {$status != 0 && $got eq ""} { error "sizing.py check exited $status:\n$out" }
     list $status $got
-} -result {0 {{input capacitance} ok energy ok {time step} ok}}
+} -result {0 {{input capacitance} ok energy ok {time step} ok {waveform crossings} ok}}
+
+test sizing-5.6 {a waveform delay just inside 2 time steps of the measure lines passes, just past fails} -body {
+    set out {}
+    foreach wave {{101.99 120} {98.01 120} {100 121.99} {100 118.01}} {
+        lappend out [judged_check 1.0 1.0 0.7 100 120 $wave]
+    }
+    foreach wave {{102.01 120} {97.99 120} {100 122.01} {100 117.99}} {
+        lappend out [judged_check 1.0 1.0 0.7 100 120 $wave]
+    }
+    set out
+} -result {ok ok ok ok {waveform crossings} {waveform crossings} {waveform crossings} {waveform crossings}}
+
+test sizing-5.7 {a delay that moves by over 2 % at a quarter of the step fails, rise or fall} -body {
+    set wave [waveform_file 100 120]
+    list [check_run $wave 1.0 1.0 0.7 100 120 102.1 120] \
+        [check_run $wave 1.0 1.0 0.7 100 120 100 117.5] \
+        [check_run $wave 1.0 1.0 0.7 100 120 101.9 122.3]
+} -result {{time step} {time step} ok}
+
+test sizing-5.8 {a missing waveform fails} -body {
+    set wave [file join [agtest::tmpdir wave] absent.txt]
+    string match "raised: *absent.txt: missing*" [check_run $wave 1.0 1.0 0.7 100 120 100 120]
+} -result 1
+
+# Run a consistent check on the 100/120 ns waveform with FROM replaced by TO
+proc garbled {from to} {
+    set wave [waveform_file 100 120]
+    set f [open $wave r]
+    set text [read $f]
+    close $f
+    if {[string first $from $text] < 0} { error "no '$from' in the waveform" }
+    set f [open $wave w]
+    puts -nonewline $f [string map [list $from $to] $text]
+    close $f
+    check_run $wave 1.0 1.0 0.7 100 120 100 120
+}
+
+test sizing-5.9 {a garbled waveform fails: columns, a number, a short row, time going back} -body {
+    list [garbled "v(kout)" "v(kpout)"] \
+        [garbled " 1.50000000e-07  5.00000000e-01" " 1.50000000e-07  5.0000x000e-01"] \
+        [garbled " 1.50000000e-07  5.00000000e-01  5.00000000e-01 " " 1.50000000e-07  5.00000000e-01 "] \
+        [garbled " 1.50000000e-07 " " 1.40000000e-07 "]
+} -match glob -result {{raised: *waveform.txt:1: columns 'time v(kin) v(kpout)', expected 'time v(kin) v(kout)'} {raised: *waveform.txt:152: cannot read *} {raised: *waveform.txt:152: cannot read *} {raised: *waveform.txt:152: cannot read *}}
+
+test sizing-5.10 {a waveform whose output never rises, or one without time points, fails} -body {
+    set empty [file join [agtest::tmpdir wave] waveform.txt]
+    set f [open $empty w]
+    puts $f " time            v(kin)          v(kout)         "
+    close $f
+    list [check_run [waveform_file 5000 120] 1.0 1.0 0.7 100 120 100 120] \
+        [check_run $empty 1.0 1.0 0.7 100 120 100 120]
+} -match glob -result {{raised: *waveform.txt: v(kout) has no rise through 0.25 V} {raised: *waveform.txt: 0 time points}}
 
 agtest::finish

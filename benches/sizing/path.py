@@ -1005,6 +1005,15 @@ def ns(seconds):
     return f"{seconds * 1e9:.1f}"
 
 
+def clock_line(results):
+    """The clock at a structure's flop pins, from that structure's own path runs:
+    its flops load the clock driver, so each structure has a clock of its own."""
+    figures = [f"{ns(results[corner]['clock']['clk_slew'])} ns (10-90 %) at the pins, "
+               f"{ns(results[corner]['clock']['clk_rise'] - edge(0))} ns after the source "
+               f"at {corner}" for corner in CORNERS]
+    return f"Clock on the {CLOCK_PINS} flop pins: " + "; ".join(figures) + "."
+
+
 def ledger_text(name, results):
     """One structure's section of the ledger and its sum at each corner."""
     structure = STRUCTURES[name]
@@ -1016,6 +1025,7 @@ def ledger_text(name, results):
            f"({' -> '.join(candidate.nets)}), at D "
            f"{ns(results['ss']['path'][(index, tag)]['arrival'])} ns after the CLK pin; "
            f"the first two rows together are CLK-to-{candidate.output}.", "",
+           clock_line(results), "",
            "| stage | cell | fanout | ss ns | tt ns |", "|---|---|---|---|---|"]
     for stage, cell, fan, delay in rows:
         out.append(f"| {stage} | {cell} | {fan} | {ns(delay['ss'])} | {ns(delay['tt'])} |")
@@ -1059,14 +1069,9 @@ def ledger_text(name, results):
     return "\n".join(out), total
 
 
-def conditions(results, rule):
-    """The ledger's conditions: clock, models, sizes, wiring, loads, criteria."""
-    name = next(iter(results))
+def conditions(rule):
+    """The ledger's conditions: models, clock, sizes, wiring, loads, criteria."""
     lines = ["### Conditions", ""]
-    for corner in CORNERS:
-        clock = results[name][corner]["clock"]
-        lines.append(f"- Clock at {corner}: {ns(clock['clk_slew'])} ns (10-90 %) at the pins, "
-                     f"{ns(clock['clk_rise'] - edge(0))} ns after the source.")
     lines += [
         f"- VDD {VDD} V, {TEMP} C; the FET files of the kit's combined library, corner "
         f"sections tt and ss; `set num_threads=1`; maximum time step "
@@ -1104,6 +1109,22 @@ def conditions(results, rule):
     return lines
 
 
+def ledger(results, rule, run):
+    """The ledger: each structure of results in its order, the least sum, the
+    conditions; run names the command and commit."""
+    sums = {}
+    text = ["## Path ledger at ss", "",
+            f"{run} Planning figures, schematic level: every cell, the flops included, is a "
+            "netlist drawn for this probe only.", ""]
+    for name in results:
+        body, sums[name] = ledger_text(name, results[name])
+        text.append(body)
+    least = pick({name: total["ss"] for name, total in sums.items()}, min)
+    text += [f"Least sum at ss: {STRUCTURES[least]['title']}.", ""]
+    text += conditions(rule)
+    return "\n".join(text)
+
+
 def commit_name(root):
     try:
         head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
@@ -1116,11 +1137,19 @@ def commit_name(root):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", default="build/path")
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--structures", nargs="*", default=list(STRUCTURES))
+    parser = argparse.ArgumentParser(
+        description=__doc__ + ": each adder structure's worst hand-chosen path from the "
+        "launching flop's CLK pin to the capturing flop's D, its setup and its capture, "
+        "at ss and tt; the ledger goes to stdout and to BUILD/ledger.md (`make path`).  "
+        "Needs PDK_ROOT and ngspice on PATH.")
+    parser.add_argument("--build", default="build/path",
+                        help="the runs' folder, one folder a run (%(default)s)")
+    parser.add_argument("--extracted", default="build/extracted",
+                        help="the drawn cells' extracted netlists (%(default)s)")
+    parser.add_argument("--jobs", type=int, default=JOBS,
+                        help="ngspice runs at once (%(default)s)")
+    parser.add_argument("--structures", nargs="*", default=list(STRUCTURES),
+                        help="the adder structures to probe (all: %(default)s)")
     args = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -1180,18 +1209,8 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-    sums = {}
-    text = ["## Path ledger at ss", "",
-            f"Run: `{command}` at commit {commit}, {cpu / 60:.1f} CPU-minutes. "
-            "Planning figures, schematic level: every cell, the flops included, is a "
-            "netlist drawn for this probe only.", ""]
-    for name in args.structures:
-        body, sums[name] = ledger_text(name, results[name])
-        text.append(body)
-    least = pick({name: total["ss"] for name, total in sums.items()}, min)
-    text += [f"Least sum at ss: {STRUCTURES[least]['title']}.", ""]
-    text += conditions(results, rule)
-    doc = "\n".join(text)
+    doc = ledger(results, rule, f"Run: `{command}` at commit {commit}, "
+                 f"{cpu / 60:.1f} CPU-minutes.")
     print(doc)
     with open(os.path.join(build, "ledger.md"), "w") as f:
         f.write(doc + "\n")

@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
 # Sizing study
-
-# Extract the drawn cells (build/gds, from `make cells`) into build/extracted,
-# then run the study (`make sizing`) into build/sizing/, or with the first
-# argument `extracted` (`make sizing-extracted`) put the extracted cells
-# through the bench into build/sizing_extracted/.  Each ngspice run has a
-# folder of its own; the tables go to stdout and to summary.md or
-# extracted.md there.  Further arguments go to sizing.py.  Prints each
-# step's start and, last, the CPU time of the whole run.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$root"
@@ -17,15 +9,20 @@ step() { printf '== %s (%ds)\n' "$1" "$(( $(date +%s) - start ))"; }
 : "${PYTHON_EXE:?PYTHON_EXE must name the Python that runs the study}"
 command -v ngspice >/dev/null || { echo "run.sh: ngspice not found" >&2; exit 1; }
 command -v signoff >/dev/null || { echo "run.sh: signoff not found" >&2; exit 1; }
+
+# Take the mode from the first argument: study (`make sizing`) or
+# extracted (`make sizing-extracted`); pass the rest to sizing.py
 mode=study
 if [ "${1:-}" = extracted ]; then mode=extracted; shift; fi
 
+# Extract the drawn cells of build/gds into build/extracted
 step "extract"
 for cell in ag_inv_1 ag_nand2_1 ag_xor2_1; do
     [ -s "build/gds/$cell.gds" ] || { echo "run.sh: build/gds/$cell.gds missing (make cells)" >&2; exit 1; }
     signoff extract signoff/ag.toml "$cell"
 done
 
+# Run the study into build/sizing or the extracted bench into build/sizing_extracted
 step "$mode"
 if [ "$mode" = study ]; then
     out=build/sizing

@@ -1,23 +1,4 @@
-"""Sizing study at 0.5 V
-
-Usage ($PDK_ROOT set, ngspice on PATH; `make sizing` runs `study`,
-`make sizing-extracted` runs `extracted build/extracted`):
-
-  $PYTHON_EXE benches/sizing/sizing.py study [--build DIR] [--netlists DIR]
-  $PYTHON_EXE benches/sizing/sizing.py extracted NETLISTS [--build DIR] [--lef DIR] [--cells ...]
-  $PYTHON_EXE benches/sizing/sizing.py check [NETLISTS] [--build DIR] [--corner C]
-
-`study` sweeps the candidates of ag_inv_1, ag_nand2_1 and three xor2
-topologies at schematic level, with the wiring of the drawn cells'
-extraction in NETLISTS (default build/extracted), and picks per cell the
-least worst-arc delay at ss under FO4 and a 1 fF wire; then it checks the
-chosen ag_inv_1 with second simulations.  `extracted` puts a folder of
-extracted netlists (CELL.spice, beside CELL.lef or with --lef) through the
-same bench, then checks its ag_inv_1.  `check` alone takes ag_inv_1 from
-NETLISTS, or from the committed CDL without wiring.  Each ngspice run has a
-folder of its own under --build; the report goes to stdout and to
---build/summary.md (study) or MODE.md.
-"""
+"""Sizing study at 0.5 V"""
 
 import argparse
 import math
@@ -56,6 +37,13 @@ LP = 0.15                 # every pfet at minimum length: pfet_01v8 loses fast w
 # Limits of the second simulations
 CIN_TOLERANCE = 0.10      # transient charge against AC integrated over the swing
 STEP_TOLERANCE = 0.02     # FO4 delay against a run at a quarter of the time step
+# FO4 delay against the 50 % crossings that the bench reads from the check
+# run's written waveform, in maximum time steps: each crossing lies between
+# two accepted time points, so two interpolations of one delay differ by
+# less than two steps
+CROSSING_STEPS = 2
+CHECK_KEY = "k"           # the check deck's chain: DUT input kin, output kout
+WAVEFORM = "waveform.txt"  # the check run's DUT input and output, in its run folder
 ENERGY_RANGE = (1.0, 1.35)  # measured energy over C x VDD^2 / 2 of the measured capacitances
 
 
@@ -465,6 +453,9 @@ def run_deck(folder, text, pdk_root):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(text)
+    # Remove an earlier run's waveform, so that a run that writes none fails
+    if os.path.exists(os.path.join(folder, WAVEFORM)):
+        os.remove(os.path.join(folder, WAVEFORM))
     # Use the kit's ngspice init (BSIM nf/W compatibility, no model check)
     shutil.copy(os.path.join(pdk_root, "sky130A/libs.tech/combined/spinit"),
                 os.path.join(folder, ".spiceinit"))
@@ -901,17 +892,23 @@ def extracted_stage(runs, netlists, lef_dir, cells, start):
 
 
 def check_deck(dut, corner, pdk_root, t):
-    """ag_inv_1 under FO4 with probes, run with timing T and at a quarter of
-    its step, and a further loaded copy's small-signal capacitance at 101
-    levels across the swing."""
+    """ag_inv_1 under FO4 with probes, run with timing T, its input and output
+    written, and at a quarter of its step; and a further loaded copy's
+    small-signal capacitance at 101 levels across the swing."""
     arc = CELLS[dut.cell]["arcs"][0]
     fine = dict(t, step=t["step"] / 4)
-    lines, meas = chain("k", dut, arc, 4, t, True)
+    lines, meas = chain(CHECK_KEY, dut, arc, 4, t, True)
     lines += loaded_copy("ka", dut, arc, 4, "DC 0 AC 1")
-    control = []
+    # Write the DUT's input and output at the sweep's step, one time column
+    # with the vectors' names above
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for prefix, tt in (("m", t), ("q", fine)):
         control.append(f"tran {tt['step']:.4g} {tt['stop']:.6g} 0 {tt['step']:.4g}")
-        control += [m.replace(".meas tran k_", f"meas tran {prefix}_") for m in meas]
+        control += [m.replace(f".meas tran {CHECK_KEY}_", f"meas tran {prefix}_")
+                    for m in meas]
+        if prefix == "m":
+            control.append(f"wrdata {WAVEFORM} " + " ".join(
+                f"v({node})" for node in check_nodes()))
     # Take the capacitance at 1 Hz, far below the output pole even at ss
     levels = " ".join(f"{VDD * k / 100:.6g}" for k in range(101))
     control += [f"foreach level {levels}", "  alter Vkapin dc = $level", "  ac lin 1 1 1",
@@ -922,9 +919,71 @@ def check_deck(dut, corner, pdk_root, t):
     return "\n".join(out) + "\n"
 
 
-def check_figures(log, res, out_wiring):
-    """The three comparisons of a check run: report lines and failures.
-    OUT_WIRING: the DUT's own wiring on its output, F."""
+def check_nodes():
+    """The DUT's input and output in the check deck."""
+    return f"{CHECK_KEY}in", f"{CHECK_KEY}out"
+
+
+def read_waveform(path, nodes):
+    """Times and each node's voltages from an ngspice wrdata file written
+    with wr_singlescale and wr_vecnames; anything else in it fails."""
+    if not os.path.isfile(path):
+        raise StudyError(f"{path}: missing (the check run writes it)")
+    names = ["time"] + [f"v({n})" for n in nodes]
+    rows = []
+    with open(path) as f:
+        head = f.readline().split()
+        if head != names:
+            raise StudyError(f"{path}:1: columns '{' '.join(head)}', expected "
+                             f"'{' '.join(names)}'")
+        for number, line in enumerate(f, 2):
+            try:
+                fields = [float(x) for x in line.split()]
+                if len(fields) != len(names) or not all(map(math.isfinite, fields)):
+                    raise ValueError
+                if rows and fields[0] < rows[-1][0]:
+                    raise ValueError
+            except ValueError:
+                raise StudyError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            rows.append(fields)
+    if len(rows) < 2:
+        raise StudyError(f"{path}: {len(rows)} time points")
+    return [r[0] for r in rows], [[r[k] for r in rows] for k in range(1, len(names))]
+
+
+def crossings(times, volts, level):
+    """The times at which VOLTS passes LEVEL going up (rise) and down (fall),
+    by linear interpolation between the samples."""
+    out = {"rise": [], "fall": []}
+    for k in range(1, len(times)):
+        v0, v1 = volts[k - 1], volts[k]
+        for edge, passes in (("rise", v0 < level <= v1), ("fall", v0 > level >= v1)):
+            if passes:
+                out[edge].append(times[k - 1] + (level - v0) / (v1 - v0)
+                                 * (times[k] - times[k - 1]))
+    return out
+
+
+def waveform_delays(path, inverting):
+    """FO4 rise and fall delay (output edges) of the check run from the first
+    50 % crossing of each edge of its written DUT input and output."""
+    nodes = check_nodes()
+    times, volts = read_waveform(path, nodes)
+    found = {}
+    for node, v in zip(nodes, volts):
+        found[node] = crossings(times, v, VDD / 2)
+        for edge in ("rise", "fall"):
+            if not found[node][edge]:
+                raise StudyError(f"{path}: v({node}) has no {edge} through {VDD / 2:g} V")
+    din, dout = (found[n] for n in nodes)
+    cause = {"rise": "fall", "fall": "rise"} if inverting else {"rise": "rise", "fall": "fall"}
+    return {edge: dout[edge][0] - din[cause[edge]][0] for edge in ("rise", "fall")}
+
+
+def check_figures(log, waveform, res, out_wiring, step):
+    """The four comparisons of a check run of ag_inv_1: report lines and
+    failures.  WAVEFORM: the run's written DUT input and output; OUT_WIRING:
+    the DUT's own wiring on its output, F; STEP: the run's maximum time step."""
     levels = []
     with open(log) as f:
         for line in f:
@@ -963,6 +1022,12 @@ def check_figures(log, res, out_wiring):
           and within(coarse["fall"], fine["fall"], 1 - tol, 1 + tol),
           f"FO4 rise {ns(coarse['rise'])} / {ns(fine['rise'])} ns, fall {ns(coarse['fall'])} / "
           f"{ns(fine['fall'])} ns at the step / a quarter of it; limit {tol:.0%}")
+    wave = waveform_delays(waveform, CELLS["ag_inv_1"]["arcs"][0].inverting)
+    limit = CROSSING_STEPS * step
+    judge("waveform crossings", all(abs(coarse[e] - wave[e]) <= limit for e in ("rise", "fall")),
+          f"FO4 rise {ns(coarse['rise'])} / {ns(wave['rise'])} ns, fall {ns(coarse['fall'])} / "
+          f"{ns(wave['fall'])} ns from the measure lines / the 50 % crossings of the written "
+          f"waveform; limit {CROSSING_STEPS} time steps ({limit * 1e9:.3g} ns)")
     return lines, fail
 
 
@@ -970,7 +1035,8 @@ def check(runs, dut, out_wiring, corner, start):
     """The second simulations at the sweep's timing of ag_inv_1; once more
     with a half period STRETCH times longer when the cell has not settled."""
     def read(res, folder, t):
-        return check_figures(os.path.join(folder, "ngspice.log"), res, out_wiring), None
+        return check_figures(os.path.join(folder, "ngspice.log"),
+                             os.path.join(folder, WAVEFORM), res, out_wiring, t["step"]), None
 
     (lines, fail), t = runs.submit_fitted(
         "check", f"check_{dut.cell}_{corner}", timing(*topology("inv").timing[corner]),
@@ -1133,16 +1199,37 @@ def commit():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Sizing study at 0.5 V")
+    ap = argparse.ArgumentParser(
+        description="Sizing study at 0.5 V: the candidates of ag_inv_1, ag_nand2_1 and\n"
+                    "three xor2 circuits at ss and tt under FO2 and FO4, and second\n"
+                    "simulations of an ag_inv_1.  Needs PDK_ROOT and ngspice on PATH.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="""modes:
+  study      sweep the candidates at schematic level, each net with the wiring of
+             the drawn cell's extraction in --netlists; pick per cell the least
+             worst-arc delay at ss under FO4 and a 1 fF wire; check the chosen
+             ag_inv_1 (`make sizing`)
+  extracted  put the extracted netlists in FOLDER (CELL.spice, beside CELL.lef or
+             with --lef) through the same bench, then check its ag_inv_1
+             (`make sizing-extracted` gives FOLDER build/extracted)
+  check      check ag_inv_1 alone at --corner: from FOLDER/ag_inv_1.spice, or
+             from the committed CDL without wiring
+
+Each ngspice run has a folder of its own under --build; the report goes to
+stdout and to BUILD/summary.md (study) or BUILD/MODE.md.  The exit status is
+1 when a check fails or a run cannot be made.""")
     ap.add_argument("mode", choices=["study", "extracted", "check"])
     ap.add_argument("folder", nargs="?", help="a folder of extracted netlists CELL.spice")
-    ap.add_argument("--build", default="build/sizing")
-    ap.add_argument("--netlists", default=os.path.join(ROOT, "build", "extracted"))
+    ap.add_argument("--build", default="build/sizing", help="the runs' folder (%(default)s)")
+    ap.add_argument("--netlists", default=os.path.join(ROOT, "build", "extracted"),
+                    help="the extracted netlists whose wiring study reads")
     ap.add_argument("--lef", default=os.path.join(ROOT, "lef"),
                     help="LEF folder when the netlists' folder has none")
-    ap.add_argument("--cells", nargs="*", default=list(CELLS))
-    ap.add_argument("--corner", default="tt", choices=CORNERS)
-    ap.add_argument("--jobs", type=int, default=JOBS)
+    ap.add_argument("--cells", nargs="*", default=list(CELLS),
+                    help="the cells extracted runs (all three)")
+    ap.add_argument("--corner", default="tt", choices=CORNERS, help="check's corner (tt)")
+    ap.add_argument("--jobs", type=int, default=JOBS,
+                    help="ngspice runs at once (%(default)s)")
     a = ap.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:

@@ -15,10 +15,13 @@ Every figure is planning data for the characteriser; none is a Liberty value.
 | old cells, extracted (the drawing at 5dafbef, netlists from `signoff extract` at that commit) | `benches/sizing/sizing.py extracted FOLDER` | afe9b5d | 8.7 CPU-minutes |
 | candidates (schematic with the drawn cells' extracted wiring) | `make sizing` | 6a9772f | 22.3 CPU-minutes |
 | ledger and path probe | `make path` | 75d81fd | 10.6 CPU-minutes |
+| path probe again: each structure's clock; every other ledger figure below came out the same | `$PYTHON_EXE benches/sizing/path.py --build build/h-path --extracted build/extracted --jobs 2` | f0dc4bc with uncommitted changes (path.py's clock per structure) | 10.3 CPU-minutes |
+| second simulations again: the delay from the waveform crossings; the other figures came out the same | `$PYTHON_EXE benches/sizing/sizing.py check build/extracted --corner ss --build build/h-sizing-check` | 01a3abb with uncommitted changes (sizing.py's waveform crossings) | 0.3 CPU-minutes |
 
 The candidate run at 6a9772f read the wiring of the cells as redrawn at
 that commit, whose ag_inv_1 had nfet L 0.42; 75d81fd changed only that length
-(see ag_inv_1 below). ngspice 45, one thread a run, at most three runs at once.
+(see ag_inv_1 below). ngspice 45, one thread a run, at most three runs at once
+(two in the path probe's second run).
 
 ## Chosen and old, on the extracted netlists
 
@@ -162,17 +165,21 @@ cut in delay is.
   0.55 or 0.67 um an input; the xor2 circuits as listed below. pfets stay at
   L 0.15: pfet_01v8 loses fast with length at 0.5 V.
 
-Second simulations, printed by `make sizing-extracted` at 75d81fd on the
-extracted inverter at ss, FO4:
+Second simulations on the extracted inverter at ss, FO4, printed by
+`make sizing-extracted` at 75d81fd and, with the waveform row, by the check
+run at 01a3abb (see Runs):
 
 | figure | this bench | second method | limit |
 |---|---|---|---|
 | input capacitance | 3.10 fF (charge over the swing) | 3.10 fF (AC analysis integrated over the swing; 2.76 fF at mid-rail alone) | 10% |
 | energy per transition | 1.952 fJ | 1.727 fJ = (4 x 3.10 fF + 1 fF + 0.40 fF output wiring) x VDD^2 / 2 | ratio 1.0 to 1.35 |
 | FO4 delay rise/fall | 147.6 / 182.9 ns | 147.5 / 182.9 ns at a quarter of the time step | 2% |
+| FO4 delay rise/fall | 147.6 / 182.9 ns (ngspice's measure lines) | 147.6 / 182.9 ns from the 50% crossings that the bench's own code reads from the run's written DUT input and output | 2 time steps (2.4 ns) |
 
 The energy's excess over C V^2 / 2 is the cell's own drain charge and its
-short-circuit current.
+short-circuit current. The run at a quarter of the step shares the measure
+lines, so a wrong measure line would pass it; the waveform crossings do not
+use them.
 
 ## Timing ledger at ss
 
@@ -198,9 +205,9 @@ is all the margin there is. (b) misses by 116.3 ns; its sum xor2 takes the
 late carry through three nand2 stages (352.2 ns), where (c)'s a22oi takes
 206.4 ns.
 The flop is the largest share of either path, and in (c) the clock edge
-alone is 303.1 ns: the probe's ag_inv_4-sized driver gives an edge of
-408.1 ns (10% to 90%) on 18 clock pins, so a stronger clock driver is the
-next lever after the flop itself.
+alone is 303.1 ns: on 18 dfxbp clock pins the probe's ag_inv_4-sized driver
+gives (c) the slowest clock of the three (table under Conditions of the
+probe), so a stronger clock driver is the next lever after the flop itself.
 
 ### (c), the structure the ledger names
 
@@ -252,8 +259,19 @@ Worst path at ss: in[5] propagate through nor2, nor2, nand2, launched rise (b5 -
 
 ### Conditions of the probe
 
-- Clock at ss: 408.1 ns (10-90 %) at the pins, 284.7 ns after the source.
-- Clock at tt: 184.5 ns (10-90 %) at the pins, 126.7 ns after the source.
+Clock at the 18 flop pins, each structure from its own path runs (its flops
+load the driver), at the first launching edge; from the probe's second run
+(see Runs). The ledger at 75d81fd gave (a)'s clock for all three.
+
+| structure | ss 10-90 % ns | ss after the source ns | tt 10-90 % ns | tt after the source ns |
+|---|---|---|---|---|
+| (a) ripple | 408.1 | 284.7 | 184.5 | 126.7 |
+| (b) Kogge-Stone | 408.6 | 284.8 | 184.9 | 126.7 |
+| (c) dual-rail Kogge-Stone | 484.0 | 324.4 | 218.5 | 144.1 |
+
+(c)'s worst path launches at the third edge, where its pins switch 1.0 ns
+earlier than at the first; its skew allowance is taken at that edge.
+
 - VDD 0.5 V, 25 C; the FET files of the kit's combined library, corner sections tt and ss; `set num_threads=1`; maximum time step 10 ns at ss, 5 ns at tt.
 - Clock: ideal source, a table inverter, then an ag_inv_4-sized driver (four times the inverter) on 18 flop clock pins and 18 fF of wire.
 - Wiring: the extracted cells' own Cw figures on their nodes; cells not drawn yet 0.165 fF per gate on an input and 0.314 fF per device terminal elsewhere; 1 fF of routed wire on each net between cells.
