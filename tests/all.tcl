@@ -1,47 +1,79 @@
 # Test suite runner
 
-# Run every tests/*.test with tcltest, each file in a tclsh process of its
-# own, and print as the last line "N passed, N failed" summed over all
-# files; exit 1 when anything failed.  A skipped test counts as failed
-# unless tests/known_misses.txt lists it ("NAME: reason" a line): a listed
-# miss prints as "known miss: NAME: reason" and neither passes nor fails.
-# A listed miss that ran and passed fails the run, and so does one that did
-# not run when every file ran.  A file that cannot be loaded, or stops
-# before its end, counts as one failed test.
-#
-#   tclsh tests/all.tcl ?PATTERN ...?     (glob patterns of file names)
-#
-# It works from any folder and with an empty or unset HOME (each file gets
-# a temporary HOME of its own).
-
 set here [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
-# Seconds one test file may take before it is stopped and failed.
-set file_timeout 110
 
-# Known misses.
+set usage {usage: tclsh tests/all.tcl ?-help? ?PATTERN ...?
+Runs every tests/*.test, or those whose names without .test match a glob
+PATTERN, each in a tclsh of its own, and prints "N passed, N failed" last;
+exits 1 when anything failed.  A skipped test fails unless
+tests/known_misses.txt lists it, as "NAME: reason" or
+"NAME: band LOW% to HIGH%: reason"; a banded miss must report its figure
+(agtest::figure) inside the band.}
+
+# Print the usage, or fail on an option this runner does not take
+foreach word $argv {
+    if {$word in {-help -h --help}} {
+        puts $usage
+        exit 0
+    }
+    if {[string index $word 0] eq "-"} {
+        puts "unknown option $word\n$usage"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
+
+# A finite decimal number, figures and band ends: its value, or "" for
+# anything else.  Scan it, as expr reads 010 as octal 8.
+set decimal {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+proc finite {x} {
+    global decimal
+    if {![regexp "^$decimal\$" $x] || [scan $x %g value] != 1 || !($value > -Inf && $value < Inf)} {
+        return ""
+    }
+    return $value
+}
+
+# Stop the run on a known_misses.txt line it cannot read
+proc refuse {line form} {
+    puts "tests/known_misses.txt: not '$form': $line"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+# Read the known misses: reason and, for a banded miss, its band
 array set known {}
-set kmfile [file join $here known_misses.txt]
-if {[file exists $kmfile]} {
-    set f [open $kmfile r]
-    foreach line [split [read $f] \n] {
+array set band {}
+set misses_file [file join $here known_misses.txt]
+if {[file exists $misses_file]} {
+    set f [open $misses_file r]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {![regexp {^(\S+?):\s*(.*)$} $line -> name reason] || $reason eq ""} {
-            puts "tests/known_misses.txt: not 'NAME: reason': $line"
-            exit 1
+        if {![regexp {^(\S+?):\s*(.*)$} $line -> name rest] || $rest eq ""} {
+            refuse $line "NAME: reason"
         }
-        set known($name) $reason
+        if {[regexp {^band\M} $rest]} {
+            if {![regexp "^band ($decimal)% to ($decimal)%: *(\\S.*)\$" $rest -> low high reason]
+                    || [finite $low] eq "" || [finite $high] eq "" || [finite $low] >= [finite $high]} {
+                refuse $line "NAME: band LOW% to HIGH%: reason, LOW below HIGH"
+            }
+            set band($name) [list [finite $low] [finite $high] "band $low% to $high%"]
+            set rest $reason
+        }
+        set known($name) $rest
     }
-    close $f
 }
 
 set patterns $argv
-if {![llength $patterns]} { set patterns {*} }
+if {![llength $patterns]} { set patterns * }
 set files {}
-foreach p $patterns {
-    foreach f [lsort [glob -nocomplain -directory $here $p.test]] {
-        if {$f ni $files} { lappend files $f }
+foreach pattern $patterns {
+    foreach file [lsort [glob -nocomplain -directory $here $pattern.test]] {
+        if {$file ni $files} { lappend files $file }
     }
 }
 if {![llength $files]} {
@@ -50,49 +82,52 @@ if {![llength $files]} {
     exit 1
 }
 
-# Run one file; return its exit status ("timeout" if it was stopped).
-proc run_file {file resfile tmpdir} {
-    global tclsh file_timeout env
-    set env(AGTEST_RESULTS) $resfile
-    # The file's temporary folders go under the run's, which is removed at
-    # the end even when a file stops before its own clean-up.
-    set env(TMPDIR) $tmpdir
+# Run one file to its end, its output indented; return its exit status.
+# No clock stops a file: each run inside it is bounded by a count (time
+# points, windows, bisection steps).
+proc run_file {file results_file temporary} {
+    global tclsh env
+    set env(AGTEST_RESULTS) $results_file
+    # Put the file's temporary folders under the run's, which goes at the
+    # end even when a file stops before its own clean-up
+    set env(TMPDIR) $temporary
     set chan [open |[list $tclsh $file 2>@1] r]
-    fconfigure $chan -blocking 0 -buffering line
-    set pid [pid $chan]
-    set ::done($chan) ""
-    fileevent $chan readable [list apply {{chan} {
-        while {[gets $chan line] >= 0} { puts "  $line" }
-        if {[eof $chan]} { set ::done($chan) eof }
-    }} $chan]
-    set timer [after [expr {$file_timeout * 1000}] [list set ::done($chan) timeout]]
-    vwait ::done($chan)
-    after cancel $timer
-    if {$::done($chan) eq "timeout"} {
-        foreach p $pid { catch {exec kill $p} }
-        catch {close $chan}
-        return timeout
-    }
-    fconfigure $chan -blocking 1
-    set rc 0
-    if {[catch {close $chan} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            set rc [lindex $ec 2]
-        } else {
-            set rc -1
-        }
-    }
-    return $rc
+    while {[gets $chan line] >= 0} { puts "  $line" }
+    if {![catch {close $chan} message options]} { return 0 }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} { return [lindex $code 2] }
+    return -1
 }
 
-# A folder for the files' result lists.
-set tmpbase /tmp
-foreach v {TMPDIR TEMP TMP} {
-    if {[info exists env($v)] && [file isdirectory $env($v)]} { set tmpbase $env($v); break }
+# Make a folder for the files' result lists
+set base /tmp
+foreach variable {TMPDIR TEMP TMP} {
+    if {[info exists env($variable)] && [file isdirectory $env($variable)]} {
+        set base $env($variable)
+        break
+    }
 }
-set rundir [file join $tmpbase agtest-all-[pid]-[clock clicks]]
-file mkdir $rundir
+set run_folder [file join $base agtest-all-[pid]-[clock clicks]]
+file mkdir $run_folder
+
+# Judge a listed miss that was skipped: {failure text} or {miss text}
+proc judge_miss {tail name} {
+    global known band figure
+    if {![info exists band($name)]} { return [list miss "known miss: $name: $known($name)"] }
+    lassign $band($name) low high span
+    if {![info exists figure($name)]} {
+        return [list failure "$tail: $name has a $span in known_misses.txt but reported no figure"]
+    }
+    set value [finite $figure($name)]
+    if {$value eq ""} {
+        return [list failure "$tail: $name reported the figure '$figure($name)', not a number"]
+    }
+    set shown [format %+g%% $value]
+    if {$value < $low || $value > $high} {
+        return [list failure "$tail: $name is $shown, outside its $span in known_misses.txt"]
+    }
+    return [list miss "known miss: $name: $shown ($span): $known($name)"]
+}
 
 set passed 0
 set failed 0
@@ -102,29 +137,42 @@ set seen {}
 foreach file $files {
     set tail [file tail $file]
     puts "==== $tail"
-    set resfile [file join $rundir [file rootname $tail].results]
-    set ftmp [file join $rundir [file rootname $tail].tmp]
-    file mkdir $ftmp
-    set rc [run_file $file $resfile $ftmp]
+    set results_file [file join $run_folder [file rootname $tail].results]
+    set scratch [file join $run_folder [file rootname $tail].tmp]
+    file mkdir $scratch
+    set code [run_file $file $results_file $scratch]
     set lines {}
-    if {[file exists $resfile]} {
-        set f [open $resfile r]
+    if {[file exists $results_file]} {
+        set f [open $results_file r]
         set lines [split [string trim [read $f]] \n]
         close $f
-        file delete $resfile
+        file delete $results_file
+    }
+    # Take the figures first: a test may report its figure after its result
+    array unset figure
+    foreach line $lines {
+        lassign $line name result value
+        if {$result eq "figure"} { set figure($name) $value }
     }
     set complete 0
     foreach line $lines {
         if {$line eq ""} { continue }
         lassign $line name result reason
         if {$name eq "-done-"} { set complete 1; continue }
+        if {$result eq "figure"} { continue }
         lappend seen $name
         set ran($name) $result
         switch -- $result {
             passed { incr passed }
             skipped {
                 if {[info exists known($name)]} {
-                    lappend misses "known miss: $name: $known($name)"
+                    lassign [judge_miss $tail $name] kind text
+                    if {$kind eq "miss"} {
+                        lappend misses $text
+                    } else {
+                        incr failed
+                        lappend failures $text
+                    }
                 } else {
                     incr failed
                     lappend failures "$tail: $name skipped ($reason), not in known_misses.txt"
@@ -138,18 +186,14 @@ foreach file $files {
     }
     if {!$complete} {
         incr failed
-        if {$rc eq "timeout"} {
-            lappend failures "$tail: stopped after $file_timeout s"
-        } else {
-            lappend failures "$tail: could not be loaded or stopped before its end (exit $rc)"
-        }
+        lappend failures "$tail: could not be loaded or stopped before its end (exit $code)"
     }
 }
 
 # Fail a stale known miss: one that passed, or did not run in a whole run
 foreach name [lsort [array names known]] {
     if {$name ni $seen} {
-        if {$argv eq ""} {
+        if {![llength $argv]} {
             incr failed
             lappend failures "known_misses.txt lists $name, which did not run"
         } else {
@@ -160,9 +204,9 @@ foreach name [lsort [array names known]] {
         lappend failures "known_misses.txt lists $name, which ran and passed"
     }
 }
-file delete -force $rundir
+file delete -force $run_folder
 puts ""
-foreach m $misses { puts $m }
-foreach m $failures { puts "FAILED: $m" }
+foreach line $misses { puts $line }
+foreach line $failures { puts "FAILED: $line" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -4,11 +4,12 @@ source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 source [agtest::path char run.tcl]
 source [agtest::path char libread.tcl]
 
-# Feed the deck writer missing and garbled inputs; read the trimmed log of
-# a real ag_inv_1 session (tests/cases/char/char_inv_tt.txt) intact and
-# broken; run the FO4 point at two time steps; compare the scale run's FO4
-# with the committed ss Liberty.  ag_inv_1 is drawn and extracted afresh
-# into a temporary folder, so the file needs no build/.
+# Feed the deck writer and its waveform reader missing and garbled inputs;
+# read the trimmed logs of real ag_inv_1 and ag_xor2_1 sessions
+# (tests/cases/char/) intact and broken; run the FO4 point at two time
+# steps; compare fresh scale runs at tt and ss with the committed Liberty
+# files; let char/run.tcl write decks for two corners.  ag_inv_1 is drawn
+# and extracted afresh into a temporary folder, so the file needs no build/.
 
 set corner tt_025C_0v50
 set options [deck::options {}]
@@ -154,6 +155,61 @@ test char-1.9 {a divisor of 0 fails; a divisor just above 0 is taken} -body {
          [lindex [deck_cli cell $corner -extracted $ext -scale [case char_scale_tt.txt] -divisor 0.001] 0]
 } -result {{1 {deck: -divisor must be a positive number} 0} 0}
 
+# A waveform file holding TEXT: {0 points} or {1 message}
+proc read_waveform_text {text} {
+    set path [write_text [file join [agtest::tmpdir wave] waveform.txt] $text]
+    list [catch {deck::read_waveform $path} result] $result
+}
+
+# The committed waveform's points as a file of one header line and a point
+# a line, point K (0-based, on line K + 2) given as LINE
+proc waveform_with {k line} {
+    set lines [list "# char/waveform.txt's points with point $k changed"]
+    set i 0
+    foreach point $deck::waveform {
+        lappend lines [expr {$i == $k ? $line : [join $point " "]}]
+        incr i
+    }
+    read_waveform_text "[join $lines \n]\n"
+}
+
+# Point K of the committed waveform: {time share}
+proc wave_point {k} { lindex $deck::waveform $k }
+
+puts "char: the waveform file and the finite-number check"
+
+test char-1.10 {the committed waveform file reads: two or more points from (0, 0) to share 1, the deck's edge} -body {
+    set points [deck::read_waveform [agtest::path char waveform.txt]]
+    puts "char: char/waveform.txt: [llength $points] points, $points"
+    list [expr {[llength $points] >= 2}] [expr {[lindex $points 0 0] == 0 && [lindex $points 0 1] == 0}] \
+         [expr {[lindex $points end 1] == 1}] [expr {$points eq $deck::waveform}]
+} -result {1 1 1 1}
+
+test char-1.11 {a missing waveform file fails, naming it} -body {
+    list [catch {deck::read_waveform [file join [agtest::tmpdir] none.txt]} m] $m
+} -match glob -result {1 {deck: no waveform file */none.txt}}
+
+test char-1.12 {a garbled waveform line fails, naming the file and line} -body {
+    lassign [wave_point 2] t v
+    list [waveform_with 2 "$t $v 0.3"] [waveform_with 2 "$t,$v"] [waveform_with 2 "0x1F $v"]
+} -match glob -result {{1 {deck: */waveform.txt:4: '* * 0.3' is not a time and a share}} {1 {deck: */waveform.txt:4: '*,*' is not a time and a share}} {1 {deck: */waveform.txt:4: '0x1F *' is not a time and a share}}}
+
+test char-1.13 {a point whose time or share does not rise fails, naming the file and line} -body {
+    lassign [wave_point 2] t2 v2
+    lassign [wave_point 3] t3 v3
+    list [waveform_with 3 "$t2 $v3"] [waveform_with 3 "$t3 $v2"]
+} -match glob -result {{1 {deck: */waveform.txt:5: (*, *) does not rise from (*, *)}} {1 {deck: */waveform.txt:5: (*, *) does not rise from (*, *)}}}
+
+test char-1.14 {a waveform that does not start at (0, 0) or does not end at share 1 fails, naming the file} -body {
+    set last [expr {[llength $deck::waveform] - 1}]
+    list [waveform_with 0 "0.001 0"] [waveform_with 0 "0 0.001"] \
+         [waveform_with $last "[lindex [wave_point $last] 0] 0.999"]
+} -match glob -result {{1 {deck: */waveform.txt starts at (0.001, 0), not (0, 0)}} {1 {deck: */waveform.txt starts at (0, 0.001), not (0, 0)}} {1 {deck: */waveform.txt ends at share 0.999, not 1}}}
+
+test char-1.15 {finite takes decimal numbers and refuses nan, inf, 1e999, hexadecimal and the empty field} -body {
+    lmap x {1.5e-9 -2 .5 nan inf -inf 1e999 0x1F "" 1,5} { deck::finite $x }
+} -result {1 1 1 0 0 0 0 0 0 0}
+
 # --- the reader -------------------------------------------------------------
 
 # The case log's lines
@@ -194,10 +250,16 @@ proc edited_line {lines glob pattern replacement} {
     return $lines
 }
 
-# A table value of the intact read, (I, J) 1-based
-proc figure {d table i j} {
-    set point [lindex [dict get [lindex [dict get $d arcs] 0] points] 0]
+# A table value of the intact read, (I, J) 1-based, of arc ARC (1-based)
+proc figure {d table i j {arc 1}} {
+    set point [lindex [dict get [lindex [dict get $d arcs] [expr {$arc - 1}]] points] 0]
     lindex [dict get $point $table] [expr {$i - 1}] [expr {$j - 1}]
+}
+
+# Read the ag_xor2_1 case log at tt with its own scale file: the data
+proc read_xor2_log {} {
+    global corner options
+    measure::cell ag_xor2_1 $corner [case char_xor2_tt.txt] [case char_xor2_scale_tt.txt] $options
 }
 
 puts "char: reading the case log of ag_inv_1 at tt, intact and broken"
@@ -224,17 +286,42 @@ test char-2.1 {the intact case reads cleanly: corner, grid, 7 by 7 tables, both 
 #   8.86412e-14 x 8.38422e-07           = 7.43e-20 J of leakage
 #   0.0124e-12 x 0.5^2                  = 3.1e-15 J into the load
 #   3.7753845e-15 - 7.43e-20 - 3.1e-15 = 6.7531e-16 J = 6.7531e-4 pJ
-test char-2.2 {cell_fall and rise_power at the FO4 point match the hand calculation within 0.01%} -body {
+#
+# The FO4 point of ag_xor2_1's arc 1, A when !B, positive (case log
+# char_xor2_tt.txt): window 8.7154e-07 s, delay1 1.17105E-07 s,
+#   supply1 -8.37849E-15 C, well1 2.96774E-16 C,
+#   supply2 -3.26E-15 C, well2 -2.98695E-16 C;
+#   LEAK A1B0 1.20059E-11 W (after the input's rise), A0B0 1.78236E-11 W
+# cell_rise is the output's rise after the input's rise, delay1: 117.105 ns
+# rise_power is the energy over the input's rise, in state A1B0 after it:
+#   0.5 x (8.37849e-15 - 2.96774e-16)   = 4.040858e-15 J from VPWR and VPB
+#   1.20059e-11 x 8.7154e-07            = 1.04636e-17 J of leakage
+#   0.0124e-12 x 0.5^2                  = 3.1e-15 J into the load
+#   4.040858e-15 - 1.04636e-17 - 3.1e-15 = 9.30394e-16 J = 9.30394e-4 pJ
+# fall_power is the energy over the input's fall, in state A0B0 after it,
+# with no load term (the output falls):
+#   0.5 x (3.26e-15 + 2.98695e-16)      = 1.7793475e-15 J
+#   1.78236e-11 x 8.7154e-07            = 1.55340e-17 J of leakage
+#   1.7793475e-15 - 1.55340e-17         = 1.763814e-15 J = 1.763814e-3 pJ
+test char-2.2 {the FO4 point of ag_inv_1 (cell_fall, rise_power) and of ag_xor2_1's positive arc A when !B (cell_rise, rise_power, fall_power) match the hand calculation within 0.01%} -body {
     lassign [read_log [case_lines]] code d
     if {$code} { error $d }
     set out {}
     foreach {table hand unit} {cell_fall 45.9264 ns rise_power 6.7531e-4 pJ} {
         set got [figure $d $table 3 3]
-        puts "char: $table at the FO4 point: read $got $unit, by hand $hand $unit"
+        puts "char: ag_inv_1 $table at the FO4 point: read $got $unit, by hand $hand $unit"
+        lappend out $table [expr {abs([percent $got $hand]) < 0.01}]
+    }
+    set d [read_xor2_log]
+    set arc [lindex [dict get $d arcs] 0]
+    lappend out [dict get $arc pin] [dict get $arc sense] [dict get $arc when]
+    foreach {table hand unit} {cell_rise 117.105 ns rise_power 9.30394e-4 pJ fall_power 1.763814e-3 pJ} {
+        set got [figure $d $table 3 3 1]
+        puts "char: ag_xor2_1 A when !B $table at the FO4 point: read $got $unit, by hand $hand $unit"
         lappend out $table [expr {abs([percent $got $hand]) < 0.01}]
     }
     set out
-} -result {cell_fall 1 rise_power 1}
+} -result {cell_fall 1 rise_power 1 A positive_unate !B cell_rise 1 rise_power 1 fall_power 1}
 
 test char-2.3 {a field name changed fails, naming cell, corner and point} -body {
     read_log [edited [case_lines] 3 3 { delay2 } { delay_2 }]
@@ -411,20 +498,20 @@ test char-4.1 {bilinear interpolation gives the corners, and the mean at a cell'
          [expr {abs($mid - $mean) < 1e-9 * $mean}]
 } -result {1 1 1}
 
-# Run the scale deck at ss into a new folder once; its scale file
-set scale_run ""
-proc scale_run {} {
-    global scale_run
-    if {$scale_run ne ""} { return $scale_run }
+# Run the scale deck at CORNER into a new folder once; its scale file
+array set scale_runs {}
+proc scale_run {{corner ss_025C_0v50}} {
+    global scale_runs
+    if {[info exists scale_runs($corner)]} { return $scale_runs($corner) }
     agtest::need_tool ngspice
     set build [agtest::tmpdir build]
-    puts "char: running the scale deck at ss_025C_0v50"
-    lassign [agtest::run [info nameofexecutable] [agtest::path char run.tcl] scale ss_025C_0v50 \
+    puts "char: running the scale deck at $corner"
+    lassign [agtest::run [info nameofexecutable] [agtest::path char run.tcl] scale $corner \
                  -build $build -extracted [extracted]] code log
     puts "  $log"
     if {$code != 0} { error "char/run.tcl scale exited $code:\n$log" }
-    set scale_run [deck::read_scale [file join $build ss_025C_0v50 scale.txt]]
-    return $scale_run
+    set scale_runs($corner) [deck::read_scale [file join $build $corner scale.txt]]
+    return $scale_runs($corner)
 }
 
 # The committed ss Liberty at the scale run's FO4 point for one output
@@ -464,8 +551,17 @@ test char-4.2 {the ss scale run's FO4 fall and the committed Liberty's cell_fall
 # The rise misses by about 14%: some 8 points because four ag_inv_1 gates
 # load a rising output less, up to its 50% point, than a linear capacitor
 # of their charge over swing (the tables' load), and some 5 because the one
-# input shape is slower near the rail than a falling chain edge
-testConstraint riseAgrees [expr {![catch {fo4_agrees rise} agrees] && $agrees}]
+# input shape is slower near the rail than a falling chain edge.  Report
+# the figure: tests/all.tcl holds it inside the band that
+# tests/known_misses.txt gives char-4.3.  Skip the test, a listed miss,
+# only when the figure is in hand and misses; when the scale run fails the
+# test runs and fails on it.
+set rise_figure ""
+if {![catch {fo4_figures rise} f]} {
+    set rise_figure [percent [dict get $f liberty] [dict get $f simulated]]
+    agtest::figure char-4.3 [format %.2f $rise_figure]
+}
+testConstraint riseAgrees [expr {$rise_figure eq "" || abs($rise_figure) <= 10}]
 test char-4.3 {the ss scale run's FO4 rise and the committed Liberty's cell_rise at its slew and load agree within 10%} -constraints riseAgrees -body {
     fo4_agrees rise
 } -result 1
@@ -490,5 +586,243 @@ test char-4.4 {signoff/ag.toml's [models] waveform is the deck's input edge} -bo
     }
     list [llength $points] $same
 } -result {7 1}
+
+# --- the slew index of each committed Liberty -------------------------------
+
+# Templates of LIB: dict of name and group
+proc templates {lib} {
+    set out [dict create]
+    foreach g [dict get $lib groups] {
+        if {[string match *template [dict get $g type]]} {
+            dict set out [lindex [dict get $g args] 0] $g
+        }
+    }
+    return $out
+}
+
+# Every group with values under GROUP: a list of {label table}, the label
+# naming the cell and the table's line
+proc tables_of {group {cell ""}} {
+    set out {}
+    foreach g [dict get $group groups] {
+        set name $cell
+        if {[dict get $g type] eq "cell"} { set name [lindex [dict get $g args] 0] }
+        if {[libread::complex $g values] ne ""} {
+            lappend out [list "$name [dict get $g type] on line [dict get $g line]" $g]
+        }
+        lappend out {*}[tables_of $g $name]
+    }
+    return $out
+}
+
+# The slew indexes of LIB: index_1 of each template whose variable_1 is
+# input_net_transition and of each table on one; a list of {label index}.
+# A delay, transition or energy table on another template fails.
+proc slew_indexes {lib} {
+    set file [dict get $lib file]
+    set templates [templates $lib]
+    set out {}
+    dict for {name g} $templates {
+        if {[libread::attr $g variable_1] eq "input_net_transition"} {
+            lappend out [list "[dict get $g type] $name" [libread::index $lib $g 1]]
+        }
+    }
+    foreach item [tables_of $lib] {
+        lassign $item label table
+        set name [lindex [dict get $table args] 0]
+        set on_slew [expr {[dict exists $templates $name]
+                           && [libread::attr [dict get $templates $name] variable_1] eq "input_net_transition"}]
+        if {$on_slew} {
+            lappend out [list $label [libread::index $lib $table 1]]
+        } elseif {[dict get $table type] in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}} {
+            error "$file: $label is on template '$name', whose variable_1 is not input_net_transition"
+        }
+    }
+    if {![llength $out]} { error "$file: no slew index" }
+    return $out
+}
+
+# Slew indexes of LIB that differ from SLEWS: a list of {label index}
+proc slews_differ {lib slews} {
+    set out {}
+    foreach item [slew_indexes $lib] {
+        lassign $item label index
+        set same [expr {[llength $index] == [llength $slews]}]
+        foreach a $index b $slews {
+            if {$same && $a != $b} { set same 0 }
+        }
+        if {!$same} { lappend out $item }
+    }
+    return $out
+}
+
+# Output transitions of LIB against its largest slew index: dict of last
+# (that index), greatest (transition) and past (a list of {label value}
+# past the index); a file with no transition table fails
+proc transitions {lib} {
+    set last ""
+    foreach item [slew_indexes $lib] {
+        foreach x [lindex $item 1] {
+            if {$last eq "" || $x > $last} { set last $x }
+        }
+    }
+    set past {}
+    set greatest ""
+    foreach item [tables_of $lib] {
+        lassign $item label table
+        if {[dict get $table type] ni {rise_transition fall_transition}} { continue }
+        foreach row [libread::rows $lib $table] {
+            foreach x $row {
+                if {$greatest eq "" || $x > $greatest} { set greatest $x }
+                if {$x > $last} { lappend past [list $label $x] }
+            }
+        }
+    }
+    if {$greatest eq ""} { error "[dict get $lib file]: no transition table" }
+    return [dict create last $last greatest $greatest past $past]
+}
+
+# The committed Liberty of CORNER
+proc committed {corner} { agtest::path lib ag_$corner.lib }
+
+# TEXT with the first OLD after the first AFTER replaced by NEW; fails
+# when there is none
+proc replace_after {text after old new} {
+    set k [string first $after $text]
+    if {$k < 0} { error "no '$after' in the Liberty text" }
+    set k [string first $old $text $k]
+    if {$k < 0} { error "no '$old' after '$after' in the Liberty text" }
+    string replace $text $k [expr {$k + [string length $old] - 1}] $new
+}
+
+# TEXT with the first value of the first table after AFTER replaced by
+# NEW, or dropped with its comma when NEW is empty
+proc with_first_value {text after new} {
+    set k [string first $after $text]
+    if {$k < 0} { error "no '$after' in the Liberty text" }
+    set k [string first {values ("} $text $k]
+    if {$k < 0} { error "no values after '$after' in the Liberty text" }
+    set start [expr {$k + 9}]
+    set comma [string first , $text $start]
+    if {$new eq ""} { return [string replace $text $start [expr {$comma + 1}]] }
+    string replace $text $start [expr {$comma - 1}] $new
+}
+
+# A copy of the committed ss Liberty as TEXT, read: {0 lib} or {1 message}
+proc lib_copy {text} {
+    set path [write_text [file join [agtest::tmpdir lib] ag_ss_025C_0v50.lib] $text]
+    list [catch {libread::read $path} result] $result
+}
+
+# The index string of the slews of CORNER's fresh scale run, as the
+# Liberty prints it
+proc index_text {corner} { join [deck::slews [dict get [scale_run $corner] fo4_ns]] {, } }
+
+puts "char: the slew index and output transitions of each committed Liberty"
+
+# A slip that gives a corner another corner's scale file puts its tables
+# on the wrong slew axis, which the sign-off's own re-simulation follows
+test char-5.1 {each committed Liberty's slew index, in every template and table, is its corner's fresh FO4 times the slew factors} -body {
+    set out {}
+    foreach corner {tt_025C_0v50 ss_025C_0v50} {
+        set fo4 [dict get [scale_run $corner] fo4_ns]
+        set lib [libread::read [committed $corner]]
+        set n [llength [slew_indexes $lib]]
+        puts "char: lib/ag_$corner.lib: $n slew indexes against FO4 $fo4 ns x {$deck::slew_factors} = [deck::slews $fo4] ns"
+        set differ [slews_differ $lib [deck::slews $fo4]]
+        lappend out $corner [llength $differ] [lindex $differ 0]
+    }
+    set out
+} -result {tt_025C_0v50 0 {} ss_025C_0v50 0 {}}
+
+test char-5.2 {a copy whose index differs in one table, in one template, or everywhere (tt's axis) fails, naming each} -body {
+    set text [read_text [committed ss_025C_0v50]]
+    set ss [index_text ss_025C_0v50]
+    set tt [index_text tt_025C_0v50]
+    set last [string trim [lindex [split $ss ,] end]]
+    set slews [deck::slews [dict get [scale_run ss_025C_0v50] fo4_ns]]
+    set out {}
+    foreach copy [list [replace_after $text "cell_fall (" "$last\")" "[expr {$last - 1}]\")"] \
+                       [replace_after $text "template (" "$last\")" "[expr {$last - 1}]\")"] \
+                       [string map [list $ss $tt] $text]] {
+        lassign [lib_copy $copy] code lib
+        if {$code} { error $lib }
+        set differ [slews_differ $lib $slews]
+        lappend out [llength $differ] [lindex $differ 0 0]
+    }
+    list [lrange $out 0 3] [lindex $out 4] [expr {[lindex $out 4] == [llength [slew_indexes $lib]]}]
+} -match glob -result {{1 {ag_inv_1 cell_fall on line *} 1 {lu_table_template delay_template}} * 1}
+
+# An output transition past the last slew index sends the next cell's
+# tables past their last point, where every reader extrapolates
+test char-5.3 {no output transition of a committed Liberty lies past its largest slew index} -body {
+    set out {}
+    foreach corner {tt_025C_0v50 ss_025C_0v50} {
+        set t [transitions [libread::read [committed $corner]]]
+        puts "char: lib/ag_$corner.lib: greatest output transition [dict get $t greatest] ns, last slew index [dict get $t last] ns"
+        lappend out $corner [llength [dict get $t past]] [lindex [dict get $t past] 0]
+    }
+    set out
+} -result {tt_025C_0v50 0 {} ss_025C_0v50 0 {}}
+
+test char-5.4 {a transition one step past the last slew index fails, naming it; one equal to it passes} -body {
+    set text [read_text [committed ss_025C_0v50]]
+    set last [string trim [lindex [split [index_text ss_025C_0v50] ,] end]]
+    set out {}
+    foreach value [list [format %.6g [expr {$last + 0.01}]] $last] {
+        lassign [lib_copy [with_first_value $text "rise_transition (" $value]] code lib
+        if {$code} { error $lib }
+        set past [dict get [transitions $lib] past]
+        lappend out [llength $past] [lindex $past 0]
+    }
+    set out
+} -match glob -result {1 {{ag_inv_1 rise_transition on line *} 1199.01} 0 {}}
+
+test char-5.5 {a garbled copy, or one with no transition table, fails, naming the file} -body {
+    set text [read_text [committed ss_025C_0v50]]
+    lassign [lib_copy [with_first_value $text "rise_transition (" ""]] code message
+    set bare [regsub -all {rise_transition|fall_transition} $text {rise_slope}]
+    lassign [lib_copy $bare] code2 lib
+    list $code $message [catch {transitions $lib} m] $m
+} -match glob -result {1 {*/ag_ss_025C_0v50.lib:*: rise_transition values row 1 is 6 long*} 1 {*/ag_ss_025C_0v50.lib: no transition table}}
+
+# --- char/run.tcl's choice of scale file -------------------------------------
+
+# Let run::cell write ag_inv_1's deck at each corner from a -build folder
+# holding two scale files that differ, with ngspice stubbed out: for each
+# corner, its GRID's fo4_ns and whether its slews are that FO4's
+proc run_cell_grids {} {
+    set build [agtest::tmpdir runs]
+    set fo4 {tt_025C_0v50 64.4935 ss_025C_0v50 171.3}
+    dict for {corner value} $fo4 {
+        file mkdir [file join $build $corner]
+        write_text [file join $build $corner scale.txt] "fo4_ns $value\n"
+    }
+    rename run::ngspice run::ngspice_real
+    proc run::ngspice {deck args} { error "stub: no ngspice on $deck" }
+    set out {}
+    try {
+        dict for {corner value} $fo4 {
+            set o [deck::options [list -extracted [extracted]]]
+            dict set o build $build
+            if {![catch {run::cell ag_inv_1 $corner $o} message] || ![string match "stub: *" $message]} {
+                error "run::cell ag_inv_1 $corner did not reach ngspice: $message"
+            }
+            set text [read_text [file join $build $corner ag_inv_1 ag_inv_1.sp]]
+            if {![regexp -line {^echo "GRID slews (.*) loads .* fo4_ns (\S+) vdd \S+"$} $text -> slews grid]} {
+                error "the deck of ag_inv_1 at $corner has no GRID line"
+            }
+            lappend out $corner $grid [expr {$slews eq [deck::slews $value]}]
+        }
+    } finally {
+        rename run::ngspice {}
+        rename run::ngspice_real run::ngspice
+    }
+    return $out
+}
+
+test char-6.1 {run::cell writes each corner's deck from that corner's own scale file} -body {
+    run_cell_grids
+} -result {tt_025C_0v50 64.4935 1 ss_025C_0v50 171.3 1}
 
 agtest::finish

@@ -1,18 +1,10 @@
 # Test harness
 
-# Sourced at the top of every tests/*.test file.
-#
-# Loads tcltest, gives the file a private temporary folder and HOME (so no
-# user's rc files are read and an empty or unset HOME does no harm), and
-# records each test's result for tests/all.tcl in the file named by the
-# environment variable AGTEST_RESULTS, one line per test:
-#   NAME passed|failed|skipped REASON
-# and a last line "-done-" once the file has run to its end.
-
 package require Tcl 8.6
+# Load tcltest; our own `test` records each result, tcltest's stays as
+# tcltest::test
 package require tcltest 2.2
 namespace import -force ::tcltest::*
-# Our own `test` records each result; tcltest's stays as tcltest::test.
 rename ::test {}
 
 namespace eval agtest {
@@ -41,6 +33,8 @@ namespace eval agtest {
         return $d
     }
 
+    # Give the file a private temporary folder and HOME, so that no
+    # user's rc files are read and an empty or unset HOME does no harm
     proc init {} {
         variable tmp
         variable results
@@ -62,6 +56,9 @@ namespace eval agtest {
         tcltest::configure -tmpdir [file join $tmp tcltest] -verbose {body error skip}
     }
 
+    # Record one line for tests/all.tcl in the file named by AGTEST_RESULTS:
+    # "NAME passed|failed|skipped REASON", "NAME figure VALUE", and "-done-"
+    # once the file has run to its end
     proc record {name result reason} {
         variable results
         if {$results eq ""} { return }
@@ -117,6 +114,13 @@ namespace eval agtest {
             return [list [lindex [dict get $opts -errorcode] 2] $out]
         }
         return [list -1 $out]
+    }
+
+    # Report the figure of test NAME, a percent, which tests/all.tcl holds
+    # inside the band that tests/known_misses.txt gives a listed miss
+    proc figure {name value} {
+        puts "figure of $name: $value"
+        record $name figure $value
     }
 
     proc finish {} {
