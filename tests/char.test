@@ -615,15 +615,17 @@ proc tables_of {group {cell ""}} {
     return $out
 }
 
-# The slew indexes of LIB: index_1 of each template whose variable_1 is
-# input_net_transition and of each table on one; a list of {label index}.
-# A delay, transition or energy table on another template fails.
+# The slew indexes of LIB: index_1 of each template whose variable_1 is the
+# input slew (input_net_transition for delays, input_transition_time for
+# energies) and of each table on one; a list of {label index}.  A delay,
+# transition or energy table on another template fails.
 proc slew_indexes {lib} {
+    set slew_axes {input_net_transition input_transition_time}
     set file [dict get $lib file]
     set templates [templates $lib]
     set out {}
     dict for {name g} $templates {
-        if {[libread::attr $g variable_1] eq "input_net_transition"} {
+        if {[libread::attr $g variable_1] in $slew_axes} {
             lappend out [list "[dict get $g type] $name" [libread::index $lib $g 1]]
         }
     }
@@ -631,11 +633,11 @@ proc slew_indexes {lib} {
         lassign $item label table
         set name [lindex [dict get $table args] 0]
         set on_slew [expr {[dict exists $templates $name]
-                           && [libread::attr [dict get $templates $name] variable_1] eq "input_net_transition"}]
+                           && [libread::attr [dict get $templates $name] variable_1] in $slew_axes}]
         if {$on_slew} {
             lappend out [list $label [libread::index $lib $table 1]]
         } elseif {[dict get $table type] in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}} {
-            error "$file: $label is on template '$name', whose variable_1 is not input_net_transition"
+            error "$file: $label is on template '$name', whose variable_1 is no input slew"
         }
     }
     if {![llength $out]} { error "$file: no slew index" }

@@ -86,6 +86,23 @@ failed `meas`, a missing or repeated point, or an output that did not settle; th
 value that is not a finite number, and writes no file. The input edge's shape is `char/waveform.txt`, which
 the input waveform study writes (`make waveform`).
 
+## Tests
+
+`make test` runs `tclsh tests/all.tcl`: each `tests/*.test` in a tclsh of its own, its output
+indented, and "N passed, N failed" last; it exits 1 when anything failed. `tclsh tests/all.tcl char
+runner` runs only the named files (glob patterns of names without `.test`); `-help` prints the usage.
+No clock stops a file: every run inside a test is bounded by a count.
+
+| result | counts as |
+|---|---|
+| passed | passed |
+| failed, or a file that stops before its end | failed |
+| skipped, not in `tests/known_misses.txt` | failed |
+| skipped, listed as `NAME: reason` | a known miss, printed, neither passed nor failed |
+| skipped, listed as `NAME: band LOW% to HIGH%: reason` | a known miss when the figure the test reports (`agtest::figure`) lies in the band, ends included; failed outside it or with no figure |
+| listed, and ran and passed | failed |
+| listed, and did not run | failed when every file ran; a note when you name files |
+
 ## Tools the project needs
 
 - `signoff`, the sign-off command on this machine (`signoff help`). It is the project's sign-off: it judges
@@ -107,8 +124,8 @@ the input waveform study writes (`make waveform`).
 | `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol; `cells/xschemrc` |
 | `scripts/xschem_cdl.sh` | writes a cell's CDL from its schematic |
 | `cdl/`, `lef/`, `verilog/`, `lib/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
-| `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader), `verilog.tcl` (models with delays) |
-| `benches/sizing/` | the sizing study at 0.5 V; `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period |
+| `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader; refuses non-finite numbers and repeated attributes), `verilog.tcl` (models with delays), `waveform.txt` (the input edge, written by the input waveform study) |
+| `benches/sizing/` | the sizing study at 0.5 V (`sizing.py --help`); `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period (`path.py --help`) |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `studies/waveform/` | the input waveform study, which chose the characteriser's input edge |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
