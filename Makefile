@@ -24,7 +24,7 @@ CHAR_DATA   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(BUILD)/char/$(
 
 LAYOUT_DEPS := rules/sky130.tcl layout/cell.tcl layout/template.tcl layout/devices.tcl layout/write.tcl
 
-.PHONY: all cells views extract char update signoff test sizing sizing-extracted path seam waveform clean
+.PHONY: all cells views extract char update signoff corners test sizing sizing-extracted path seam waveform clean
 .DELETE_ON_ERROR:
 
 # Build every view that signoff run reads, then sign off
@@ -93,6 +93,18 @@ update: char cells views
 
 signoff: cells views char
 	signoff run signoff/ag.toml
+
+# Draw each cell at the corners of its finger-count ranges and have signoff
+# judge their DRC (signoff/corners.toml), a variant a job under -j
+CORNER_VARIANTS := $(shell bash scripts/corners.sh list)
+corners: $(CORNER_VARIANTS:%=$(BUILD)/corners/%/drc.passed)
+
+$(BUILD)/corners/%/drc.passed: scripts/corners.sh signoff/corners.toml signoff/ag.limits.toml \
+        $(LAYOUT_DEPS) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+	@rm -f $@
+	bash scripts/corners.sh draw $*
+	bash scripts/corners.sh check $*
+	touch $@
 
 # Run the tcltest suite; its last line is "N passed, N failed"
 test:

@@ -42,6 +42,7 @@ Stage targets:
 | `make char` | characterises every cell at tt and ss, 0.5 V, one ngspice session a cell and corner, in parallel with `-j`; Liberty into `build/lib/` |
 | `make update` | reads every built view back (each Liberty through the Verilog writer, each CDL and LEF for its cell), then copies the fresh Liberty, CDL, LEF and Verilog over `lib/`, `cdl/`, `lef/`, `verilog/`; copies nothing when one fails |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
+| `make corners` | draws each cell at the corners of its finger-count ranges into `build/corners/` and runs `signoff run signoff/corners.toml --only drc` on each of the eight variants, in parallel with `-j` (`scripts/corners.sh list`, `draw VARIANT`, `check VARIANT`) |
 | `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 20 CPU-minutes) |
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
 | `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
@@ -122,14 +123,14 @@ No clock stops a file: every run inside a test is bounded by a count.
 | `rules/sky130.tcl` | the rule table: SKY130 periphery rules by name, the kit's edge numbers, the template derived from them, device sizes |
 | `layout/` | Magic Tcl procs: `template.tcl` (start a cell: boundary, rails, wells, implants by mask hints), `devices.tcl` (fet rows, contacts, gate contacts, wires, pins), `write.tcl` (GDS, LEF, .mag), `cell.tcl` (sources the three for a cell script) |
 | `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol; `cells/xschemrc` |
-| `scripts/xschem_cdl.sh` | writes a cell's CDL from its schematic |
+| `scripts/` | `xschem_cdl.sh` writes a cell's CDL from its schematic; `update.sh` reads the built views back and copies them over the committed ones; `corners.sh` draws and judges the range corners |
 | `cdl/`, `lef/`, `verilog/`, `lib/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
 | `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader; refuses non-finite numbers and repeated attributes), `verilog.tcl` (models with delays), `waveform.txt` (the input edge, written by the input waveform study) |
 | `benches/sizing/` | the sizing study at 0.5 V (`sizing.py --help`); `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period (`path.py --help`) |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `studies/waveform/` | the input waveform study, which chose the characteriser's input edge |
-| `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `pending` (what is unmet) |
-| `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `faults/` planted bugs, `known_misses.txt` |
+| `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `corners.toml` (the range corners' DRC), `pending` (what is unmet) |
+| `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `fixtures/` tools' output taken as it was, `faults/` planted bugs, `known_misses.txt` |
 | `reports/` | short study reports: characterisation, sizing, seam, CI budget |
 | `doc/design_review.rst` | the project's review table: each finding of the plan's reviews with the test or run that covers it, or its pending row |
 

@@ -11,6 +11,6 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `lef_garbled.lef` | lef.test | a LEF with a word (`O.385`) for a coordinate |
 | `lef_mismatched_end.lef` | lef.test | a PIN closed by another pin's name |
 | `seam/gen_cases.py` | seam.test | writes GDS cases for `studies/seam/maskcheck.py` into a temporary folder: for lvtn.3a, lvtn.4b, lvtn.9, hvtp.4 and licon.15 one exactly at the limit and one 0.005 um past it, a few at distance zero, overlapping or straddling, a poly contact with no NPC, a diffusion contact outside NPC, and inputs that are not GDS |
-| `runner/sample.test`, `runner/broken.test` | runner.test | a test file with one passing and one skipped test, and one that stops on an error before its end, run by a copy of `tests/all.tcl` |
+| `runner/sample.test`, `runner/broken.test`, `runner/band.test`, `runner/nan_figure.test` | runner.test | a test file with one passing and one skipped test, one that stops on an error before its end, and skipped tests that report a figure (14.3) and a garbled one (nan) for a listed miss's band, run by a copy of `tests/all.tcl` |
 | `char/` | liberty.test, verilog.test, char.test | characterisation data and Liberty cases; `char/README.md` lists them |
 | `waveform/offline.tcl` | waveform.test | a stand-in for ngspice under the input waveform study: it answers each echo line of the study's decks with the figures of synthetic edges (a rising and a falling shape, delays set against the committed Liberty) and, run as a main script, runs the study's own main script with it; its settings drop, change or add lines and stretch edges |
