@@ -1,79 +1,87 @@
 # CI budget
 
-Wall times of `.ci/run` on a clean clone (`git clone` into a fresh folder, then
-`CI=true HOME=$(mktemp -d) bash .ci/run`), on this machine with its 8 cores, and the same run held to
-2 cores by `taskset -c 0,1` (so `nproc` and `make -j` see 2). Each step's time comes from the start
-times that `.ci/run` prints; totals and CPU time from `/usr/bin/time` around the whole run. The 8-core run
-is of commit 7595ba2, the 2-core run of 37a9957; the two differ only in a refactor of the reader that
-leaves the Liberty files byte for byte the same.
+Wall and CPU times of `.ci/run` on a clean clone (`git clone` into a fresh folder with a copy of `shared/`
+beside it, then `CI=true HOME=$(mktemp -d) bash .ci/run`), on this machine with its 8 cores, and the same run
+held to 2 cores by `taskset -c 0,1` (so `nproc` and `make -j` see 2). Each step's start time and the CPU
+seconds so far are the lines `.ci/run` prints; the totals come from `/usr/bin/time` around the whole run. The
+8-core run is of commit 77022b6, the 2-core run of 5bf704d, which differs from it only in the CPU lines that
+`.ci/run` prints.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| install (tools present: nothing to install) | 0 s | 1 s |
-| `make test` (tcltest, 353 tests) | 110 s | 116 s |
-| build from source (`make cells views`: Magic, xschem, Verilog writer) | 1 s | 1 s |
-| extract and characterise (`make extract`, `make -j char`) | 120 s | 144 s |
-| seam study (`make seam`) | 67 s | 145 s |
-| `signoff run signoff/ag.toml`, whole, with its one fault | 27 s | 26 s |
-| total | 325 s | 433 s |
-| CPU time of the whole run (user and system) | 15.6 CPU-minutes | 12.2 CPU-minutes |
+| step | 8 cores, wall | 8 cores, CPU | 2 cores, wall |
+|---|---|---|---|
+| install (tools present: nothing to install) | 0 s | 0 s | 1 s |
+| `make test` (tcltest, 473 tests) | 156 s | 163 s | 151 s |
+| build from source (`make cells views`: Magic, xschem, Verilog writer) | 1 s | 3 s | 2 s |
+| range corners (`make corners`: eight variants, `signoff --only drc`) | 13 s | 98 s | 60 s |
+| extract and characterise (`make extract`, `make -j char`) | 112 s | 301 s | 166 s |
+| seam study (`make seam`) | 45 s | 295 s | 172 s |
+| `signoff run signoff/ag.toml`, whole, with its one fault | 28 s | 65 s | 41 s |
+| total | 355 s | 925 s (15.4 CPU-minutes) | 593 s |
 
-On 8 cores the parallel sessions slow each other, so the same work counts more CPU time there than on 2.
+`make test` takes the same wall time on 2 cores as on 8: its files run one after another, and its longest
+waits are single-threaded ngspice and Magic runs.
 
 ## Characterisation by cell and corner
 
-CPU seconds of each ngspice session in the 8-core run, as `char/run.tcl` prints them (eight sessions share
-the cores, so each is a little slower than alone); time points are the same at both corners by design:
+CPU seconds of each ngspice session in the 8-core run, as `char/run.tcl` prints them; the scale run is the
+first session of each corner, and time points are the same at both corners by design:
 
-| session | tt CPU s | ss CPU s | time points (tt, ss) |
-|---|---|---|---|
-| scale (`ag_inv_1` FO4) | 11.0 | 10.7 | 4,035, 4,032 |
-| `ag_inv_1` (1 arc) | 17.0 | 15.5 | 95,304, 95,226 |
-| `ag_nand2_1` (2 arcs) | 29.4 | 29.6 | 191,546, 191,253 |
-| `ag_xor2_1` (4 arcs) | 106.9 | 107.1 | 387,845, 387,425 |
-| total | 164.3 | 162.9 | 5.5 CPU-minutes for both corners |
+| session | tt CPU s | ss CPU s | time points (tt, ss) | transistors |
+|---|---|---|---|---|
+| scale (`ag_inv_1` FO4) | 9.8 | 9.7 | 4,035, 4,032 | 5 a stage |
+| `ag_inv_1` (1 arc) | 13.5 | 13.5 | 95,502, 95,401 | 5 |
+| `ag_nand2_1` (2 arcs) | 25.4 | 24.2 | 191,607, 191,356 | 10 |
+| `ag_xor2_1` (4 arcs) | 97.9 | 100.8 | 388,130, 387,641 | 26 |
+| total | 146.6 | 148.2 | 4.9 CPU-minutes for both corners | |
 
-`signoff`'s re-simulation of the models (`signoff run --only logic,arcs,liberty` alone, both corners): 5.1 s
-wall, 0.35 CPU-minutes.
+A session costs a fixed part for loading the models and a part for each accepted time point and transistor
+of the extracted netlist. Fitted to the nand2 and xor2 sessions: 7.3 s, and 9.1 us per time point and
+transistor; the inverter then comes to 11.7 s against 13.5 s measured. A transient of 49 grid points comes to
+about 1,980 time points, so it costs about 0.018 s a transistor.
 
 ## Projection to every cell of the plan
 
-A session costs about 7 CPU-seconds to load the models and then a share per arc and side state (49 grid points,
-two edges each): about 8 s for a cell of up to ten devices, 13 s up to twenty, 19 s for `ag_xor2_1`'s 26, and
-twice that for the flops' larger netlists. A flop adds its CLK-to-Q arcs and, per constraint, a 3 x 3 grid of
-two D edges with 8 bisection steps (288 short transients for setup and hold). Per corner:
+Per corner, from that fit. The transistor counts of the cells not drawn are estimates (the flops' from the
+architecture's probe, about 105 fingers for the flop with Q and Q_N); a combinational arc and side state is 49
+transients; a flop's CLK-to-Q group is 49 transients of two captures each; its setup and hold are 3 x 3 grids
+of two D edges with 8 bisection steps each (288 transients), each taken as half a combinational transient, as
+it holds one clock edge where a combinational one holds two input edges.
 
-| cells | arcs and side states | projected CPU s a corner |
-|---|---|---|
-| `ag_inv_1`, `ag_nand2_1`, `ag_xor2_1` (measured) | 7 | 120 |
-| `ag_inv_4`, `ag_buf_2`, `ag_nor2_1`, `ag_conb_1` | 4, and leakage only for `ag_conb_1` | 60 |
-| `ag_a21oi_1`, `ag_or4_1` | 5, 4 | 115 |
-| `ag_dfxtp_1` | CLK-to-Q and setup and hold | 150 |
-| `ag_edfxtp_1` | CLK-to-Q, CLK-to-ERR and setup and hold | 320 |
-| `ag_tdl_1` | CLK-to-Q, ERR and setup and hold | 200 |
-| twelve cells | | 965 (16 CPU-minutes) |
-| `ag_o21ai_1`, `ag_a22oi_1`, `ag_dfxbp_1` (the ledger's cells) | 5, 12, two Q outputs | 365 |
-| fifteen cells | | 1330 (22 CPU-minutes) |
+| cells | transistors | transients | projected CPU s a corner |
+|---|---|---|---|
+| scale run, `ag_inv_1`, `ag_nand2_1`, `ag_xor2_1` (measured) | 5, 10, 26 | | 147 |
+| `ag_inv_4`, `ag_buf_2`, `ag_nor2_1`, `ag_conb_1` | 20, 15, 10, 4 | 49, 49, 98, leakage only | 78 |
+| `ag_a21oi_1`, `ag_or4_1` | 12, 18 | 245, 196 | 131 |
+| `ag_dfxtp_1` | 90 | 49 + 144 | 321 |
+| `ag_edfxtp_1` | 150 | 49 + 49 (ERR) + 144 | 663 |
+| `ag_tdl_1` | 80 | 49 + 49 (ERR) + 144 | 357 |
+| twelve cells | | | 1,697 (28 CPU-minutes) |
+| `ag_o21ai_1`, `ag_a22oi_1` | 12, 16 | 245, 588 | 237 |
+| `ag_dfxbp_1` | 105 | 49 + 144 | 373 |
+| fifteen cells | | | 2,307 (38 CPU-minutes) |
 
-Both corners: 32 CPU-minutes for the twelve cells and 44 for fifteen, against the 60 CPU-minutes the
-architecture allows the characterisation; the longest session, `ag_edfxtp_1` at ss, about 5.5 minutes against 8.
+Both corners: 57 CPU-minutes for the twelve cells and 77 for fifteen, against the 60 CPU-minutes the
+architecture allows the characterisation, so fifteen cells are 17 CPU-minutes over it. The longest session,
+`ag_edfxtp_1` at ss, comes to about 11 minutes against 8.
 
 ## The ledger of a whole CI run
 
 | row | CPU-minutes | basis |
 |---|---|---|
-| tests, build and seam study | 9 | the 8-core run less the characterisation and sign-off |
-| characterisation, fifteen cells, two corners | 44 | projected above |
-| `signoff run` with its re-simulation and faults | 4 | 1.1 measured whole for three cells, 0.35 of it the re-simulation; that share scaled by arcs |
+| `make test` | 2.7 | measured |
+| build and range corners, fifteen cells | 8 | 1.7 measured for three cells, times five |
+| seam study, fifteen cells | 25 | 4.9 measured for three cells, times five: its arrays grow with the cells |
+| characterisation, fifteen cells, two corners | 77 | projected above |
+| `signoff run` with its re-simulation and faults, fifteen cells | 5 | 1.1 measured for three cells, times five |
 | block: synthesis, place, route, merge, extraction | 5 | architecture's budget, not built |
 | block error test at ss, two transients | 10 | architecture's budget, not built |
 | the cut-clock fault, its transient only | 5 | half the block error test, not built |
 | Vmin bench, two corners | 10 | architecture's budget, not built |
-| total | 87 | against 90 |
+| total | 148 | against 90: 58 CPU-minutes over |
 
-On 2 cores that is about 44 minutes of work, under the 60-minute limit if the steps keep both cores busy;
-the characterisation does (its sessions run in parallel, longest first), the block's steps may not. The rows
-not built are on the pending list (`agtrip:cpu_ledger`).
+On 2 cores that is at least 74 minutes of work, over the 60-minute limit; on 8 cores at least 19 minutes if the
+steps keep the cores busy. The overrun is on the pending list (`agtrip:cpu_ledger`). The largest rows are the
+flops' characterisation and the seam study, whose arrays grow with every cell.
 
 Not in CI: the sizing study, its extracted run and the path probe (the sizing report gives their CPU time), and
-the input waveform study (233.5 CPU-seconds, `make waveform`).
+the input waveform study (234.9 CPU-seconds, `tclsh studies/waveform/waveform.tcl` at 01a3abb).
