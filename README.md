@@ -25,8 +25,9 @@ plan (flops, the error-detecting flop, the accumulator, the studies) is listed r
     make            # build every view from source, extract and characterise, then sign off
     make test       # the test suite (tcltest); its last line is "N passed, N failed"
 
-Its last line is the verdict of `signoff run signoff/ag.toml`. `make -j8` runs the characterisation
-sessions side by side; "CI budget" gives the times.
+The last line of `make` is the verdict of `signoff run signoff/ag.toml`. On a clean clone `make` took
+5.5 minutes and `make test` 2.5, with an empty HOME (this machine, one job, at 29e3fbf); `make -j8` runs the characterisation
+sessions side by side, and "CI budget" gives each step's time.
 
 The Makefile looks for the kit under `/opt/pdk` and for the Python with the `klayout` module at
 `/opt/eda/bin/python3`. If yours are elsewhere, set `PDK_ROOT` (the folder that holds `sky130A`) and
@@ -47,7 +48,7 @@ Stage targets:
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
 | `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
 | `make seam` | the seam study |
-| `make waveform` | the input waveform study: real chain edges against a ramp and fitted shapes as the cells' input |
+| `make waveform` | the input waveform study: real chain edges against a ramp and fitted shapes as the cells' input; writes `char/waveform.txt`, the characteriser's input edge (then copy the `[models] waveform` line it prints into `signoff/ag.toml` and run `make char update`) |
 
 CI runs `.ci/run` from a clean clone.
 
