@@ -110,19 +110,19 @@ $(BUILD)/corners/%/drc.passed: scripts/corners.sh signoff/corners.toml signoff/a
 test:
 	tclsh tests/all.tcl
 
-# Extract the drawn cells and run the sizing study (about 20 CPU-minutes)
+# Extract the drawn cells and run the sizing study (about 36 CPU-minutes)
 sizing: cells
-	bash benches/sizing/run.sh
+	bash studies/sizing/run.sh
 
 # Put the drawn cells' extracted netlists through the sizing bench
 sizing-extracted: cells
-	bash benches/sizing/run.sh extracted
+	bash studies/sizing/run.sh extracted
 
 # Probe the flop-adder-flop path at ss; the extracted cells give its wiring
 path: cells views
 	signoff extract signoff/ag.toml $(CELLS)
 	rm -rf $(BUILD)/path
-	$(PYTHON_EXE) benches/sizing/path.py --build $(BUILD)/path --extracted $(BUILD)/extracted
+	$(PYTHON_EXE) studies/sizing/path.py --build $(BUILD)/path --extracted $(BUILD)/extracted
 
 seam: cells
 	$(PYTHON_EXE) studies/seam/seam.py
@@ -131,6 +131,67 @@ seam: cells
 # (about 5 CPU-minutes)
 waveform: extract
 	tclsh studies/waveform/waveform.tcl
+
+# Time four random chains of the cells by OpenSTA and by ngspice, a corner
+# a job under -j (about 2 CPU-minutes a corner); each corner's table last
+CHAIN_DEPS := studies/chain/chain.tcl char/deck.tcl char/run.tcl char/measure.tcl char/cells.tcl \
+              char/libread.tcl char/waveform.txt signoff/ag.limits.toml
+.PHONY: chain
+chain: $(CORNERS:%=$(BUILD)/chain/%/summary.md)
+	@cat $^
+
+$(BUILD)/chain/%/summary.md: lib/ag_%.lib $(EXTRACTED) $(CHAIN_DEPS)
+	tclsh studies/chain/chain.tcl $*
+
+# The kit's cells beside ours, a report outside all and CI (about 4
+# CPU-minutes): the kit's cells extracted by signoff extract, characterised
+# by the same decks at the kit inv_1's time scale, then compared with the
+# committed ag Liberty at ag_inv_1's, typical corner first
+KIT           := $(BUILD)/kit
+KIT_CELLS     := sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1
+KIT_LEF       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_EXTRACTED := $(KIT_CELLS:%=$(KIT)/extracted/%.spice)
+KIT_CORNERS   := $(filter tt_%,$(CORNERS)) $(filter-out tt_%,$(CORNERS))
+KIT_COMPARE   := $(foreach k,$(KIT_CORNERS),lib/ag_$(k).lib $(KIT)/ag/$(k)/scale.txt \
+                     $(KIT)/lib/kit_$(k).lib $(KIT)/char/$(k)/scale.txt)
+
+.PHONY: kit
+kit: $(KIT)/compare.md
+	@cat $<
+
+# One signoff extract for the three cells, with a report folder of its own
+$(KIT_EXTRACTED) &: signoff/ag.toml
+	signoff extract signoff/ag.toml $(KIT_CELLS) --to $(KIT)/extracted --out $(KIT)/extract-report
+	@for c in $(KIT_CELLS); do test -s $(KIT)/extracted/$$c.spice || { echo "no extracted $$c"; exit 1; }; done
+	@touch $(KIT_EXTRACTED)
+
+$(KIT)/char/%/scale.txt: $(KIT)/extracted/sky130_fd_sc_hd__inv_1.spice $(CHAR_DEPS)
+	tclsh char/run.tcl scale $* -family kit -build $(KIT)/char -extracted $(KIT)/extracted
+
+# Run ag_inv_1's scale again, for the committed ag Liberty
+$(KIT)/ag/%/scale.txt: $(BUILD)/extracted/ag_inv_1.spice $(CHAR_DEPS)
+	tclsh char/run.tcl scale $* -build $(KIT)/ag
+
+define kit_session
+$(KIT)/char/$(2)/$(1)/$(1).data: $(KIT)/char/$(2)/scale.txt $(KIT)/extracted/$(1).spice $(CHAR_DEPS)
+	tclsh char/run.tcl cell $(1) $(2) -build $(KIT)/char -extracted $(KIT)/extracted
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(KIT_CELLS),$(eval $(call kit_session,$(c),$(k)))))
+
+define kit_library
+$(KIT)/lib/kit_$(1).lib: char/liberty.tcl char/cells.tcl $(foreach c,$(KIT_CELLS),$(KIT)/char/$(1)/$(c)/$(c).data)
+	tclsh char/liberty.tcl -lef $(KIT_LEF) $$@ $(foreach c,$(KIT_CELLS),$(KIT)/char/$(1)/$(c)/$(c).data)
+endef
+$(foreach k,$(CORNERS),$(eval $(call kit_library,$(k))))
+
+$(KIT)/compare.md: char/compare.tcl char/libread.tcl $(KIT_COMPARE)
+	tclsh char/compare.tcl -out $@ $(KIT_COMPARE)
+
+# Map the accumulator's adder to the ag_ cells from the committed ss
+# Liberty, simulate it against the RTL and time it at ss and tt (seconds)
+.PHONY: block
+block:
+	tclsh block/acc8/run.tcl -build $(BUILD)/block/acc8
 
 clean:
 	rm -rf $(BUILD)

@@ -5,17 +5,54 @@
 # outputs.  settle is the time the output takes to come within 5% of its
 # rail after the input's midpoint, in FO4 delays a fanout-4 load, rounded up
 # from the first characterisation; the characteriser allows twice that.
+# family names the library a cell belongs to; an ag_ cell's kit is the
+# kit's cell it stands beside.
 
 namespace eval cells {
     variable C
     array set C {
-        ag_inv_1   {inputs {A}   outputs {Y} function {Y {!A}}     settle 3 kit sky130_fd_sc_hd__inv_1}
-        ag_nand2_1 {inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3 kit sky130_fd_sc_hd__nand2_1}
-        ag_xor2_1  {inputs {A B} outputs {X} function {X {(A^B)}}  settle 3 kit sky130_fd_sc_hd__xor2_1}
+        ag_inv_1   {family ag inputs {A}   outputs {Y} function {Y {!A}}     settle 3 kit sky130_fd_sc_hd__inv_1}
+        ag_nand2_1 {family ag inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3 kit sky130_fd_sc_hd__nand2_1}
+        ag_xor2_1  {family ag inputs {A B} outputs {X} function {X {(A^B)}}  settle 3 kit sky130_fd_sc_hd__xor2_1}
+        sky130_fd_sc_hd__inv_1   {family kit inputs {A}   outputs {Y} function {Y {!A}}     settle 3}
+        sky130_fd_sc_hd__nand2_1 {family kit inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3}
+        sky130_fd_sc_hd__xor2_1  {family kit inputs {A B} outputs {X} function {X {(A^B)}}  settle 3}
     }
     variable supplies {VGND VNB VPB VPWR}
+    # Each family's reference inverter, whose FO4 delay sets the family's
+    # time scale; its Liberty is named FAMILY_CORNER
+    variable families {
+        ag  {reference ag_inv_1}
+        kit {reference sky130_fd_sc_hd__inv_1}
+    }
 
-    proc names {} { variable C; return [lsort [array names C]] }
+    # Cells of one family, ag unless named
+    proc names {{family ag}} {
+        variable C
+        family_get $family reference
+        set out {}
+        foreach cell [lsort [array names C]] {
+            if {[dict get $C($cell) family] eq $family} { lappend out $cell }
+        }
+        return $out
+    }
+    proc known {cell} { variable C; return [info exists C($cell)] }
+    proc family {cell} { return [get $cell family] }
+    proc family_get {family key} {
+        variable families
+        if {![dict exists $families $family]} {
+            error "cells: unknown family '$family'; the families are [join [dict keys $families] {, }]"
+        }
+        return [dict get $families $family $key]
+    }
+    # The cell of the other family that CELL stands beside
+    proc counterpart {cell} {
+        if {[family $cell] eq "ag"} { return [get $cell kit] }
+        foreach other [names ag] {
+            if {[get $other kit] eq $cell} { return $other }
+        }
+        error "cells: no ag_ cell stands beside '$cell'"
+    }
     proc get {cell key} {
         variable C
         if {![info exists C($cell)]} { error "cells: unknown cell '$cell'" }

@@ -154,16 +154,18 @@ namespace eval deck {
         return $s
     }
 
-    # Scale deck: ag_inv_1 at FO4 and FO1, driven by a shaping ag_inv_1
-    # with its own FO4 load, over a window of NS ns with 4000 steps at
-    # most; the run retries with a longer window when an edge is missing
+    # Scale deck: the family's reference inverter at FO4 and FO1, driven
+    # by a shaping one with its own FO4 load, over a window of NS ns with
+    # 4000 steps at most; the run retries with a longer window when an
+    # edge is missing
     proc scale_deck {corner_name window options} {
         variable fanout
         set corner [corner $corner_name [dict get $options limits]]
         set vdd [dict get $corner vdd]
         set lib [models [dict get $options kit]]
-        set net [netlist ag_inv_1 [dict get $options extracted]]
-        set s [head "ag_inv_1 FO4 and FO1 at $corner_name, window $window ns" $corner $lib $net]
+        set inv [cells::family_get [dict get $options family] reference]
+        set net [netlist $inv [dict get $options extracted]]
+        set s [head "$inv FO4 and FO1 at $corner_name, window $window ns" $corner $lib $net]
         set w [expr {$window * 1e-9}]
         set t1 [expr {0.02 * $w}]
         set t2 [expr {0.5 * $w}]
@@ -172,21 +174,21 @@ namespace eval deck {
         # Shape the edge with two inverters, each loaded as the DUT is, so
         # that the DUT sees an edge that a chain makes: one stage driven
         # by the source's fast ramp gives an edge with a longer tail
-        append s "xfirst in vgnd vnb vpb vpwr first ag_inv_1\n"
+        append s "xfirst in vgnd vnb vpb vpwr first $inv\n"
         for {set i 1} {$i < $fanout} {incr i} {
-            append s "xfirst_load$i first vgnd vnb vpb vpwr first_out$i ag_inv_1\n"
+            append s "xfirst_load$i first vgnd vnb vpb vpwr first_out$i $inv\n"
         }
-        append s "xshape first vgnd vnb vpb vpwr drive ag_inv_1\n"
+        append s "xshape first vgnd vnb vpb vpwr drive $inv\n"
         for {set i 1} {$i < $fanout} {incr i} {
-            append s "xshape_load$i drive vgnd vnb vpb vpwr shape_out$i ag_inv_1\n"
+            append s "xshape_load$i drive vgnd vnb vpb vpwr shape_out$i $inv\n"
         }
-        append s "xfo4 drive vgnd vnb vpb vpwr fo4 ag_inv_1\n"
+        append s "xfo4 drive vgnd vnb vpb vpwr fo4 $inv\n"
         for {set i 1} {$i <= $fanout} {incr i} {
-            append s "xfo4_load$i fo4 vgnd vnb vpb vpwr fo4_out$i ag_inv_1\n"
+            append s "xfo4_load$i fo4 vgnd vnb vpb vpwr fo4_out$i $inv\n"
         }
-        append s "xfo1_shape in vgnd vnb vpb vpwr drive1 ag_inv_1\n"
-        append s "xfo1 drive1 vgnd vnb vpb vpwr fo1 ag_inv_1\n"
-        append s "xfo1_load fo1 vgnd vnb vpb vpwr fo1_out ag_inv_1\n"
+        append s "xfo1_shape in vgnd vnb vpb vpwr drive1 $inv\n"
+        append s "xfo1 drive1 vgnd vnb vpb vpwr fo1 $inv\n"
+        append s "xfo1_load fo1 vgnd vnb vpb vpwr fo1_out $inv\n"
         set half [expr {$vdd / 2.0}]
         set lo [expr {0.2 * $vdd}]
         set hi [expr {0.8 * $vdd}]
@@ -262,6 +264,13 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         set lib [models [dict get $options kit]]
         set net [netlist $cell [dict get $options extracted]]
         set scale [read_scale [dict get $options scale]]
+        # Refuse another family's time scale; a scale file that names no
+        # reference is ag_inv_1's, as those written before the kit's were
+        set inv [cells::family_get [cells::family $cell] reference]
+        set named [expr {[dict exists $scale reference] ? [dict get $scale reference] : "ag_inv_1"}]
+        if {$named ne $inv} {
+            error "deck: [dict get $options scale] is $named's time scale; $cell takes $inv's"
+        }
         set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
         set slews [slews [dict get $scale fo4_ns]]
         set settle_factor [cells::get $cell settle]
@@ -383,7 +392,8 @@ end1 \$&end1 end2 \$&end2\"\n"
 
     proc options {argv} {
         set o [dict create extracted [file join $deck::root build extracted] kit sky130A \
-            limits [file join $deck::root signoff ag.limits.toml] divisor 20 scale "" only "" window 2000]
+            limits [file join $deck::root signoff ag.limits.toml] divisor 20 scale "" only "" window 2000 \
+            family ag]
         foreach {k v} $argv {
             set key [string range $k 1 end]
             if {[string index $k 0] ne "-" || ![dict exists $o $key]} { error "deck: unknown option $k" }
@@ -392,6 +402,9 @@ end1 \$&end1 end2 \$&end2\"\n"
         }
         if {![string is double -strict [dict get $o divisor]] || [dict get $o divisor] <= 0} {
             error "deck: -divisor must be a positive number"
+        }
+        if {[catch {cells::family_get [dict get $o family] reference} message]} {
+            error "deck: -family: $message"
         }
         return $o
     }
@@ -402,11 +415,364 @@ end1 \$&end1 end2 \$&end2\"\n"
         puts -nonewline $f $text
         close $f
     }
+
+    # Study benches: a spec gives one deck of the sizing study or the path
+    # probe, a Tcl list a line, each a keyword then field names and values
+    # (kinds below; the fields in spec_optional may be left out); # starts
+    # a comment
+    variable spec_grammar {
+        title   {text text}
+        corner  {name word}
+        vdd     {volts positive}
+        netlist {path file}
+        models  {path file}
+        solver  {name solver}
+        window  {start positive half positive}
+        dut     {tag word subckt word ports words output word}
+        chain   {key word dut word pin word sense sense fanout count slew positive wire capacitance
+                 energy flag static static}
+        pin     {key word dut word pin word fanout count slew positive wire capacitance static static}
+        ac      {key word dut word pin word fanout count wire capacitance static static}
+        source  {name word node word level flag slew positive at times}
+        run     {label label step positive stop positive write written}
+        control {line text}
+    }
+    variable spec_optional {run {label write}}
+    # Keywords given at most once, and those every spec needs
+    variable spec_once {title corner vdd netlist models solver window}
+    variable spec_needed {title corner vdd netlist run}
+
+    # Why VALUE is not of KIND, or "" when it is
+    proc spec_fault {kind value} {
+        switch -- $kind {
+            text { if {[string trim $value] eq ""} { return "is empty" } }
+            word { if {![regexp {^[A-Za-z0-9_]+$} $value]} { return "is not a name" } }
+            label { if {![regexp {^[A-Za-z0-9_]*$} $value]} { return "is not a label" } }
+            file { if {![file isfile $value]} { return "is not a file" } }
+            positive { if {![finite $value] || $value <= 0} { return "is not a positive number" } }
+            capacitance { if {![finite $value] || $value < 0} { return "is not a capacitance" } }
+            count { if {![regexp {^[1-9][0-9]*$} $value]} { return "is not a count" } }
+            flag { if {$value ni {0 1}} { return "is not 0 or 1" } }
+            sense { if {$value ni {positive_unate negative_unate}} { return "is not a unate sense" } }
+            solver { if {$value ne "klu"} { return "is not a solver (klu)" } }
+            words {
+                if {[catch {llength $value} n] || $n == 0} { return "is not a list of names" }
+                foreach w $value { if {[spec_fault word $w] ne ""} { return "is not a list of names" } }
+            }
+            static {
+                if {[catch {dict size $value}]} { return "is not pins and levels" }
+                foreach {p v} $value {
+                    if {[spec_fault word $p] ne "" || $v ni {0 1}} { return "is not pins and levels" }
+                }
+            }
+            times {
+                if {[catch {llength $value} n] || $n == 0} { return "is not a list of times" }
+                set last -Inf
+                foreach t $value {
+                    if {![finite $t] || $t <= $last} { return "is not a list of rising times" }
+                    set last $t
+                }
+            }
+            written {
+                if {[catch {llength $value} n] || $n < 2 || ![regexp {^[A-Za-z0-9_.]+$} [lindex $value 0]]} {
+                    return "is not a file name and nodes"
+                }
+                foreach w [lrange $value 1 end] { if {[spec_fault word $w] ne ""} { return "is not a file name and nodes" } }
+            }
+            default { error "deck: no field kind $kind" }
+        }
+        return ""
+    }
+
+    # Read a bench spec: dict of the once keywords' fields, and of lists of
+    # the others' fields; paths taken from the spec's folder
+    proc read_spec {path} {
+        variable spec_grammar
+        variable spec_optional
+        variable spec_once
+        variable spec_needed
+        if {![file isfile $path]} { error "deck: no bench spec $path" }
+        set f [open $path r]
+        set lines [split [read $f] \n]
+        close $f
+        set folder [file dirname [file normalize $path]]
+        set spec [dict create]
+        set n 0
+        foreach line $lines {
+            incr n
+            if {[regexp {^\s*(#.*)?$} $line]} { continue }
+            set where "deck: $path:$n"
+            if {[catch {llength $line} count] || $count < 1} { error "$where: '$line' is not a Tcl list" }
+            set keyword [lindex $line 0]
+            if {![dict exists $spec_grammar $keyword]} { error "$where: unknown keyword '$keyword'" }
+            set fields [dict get $spec_grammar $keyword]
+            set values [lrange $line 1 end]
+            if {[llength $values] % 2} { error "$where: $keyword's fields do not pair as name and value" }
+            set entry [dict create]
+            foreach {name value} $values {
+                if {![dict exists $fields $name]} { error "$where: $keyword has no field '$name'" }
+                if {[dict exists $entry $name]} { error "$where: $keyword gives $name twice" }
+                set kind [dict get $fields $name]
+                if {$kind eq "file"} { set value [file join $folder $value] }
+                set fault [spec_fault $kind $value]
+                if {$fault ne ""} { error "$where: $keyword $name '$value' $fault" }
+                dict set entry $name $value
+            }
+            set optional [expr {[dict exists $spec_optional $keyword] ? [dict get $spec_optional $keyword] : {}}]
+            foreach name [dict keys $fields] {
+                if {![dict exists $entry $name] && $name ni $optional} { error "$where: $keyword has no $name" }
+            }
+            if {$keyword in $spec_once} {
+                if {[dict exists $spec $keyword]} { error "$where: a second $keyword line" }
+                dict set spec $keyword $entry
+            } else {
+                dict lappend spec $keyword $entry
+            }
+        }
+        foreach keyword $spec_needed {
+            if {![dict exists $spec $keyword]} { error "deck: $path has no $keyword line" }
+        }
+        return $spec
+    }
+
+    # The spec's entries of KEYWORD, none when it gives none
+    proc spec_list {spec keyword} {
+        return [expr {[dict exists $spec $keyword] ? [dict get $spec $keyword] : {}}]
+    }
+
+    # One copy of a DUT: its pin on IN, its output on OUT, supplies on the
+    # head's rails, VPWR on SUPPLY, static inputs tied to a rail; every port
+    # must take one of these
+    proc bench_instance {name dut pin static in out supply} {
+        set nets [dict create VGND vgnd VNB vnb VPB vpb VPWR $supply [dict get $dut output] $out $pin $in]
+        dict for {p v} $static { dict set nets $p [expr {$v ? "vpwr" : "vgnd"}] }
+        set ports [dict get $dut ports]
+        foreach p [dict keys $nets] {
+            if {$p ni $ports} { error "deck: $name: [dict get $dut subckt] has no port $p" }
+        }
+        set words [lmap p $ports {
+            if {![dict exists $nets $p]} { error "deck: $name: port $p of [dict get $dut subckt] takes no net" }
+            dict get $nets $p
+        }]
+        return "X$name [join $words] [dict get $dut subckt]\n"
+    }
+
+    # A PWL source from LEVEL through edges whose 50% points lie at the
+    # times AT, each of 20%-80% transition SLEW
+    proc bench_pwl {name node level slew at vdd} {
+        set unit [expr {$slew / ([shape_time 0.8] - [shape_time 0.2])}]
+        set length [edge_length $slew]
+        set points [list 0 [figure [expr {$level * $vdd}]]]
+        set end 0
+        foreach t $at {
+            set start [expr {$t - [shape_time 0.5] * $unit}]
+            if {$start <= $end} {
+                error "deck: source $name: the edge at [figure $t] s starts at [figure $start] s, before [figure $end] s"
+            }
+            lappend points {*}[edge_points $start $slew $vdd [expr {!$level}]]
+            set level [expr {!$level}]
+            set end [expr {$start + $length}]
+        }
+        return "V$name $node 0 PWL([join $points])\n"
+    }
+
+    # The chain's times: the source rises from START and falls from START +
+    # HALF; the half periods end at T1 and T2
+    proc bench_times {spec} {
+        if {![dict exists $spec window]} { error "deck: the spec has chains or probes but no window line" }
+        set start [dict get $spec window start]
+        set half [dict get $spec window half]
+        return [list $start $half [expr {$start + $half}] [expr {$start + 2 * $half}]]
+    }
+
+    # PWL of a chain's or probe's source: one rising and one falling edge,
+    # each starting at a half period's start
+    proc bench_edges {what slew spec vdd} {
+        lassign [bench_times $spec] start half t1
+        set length [edge_length $slew]
+        if {$length >= $half} {
+            error "deck: $what: an edge of [figure $slew] s 20%-80% lasts [figure $length] s, not within the half period [figure $half] s"
+        }
+        set points [concat 0 0 [edge_points $start $slew $vdd 1] [edge_points $t1 $slew $vdd 0]]
+        return "PWL([join $points])"
+    }
+
+    # Chain KEY: source -> pre (+wire) -> drv (+ DUT, fanout-1 copies,
+    # wire) -> DUT (+ fanout copies, wire).  Both shaping copies have the
+    # DUT's parity, so the DUT input rises first.  Returns lines and nodes
+    proc bench_chain {c dut spec vdd} {
+        set k [dict get $c key]
+        set pin [dict get $c pin]
+        set static [dict get $c static]
+        set n [dict get $c fanout]
+        set supply [expr {[dict get $c energy] ? "${k}vp" : "vpwr"}]
+        set s "V${k}src ${k}src 0 [bench_edges "chain $k" [dict get $c slew] $spec $vdd]\n"
+        append s [bench_instance ${k}pre $dut $pin $static ${k}src ${k}pre vpwr]
+        append s [bench_instance ${k}drv $dut $pin $static ${k}pre ${k}in vpwr]
+        append s [bench_instance ${k}dut $dut $pin $static ${k}in ${k}out $supply]
+        set nodes [list ${k}src ${k}pre ${k}in ${k}out]
+        for {set j 0} {$j < $n - 1} {incr j} {
+            append s [bench_instance ${k}dm$j $dut $pin $static ${k}in ${k}dm$j vpwr]
+            lappend nodes ${k}dm$j
+        }
+        for {set j 0} {$j < $n} {incr j} {
+            append s [bench_instance ${k}ld$j $dut $pin $static ${k}out ${k}ld$j vpwr]
+            lappend nodes ${k}ld$j
+        }
+        foreach node [list ${k}pre ${k}in ${k}out] {
+            append s "C$node $node 0 [figure [dict get $c wire]]\n"
+        }
+        if {[dict get $c energy]} {
+            append s "V${k}vp ${k}vp 0 $vdd\n"
+            lappend nodes ${k}vp
+        }
+        return [list $s $nodes]
+    }
+
+    # Probe KEY: a copy whose pin SOURCE drives, loaded as the DUT is
+    proc bench_probe {c dut source} {
+        set k [dict get $c key]
+        set pin [dict get $c pin]
+        set static [dict get $c static]
+        set s "V${k}pin ${k}pin 0 $source\n"
+        append s [bench_instance ${k}probe $dut $pin $static ${k}pin ${k}pout vpwr]
+        set nodes [list ${k}pin ${k}pout]
+        for {set j 0} {$j < [dict get $c fanout]} {incr j} {
+            append s [bench_instance ${k}pl$j $dut $pin $static ${k}pout ${k}pl$j vpwr]
+            lappend nodes ${k}pl$j
+        }
+        append s "C${k}pout ${k}pout 0 [figure [dict get $c wire]]\n"
+        return [list $s $nodes]
+    }
+
+    # A chain's measures, named LABEL KEY _ NAME: delays 50% to 50% (rise
+    # and fall name the output edge), DUT input and output transitions
+    # 20%-80%, the output at the end of each half period, and with energy
+    # the charge from the DUT's own VPWR over each half period
+    proc chain_meas {c label spec vdd} {
+        lassign [bench_times $spec] start half t1 t2
+        set k [dict get $c key]
+        set m $label${k}_
+        set half_vdd [expr {$vdd / 2.0}]
+        set lo [expr {0.2 * $vdd}]
+        set hi [expr {0.8 * $vdd}]
+        set negative [expr {[dict get $c sense] eq "negative_unate"}]
+        set cause_rise [expr {$negative ? "FALL" : "RISE"}]
+        set cause_fall [expr {$negative ? "RISE" : "FALL"}]
+        set s "meas tran ${m}tr TRIG v(${k}in) VAL=$half_vdd $cause_rise=1 TARG v(${k}out) VAL=$half_vdd RISE=1\n"
+        append s "meas tran ${m}tf TRIG v(${k}in) VAL=$half_vdd $cause_fall=1 TARG v(${k}out) VAL=$half_vdd FALL=1\n"
+        append s [slew_meas ${m}sir ${k}in RISE $lo $hi]
+        append s [slew_meas ${m}sif ${k}in FALL $lo $hi]
+        append s [slew_meas ${m}sor ${k}out RISE $lo $hi]
+        append s [slew_meas ${m}sof ${k}out FALL $lo $hi]
+        append s "meas tran ${m}v1 FIND v(${k}out) AT=[figure [expr {$t1 - 0.01 * $half}]]\n"
+        append s "meas tran ${m}v2 FIND v(${k}out) AT=[figure [expr {$t2 - 0.01 * $half}]]\n"
+        if {[dict get $c energy]} {
+            append s "meas tran ${m}e1 INTEG i(v${k}vp) FROM=[figure $start] TO=[figure $t1]\n"
+            append s "meas tran ${m}e2 INTEG i(v${k}vp) FROM=[figure $t1] TO=[figure $t2]\n"
+        }
+        return $s
+    }
+
+    # A probe's measures: the charge from its source over each half period
+    # and its output at the end of each
+    proc probe_meas {c label spec} {
+        lassign [bench_times $spec] start half t1 t2
+        set k [dict get $c key]
+        set m $label${k}_
+        set s "meas tran ${m}c1 INTEG i(v${k}pin) FROM=[figure $start] TO=[figure $t1]\n"
+        append s "meas tran ${m}c2 INTEG i(v${k}pin) FROM=[figure $t1] TO=[figure $t2]\n"
+        append s "meas tran ${m}p1 FIND v(${k}pout) AT=[figure [expr {$t1 - 0.01 * $half}]]\n"
+        append s "meas tran ${m}p2 FIND v(${k}pout) AT=[figure [expr {$t2 - 0.01 * $half}]]\n"
+        return $s
+    }
+
+    # Bench deck of a spec: the characteriser's head on the spec's netlist
+    # (the kit's models, or the spec's), the spec's sources, chains and
+    # probes, then each run with its measures
+    proc bench_deck {spec options} {
+        set corner [corner [dict get $spec corner name] [dict get $options limits]]
+        set vdd [dict get $corner vdd]
+        if {[dict get $spec vdd volts] != $vdd} {
+            error "deck: the spec's vdd [dict get $spec vdd volts] is not [dict get $spec corner name]'s $vdd"
+        }
+        set lib [expr {[dict exists $spec models] ? [dict get $spec models path] : [models [dict get $options kit]]}]
+        set s [head [dict get $spec title text] $corner $lib [dict get $spec netlist path]]
+        # Solve with KLU where the spec asks: a study's sweep deck holds
+        # over a thousand cell copies, and ngspice's default solver takes
+        # 1.6 times as long on them
+        if {[dict exists $spec solver]} { append s ".option [dict get $spec solver name]\n" }
+
+        # Name every node once, so that no two parts of the deck join
+        set owner [dict create vgnd supplies vnb supplies vpb supplies vpwr supplies]
+        set parts {}
+        foreach source [spec_list $spec source] {
+            set name [dict get $source name]
+            append s [bench_pwl $name [dict get $source node] [dict get $source level] \
+                          [dict get $source slew] [dict get $source at] $vdd]
+            lappend parts "source $name" [list [dict get $source node]]
+        }
+        set duts [dict create]
+        foreach dut [spec_list $spec dut] {
+            if {[dict exists $duts [dict get $dut tag]]} { error "deck: a second dut [dict get $dut tag]" }
+            dict set duts [dict get $dut tag] $dut
+        }
+        foreach kind {chain pin ac} {
+            foreach c [spec_list $spec $kind] {
+                set tag [dict get $c dut]
+                if {![dict exists $duts $tag]} { error "deck: $kind [dict get $c key] names no dut $tag" }
+                set dut [dict get $duts $tag]
+                switch -- $kind {
+                    chain { lassign [bench_chain $c $dut $spec $vdd] text nodes }
+                    pin {
+                        set source [bench_edges "pin [dict get $c key]" [dict get $c slew] $spec $vdd]
+                        lassign [bench_probe $c $dut $source] text nodes
+                    }
+                    ac { lassign [bench_probe $c $dut "DC 0 AC 1"] text nodes }
+                }
+                append s $text
+                lappend parts "$kind [dict get $c key]" $nodes
+            }
+        }
+        foreach {part nodes} $parts {
+            foreach node $nodes {
+                set node [string tolower $node]
+                if {[dict exists $owner $node]} { error "deck: $part and [dict get $owner $node] both name node $node" }
+                dict set owner $node $part
+            }
+        }
+
+        # Run each transient, then its measures, each name led by the run's label
+        append s ".control\nset num_threads=1\n"
+        set labels {}
+        foreach run [spec_list $spec run] {
+            set label [expr {[dict exists $run label] ? [dict get $run label] : ""}]
+            if {$label in $labels} { error "deck: a second run labelled '$label'" }
+            lappend labels $label
+            set step [figure [dict get $run step]]
+            set stop [dict get $run stop]
+            if {[llength [spec_list $spec chain]] || [llength [spec_list $spec pin]]} {
+                set t2 [lindex [bench_times $spec] 3]
+                if {$stop < $t2} { error "deck: run '$label' stops at [figure $stop] s, before the window ends at [figure $t2] s" }
+            }
+            append s "tran $step [figure $stop] 0 $step\n"
+            foreach c [spec_list $spec chain] { append s [chain_meas $c $label $spec $vdd] }
+            foreach c [spec_list $spec pin] { append s [probe_meas $c $label $spec] }
+            if {[dict exists $run write]} {
+                set written [dict get $run write]
+                append s "set wr_singlescale\nset wr_vecnames\n"
+                append s "wrdata [lindex $written 0] [join [lmap node [lrange $written 1 end] { string cat v( $node ) }]]\n"
+            }
+        }
+        foreach line [spec_list $spec control] { append s "[dict get $line line]\n" }
+        append s "rusage all\nquit\n.endc\n.end\n"
+        return $s
+    }
 }
 
 # Write a deck from the command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh char/deck.tcl scale CORNER FOLDER ?options? | cell CELL CORNER FOLDER -scale FILE ?options?"
+    set usage "usage: tclsh char/deck.tcl scale CORNER FOLDER ?options? | cell CELL CORNER FOLDER -scale FILE ?options? | bench SPEC OUT ?options?"
     if {[catch {
         switch -- [lindex $argv 0] {
             scale {
@@ -422,6 +788,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set o [deck::options [lrange $argv 4 end]]
                 deck::write [file join $folder $cell.sp] [deck::cell_deck $cell $corner $o]
                 puts "deck: wrote [file join $folder $cell.sp]"
+            }
+            bench {
+                lassign $argv - spec out
+                if {$out eq ""} { error $usage }
+                set o [deck::options [lrange $argv 3 end]]
+                deck::write $out [deck::bench_deck [deck::read_spec $spec] $o]
+                puts "deck: wrote $out"
             }
             default { error $usage }
         }

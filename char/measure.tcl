@@ -90,18 +90,19 @@ namespace eval measure {
     }
 
     # Scale figures from the scale deck's output: dict with fo4_ns etc.,
-    # or an error when an edge is missing or the window was too short
-    proc scale {corner log vdd} {
+    # or an error when an edge is missing or the window was too short;
+    # INV names the reference inverter in the messages
+    proc scale {corner log vdd {inv ag_inv_1}} {
         variable settled
+        set where "$inv scale at $corner"
         set found {}
-        foreach item [lines $log "ag_inv_1 scale at $corner"] {
+        foreach item [lines $log $where] {
             if {[lindex $item 0] eq "SCALE"} { lappend found [lindex $item 1] }
         }
         if {[llength $found] != 1} {
-            error "measure: ag_inv_1 scale at $corner: [llength $found] SCALE lines in $log, not 1"
+            error "measure: $where: [llength $found] SCALE lines in $log, not 1"
         }
         set d [lindex $found 0]
-        set where "ag_inv_1 scale at $corner"
         set out [dict create]
         foreach key {fall rise fall_slew rise_slew fo1_fall_slew fo1_rise_slew drive_rise_slew drive_fall_slew} {
             set v [number $d $key $where]
@@ -304,7 +305,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 lassign $argv - corner log out
                 set o [deck::options [lrange $argv 4 end]]
                 set c [deck::corner $corner [dict get $o limits]]
-                set d [measure::scale $corner $log [dict get $c vdd]]
+                set d [measure::scale $corner $log [dict get $c vdd] \
+                           [cells::family_get [dict get $o family] reference]]
                 set f [open $out w]
                 dict for {k v} $d { puts $f "$k $v" }
                 close $f

@@ -65,6 +65,7 @@ rc=\${PIPESTATUS\[0\]}; times; exit \$rc"
         file delete -force $folder
         file mkdir $folder
         set c [deck::corner $corner [dict get $options limits]]
+        set inv [cells::family_get [dict get $options family] reference]
         set cpu 0
         set tries 0
         foreach window $windows {
@@ -72,21 +73,23 @@ rc=\${PIPESTATUS\[0\]}; times; exit \$rc"
             deck::write [file join $folder scale.sp] [deck::scale_deck $corner $window $options]
             set r [ngspice [file join $folder scale.sp]]
             set cpu [expr {$cpu + [dict get $r cpu]}]
-            if {![catch {measure::scale $corner [dict get $r log] [dict get $c vdd]} d]} {
+            if {![catch {measure::scale $corner [dict get $r log] [dict get $c vdd] $inv} d]} {
                 set out [file join [dict get $options build] $corner scale.txt]
                 set f [open $out w]
-                puts $f "# ag_inv_1 FO4 at $corner, from char/run.tcl scale; window $window ns"
+                puts $f "# $inv FO4 at $corner, from char/run.tcl scale; window $window ns"
+                puts $f "reference $inv"
+                puts $f "corner $corner"
                 dict for {k v} $d { puts $f "$k $v" }
                 puts $f "window_ns $window"
                 puts $f "cpu_seconds [format %.1f $cpu]"
                 puts $f "timepoints [dict get $r points]"
                 close $f
-                puts "char: $corner scale: FO4 [dict get $d fo4_ns] ns, window $window ns, $tries tries, [format %.1f $cpu] s CPU"
+                puts "char: $corner scale: $inv FO4 [dict get $d fo4_ns] ns, window $window ns, $tries tries, [format %.1f $cpu] s CPU"
                 return
             }
             puts "char: $corner scale: window $window ns too short or failed: $d"
         }
-        error "run: $corner scale: no window of $windows ns gave every edge"
+        error "run: $corner scale: no window of $windows ns gave every edge of $inv"
     }
 
     proc cell {cell corner options} {
@@ -127,7 +130,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set build [file join $deck::root build char]
         set i [lsearch -exact $rest -build]
         if {$i >= 0} {
-            set build [lindex $rest [expr {$i + 1}]]
+            # Take a relative folder from here: ngspice runs inside it
+            set build [file normalize [lindex $rest [expr {$i + 1}]]]
             set rest [lreplace $rest $i [expr {$i + 1}]]
         }
         set o [deck::options $rest]

@@ -2,10 +2,10 @@
 
 source [file join [file dirname [file normalize [info script]]] lib harness.tcl]
 
-# Run Python code with benches/sizing/path.py imported as `path`; return
+# Run Python code with studies/sizing/path.py imported as `path`; return
 # {exit status, output}
 proc probe {code} {
-    set folder [agtest::path benches sizing]
+    set folder [agtest::path studies sizing]
     set prelude "import sys\nsys.dont_write_bytecode = True\nsys.path.insert(0, r'$folder')"
     agtest::run [agtest::python] -c "$prelude\nimport path\n$code"
 }
@@ -421,5 +421,85 @@ raises(path.path_results, {'clk_rise': 1.4e-6, 'clk_fall': 5.4e-6}, 'dual')
 raises(path.path_results, {'clk_rise': float('nan'), 'clk_fall': 5.4e-6, 'clk_slew': 4e-7}, 'dual')"
 } -result {PathError: measurement clk_slew is missing or garbled
 PathError: measurement clk_rise is missing or garbled}
+
+
+# Decks from char/deck.tcl: the probe's netlist inside the characteriser's
+# head, its ideal sources with the characteriser's input shape
+set bench {
+def setup_bench(folder, pdk, trials):
+    """The setup deck of (c) at ss with these trials, 0.1 fF on every
+    node, rendered; without trials its path deck"""
+    import os
+    wiring = {cell: {node: 1e-16 for node in path.terminals(path.CELLS[cell].body())}
+              for cell in path.CELLS}
+    runner = path.Runner(folder, pdk)
+    if trials:
+        deck = path.setup_deck("dual", "ss", runner.libraries["ss"], wiring, trials)
+    else:
+        deck = path.path_deck("dual", "ss", runner.libraries["ss"], wiring)
+    return runner, path.render(os.path.join(folder, "run"), deck), wiring
+
+def crossing(text, name, level, up, after=0.0):
+    """First time after AFTER at which source NAME passes LEVEL, up or down."""
+    line = [l for l in text.splitlines() if l.startswith(f"V{name} ")][0]
+    values = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 > after and ((v0 < level <= v1) if up else (v0 > level >= v1)):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise ValueError(f"V{name} never passes {level}")
+}
+
+test path-11.1 {the path deck's clock source crosses 50% at each edge, both ways, and takes 12 ns from 20% to 80%} -body {
+    set a [agtest::tmpdir cells]
+    set pdk [agtest::pdk_root]
+    probe_ok "$bench
+runner, text, wiring = setup_bench(r'$a', r'$pdk', {})
+for k in range(4):
+    e = path.edge(k)
+    print(round((crossing(text, 'clk', 0.25, True, e - 1e-7) - e) * 1e12),
+          round((crossing(text, 'clk', 0.25, False, e) - e - path.PERIOD / 2) * 1e12),
+          round((crossing(text, 'clk', 0.4, True, e - 1e-7) - crossing(text, 'clk', 0.1, True, e - 1e-7)) * 1e12),
+          round((crossing(text, 'clk', 0.1, False, e) - crossing(text, 'clk', 0.4, False, e)) * 1e12))"
+} -result {0 0 12000 12000
+0 0 12000 12000
+0 0 12000 12000
+0 0 12000 12000}
+
+test path-11.2 {a setup trial's source crosses 50% at its time from the capturing edge; it rises for D's rise through the inverting shape and a22oi, falls for D's fall} -body {
+    set a [agtest::tmpdir cells]
+    set pdk [agtest::pdk_root]
+    probe_ok "$bench
+runner, text, wiring = setup_bench(r'$a', r'$pdk', {'rise': ('rise', -3e-7), 'fall': ('fall', 2e-7)})
+e = path.edge(0)
+for key, at in (('rise', -3e-7), ('fall', 2e-7)):
+    up = 'PWL(0 0 ' in \[l for l in text.splitlines() if l.startswith(f'V{key}_source ')\]\[0\]
+    print(key, up, round((crossing(text, key + '_source', 0.25, up) - e - at) * 1e12))"
+} -result {rise True 0
+fall False 0}
+
+test path-11.3 {the deck has the characteriser's head on the kit's FET files, with KLU, and the probe's netlist} -body {
+    set a [agtest::tmpdir cells]
+    set pdk [agtest::pdk_root]
+    probe_ok "$bench
+runner, text, wiring = setup_bench(r'$a', r'$pdk', {'rise': ('rise', -3e-7)})
+lines = text.splitlines()
+print(lines\[1\].endswith('fet_ss.lib\" ss'), lines\[2\], lines\[4\])
+print(lines\[5:10\])
+print(sum(l.startswith('.meas tran ') for l in open(r'$a/run/netlist.sp')))"
+} -result {True .temp 25 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 gmin=1e-15
+['vvgnd vgnd 0 0', 'vvnb vnb 0 0', 'vvpb vpb 0 0.5', 'vvpwr vpwr 0 0.5', '.option klu']
+10}
+
+test path-11.4 {a deck the writer refuses fails the run: a source edge starting before the one ahead ends} -body {
+    set a [agtest::tmpdir cells]
+    set pdk [agtest::pdk_root]
+    probe_ok "$bench$raises
+runner, text, wiring = setup_bench(r'$a', r'$pdk', {'rise': ('rise', -3e-7)})
+deck = path.Deck('toy', 'ss', runner.libraries\['ss'\], wiring)
+deck.source('s', 'snode', 0, \[1e-7, 1.1e-7\])
+deck.stop = 2e-7
+raises(runner.run, 'toy', deck.bench())"
+} -match glob -result {PathError: char/deck.tcl bench */toy/bench.spec: deck: source s: the edge at 1.1e-07 s starts at *}
 
 agtest::finish

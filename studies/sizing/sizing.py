@@ -11,9 +11,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-VDD = 0.5
-TEMP = 25
+DECK = os.path.join(ROOT, "char", "deck.tcl")   # the deck writer
+VDD = 0.5                 # char/deck.tcl refuses a spec whose vdd is not its corner's
 CORNERS = ("ss", "tt")
+CORNER_NAMES = {"ss": "ss_025C_0v50", "tt": "tt_025C_0v50"}   # corners of the locked limits
 FANOUTS = (4, 2)
 WIRE = 1e-15              # routed wire on each driven output (architecture section 9)
 RAIL = 0.05               # settled within 5 % of VDD of each rail
@@ -21,13 +22,14 @@ RATIO = 1.25              # worst rise over worst fall, or the inverse, at ss FO
 NEAR = 0.05               # area decides among delays within 5 % of the least
 STEPS = 20                # maximum time step at most 1/20 of the fastest input slew
 JOBS = 3                  # ngspice runs at once (the machine is shared)
-TRAMP = 20e-9             # ramp of the ideal source before the two shaping copies
+SOURCE_SLEW = 12e-9       # 20 %-80 % of the source edge before the two shaping copies
+LEAD = 40e-9              # the source's rising edge starts here
 STRETCH = 4               # time scale of the second run of a cell that has not settled
 SITE = 0.46               # unithd site width, um
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-# Solve with KLU: a sweep deck has over 10,000 equations, where ngspice's
-# default solver spends most of its time factoring (same figures, ten times faster)
-OPTIONS = ".options klu tnom=25 reltol=1e-3 abstol=1e-15 vntol=1e-7 method=gear"
+# Solve the sweep decks with KLU: the inverter's sweep at tt, 1280 cell copies,
+# took 208 CPU seconds with it and 339 without, its delays within 0.01 %
+SOLVER = "klu"
 
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8"
@@ -42,7 +44,7 @@ STEP_TOLERANCE = 0.02     # FO4 delay against a run at a quarter of the time ste
 # two accepted time points, so two interpolations of one delay differ by
 # less than two steps
 CROSSING_STEPS = 2
-CHECK_KEY = "k"           # the check deck's chain: DUT input kin, output kout
+CHECK_KEY = "k"           # the check deck's chain: DUT input kin, output kout; runs m and q
 WAVEFORM = "waveform.txt"  # the check run's DUT input and output, in its run folder
 ENERGY_RANGE = (1.0, 1.35)  # measured energy over C x VDD^2 / 2 of the measured capacitances
 
@@ -227,12 +229,12 @@ TOPOLOGIES = [
              lambda p: max(p["nn"], p["np"]),
              lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
              grid(ln=(0.25, 0.30, 0.35, 0.42, 0.50), nn=(1, 2), np=(1, 2, 3, 4), wp=(0.55, 0.67)),
-             "extracted", {"ss": (800e-9, 1.2e-9), "tt": (350e-9, 0.6e-9)}),
+             "extracted", {"ss": (800e-9, 0.9e-9), "tt": (350e-9, 0.45e-9)}),
     Topology("nand2", "ag_nand2_1", nand2_body, ["stack"],
              lambda p: 2 * max(p["nn"], p["np"]),
              lambda p: f"n {fingers(p['nn'], WN, p['ln'])}; p {fingers(p['np'], p['wp'], LP)}",
              grid(ln=(0.25, 0.35, 0.50), nn=(1, 2), np=(1, 2, 3), wp=(0.55, 0.67)),
-             "extracted", {"ss": (1000e-9, 1.9e-9), "tt": (400e-9, 0.9e-9)}),
+             "extracted", {"ss": (1000e-9, 1.4e-9), "tt": (400e-9, 0.7e-9)}),
     Topology("nor2+a21oi", "ag_xor2_1", nor2_a21oi_body, ["inor", "pn", "pa", "nx"],
              lambda p: 2 * p["np_nor"] + 3 * p["np_oi"],
              lambda p: f"nor2+a21oi: n L {p['ln']:.2f}; p nor {p['np_nor']}, oi {p['np_oi']}",
@@ -249,13 +251,13 @@ TOPOLOGIES = [
              # fingers a stage
              [dict(ln=0.50, wp=0.55, np_mid=a, np_side=b, np_out=c)
               for a, b, c in ((2, 2, 2), (2, 2, 3), (3, 2, 3), (2, 3, 3), (3, 3, 3))],
-             "extracted", {"ss": (2000e-9, 4.3e-9), "tt": (800e-9, 2e-9)}),
+             "extracted", {"ss": (2000e-9, 2.8e-9), "tt": (800e-9, 1.3e-9)}),
     Topology("pass gates", "ag_xor2_1", pass_body, ["Ab", "Bb", "Z"],
              lambda p: 2 * p["np_in"] + 2 * p["np_pass"] + max(p["nn_out"], p["np_out"]),
              lambda p: (f"pass gates: n L {p['ln']:.2f}, out {p['nn_out']}; p in {p['np_in']}, "
                         f"pass {p['np_pass']}, out {p['np_out']}"),
              [dict(ln=0.35, wp=0.67, np_in=3, np_pass=2, np_out=4, nn_out=2)],
-             "estimate", {"ss": (1800e-9, 1.8e-9), "tt": (700e-9, 0.85e-9)}),
+             "estimate", {"ss": (1800e-9, 1.4e-9), "tt": (700e-9, 0.65e-9)}),
 ]
 
 
@@ -337,109 +339,107 @@ def extracted_dut(cell, path):
 
 
 def timing(half, step):
-    """A bench's times: the input rises at t0 and falls half a period later."""
-    t0 = 2 * TRAMP
+    """A bench's times: the source's rising edge starts at t0, its falling
+    edge half a period later."""
+    t0 = LEAD
     return dict(t0=t0, half=half, step=step, stop=t0 + 2 * half)
 
 
-def pulse(t, edge):
-    return (f"PWL(0 0 {t['t0']:.6g} 0 {t['t0'] + edge:.6g} {VDD} {t['t0'] + t['half']:.6g} {VDD} "
-            f"{t['t0'] + t['half'] + edge:.6g} 0)")
+def tcl_word(value):
+    """VALUE as one word of a Tcl list: plain, or in braces."""
+    if isinstance(value, dict):
+        value = [x for pair in value.items() for x in pair]
+    if isinstance(value, (list, tuple)):
+        value = " ".join(tcl_word(v) for v in value)
+    elif isinstance(value, float):
+        value = f"{value:.10g}"
+    else:
+        value = str(value)
+    if re.fullmatch(r"[\w.+-]+", value):
+        return value
+    if re.search(r"[{}\\\n]", value):
+        raise StudyError(f"cannot write '{value}' into a bench spec")
+    return "{" + value + "}"
 
 
-def instance(key, name, dut, arc, inp, outp, vpwr="vdd"):
-    """A copy of the DUT's cell with the arc's other inputs at their values."""
-    c = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": vpwr,
-         CELLS[dut.cell]["out"]: outp, arc.pin: inp}
-    for q, v in arc.static.items():
-        c[q] = "vdd" if v else "0"
-    return f"X{key}{name} " + " ".join(c[q] for q in dut.ports) + f" {dut.subckt}"
+class Bench:
+    """One bench deck as char/deck.tcl writes it: the spec's lines, and the
+    netlist lines (the DUTs' subckts) that the deck includes."""
+
+    def __init__(self, title, corner, netlist, solver=SOLVER, models=None):
+        self.lines, self.netlist = [], list(netlist)
+        self.add("title", text=title)
+        self.add("corner", name=CORNER_NAMES[corner])
+        self.add("vdd", volts=VDD)
+        self.add("netlist", path="netlist.sp")
+        if solver:
+            self.add("solver", name=solver)
+        if models:
+            self.add("models", path=os.path.abspath(models))
+
+    def add(self, keyword, **fields):
+        self.lines.append(" ".join([keyword] + [f"{k} {tcl_word(v)}" for k, v in fields.items()]))
+
+    def dut(self, tag, dut):
+        self.add("dut", tag=tag, subckt=dut.subckt, ports=dut.ports, output=CELLS[dut.cell]["out"])
+
+    def copy(self, keyword, key, tag, arc, fanout, **fields):
+        """A chain, pin probe or AC probe of one arc of DUT TAG."""
+        if keyword == "chain":
+            fields = dict(sense="negative_unate" if arc.inverting else "positive_unate",
+                          fanout=fanout, slew=SOURCE_SLEW, wire=WIRE, **fields)
+        elif keyword == "pin":
+            fields = dict(fanout=fanout, slew=fields["slew"], wire=WIRE)
+        else:
+            fields = dict(fanout=fanout, wire=WIRE)
+        self.add(keyword, key=key, dut=tag, pin=arc.pin, **fields, static=arc.static)
 
 
-def loaded_copy(key, dut, arc, fanout, source):
-    """A copy whose pin the source V<key>pin drives, loaded like the DUT."""
-    pin, out = f"{key}pin", f"{key}pout"
-    lines = [f"V{key}pin {pin} 0 {source}", instance(key, "probe", dut, arc, pin, out)]
-    lines += [instance(key, f"pl{j}", dut, arc, out, f"{key}pl{j}") for j in range(fanout)]
-    return lines + [f"C{out} {out} 0 {WIRE:.4g}"]
+def render(folder, bench):
+    """Write BENCH's netlist and spec into FOLDER and the deck from them with
+    `tclsh char/deck.tcl bench`; return the deck's text."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "netlist.sp"), "w") as f:
+        f.write("* DUTs of the bench, written by studies/sizing\n" + "\n".join(bench.netlist) + "\n")
+    spec = os.path.join(folder, "bench.spec")
+    with open(os.path.join(folder, "bench.spec"), "w") as f:
+        f.write("# Bench spec, written by studies/sizing; char/deck.tcl bench renders it\n"
+                + "\n".join(bench.lines) + "\n")
+    deck = os.path.join(folder, "deck.sp")
+    proc = subprocess.run(["tclsh", DECK, "bench", spec, deck], capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise StudyError(f"char/deck.tcl bench {spec}: {(proc.stderr or proc.stdout).strip()}")
+    with open(deck) as f:
+        return f.read()
 
 
-def pin_probe(key, dut, arc, fanout, t):
-    """Input capacitance: the charge an ideal ramp gives the pin of a loaded
-    copy over each half period, the swing settled.  The ramp takes 25 steps,
-    so that its 10-90 % slew meets the step rule."""
-    lines = loaded_copy(key, dut, arc, fanout, pulse(t, 25 * t["step"]))
-    t0, t1, t2 = t["t0"], t["t0"] + t["half"], t["stop"]
-    return lines, [f".meas tran {key}_c1 integ i(V{key}pin) from={t0:.6g} to={t1:.6g}",
-                   f".meas tran {key}_c2 integ i(V{key}pin) from={t1:.6g} to={t2:.6g}",
-                   f".meas tran {key}_p1 find v({key}pout) at={t1 - 0.01 * t['half']:.6g}",
-                   f".meas tran {key}_p2 find v({key}pout) at={t2 - 0.01 * t['half']:.6g}"]
-
-
-def chain(key, dut, arc, fanout, t, probes):
-    """One arc under one load; returns netlist lines and measure lines.
-
-    ideal ramp -> pre (+1 fF) -> driver (+ DUT, fanout-1 copies, 1 fF) ->
-    DUT (+ fanout copies, 1 fF).  With probes the DUT takes VPWR from a
-    source of its own (energy), and under FO4 a pin probe runs beside."""
-    src, pre, din, dout = (f"{key}{s}" for s in ("src", "pre", "in", "out"))
-    lines = [f"V{key}src {src} 0 {pulse(t, TRAMP)}",
-             instance(key, "pre", dut, arc, src, pre),
-             instance(key, "drv", dut, arc, pre, din),
-             instance(key, "dut", dut, arc, din, dout, f"{key}vp" if probes else "vdd")]
-    lines += [instance(key, f"dm{j}", dut, arc, din, f"{key}dm{j}") for j in range(fanout - 1)]
-    lines += [instance(key, f"ld{j}", dut, arc, dout, f"{key}ld{j}") for j in range(fanout)]
-    lines += [f"C{node} {node} 0 {WIRE:.4g}" for node in (pre, din, dout)]
-    # Both shaping copies have the DUT's parity, so the DUT input rises first
-    out_rise = "fall" if arc.inverting else "rise"
-    out_fall = "rise" if arc.inverting else "fall"
-    lo, mid, hi = 0.1 * VDD, 0.5 * VDD, 0.9 * VDD
-    t0, t1, t2 = t["t0"], t["t0"] + t["half"], t["stop"]
-    m = [f".meas tran {key}_tr trig v({din}) val={mid} {out_rise}=1 targ v({dout}) val={mid} rise=1",
-         f".meas tran {key}_tf trig v({din}) val={mid} {out_fall}=1 targ v({dout}) val={mid} fall=1",
-         f".meas tran {key}_sir trig v({din}) val={lo} rise=1 targ v({din}) val={hi} rise=1",
-         f".meas tran {key}_sif trig v({din}) val={hi} fall=1 targ v({din}) val={lo} fall=1",
-         f".meas tran {key}_sor trig v({dout}) val={lo} rise=1 targ v({dout}) val={hi} rise=1",
-         f".meas tran {key}_sof trig v({dout}) val={hi} fall=1 targ v({dout}) val={lo} fall=1",
-         f".meas tran {key}_v1 find v({dout}) at={t1 - 0.01 * t['half']:.6g}",
-         f".meas tran {key}_v2 find v({dout}) at={t2 - 0.01 * t['half']:.6g}"]
-    if probes:
-        lines.append(f"V{key}vp {key}vp 0 {VDD}")
-        m += [f".meas tran {key}_e1 integ i(V{key}vp) from={t0:.6g} to={t1:.6g}",
-              f".meas tran {key}_e2 integ i(V{key}vp) from={t1:.6g} to={t2:.6g}"]
-        if fanout == 4:
-            probe_lines, probe_meas = pin_probe(key, dut, arc, fanout, t)
-            lines += probe_lines
-            m += probe_meas
-    return lines, m
+def pin_probe(bench, key, tag, arc, fanout, t):
+    """Input capacitance: the charge the source gives the pin of a loaded
+    copy over each half period, the swing settled.  Its edge takes 25 steps
+    from 20 % to 80 %, so that it meets the step rule."""
+    bench.copy("pin", key, tag, arc, fanout, slew=25 * t["step"])
 
 
 def chain_key(tag, arc_index, fanout):
     return f"{tag}a{arc_index}f{fanout}"
 
 
-def deck_head(title, corner, pdk_root):
-    lib = os.path.join(pdk_root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    return [f"* {title}, written by benches/sizing/sizing.py", f".lib {lib} {corner}",
-            f".temp {TEMP}", OPTIONS, f"Vdd vdd 0 {VDD}"]
-
-
-def deck(title, corner, duts, t, probes, pdk_root):
-    """Every arc and load of each DUT; duts: list of (tag, Dut)."""
-    out, meas = deck_head(title, corner, pdk_root), []
+def deck(title, corner, duts, t, probes):
+    """Every arc and load of each DUT; duts: list of (tag, Dut).  With
+    probes the DUT takes VPWR from a source of its own (energy), and under
+    FO4 a pin probe runs beside."""
+    bench = Bench(title, corner, [line for _, dut in duts for line in dut.text])
+    bench.add("window", start=t["t0"], half=t["half"])
     for tag, dut in duts:
-        out += dut.text
+        bench.dut(tag, dut)
         for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
             for n in FANOUTS:
-                lines, m = chain(chain_key(tag, ai, n), dut, arc, n, t, probes)
-                out += lines
-                meas += m
-    return "\n".join(out + meas + transient(t)) + "\n"
-
-
-def transient(t, control=()):
-    return [f".tran {t['step']:.4g} {t['stop']:.6g} 0 {t['step']:.4g}", ".control",
-            "set num_threads=1", "run", *control, "rusage everything", "quit", ".endc", ".end"]
+                key = chain_key(tag, ai, n)
+                bench.copy("chain", key, tag, arc, n, energy=int(probes))
+                if probes and n == 4:
+                    pin_probe(bench, key, tag, arc, n, t)
+    bench.add("run", step=t["step"], stop=t["stop"])
+    return bench
 
 
 MEAS_RE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)")
@@ -490,6 +490,11 @@ def run_deck(folder, text, pdk_root):
     return rc, res
 
 
+def run_bench(folder, bench, pdk_root):
+    """Render BENCH into FOLDER and run it: (exit code, measures)."""
+    return run_deck(folder, render(folder, bench), pdk_root)
+
+
 class Runs:
     """Runs decks JOBS at a time and keeps each run's folder by stage."""
 
@@ -503,18 +508,18 @@ class Runs:
         self.folders.setdefault(stage, []).append(folder)
         return folder
 
-    def submit(self, stage, name, text):
-        return self.pool.submit(run_deck, self.folder(stage, name), text, self.pdk_root)
+    def submit(self, stage, name, bench):
+        return self.pool.submit(run_bench, self.folder(stage, name), bench, self.pdk_root)
 
-    def submit_fitted(self, stage, name, t, text_of, read):
-        """Run text_of(t); when read(measures, folder, t) returns a new timing
+    def submit_fitted(self, stage, name, t, bench_of, read):
+        """Run bench_of(t); when read(measures, folder, t) returns a new timing
         as well as figures, or raises StudyError, run once more with the new
         timing (with a half period STRETCH times longer after an error).  The
         future gives (figures, timing of the run that gave them)."""
         def work(t):
             for again in (False, True):
                 folder = self.folder(stage, name + ("_again" if again else ""))
-                rc, res = run_deck(folder, text_of(t), self.pdk_root)
+                rc, res = run_bench(folder, bench_of(t), self.pdk_root)
                 if rc != 0:
                     raise StudyError(f"ngspice exited {rc} in {folder}")
                 try:
@@ -562,7 +567,7 @@ class Runs:
 def arc_figures(res, key, probes):
     """One arc under one load; raises StudyError naming a missing measurement.
 
-    A slew whose edge does not reach 10 % or 90 % of VDD within the half
+    A slew whose edge does not reach 20 % or 80 % of VDD within the half
     period is None, and the arc then counts as not rail to rail."""
     names = ["tr", "tf", "v1", "v2"] + (["e1", "e2"] if probes else [])
     missing = [n for n in names if f"{key}_{n}" not in res]
@@ -743,9 +748,9 @@ def sweep(runs, wiring, start):
                 for i, p in enumerate(t.candidates)]
         for corner in CORNERS:
             name = "sweep_" + re.sub(r"\W+", "_", t.name) + "_" + corner
-            text = deck(f"sizing sweep {t.name} {corner}", corner, duts,
-                        timing(*t.timing[corner]), False, runs.pdk_root)
-            jobs.append((t, corner, name, runs.submit("sweep", name, text)))
+            bench = deck(f"sizing sweep {t.name} {CORNER_NAMES[corner]}", corner, duts,
+                         timing(*t.timing[corner]), False)
+            jobs.append((t, corner, name, runs.submit("sweep", name, bench)))
     progress(start, f"sweep: {len(jobs)} ngspice runs, {runs.jobs} at a time")
     res = {}
     for t, corner, name, future in jobs:
@@ -770,18 +775,18 @@ def sweep(runs, wiring, start):
 def input_capacitance(runs, items, start):
     """Each (name, Topology, Dut) item's input capacitance per arc under FO4
     at ss, from pin probes alone (one stage: half the sweep's half period)."""
-    lines, meas = deck_head("sizing input capacitance ss", "ss", runs.pdk_root), []
     t = timing(max(topo.timing["ss"][0] for _, topo, _ in items) / 2,
                min(topo.timing["ss"][1] for _, topo, _ in items))
+    bench = Bench(f"sizing input capacitance {CORNER_NAMES['ss']}", "ss",
+                  [line for _, _, dut in items for line in dut.text])
+    bench.add("window", start=t["t0"], half=t["half"])
     for k, (name, _, dut) in enumerate(items):
-        lines += dut.text
+        bench.dut(f"d{k}", dut)
         for ai, arc in enumerate(CELLS[dut.cell]["arcs"]):
-            extra, m = pin_probe(f"d{k}a{ai}", dut, arc, 4, t)
-            lines += extra
-            meas += m
+            pin_probe(bench, f"d{k}a{ai}", f"d{k}", arc, 4, t)
+    bench.add("run", step=t["step"], stop=t["stop"])
     folder = "input_capacitance_ss"
-    text = "\n".join(lines + meas + transient(t)) + "\n"
-    res = runs.result(runs.submit("input capacitance", folder, text), folder)
+    res = runs.result(runs.submit("input capacitance", folder, bench), folder)
     out = {name: [pin_figures(res, f"d{k}a{ai}") for ai in range(len(CELLS[dut.cell]["arcs"]))]
            for k, (name, _, dut) in enumerate(items)}
     progress(start, "input capacitance: done")
@@ -827,14 +832,14 @@ def extracted_runs(runs, netlists, cells, start):
         dut = extracted_dut(cell, os.path.join(netlists, cell + ".spice"))
         first = timing(*cell_timing(cell)[corner])
 
-        def text_of(t):
-            return deck(f"sizing extracted {cell} {corner}", corner, [("d", dut)], t, True,
-                        runs.pdk_root)
+        def bench_of(t):
+            return deck(f"sizing extracted {cell} {CORNER_NAMES[corner]}", corner, [("d", dut)], t,
+                        True)
 
         def read(res, folder, t):
             f = load_figures(res, "d", cell, True)
             return f, refit(t, [f[n] for n in FANOUTS])
-        return runs.submit_fitted("extracted", f"extracted_{cell}_{corner}", first, text_of, read)
+        return runs.submit_fitted("extracted", f"extracted_{cell}_{corner}", first, bench_of, read)
 
     jobs = [(cell, corner, submit(cell, corner)) for cell in cells for corner in CORNERS]
     progress(start, f"extracted: {len(jobs)} benches")
@@ -891,32 +896,29 @@ def extracted_stage(runs, netlists, lef_dir, cells, start):
     return out, fail
 
 
-def check_deck(dut, corner, pdk_root, t):
-    """ag_inv_1 under FO4 with probes, run with timing T, its input and output
-    written, and at a quarter of its step; and a further loaded copy's
-    small-signal capacitance at 101 levels across the swing."""
+def check_deck(dut, corner, t):
+    """ag_inv_1 under FO4 with probes, run with timing T (labelled m), its
+    input and output written, and at a quarter of its step (labelled q);
+    and a further loaded copy's small-signal capacitance at 101 levels
+    across the swing."""
     arc = CELLS[dut.cell]["arcs"][0]
-    fine = dict(t, step=t["step"] / 4)
-    lines, meas = chain(CHECK_KEY, dut, arc, 4, t, True)
-    lines += loaded_copy("ka", dut, arc, 4, "DC 0 AC 1")
-    # Write the DUT's input and output at the sweep's step, one time column
-    # with the vectors' names above
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for prefix, tt in (("m", t), ("q", fine)):
-        control.append(f"tran {tt['step']:.4g} {tt['stop']:.6g} 0 {tt['step']:.4g}")
-        control += [m.replace(f".meas tran {CHECK_KEY}_", f"meas tran {prefix}_")
-                    for m in meas]
-        if prefix == "m":
-            control.append(f"wrdata {WAVEFORM} " + " ".join(
-                f"v({node})" for node in check_nodes()))
+    bench = Bench(f"sizing check {dut.cell} {CORNER_NAMES[corner]}", corner, dut.text)
+    bench.add("window", start=t["t0"], half=t["half"])
+    bench.dut("d", dut)
+    bench.copy("chain", CHECK_KEY, "d", arc, 4, energy=1)
+    pin_probe(bench, CHECK_KEY, "d", arc, 4, t)
+    bench.copy("ac", CHECK_KEY + "a", "d", arc, 4)
+    bench.add("run", label="m", step=t["step"], stop=t["stop"],
+              write=[WAVEFORM, *check_nodes()])
+    bench.add("run", label="q", step=t["step"] / 4, stop=t["stop"])
     # Take the capacitance at 1 Hz, far below the output pole even at ss
     levels = " ".join(f"{VDD * k / 100:.6g}" for k in range(101))
-    control += [f"foreach level {levels}", "  alter Vkapin dc = $level", "  ac lin 1 1 1",
-                "  let cap = -imag(Vkapin#branch) / (2*pi)", '  echo "ac $level $&cap"',
-                "  destroy", "end", "rusage everything", "quit"]
-    out = deck_head(f"sizing check {dut.cell} {corner}", corner, pdk_root)
-    out += dut.text + lines + [".control", "set num_threads=1", *control, ".endc", ".end"]
-    return "\n".join(out) + "\n"
+    source = f"V{CHECK_KEY}apin"
+    for line in (f"foreach level {levels}", f"  alter {source} dc = $level", "  ac lin 1 1 1",
+                 f"  let cap = -imag({source}#branch) / (2*pi)", '  echo "ac $level $&cap"',
+                 "  destroy", "end"):
+        bench.add("control", line=line)
+    return bench
 
 
 def check_nodes():
@@ -992,8 +994,9 @@ def check_figures(log, waveform, res, out_wiring, step):
                 levels.append((float(mm.group(1)), float(mm.group(2))))
     if len(levels) != 101:
         raise StudyError(f"{log}: {len(levels)} AC points, expected 101")
-    coarse, fine = arc_figures(res, "m", True), arc_figures(res, "q", True)
-    coarse.update(pin_figures(res, "m"))
+    coarse = arc_figures(res, "m" + CHECK_KEY, True)
+    fine = arc_figures(res, "q" + CHECK_KEY, True)
+    coarse.update(pin_figures(res, "m" + CHECK_KEY))
     if not coarse["settled"]:
         raise StudyError(f"{log}: the check's output has not settled")
     ac = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(levels, levels[1:])) / VDD
@@ -1040,7 +1043,7 @@ def check(runs, dut, out_wiring, corner, start):
 
     (lines, fail), t = runs.submit_fitted(
         "check", f"check_{dut.cell}_{corner}", timing(*topology("inv").timing[corner]),
-        lambda t: check_deck(dut, corner, runs.pdk_root, t), read).result()
+        lambda t: check_deck(dut, corner, t), read).result()
     lines.append(f"(half period {t['half'] * 1e9:g} ns, step {t['step'] * 1e9:g} ns)")
     progress(start, "check: done")
     return lines, fail
@@ -1067,25 +1070,30 @@ def cdl_sizes(path):
 
 BENCH = f"""## Bench
 
-- VDD {VDD} V, {TEMP} C, the kit's combined ngspice library at tt and ss, one
-  thread a run, `{OPTIONS[1:]}`.
-- An ideal {TRAMP * 1e9:g} ns ramp drives a copy of the cell, which drives a second
-  copy (the driver); the driver drives the DUT and fan-out - 1 more copies, the DUT
-  drives fan-out copies (FO2 and FO4), each on the input that switches.  Each of
-  the three driven outputs carries a routed wire of {WIRE * 1e15:g} fF to ground
-  (the review probe's figure for a net, architecture section 9).  Other inputs
-  sit at their non-controlling value; xor2 has four arcs, each input with the
-  other at 0 and at 1.
+Decks from `char/deck.tcl bench`, the characteriser's deck writer.
+
+- Corners {CORNER_NAMES['ss']} and {CORNER_NAMES['tt']} of the locked limits, the
+  kit's combined ngspice library; the characteriser's head and solver options,
+  with the {SOLVER.upper()} solver; one thread a run.
+- A source drives a copy of the cell, which drives a second copy (the driver);
+  the driver drives the DUT and fan-out - 1 more copies, the DUT drives fan-out
+  copies (FO2 and FO4), each on the input that switches.  The source's edges
+  have the characteriser's input shape, 20 % to 80 % in
+  {SOURCE_SLEW * 1e9:g} ns; the DUT sees the edge its own chain makes.  Each
+  of the three driven outputs carries a routed wire of {WIRE * 1e15:g} fF to
+  ground (the review probe's figure for a net, architecture section 9).  Other
+  inputs sit at their non-controlling value; xor2 has four arcs, each input
+  with the other at 0 and at 1.
 - Delay from 50 % of VDD at the DUT input to 50 % at its output; rise and fall
   name the output edge; a cell's figure is the worst rise and the worst fall
-  over its arcs.  Slews 10 % to 90 %.
+  over its arcs.  Transitions 20 % to 80 %.
 - Wiring at schematic level: every signal net of a candidate carries, lumped to
   ground, the sum of the Cw lines touching that net in the drawn cell's
   extraction.
 - Passes: settled within {RAIL:.0%} of each rail at the end of each half
   period at tt and ss; worst rise over worst fall (or the inverse) at most
   {RATIO} at ss FO4; maximum time step at most 1/{STEPS} of the fastest DUT
-  input slew at each corner.
+  input transition at each corner.
 - Choice: among passing candidates, the least worst-arc delay at ss FO4; among
   those within {NEAR:.0%} of it, the fewest poly columns, then the lesser delay.
   Poly columns count the gate columns a cell needs, one nfet and one pfet
@@ -1202,7 +1210,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(
         description="Sizing study at 0.5 V: the candidates of ag_inv_1, ag_nand2_1 and\n"
                     "three xor2 circuits at ss and tt under FO2 and FO4, and second\n"
-                    "simulations of an ag_inv_1.  Needs PDK_ROOT and ngspice on PATH.",
+                    "simulations of an ag_inv_1.  Needs PDK_ROOT, ngspice and tclsh on PATH.",
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog="""modes:
   study      sweep the candidates at schematic level, each net with the wiring of
@@ -1235,9 +1243,10 @@ stdout and to BUILD/summary.md (study) or BUILD/MODE.md.  The exit status is
     if not pdk_root:
         print("sizing.py: PDK_ROOT is not set", file=sys.stderr)
         return 1
-    if shutil.which("ngspice") is None:
-        print("sizing.py: ngspice not found", file=sys.stderr)
-        return 1
+    for tool in ("ngspice", "tclsh"):
+        if shutil.which(tool) is None:
+            print(f"sizing.py: {tool} not found", file=sys.stderr)
+            return 1
     start = time.time()
     runs = Runs(os.path.abspath(a.build), pdk_root, a.jobs)
     report = [f"# Sizing study, {a.mode}", "",

@@ -8,6 +8,7 @@ step() { printf '== %s (%ds)\n' "$1" "$(( $(date +%s) - start ))"; }
 : "${PDK_ROOT:?PDK_ROOT must point at the open_pdks install holding sky130A}"
 : "${PYTHON_EXE:?PYTHON_EXE must name the Python that runs the study}"
 command -v ngspice >/dev/null || { echo "run.sh: ngspice not found" >&2; exit 1; }
+command -v tclsh >/dev/null || { echo "run.sh: tclsh not found" >&2; exit 1; }
 command -v signoff >/dev/null || { echo "run.sh: signoff not found" >&2; exit 1; }
 
 # Take the mode from the first argument: study (`make sizing`) or
@@ -34,7 +35,7 @@ fi
 rm -rf "$out"
 mkdir -p "$out"
 rc=0
-"$PYTHON_EXE" benches/sizing/sizing.py "${args[@]}" --build "$out" "$@" || rc=$?
+"$PYTHON_EXE" studies/sizing/sizing.py "${args[@]}" --build "$out" "$@" || rc=$?
 
 # Sum the CPU time of every process this script started; `times` runs in
 # this shell, since in a pipe it would time only the pipe's subshell

@@ -44,11 +44,14 @@ Stage targets:
 | `make update` | reads every built view back (each Liberty through the Verilog writer, each CDL and LEF for its cell), then copies the fresh Liberty, CDL, LEF and Verilog over `lib/`, `cdl/`, `lef/`, `verilog/`; copies nothing when one fails |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
 | `make corners` | draws each cell at the corners of its finger-count ranges into `build/corners/` and runs `signoff run signoff/corners.toml --only drc` on each of the eight variants, in parallel with `-j` (`scripts/corners.sh list`, `draw VARIANT`, `check VARIANT`) |
-| `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 20 CPU-minutes) |
+| `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 36 CPU-minutes) |
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
 | `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
 | `make seam` | the seam study |
+| `make chain` | the chain bench: four random ten-stage chains of the cells timed by OpenSTA from `lib/` and by ngspice from the extracted netlists, at tt and ss, a corner a job under `-j`; prints each stage and writes each corner's table to `build/chain/CORNER/summary.md` (about 4 CPU-minutes) |
 | `make waveform` | the input waveform study: real chain edges against a ramp and fitted shapes as the cells' input; writes `char/waveform.txt`, the characteriser's input edge (then copy the `[models] waveform` line it prints into `signoff/ag.toml` and run `make char update`) |
+| `make kit` | the kit's `inv_1`, `nand2_1` and `xor2_1` beside ours: extracted by `signoff extract`, characterised by the same decks at the kit `inv_1`'s FO4, Liberty into `build/kit/lib/`, then `build/kit/compare.md`, the table against the committed `lib/`; a report, not part of `make` or CI (about 4 CPU-minutes) |
+| `make block` | maps the accumulator's adder to `ag_inv_1`, `ag_nand2_1` and `ag_xor2_1` from the committed ss Liberty (Yosys), simulates it against the RTL (Icarus Verilog) and times it at ss and tt (OpenSTA, no wires yet), each worst path checked against the Liberty tables; writes `build/block/acc8/timing.md` (seconds) |
 
 CI runs `.ci/run` from a clean clone.
 
@@ -65,17 +68,20 @@ CI runs `.ci/run` from a clean clone.
 
 `make char` runs these for you; you run them by hand to look at one session.
 
-    tclsh char/run.tcl scale CORNER ?options?        # ag_inv_1's FO4: build/char/CORNER/scale.txt
+    tclsh char/run.tcl scale CORNER ?options?        # the family's inverter's FO4: build/char/CORNER/scale.txt
     tclsh char/run.tcl cell CELL CORNER ?options?    # one session: build/char/CORNER/CELL/CELL.data
     tclsh char/deck.tcl scale CORNER FOLDER ?options?              # the scale deck alone
     tclsh char/deck.tcl cell CELL CORNER FOLDER -scale FILE ?options?  # a cell's deck alone
+    tclsh char/deck.tcl bench SPEC OUT ?options?         # a study's deck from its spec (studies/sizing)
     tclsh char/measure.tcl cell CELL CORNER LOG OUT.data -scale FILE   # read a session's log again
-    tclsh char/liberty.tcl ?-lef DIR? OUT.lib DATAFILE ...           # one corner's Liberty
+    tclsh char/liberty.tcl ?-lef DIR|FILE? OUT.lib DATAFILE ...      # one corner's Liberty, named FAMILY_CORNER
+    tclsh char/compare.tcl ?-out FILE? FIRST.lib FIRST_SCALE SECOND.lib SECOND_SCALE ...  # two families side by side
     tclsh char/verilog.tcl -lib LIBERTY OUTDIR ?CELL ...?             # the Verilog models
 
 | option | default | what |
 |---|---|---|
 | `-extracted DIR` | `build/extracted` | the extracted netlists, `CELL.spice` |
+| `-family NAME` | `ag` | the family whose reference inverter the scale deck runs (`kit`: `sky130_fd_sc_hd__inv_1`); a cell's deck refuses another family's scale file |
 | `-build DIR` | `build/char` | the runs' folders (`run.tcl` only) |
 | `-kit NAME` | `sky130A` | the kit under `PDK_ROOT` whose combined models the decks load |
 | `-limits FILE` | `signoff/ag.limits.toml` | the corners |
@@ -113,7 +119,8 @@ No clock stops a file: every run inside a test is bounded by a count.
   `SIGNOFF OPEN` means that everything that failed is on the pending list, `SIGNOFF FAIL` that something
   else failed. The project does not wrap or re-implement its checks.
 - Magic 8.3 with the kit's `sky130A.magicrc` (layout scripts, GDS, LEF), xschem 3.4 (schematics, CDL),
-  ngspice 45 (benches), KLayout with its Python module (studies), `tclsh` 8.6 with tcltest, GNU make.
+  ngspice 45 (benches), KLayout with its Python module (studies), `tclsh` 8.6 with tcltest, GNU make,
+  Yosys 0.69 with ABC (synthesis), OpenSTA (timing), Icarus Verilog (functional check of a mapped netlist).
   The kit is `$PDK_ROOT/sky130A` (sky130_fd_pr devices, sky130_fd_sc_hd neighbours).
   Every package named in the brief is served on this machine; none had to be replaced.
 
@@ -126,13 +133,14 @@ No clock stops a file: every run inside a test is bounded by a count.
 | `cells/NAME/` | `NAME.tcl` layout script; `NAME.sch`, `NAME.sym` xschem schematic and symbol; `cells/xschemrc` |
 | `scripts/` | `xschem_cdl.sh` writes a cell's CDL from its schematic; `update.sh` reads the built views back and copies them over the committed ones; `corners.sh` draws and judges the range corners |
 | `cdl/`, `lef/`, `verilog/`, `lib/` | committed views, generated (`make update`); `[[rebuilt]]` holds them equal to a fresh build |
-| `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader; refuses non-finite numbers and repeated attributes), `verilog.tcl` (models with delays), `waveform.txt` (the input edge, written by the input waveform study) |
-| `benches/sizing/` | the sizing study at 0.5 V (`sizing.py --help`); `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period (`path.py --help`) |
+| `char/` | the characteriser and view writers: `cells.tcl` (functions, pins, arcs), `deck.tcl` (ngspice decks, the studies' benches included), `run.tcl` (runs a session), `measure.tcl` (reads its output), `liberty.tcl` (Liberty writer), `libread.tcl` (Liberty reader; refuses non-finite numbers and repeated attributes), `compare.tcl` (two families' Liberty files side by side at each family's FO4 point), `verilog.tcl` (models with delays), `waveform.txt` (the input edge, written by the input waveform study) |
+| `studies/sizing/` | the sizing study at 0.5 V (`sizing.py --help`); `path.py`, the schematic probe of the flop-adder-flop path and its ledger against the period (`path.py --help`); both have their decks written by `char/deck.tcl bench` |
 | `studies/seam/` | the seam study, its mask-distance checker and the kit edge measurement |
 | `studies/waveform/` | the input waveform study, which chose the characteriser's input edge |
+| `block/acc8/` | the accumulator: `acc8.v` (RTL; the adder with clr is the timed module until the flops exist), `synth.tcl` (Yosys), `sta.tcl` (OpenSTA), `bench.v` (the netlist against the RTL), `timing.tcl` (report readers and the hand check), `run.tcl` (runs them for `make block`) |
 | `signoff/` | `ag.limits.toml` (the locked specification), `ag.toml` (the configuration), `corners.toml` (the range corners' DRC), `pending` (what is unmet) |
 | `tests/` | tcltest suite (`all.tcl`, `*.test`, `lib/`); `cases/` inputs written here, `fixtures/` tools' output taken as it was, `faults/` planted bugs, `known_misses.txt` |
-| `reports/` | short study reports: characterisation, sizing, seam, CI budget |
+| `reports/` | short study reports: characterisation, sizing, adder timing, seam, CI budget |
 | `doc/design_review.rst` | the project's review table: each finding of the plan's reviews with the test or run that covers it, or its pending row |
 
 `build/` holds every built file and is never committed, nor any GDS, extraction, log or waveform.

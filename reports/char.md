@@ -92,8 +92,8 @@ committed at 485bdf1):
 | `ag_xor2_1` | 32.53 | tt | 200.8 | 174.7 | 70.0 | 45.3 | A 0.00462, B 0.00414 | 5.412 | 17.8 |
 | | | ss | 543.1 | 437.0 | 197.7 | 100.2 | A 0.00447, B 0.00403 | 5.354 | 2.84 |
 
-Energy is the rise plus fall internal energy of the costliest arc. The kit's cells beside these come with the
-next issue.
+Energy is the rise plus fall internal energy of the costliest arc. The kit's cells beside these are in "Beside
+the kit" below, each family at its own FO4 point.
 
 ## Checks
 
@@ -114,9 +114,161 @@ chain edge. Read at the real edges' transitions, the Liberty gives the study's d
 long, the long end on rising outputs into gates. Both bear on OpenSTA's path delays against ngspice (design review
 DR-18), which the next issue measures on a chain.
 
+## Beside the kit
+
+`make kit` puts the kit's `sky130_fd_sc_hd__inv_1`, `__nand2_1` and `__xor2_1` through the same deck writer,
+reader and Liberty writer as the ag cells, and prints each ag cell beside its kit cell. It is a report, not part
+of `make` or CI. Each family runs at its own time scale: the kit's scale run has `sky130_fd_sc_hd__inv_1` in
+every stage, and its FO4 sets the kit's slews and windows.
+
+| step | what runs | what it gives |
+|---|---|---|
+| extract | `signoff extract signoff/ag.toml` on the three kit cells, `--to build/kit/extracted` | C-only netlists of the kit's layouts |
+| scale | `char/run.tcl scale CORNER -family kit`; `char/run.tcl scale CORNER` for the committed ag files | each family's FO4 (`build/kit/char/`, `build/kit/ag/`) |
+| cell | `char/run.tcl cell CELL CORNER -build build/kit/char -extracted build/kit/extracted`, a session a cell and corner | the kit's tables at its own slews and at the ag loads |
+| library | `char/liberty.tcl -lef` with the kit's `sky130_fd_sc_hd.lef` | `build/kit/lib/kit_CORNER.lib`, areas from the kit's LEF |
+| compare | `char/compare.tcl` on `lib/ag_CORNER.lib`, the kit's files and both scale files | `build/kit/compare.md`, the table below |
+
+The kit's files keep the ag load index in pF: the kit's FO4 load (about 7 fF) lies inside it, and you can read both
+families at one load. Their slews are the ag shares of the kit's FO4, and their input edge is the shape of
+`char/waveform.txt`; both were chosen for the ag cells. The kit `xor2_1`'s slowest output edge (into 85 fF) is
+3.3 (tt) to 3.9 (ss) times the last slew index, so use the kit's files only at and near the FO4 point. Every kit
+point settled within the ag cells' window.
+
+Each cell is read at its own family's FO4 point. The load is four inputs A of the family's inv_1, with their
+capacitance from its Liberty. The input edge is the family's scale-run FO4 transition in the input's direction.
+The tables are read bilinearly. Delay and output transition are the slowest arc's; input capacitance is the
+greatest input's. Energy is the costliest arc's rise plus fall internal energy, each edge at its own input edge.
+Leakage is the mean over the input states.
+
+From `make -j4 kit` on 7eb6841 with this change's sources (1 min 24 s; 3.8 CPU-minutes, of which the ten ngspice
+sessions took 221 s; the kit's scale runs needed two windows at tt and three at ss):
+
+| family | corner | reference | FO4 ns | load pF | input rise ns | input fall ns |
+|---|---|---|---|---|---|---|
+| ag | tt | `ag_inv_1` | 64.72 | 0.01282 | 45.06 | 26.3 |
+| kit | tt | `sky130_fd_sc_hd__inv_1` | 2121 | 0.007084 | 2129 | 833.2 |
+| ag | ss | `ag_inv_1` | 171.3 | 0.01242 | 123.6 | 67.04 |
+| kit | ss | `sky130_fd_sc_hd__inv_1` | 11152 | 0.006988 | 14988 | 4375 |
+
+| cell | corner | area um² | FO4 rise ns | FO4 fall ns | rise transition ns | fall transition ns | input pF | energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|
+| `ag_inv_1` | tt | 7.507 | 58.53 | 62.85 | 50.62 | 27.64 | 0.003204 | 0.5336 | 5.914 |
+| `sky130_fd_sc_hd__inv_1` | tt | 3.754 | 2318 | 1913 | 2119 | 785.9 | 0.001771 | 0.4451 | 0.006972 |
+| kit/ag | tt | 0.5 | 39.6 | 30.4 | 41.9 | 28.4 | 0.553 | 0.834 | 0.00118 |
+| `ag_inv_1` | ss | 7.507 | 159.2 | 168.4 | 138.7 | 71.64 | 0.003104 | 0.5405 | 0.9352 |
+| `sky130_fd_sc_hd__inv_1` | ss | 3.754 | 14488 | 10585 | 13451 | 4052 | 0.001747 | 0.4573 | 0.002355 |
+| kit/ag | ss | 0.5 | 91 | 62.9 | 97 | 56.6 | 0.563 | 0.846 | 0.00252 |
+| `ag_nand2_1` | tt | 11.26 | 72.24 | 64.66 | 66.65 | 28.63 | 0.003878 | 1.292 | 5.703 |
+| `sky130_fd_sc_hd__nand2_1` | tt | 3.754 | 2480 | 2506 | 2285 | 986.6 | 0.001832 | 0.6694 | 0.007362 |
+| kit/ag | tt | 0.333 | 34.3 | 38.8 | 34.3 | 34.5 | 0.472 | 0.518 | 0.00129 |
+| `ag_nand2_1` | ss | 11.26 | 190.8 | 174.3 | 172.3 | 73.26 | 0.003732 | 1.292 | 0.8759 |
+| `sky130_fd_sc_hd__nand2_1` | ss | 3.754 | 15700 | 12876 | 14600 | 4249 | 0.001808 | 0.6936 | 0.002612 |
+| kit/ag | ss | 0.333 | 82.3 | 73.9 | 84.7 | 58 | 0.484 | 0.537 | 0.00298 |
+| `ag_xor2_1` | tt | 32.53 | 192.4 | 180.7 | 71.91 | 46.44 | 0.004621 | 5.421 | 17.84 |
+| `sky130_fd_sc_hd__xor2_1` | tt | 8.758 | 6366 | 4572 | 5424 | 758.6 | 0.003363 | 1.929 | 0.02042 |
+| kit/ag | tt | 0.269 | 33.1 | 25.3 | 75.4 | 16.3 | 0.728 | 0.356 | 0.00114 |
+| `ag_xor2_1` | ss | 32.53 | 515.5 | 454.1 | 197.9 | 100.4 | 0.004468 | 5.364 | 2.839 |
+| `sky130_fd_sc_hd__xor2_1` | ss | 8.758 | 39182 | 26283 | 34088 | 3845 | 0.003337 | 1.976 | 0.007124 |
+| kit/ag | ss | 0.269 | 76 | 57.9 | 172 | 38.3 | 0.747 | 0.368 | 0.00251 |
+
+### A second simulation of the kit's time scale
+
+The kit inv_1's scale run (real kit gates, a chain-shaped edge) against the kit Liberty, read at the run's input
+slew and four gates' capacitance, as checks char-4.2 and char-4.3 do for `ag_inv_1`:
+
+| figure | run | scale run | kit Liberty | difference |
+|---|---|---|---|---|
+| FO4 fall at ss, held within 10% (test kit-6.1) | `tclsh tests/all.tcl kit` | 11152 ns | 10197 ns | -8.6% |
+| FO4 rise at ss, a listed miss held between +20% and +40% (test kit-6.2) | the same | 11121 ns | 14486 ns | +30.3% |
+| FO4 fall at tt, not in a test | the `make kit` files | 2121 ns | 1857 ns | -12.5% |
+| FO4 rise at tt, not in a test | the same | 1824 ns | 2317 ns | +27.1% |
+
+A doubled kit `cell_fall` table fails kit-6.1 (+82.9%), and so does a doubled scale-run fall (-54.3%). The rise
+misses by twice `ag_inv_1`'s rise (the same reading gives +13.4% at tt and +14.6% at ss for `ag_inv_1`). The tables'
+input edge is an `ag_inv_1` chain edge, while the kit's own edges are lopsided: its FO4 rise transition is 2.6 (tt)
+to 3.4 (ss) times its fall, against 1.7 to 1.8 for `ag_inv_1`. Read the kit inverter's rising delay in the table above as
+about 30% longer than a chain of its own gates gives, and its falling delay as about 10% shorter; the kit's nand2
+and xor2 were not measured against chains.
+
+### Against the design review's figures
+
+The design review's figures were measured before the re-sizing, with its own benches.
+
+| figure | design review | this run |
+|---|---|---|
+| kit/ag FO4 delay at tt | about 20 | 32.8 for the inverters' scale runs; 25 to 40 for the cells' arcs |
+| kit/ag FO4 delay at ss | about 33 | 65.1 for the inverters' scale runs; 58 to 91 for the cells' arcs |
+| ag/kit leakage | about 200 | 775 to 874 at tt, 335 to 398 at ss |
+
+The gap is mostly the re-sizing. The sizing report ("Sizing study", section "Chosen and old, on the extracted netlists") gives the new ag
+cells 2.2 (inverter) to 3.9 (xor2) times less worst-arc delay at ss than the old ones. At tt the inverter's gain is
+1.75 (121.0 to 69.0 ns). The review's 33 times 2.2 is 73 at ss, and its 20 times 1.75 is 35 at tt. The leakage
+comes from the pull-ups: with its pfet_01v8 off, `ag_inv_1` leaks 11.7 pW at tt, while the kit inv_1's
+pfet_01v8_hvt leaks 0.0012 pW. With the nfet off, the two leak 0.089 and 0.013 pW (the Liberty files' `leakage_power`
+states). The new `ag_inv_1` has four pfet fingers where the old one had one, and four times the review's 200 is
+800, as at tt. At ss the ratio is about half that; this run does not examine why.
+
+## Path accuracy
+
+The block error test takes its errors from ngspice and its late list from OpenSTA, so the two must agree along a
+whole path: within 50 ns at ss and 25 ns at tt (design review DR-18, DR-21). The chain bench, `make chain`
+(`studies/chain/`), times random chains of the cells by both tools and prints every stage.
+
+| item | how |
+|---|---|
+| chains | four, drawn from seed 18; `tclsh studies/chain/chain.tcl chains` lists them |
+| gates | a driving `ag_inv_1`, then ten stages, each `ag_inv_1`, `ag_nand2_1` or `ag_xor2_1` on a random input; a nand2's side input at 1, an xor2's at 0 or 1 at random, which sets its sense |
+| load of each output | the next stage, 0 to 3 more inputs of random cells (side inputs held as a stage's, their outputs floating) and 0 to 3.0 fF of wire |
+| input | the characteriser's input shape at the third slew index (38.83 ns at tt, 102.8 ns at ss), rising, then falling |
+| ngspice | the extracted netlists behind the characteriser's deck head and models; one transient a chain and corner, one thread, a run folder each; a window of 3 FO4 delays a gate after each launch, maximum step an FO4 delay over 20; 50% of the input to 50% of each output, slews 20% to 80%; every node checked at its level before the first launch and at the end of each window |
+| OpenSTA | the same chain in Verilog, side inputs as constants; `lib/ag_CORNER.lib`, each wire as `set_load` on its net, `set_input_transition` of the same slew; `report_checks -unconstrained` from each launch edge |
+
+On chain 1 at tt, a maximum step of an FO4 delay over 160 moved no path delay by more than 0.2 ns.
+
+OpenSTA is long on every path, by two to four times the budget. The paths, in ns:
+
+| chain | gates: inv, nand2, xor2 | input | tt ngspice | tt OpenSTA | tt difference | ss ngspice | ss OpenSTA | ss difference |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 5, 3, 3 | rise | 955.7 | 1026.8 | +71.1 (+7.44%) | 2528.7 | 2738.3 | +209.6 (+8.29%) |
+| | | fall | 939.4 | 1007.8 | +68.4 (+7.28%) | 2400.7 | 2593.9 | +193.2 (+8.05%) |
+| 2 | 6, 2, 3 | rise | 818.3 | 883.4 | +65.0 (+7.95%) | 2128.6 | 2312.1 | +183.5 (+8.62%) |
+| | | fall | 854.9 | 929.2 | +74.3 (+8.69%) | 2248.1 | 2462.8 | +214.7 (+9.55%) |
+| 3 | 3, 4, 4 | rise | 1129.7 | 1202.9 | +73.2 (+6.48%) | 2935.6 | 3157.1 | +221.5 (+7.54%) |
+| | | fall | 1125.2 | 1195.7 | +70.5 (+6.27%) | 2912.4 | 3114.3 | +201.9 (+6.93%) |
+| 4 | 3, 6, 2 | rise | 830.0 | 887.8 | +57.7 (+6.95%) | 2099.8 | 2258.7 | +159.0 (+7.57%) |
+| | | fall | 848.8 | 913.0 | +64.2 (+7.57%) | 2269.0 | 2462.2 | +193.2 (+8.51%) |
+
+Summed over the 88 stage edges of each corner by cell and output edge, OpenSTA against ngspice:
+
+| cell | output edge | stages | tt excess ns | tt delay | tt slew | ss excess ns | ss delay | ss slew |
+|---|---|---|---|---|---|---|---|---|
+| `ag_inv_1` | rise | 17 | +121.7 | +13.94% | +10.02% | +337.5 | +14.67% | +9.40% |
+| | fall | 17 | +58.3 | +5.59% | +9.99% | +184.1 | +6.69% | +12.08% |
+| `ag_nand2_1` | rise | 15 | +147.1 | +16.43% | +7.32% | +398.3 | +17.27% | +7.32% |
+| | fall | 15 | +42.2 | +4.28% | +9.28% | +154.2 | +5.97% | +11.63% |
+| `ag_xor2_1` | rise | 12 | +116.9 | +6.37% | +10.45% | +333.1 | +6.83% | +10.33% |
+| | fall | 12 | +58.3 | +3.12% | +8.41% | +169.3 | +3.60% | +9.08% |
+
+Rising outputs of `ag_inv_1` and `ag_nand2_1` carry about half the excess from a third of the stages. OpenSTA's
+slew is long at all but two of the 176 stage edges, so the next stage starts from a slow edge too. Both fit the FO4
+rise miss under "Checks": the tables load an output with a linear capacitor of the gates' charge over swing, more
+than real gates load it up to its 50% and 80% points. The error is there even where the input edge is the tables'
+own: the driving `ag_inv_1` is 0.6 to 6.2 ns long at tt, the most on a rising output into three gates. At an xor2's output OpenSTA takes the delay from the arc of the side state held, but the slew from
+both side states' arcs, whichever is slower: on chain 4 at tt, stage 6's rising output gets 72.6 ns from the other
+state's arc against 70.8 ns from its own (`report_dcalc`).
+
+Test chain-5.1 runs chain 4 at tt in `make test` (about 25 CPU-seconds). It misses the 25 ns aim and is listed in
+the known misses, held to a band of +6.5% to +8.5% of ngspice's path.
+
+The figures are from `make -j2 chain` at 7eb6841, with the bench not yet committed: 114 s on two jobs, 3.7
+CPU-minutes, of which ngspice took 220 s. Each corner's table is in `build/chain/CORNER/summary.md`.
+
 ## Not done
 
-- Only the ag_ cells are characterised; the kit's cells beside them, the chain and the adder's timing come next.
+- The adder's timing is in "Adder timing at ss"; only its worst path was compared with the tables, not with ngspice.
+- The kit's files serve the comparison only: their slew index and input edge are the ag cells', and the rise
+  delays miss a chain of kit gates by about 30% (above). Neither was fitted to the kit.
 - Pin capacitance is charge over swing, as the architecture's conventions say; a delay-equivalent capacitance
   of the gates, which would close most of the FO4 rise miss, was not tried.
 - The input waveform is fitted at one slew and one load; edges from nand2 and xor2 outputs are not measured.

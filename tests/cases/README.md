@@ -14,3 +14,6 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `runner/sample.test`, `runner/broken.test`, `runner/band.test`, `runner/nan_figure.test` | runner.test | a test file with one passing and one skipped test, one that stops on an error before its end, and skipped tests that report a figure (14.3) and a garbled one (nan) for a listed miss's band, run by a copy of `tests/all.tcl` |
 | `char/` | liberty.test, verilog.test, char.test | characterisation data and Liberty cases; `char/README.md` lists them |
 | `waveform/offline.tcl` | waveform.test | a stand-in for ngspice under the input waveform study: it answers each echo line of the study's decks with the figures of synthetic edges (a rising and a falling shape, delays set against the committed Liberty) and, run as a main script, runs the study's own main script with it; its settings drop, change or add lines and stretch edges |
+| `block/` | block.test | netlists and limits files for the adder's readers; `block/README.md` lists them |
+| `chain/` | chain.test | the chain bench's seed listing, a short chain and hand-written echo lines of its deck; `chain/README.md` lists them |
+| `sizing_bench.spec`, `sizing_bench_cells.sp` | sizing.test | a hand-written bench spec (one inverter chain under FO4 with its energy source, a pin probe, an AC probe, runs m and q) and its one-inverter netlist; sizing.test renders it with `char/deck.tcl bench`, checks it against hand-written lines and changes one line of it for each refused case |
