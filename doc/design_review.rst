@@ -81,15 +81,15 @@ First review of the plan
      - pending: ``agtrip:next:corners_045v``, ``agtrip:next:corners_temp``
    * - DR-15
      - The sizing study picks the least worst-arc delay at ss under FO2 and
-       FO4 plus 1 fF (``make sizing`` at 7eb6841, its decks from the
+       FO4 plus 1 fF (``make sizing`` at 8e10cc7, its decks from the
        characteriser's deck writer).  On the extracted netlists (``make
-       sizing-extracted`` at 7eb6841) the worst arc at ss FO4 fell from
+       sizing-extracted`` at 8e10cc7) the worst arc at ss FO4 fell from
        393.9 to 182.9 ns (inverter), 456.9 to 250.2 ns (nand2) and 2266.2
        to 587.8 ns (xor2, now four nand2).  The ledger's path probe (``make
-       path`` at 7eb6841) sums 1796.3 ns at ss with a dual-rail prefix carry
+       path`` at 8e10cc7) sums 1796.3 ns at ss with a dual-rail prefix carry
        and the sum with clr in one a22oi; a ripple carry sums 3457.2 ns.  Planning figures: the flops and the cells not drawn yet
        are probe netlists.  The adder's worst path from the committed
-       Liberty (``make block`` at 7eb6841, "Adder timing at ss"): 1686.3 ns
+       Liberty (``make block`` at 8e10cc7, "Adder timing at ss"): 1686.3 ns
        at ss with the three drawn cells and no wires, 2504.9 ns with the
        ledger's flop allowance, against the 2000 ns period.
      - built; pending for the cells the ledger needs: ``agtrip:ag_dfxbp_1``,
@@ -105,7 +105,7 @@ First review of the plan
      - pending: ``agtrip:window_bench``
    * - DR-18
      - Delta between OpenSTA and ngspice within 50 ns at ss on a chain of
-       cells.  The chain bench (``make chain`` at 7eb6841; "Characterisation
+       cells.  The chain bench (``make chain`` at 8e10cc7; "Characterisation
        at 0.5 V", section "Path accuracy") times four random ten-stage
        chains of the three cells on their extracted netlists: OpenSTA is 159
        to 222 ns over ngspice at ss and 58 to 74 ns at tt, most of it on

@@ -141,7 +141,7 @@ The tables are read bilinearly. Delay and output transition are the slowest arc'
 greatest input's. Energy is the costliest arc's rise plus fall internal energy, each edge at its own input edge.
 Leakage is the mean over the input states.
 
-From `make -j4 kit` on 7eb6841 with this change's sources (1 min 24 s; 3.8 CPU-minutes, of which the ten ngspice
+From `make -j4 kit` on the sources of 8e10cc7 (1 min 24 s; 3.8 CPU-minutes, of which the ten ngspice
 sessions took 221 s; the kit's scale runs needed two windows at tt and three at ss):
 
 | family | corner | reference | FO4 ns | load pF | input rise ns | input fall ns |
@@ -261,7 +261,7 @@ state's arc against 70.8 ns from its own (`report_dcalc`).
 Test chain-5.1 runs chain 4 at tt in `make test` (about 25 CPU-seconds). It misses the 25 ns aim and is listed in
 the known misses, held to a band of +6.5% to +8.5% of ngspice's path.
 
-The figures are from `make -j2 chain` at 7eb6841, with the bench not yet committed: 114 s on two jobs, 3.7
+The figures are from `make -j2 chain` on the sources of 8e10cc7: 114 s on two jobs, 3.7
 CPU-minutes, of which ngspice took 220 s. Each corner's table is in `build/chain/CORNER/summary.md`.
 
 ## Not done

@@ -17,18 +17,18 @@ the same way.
 
 | figures | command | commit | CPU |
 |---|---|---|---|
-| candidates (schematic with the drawn cells' extracted wiring), second simulations at schematic level | `make sizing` | 7eb6841 with uncommitted changes (the study's move to `char/deck.tcl`) | 36.4 CPU-minutes, 14 minutes on three runs at once |
-| new cells, extracted; second simulations | `make sizing-extracted` | 7eb6841 with the same changes | 6.8 CPU-minutes |
-| ledger and path probe | `make path` | 7eb6841 with the same changes | 21.3 CPU-minutes, 7.6 minutes on three runs at once |
+| candidates (schematic with the drawn cells' extracted wiring), second simulations at schematic level | `make sizing` | 8e10cc7 (the study's move to `char/deck.tcl`) | 36.4 CPU-minutes, 14 minutes on three runs at once |
+| new cells, extracted; second simulations | `make sizing-extracted` | 8e10cc7 | 6.8 CPU-minutes |
+| ledger and path probe | `make path` | 8e10cc7 | 21.3 CPU-minutes, 7.6 minutes on three runs at once |
 | old cells, extracted (the drawing at 5dafbef, netlists from `signoff extract` at that commit) | `benches/sizing/sizing.py extracted FOLDER` | afe9b5d | 8.7 CPU-minutes |
 | ag_nand2_1 extracted on the bench before the move | `$PYTHON_EXE OLD extracted build/extracted --cells ag_nand2_1 --lef lef`, OLD the file `git show 7eb6841:benches/sizing/sizing.py` prints | 7eb6841 | 0.7 CPU-minutes |
-| the cause of the nand2's change | `ngspice -b deck.sp` on `make sizing-extracted`'s ag_nand2_1 deck at ss, edited: the old bench's `.option` line; that line with `gmin=1e-15`; that line with `reltol=1e-4`; the old 20 ns ramps as sources | 7eb6841 with the same changes | 4 runs, 1.4 CPU-minutes |
-| KLU and the options' cost | `ngspice -b deck.sp` on the inverter's sweep deck at tt: as written, without `.option klu`, with the old bench's options; on the path probe's (c) deck at ss, with and without `.option klu` | 7eb6841 with the same changes | 5 runs, 15 CPU-minutes |
+| the cause of the nand2's change | `ngspice -b deck.sp` on `make sizing-extracted`'s ag_nand2_1 deck at ss, edited: the old bench's `.option` line; that line with `gmin=1e-15`; that line with `reltol=1e-4`; the old 20 ns ramps as sources | 8e10cc7 | 4 runs, 1.4 CPU-minutes |
+| KLU and the options' cost | `ngspice -b deck.sp` on the inverter's sweep deck at tt: as written, without `.option klu`, with the old bench's options; on the path probe's (c) deck at ss, with and without `.option klu` | 8e10cc7 | 5 runs, 15 CPU-minutes |
 
 The old cells' row was not run again: its bench is the study's own before
 the move (an ideal 20 ns ramp into the shaping copies, 10%-90% transitions,
 ngspice's default gmin). Every other figure below comes from the three runs
-at 7eb6841, which read the cells as drawn now (ag_inv_1 with nfet L 0.35).
+at 8e10cc7, which read the cells as drawn now (ag_inv_1 with nfet L 0.35).
 ngspice 45, one thread a run, at most three runs at once.
 
 What the move changed: against the candidate run at 6a9772f (whose inverter
@@ -110,7 +110,7 @@ route between them.
 The old xor2 (nor2 into a21oi) had series pfet stacks of two, the slowest
 structure at ss. The study compared three circuits at schematic level (best
 candidate of each, FO4 at ss; input capacitance at ss, the larger of rise
-and fall; `make sizing` at 7eb6841):
+and fall; `make sizing` at 8e10cc7):
 
 | circuit | columns | worst ns | ratio | C A / C B fF | passes |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ because li cannot pass the A and B contacts and the other routes in the
 channel: side_a (from its pfet drains, over the p row, to the output stage's
 gate contact) and mid (from its nfet drain, over the n row, to its gate
 contact). Extracted wiring (sum of the Cw lines on each net, at 75d81fd;
-`make sizing` at 7eb6841 read the same):
+`make sizing` at 8e10cc7 read the same):
 
 | net | new fF | old fF | the kit's xor2_1 fF |
 |---|---|---|---|
@@ -220,7 +220,7 @@ before the move, so that they stay under 1/20 of the 20%-80% transitions,
 which are shorter than the 10%-90% ones the rule used before.
 
 Second simulations on the extracted inverter at ss, FO4, printed by
-`make sizing-extracted` at 7eb6841:
+`make sizing-extracted` at 8e10cc7:
 
 | figure | this bench | second method | limit |
 |---|---|---|---|
@@ -238,7 +238,7 @@ its analysis lines are `sizing.py`'s own.
 ## Timing ledger at ss
 
 The ledger comes from one schematic-level probe of the whole flop-adder-flop
-path (`make path` at 7eb6841, `build/path/ledger.md`). These
+path (`make path` at 8e10cc7, `build/path/ledger.md`). These
 are planning figures: the flops and the cells not drawn yet (nor2, a21oi,
 o21ai, a22oi, the clock driver) are netlists drawn for this probe only, sized
 as the drawn cells are; the three drawn cells are their committed CDL with
@@ -359,7 +359,7 @@ clock's 10%-90% figure is the probe's own measure, not the characteriser's
 
 ## Candidates
 
-Every candidate of `make sizing` at 7eb6841, by worst arc at ss FO4, in ns;
+Every candidate of `make sizing` at 8e10cc7, by worst arc at ss FO4, in ns;
 the chosen one in bold. "min in slew" is the fastest 20%-80% transition at
 the DUT input. Half periods and time steps are under "The bench decks".
 

@@ -34,7 +34,7 @@ the table under "Conditions". The netlist has 48 `ag_inv_1`, 69 `ag_nand2_1` and
 | time, ss and tt | `sta block/acc8/sta.tcl` | an OpenSTA error or warning; a report without a path, a section or a readable line; a worst path that does not end at the latest output |
 | hand check | `block/acc8/timing.tcl` | a stage whose delay, load or output slew the Liberty does not give (under "Hand check") |
 
-It took 1.3 s (1.1 CPU-seconds) at 7eb6841. It writes the netlist, the logs and `timing.md` (the stage tables) into
+It took 1.3 s (1.1 CPU-seconds) on the sources of 8e10cc7. It writes the netlist, the logs and `timing.md` (the stage tables) into
 `build/block/acc8/`. A path that misses the period is a result, not a failure: `make block` then still exits 0.
 
 ## Conditions
@@ -58,8 +58,7 @@ inputs' external delay and the capture as the outputs' external delay, against a
 
 ## Worst path at ss
 
-Run: `make block` at 7eb6841, with `block/`, `reports/timing.md` and `tests/block.test` new and not yet
-committed; the Liberty is the committed one.
+Run: `make block` on the sources of 8e10cc7; the Liberty is the committed one.
 
 The worst path runs from `acc[1]` to `acc_next[5]` through 13 stages and no `ag_xor2_1`. Delay is OpenSTA's;
 "Liberty" is the hand check's interpolation at the same slew and load.
@@ -124,7 +123,7 @@ is in `build/block/acc8/timing.md` after a run.
 ## How the mapping was chosen
 
 Each row is the same flow with a scratch copy of `synth.tcl` in which only the carry or the ABC script
-differs. It ran at 7eb6841 with this work uncommitted, timed by `run.tcl`'s own steps, and each netlist
+differs. It ran on the sources of 8e10cc7, timed by `run.tcl`'s own steps, and each netlist
 matched the RTL on 1024 random vectors and the corners.
 
 | carry | ABC script | cells | adder at ss ns | at tt ns |
