@@ -11,6 +11,40 @@ source [agtest::path tests cases chain short.tcl]
 # 25 s of CPU) and hold its difference to its band; plant a doubled delay
 # and a swapped edge in scratch copies of the bench and watch them fail.
 
+# Draw and extract the three cells as `make extract` does, in a copy of
+# signoff/ and cdl/ holding the fresh GDS: signoff extract takes the layout
+# from build/gds/ under the folder it runs in, and the tree's build/ may be
+# stale or missing (CI runs the tests before it builds)
+proc extract_cells {} {
+    set magic [agtest::need_tool magic]
+    set signoff [agtest::need_tool signoff]
+    set rc [agtest::need_file [file join [agtest::pdk_root] sky130A libs.tech magic sky130A.magicrc] "the kit's magicrc"]
+    set root [agtest::tmpdir tree]
+    foreach d {signoff cdl} { file copy [agtest::path $d] [file join $root $d] }
+    set here [pwd]
+    cd $root
+    foreach cell $chain::cells {
+        puts "chain: drawing $cell"
+        lassign [agtest::run $magic -dnull -noconsole -rcfile $rc \
+                     [agtest::path cells $cell $cell.tcl] [file join $root build] < /dev/null] code log
+        if {$code != 0 || ![file exists [file join $root build gds $cell.gds]]} {
+            cd $here
+            error "magic on cells/$cell/$cell.tcl exited $code and wrote no GDS:\n[string range $log end-2000 end]"
+        }
+    }
+    puts "chain: extracting the three cells"
+    lassign [agtest::run $signoff extract signoff/ag.toml {*}$chain::cells \
+                 --to [file join $root extracted] --out [file join $root report]] code log
+    cd $here
+    foreach cell $chain::cells {
+        if {$code != 0 || ![file isfile [file join $root extracted $cell.spice]]} {
+            error "signoff extract exited $code and wrote no $cell.spice:\n$log"
+        }
+    }
+    return [file join $root extracted]
+}
+set chain::extracted [extract_cells]
+
 set corner tt_025C_0v50
 set grid [chain::grid $corner]
 set vdd [dict get [deck::corner $corner [agtest::path signoff ag.limits.toml]] vdd]
@@ -136,7 +170,7 @@ test chain-2.5 {a missing launch, a path with no arrival time and an OpenSTA err
 
 puts "chain: the ngspice reader on hand-written echo lines"
 
-set log [slurp [case short.log]]
+set log [slurp [case short.echo]]
 set times [chain::times $short $grid]
 lassign $times t1 t2 end
 
@@ -283,7 +317,7 @@ test chain-5.1 {chain 4 at tt: OpenSTA's path within 25 ns of ngspice's after ei
 } -result 1
 
 # A scratch copy of the bench with each pair of MAP applied, loaded in an
-# interpreter of its own; the interpreter
+# interpreter of its own with the test's extracted netlists; the interpreter
 proc scratch {map} {
     set text [slurp [agtest::path studies chain chain.tcl]]
     set edited [string map $map $text]
@@ -296,6 +330,7 @@ proc scratch {map} {
     close $f
     set i [interp create]
     $i eval [list source $path]
+    $i eval [list set chain::extracted $chain::extracted]
     return $i
 }
 

@@ -6,6 +6,8 @@ source [file join $deck::root char libread.tcl]
 namespace eval chain {
     variable root $deck::root
     variable build [file join $root build chain]
+    # The extracted netlists the decks include, as `make extract` writes them
+    variable extracted [file join $root build extracted]
     variable corners {tt_025C_0v50 ss_025C_0v50}
     # Chains: count, stages after the driving ag_inv_1, and the seed of
     # the generator
@@ -200,9 +202,9 @@ namespace eval chain {
     # output is measured from the input's 50% after each launch
     proc spice_deck {chain corner grid} {
         variable settled
+        variable extracted
         set c [deck::corner $corner [file join $deck::root signoff ag.limits.toml]]
         set vdd [dict get $c vdd]
-        set extracted [file join $deck::root build extracted]
         set slew [expr {[dict get $grid slew] * 1e-9}]
         lassign [times $chain $grid] t1 t2 end length step
         set n [llength [dict get $chain stages]]
