@@ -24,6 +24,10 @@ namespace eval deck {
     # capacitance is taken at (1-based slew, load: the FO4 point)
     variable fanout 4
     variable capacitance_point {3 3}
+    # Pin-load bench: linear capacitors as shares of four pins' charge over
+    # swing, a fixed count around the gates' delay-equivalent load (0.81 to
+    # 1.00 of it at 0.5 V)
+    variable sweep_factors {0.6 0.75 0.9 1.05 1.2}
 
     # Read one corner of the locked limits: dict of name process vdd temp
     proc corner {name limits} {
@@ -370,6 +374,141 @@ end1 \$&end1 end2 \$&end2\"\n"
                     }
                 }
             }
+        }
+        append s "rusage all\n.endc\n.end\n"
+        return $s
+    }
+
+    # The pin-load bench's deck, beside the cell deck
+    proc pins_name {cell} { return ${cell}_pins.sp }
+
+    # A side state's label as the decks print it
+    proc side_label {side} { expr {[dict size $side] ? [state_label $side] : "none"} }
+
+    # Linear capacitors of the pin-load bench's sweep, pF: shares of four
+    # pins' charge over swing, the mean of the rising and falling input's.
+    # CAPACITANCE: the cell data's entries, one a pin and side state.
+    proc sweep {capacitance pin side} {
+        variable fanout
+        variable sweep_factors
+        foreach entry $capacitance {
+            if {[dict get $entry pin] eq $pin && [dict get $entry side] eq $side} {
+                set centre [expr {$fanout * ([dict get $entry rise] + [dict get $entry fall]) / 2.0}]
+                return [lmap factor $sweep_factors { figure [expr {$factor * $centre}] }]
+            }
+        }
+        error "deck: no charge over swing of pin $pin side [side_label $side] to centre the sweep on"
+    }
+
+    # Pin-load bench of CELL at CORNER, run after the cell deck: for each
+    # input pin and side state, the family's reference inverter drives four
+    # copies of the cell on that pin, their other inputs at the side state
+    # and each output loaded as at the capacitance point; beside it, the
+    # same inverter drives each capacitor of the sweep.  The input edge is
+    # the capacitance point's slew, rising at t1 and falling at t2.
+    # CAPACITANCE: the cell data's charge over swing, from the cell deck.
+    proc pins_deck {cell corner_name options capacitance} {
+        variable loads
+        variable fanout
+        variable capacitance_point
+        variable sweep_factors
+        set corner [corner $corner_name [dict get $options limits]]
+        set vdd [dict get $corner vdd]
+        set lib [models [dict get $options kit]]
+        set extracted [dict get $options extracted]
+        set net [netlist $cell $extracted]
+        set inv [cells::family_get [cells::family $cell] reference]
+        set driver [netlist $inv $extracted]
+        set scale [read_scale [dict get $options scale]]
+        set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
+        lassign $capacitance_point cap_i cap_j
+        set slew_ns [lindex [slews [dict get $scale fo4_ns]] [expr {$cap_i - 1}]]
+        set slew [expr {$slew_ns * 1e-9}]
+        set load [lindex $loads [expr {$cap_j - 1}]]
+        set ins [cells::get $cell inputs]
+        set out [lindex [cells::get $cell outputs] 0]
+        set half [expr {$vdd / 2.0}]
+        set count [llength $sweep_factors]
+
+        set s [head "$cell at $corner_name: pin loads, driver $inv, slew $slew_ns ns" $corner $lib $net]
+        if {$driver ne $net} { append s ".include \"$driver\"\n" }
+        # Four copies a pin, its other inputs on side sources
+        foreach pin $ins {
+            set p [string tolower $pin]
+            append s "vdrive_$p drive_$p 0 pwl(0 0 1 0)\n"
+            append s "xdriver_$p drive_$p vgnd vnb vpb vpwr gates_$p $inv\n"
+            foreach other $ins {
+                set q [string tolower $other]
+                if {$other ne $pin} { append s "vside_${p}_$q side_${p}_$q 0 0\n" }
+            }
+            for {set k 1} {$k <= $fanout} {incr k} {
+                set words [lmap port [cells::ports $cell] {
+                    expr {$port eq $pin ? "gates_$p"
+                          : $port in $ins ? "side_${p}_[string tolower $port]"
+                          : $port eq $out ? "gate_${p}_out$k" : [string tolower $port]}
+                }]
+                append s "xgate_${p}_$k [join $words] $cell\n"
+                append s "cgate_${p}_out$k gate_${p}_out$k 0 [figure [expr {$load * 1e-12}]]\n"
+            }
+        }
+        # The sweep: one driver a capacitor, all from one source
+        append s "vsweep sweep 0 pwl(0 0 1 0)\n"
+        for {set k 1} {$k <= $count} {incr k} {
+            append s "xsweep$k sweep vgnd vnb vpb vpwr sweep$k $inv\n"
+            append s "csweep$k sweep$k 0 1f\n"
+        }
+
+        # Allow each edge twice the driver's settling time into twice the
+        # FO4 load, more than the gates or the sweep's greatest capacitor
+        # give it; the reader checks that every output settled
+        set settle [expr {2.0 * [cells::get $inv settle] * $fo4 * 3.0}]
+        lassign [edges $slew $settle] t1 t2 end
+        set step [expr {$slew / [dict get $options divisor]}]
+        set pwl "\[ 0 0 [edge_points $t1 $slew $vdd 1] [edge_points $t2 $slew $vdd 0] [figure [expr {$end * 2}]] 0 \]"
+        append s ".control\n"
+        set benches {}
+        foreach pin $ins {
+            foreach arc [cells::arcs $cell] {
+                if {[dict get $arc pin] ne $pin} { continue }
+                foreach side [dict get $arc sides] { lappend benches $pin $side }
+            }
+        }
+        set index 0
+        foreach {pin side} $benches {
+            set p [string tolower $pin]
+            set caps [sweep $capacitance $pin $side]
+            # Name the bench in the output, for the run's progress
+            append s "echo \"PINS [incr index] of [expr {[llength $benches] / 2}]: pin $pin, side [side_label $side]\"\n"
+            dict for {q v} $side {
+                append s "alter vside_${p}_[string tolower $q] = [expr {$v * $vdd}]\n"
+            }
+            append s "alter @vdrive_$p\[pwl\] = $pwl\n"
+            append s "alter @vsweep\[pwl\] = $pwl\n"
+            set k 0
+            foreach c $caps { append s "alter csweep[incr k] = [figure [expr {$c * 1e-12}]]\n" }
+            append s "tran [figure $step] [figure $end] 0 [figure $step]\n"
+            # Edge 1 follows the input's rise, where each driver's output
+            # falls; each output must settle low before t2 and high before
+            # the end
+            set drivers [list gate_ drive_$p gates_$p]
+            for {set k 1} {$k <= $count} {incr k} { lappend drivers sweep${k}_ sweep sweep$k }
+            foreach {m from node} $drivers {
+                append s "meas tran ${m}rise TRIG v($from) VAL=$half FALL=1 TARG v($node) VAL=$half RISE=1\n"
+                append s "meas tran ${m}fall TRIG v($from) VAL=$half RISE=1 TARG v($node) VAL=$half FALL=1\n"
+                append s "meas tran ${m}low FIND v($node) AT=[figure [expr {$t2 * 0.999}]]\n"
+                append s "meas tran ${m}high FIND v($node) AT=[figure [expr {$end * 0.999}]]\n"
+            }
+            set fields "gate_rise \$&gate_rise gate_fall \$&gate_fall gate_low \$&gate_low gate_high \$&gate_high"
+            set k 0
+            foreach c $caps {
+                incr k
+                append fields " cap$k $c rise$k \$&sweep${k}_rise fall$k \$&sweep${k}_fall\
+low$k \$&sweep${k}_low high$k \$&sweep${k}_high"
+            }
+            append s "echo \"PINLOAD pin $pin side [side_label $side] $fields\"\n"
+            append s "destroy all\n"
+            dict for {q v} $side { append s "alter vside_${p}_[string tolower $q] = 0\n" }
+            append s "alter @vdrive_$p\[pwl\] = \[ 0 0 1 0 \]\n"
         }
         append s "rusage all\n.endc\n.end\n"
         return $s

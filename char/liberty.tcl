@@ -177,25 +177,35 @@ namespace eval liberty {
         dict set m loads [index $cell loads [dict get $data loads]]
         dict set m waveform [waveform $cell [dict get $data waveform]]
 
-        # Take each input's greatest capacitance over side states, rise and fall apart
+        # Take each input's greatest charge over swing and greatest
+        # delay-equivalent capacitance over side states, rise and fall
+        # apart.  The pin states the delay-equivalent figures (the linear
+        # capacitor that loads its driver as the gates do, to its 50%
+        # point); its internal energy books the rest of the charge.
+        set charge [dict create]
         set cap [dict create]
         foreach entry [dict get $data capacitance] {
-            foreach key {pin side rise fall} {
+            foreach key {pin side rise fall delay_rise delay_fall} {
                 if {![dict exists $entry $key]} { fail "$cell: capacitance entry '$entry' has no '$key'" }
             }
             set pin [dict get $entry pin]
             if {$pin ni $inputs} { fail "$cell: capacitance of '$pin', which is no input" }
             foreach edge {rise fall} {
-                set x [number [dict get $entry $edge] "$cell: capacitance $pin side {[dict get $entry side]} $edge"]
-                if {![dict exists $cap $pin $edge] || $x > [dict get $cap $pin $edge]} {
-                    dict set cap $pin $edge $x
+                foreach {table key} [list charge $edge cap delay_$edge] {
+                    set x [number [dict get $entry $key] "$cell: capacitance $pin side {[dict get $entry side]} $key"]
+                    if {$x <= 0} { fail "$cell: capacitance $pin side {[dict get $entry side]} $key: '[dict get $entry $key]' is not positive" }
+                    if {![dict exists [set $table] $pin $edge] || $x > [dict get [set $table] $pin $edge]} {
+                        dict set $table $pin $edge $x
+                    }
                 }
             }
         }
         foreach pin $inputs {
             if {![dict exists $cap $pin]} { fail "$cell: capacitance has no entry for pin $pin" }
         }
+        dict set m charge $charge
         dict set m capacitance $cap
+        dict set m delay_equivalent 1
 
         # Take one leakage a state, every state once
         set leak [dict create]
@@ -294,6 +304,24 @@ namespace eval liberty {
         return $lines
     }
 
+    # Lines of an input pin's internal_power group: the energy of its charge
+    # that its stated capacitance leaves out, per input edge, in pJ
+    proc input_energy {m pin slews} {
+        set vdd [dict get $m vdd]
+        set stated [expr {max([dict get $m capacitance $pin rise], [dict get $m capacitance $pin fall])}]
+        set L [list "      internal_power () \{"]
+        foreach edge {rise fall} {
+            # Book half of the edge's charge less the greater capacitance, times VDD^2: OpenSTA books C VDD^2 of the greater, half a transition
+            set energy [expr {([dict get $m charge $pin $edge] - $stated) * $vdd * $vdd / 2}]
+            lappend L "        ${edge}_power (\"input_energy_template\") \{"
+            lappend L "          index_1 (\"[row $slews]\");"
+            lappend L "          values (\"[row [lrepeat [llength $slews] $energy]]\");"
+            lappend L "        \}"
+        }
+        lappend L "      \}"
+        return $L
+    }
+
     # An SDF condition from a Liberty when, in the kit's form: !B becomes
     # B==1'b0, and & becomes &&
     proc sdf_condition {when} {
@@ -373,7 +401,10 @@ namespace eval liberty {
         lappend L "  slew_derate_from_library : 1;"
         lappend L "  /* Leakage at gmin 1e-15 S.  Every input edge has the shape of an ag_inv_1"
         lappend L "     output edge (normalized_driver_waveform below), scaled to its"
-        lappend L "     transition; the largest slew index is the slowest edge characterised. */"
+        lappend L "     transition; the largest slew index is the slowest edge characterised."
+        lappend L "     An input's rise_capacitance and fall_capacitance are the linear"
+        lappend L "     capacitors that give the family's inverter the 50% delay of four gates"
+        lappend L "     on the pin, rising and falling; capacitance is the greater. */"
         lappend L "  default_max_transition : [figure [lindex $slews end]];"
         lappend L "  nom_process : 1;"
         lappend L "  nom_voltage : $vdd;"
@@ -396,6 +427,16 @@ namespace eval liberty {
             lappend L "    variable_2 : total_output_net_capacitance;"
             lappend L "    index_1 (\"[row $slews]\");"
             lappend L "    index_2 (\"[row $loads]\");"
+            lappend L "  \}"
+        }
+        # Give the input pins' energy a template of input transition, the
+        # kit's form, only where a cell states a delay-equivalent capacitance
+        if {1 in [lmap m $models { dict get $m delay_equivalent }]} {
+            lappend L "  /* Input energy: per input edge, half of the charge over swing less the"
+            lappend L "     pin's capacitance (the greater of rise and fall), times VDD^2, in pJ. */"
+            lappend L "  power_lut_template (\"input_energy_template\") \{"
+            lappend L "    variable_1 : input_transition_time;"
+            lappend L "    index_1 (\"[row $slews]\");"
             lappend L "  \}"
         }
         lappend L {*}[driver_waveform $slews [dict get $first waveform]]
@@ -428,12 +469,16 @@ namespace eval liberty {
                 set fall [dict get $m capacitance $pin fall]
                 lappend L "    pin (\"$pin\") \{"
                 lappend L "      direction : input;"
+                # State the greater for readers that take one figure
                 lappend L "      capacitance : [figure [expr {max($rise, $fall)}]];"
                 lappend L "      rise_capacitance : [figure $rise];"
                 lappend L "      fall_capacitance : [figure $fall];"
                 lappend L "      max_transition : [figure [lindex $slews end]];"
                 lappend L "      related_power_pin : \"VPWR\";"
                 lappend L "      related_ground_pin : \"VGND\";"
+                if {[dict get $m delay_equivalent]} {
+                    lappend L {*}[input_energy $m $pin $slews]
+                }
                 lappend L "    \}"
             }
             foreach {out function} [cells::get $cell function] {

@@ -11,6 +11,12 @@ namespace eval measure {
         POINT {arc side slew load window delay1 delay2 slew1 slew2 supply1 supply2
                well1 well2 charge1 charge2 end1 end2}
     }
+    # The pin-load bench's line: the gates' driver, then each capacitor of
+    # the sweep with its driver's delays and levels
+    set fields(PINLOAD) {pin side gate_rise gate_fall gate_low gate_high}
+    for {set k 1} {$k <= [llength $deck::sweep_factors]} {incr k} {
+        lappend fields(PINLOAD) cap$k rise$k fall$k low$k high$k
+    }
     # Share of the swing within which an output counts as settled
     variable settled 0.05
 
@@ -48,7 +54,12 @@ namespace eval measure {
                         error "measure: $where: unparsed line '$line'"
                     }
                 }
-                SCALE - POINT {
+                PINS {
+                    if {![regexp {^PINS \d+ of \d+: pin \S+, side \S+$} [string trim $line]]} {
+                        error "measure: $where: unparsed line '$line'"
+                    }
+                }
+                SCALE - POINT - PINLOAD {
                     lappend out [list $kind [fields_of $kind $line $where]]
                 }
             }
@@ -221,6 +232,107 @@ namespace eval measure {
             capacitance $capacitance leakage $leakage arcs $arcs]
     }
 
+    # The pin-load bench's log read into DATA, a cell's data from its
+    # deck's log: each capacitance entry gains its delay-equivalent figures
+    # (delay_rise, delay_fall, pF a pin), and pin_loads holds the benches'
+    # delays
+    proc pin_loads {cell corner data log options} {
+        variable settled
+        set where "$cell at $corner: pin loads"
+        set vdd [dict get $data vdd]
+        set benches [dict create]
+        foreach item [lines $log $where] {
+            lassign $item kind d
+            if {$kind ne "PINLOAD"} { error "measure: $where: a $kind line in the pin-load bench's output" }
+            set key [list [dict get $d pin] [dict get $d side]]
+            if {[dict exists $benches $key]} { error "measure: $where: pin $key twice" }
+            dict set benches $key $d
+        }
+        set entries {}
+        set records {}
+        foreach entry [dict get $data capacitance] {
+            set pin [dict get $entry pin]
+            set side [dict get $entry side]
+            set key [list $pin [deck::side_label $side]]
+            set at "$where: pin $pin side [deck::side_label $side]"
+            if {![dict exists $benches $key]} { error "measure: $at: no PINLOAD line" }
+            set d [dict get $benches $key]
+            dict unset benches $key
+            # Each driver's output settled low after the input's rise and
+            # high after its fall
+            set names {gate}
+            for {set k 1} {$k <= [llength $deck::sweep_factors]} {incr k} { lappend names $k }
+            foreach name $names {
+                set low [number $d [expr {$name eq "gate" ? "gate_low" : "low$name"}] $at]
+                set high [number $d [expr {$name eq "gate" ? "gate_high" : "high$name"}] $at]
+                if {$low > $settled * $vdd || $high < (1 - $settled) * $vdd} {
+                    set what [expr {$name eq "gate" ? "the gates' driver" : "sweep point $name's driver"}]
+                    error "measure: $at: $what did not settle (ends $low V, $high V)"
+                }
+            }
+            # The capacitors must be the ones the deck centres on this data
+            set want [deck::sweep [dict get $data capacitance] $pin $side]
+            set caps {}
+            foreach c $want k [lrange $names 1 end] {
+                set x [number $d cap$k $at]
+                if {abs($x - $c) > 1e-5 * $c} {
+                    error "measure: $at: sweep capacitor $k is $x pF; the deck's sweep on this data is $c pF"
+                }
+                lappend caps $x
+            }
+            foreach edge {rise fall} {
+                set sweep [lmap c $caps k [lrange $names 1 end] { list $c [expr {[number $d $edge$k $at] * 1e9}] }]
+                set gate [expr {[number $d gate_$edge $at] * 1e9}]
+                set c [equivalent $gate $sweep "$at $edge"]
+                dict set entry delay_$edge [figure [expr {$c / $deck::fanout}]]
+                lappend records [dict create pin $pin side $side edge $edge gate_ns [figure $gate] \
+                    sweep [lmap point $sweep { lmap x $point { figure $x } }]]
+            }
+            lappend entries $entry
+        }
+        if {[dict size $benches]} {
+            error "measure: $where: a PINLOAD line of pin [lindex [dict keys $benches] 0], which no capacitance entry has"
+        }
+        dict set data capacitance $entries
+        dict set data pin_loads $records
+        return $data
+    }
+
+    # The linear capacitor whose delay equals GATE, straight between the
+    # two points of SWEEP ({capacitance delay} pairs, capacitance rising)
+    # that bracket it.  Fails when a point is not a number, when the
+    # delays do not rise with the load, or when GATE lies outside them.
+    proc equivalent {gate sweep where} {
+        if {![finite $gate] || $gate <= 0} { error "measure: $where: the gates' delay is '$gate', not a positive number" }
+        if {[llength $sweep] < 2} { error "measure: $where: a sweep of [llength $sweep] points, not two or more" }
+        set last {}
+        foreach point $sweep {
+            if {[llength $point] != 2 || ![finite [lindex $point 0]] || ![finite [lindex $point 1]]} {
+                error "measure: $where: sweep point '$point' is not a capacitance and a delay"
+            }
+            lassign $point c t
+            if {$c <= 0 || $t <= 0} { error "measure: $where: sweep point '$point' is not positive" }
+            if {$last ne ""} {
+                if {$c <= [lindex $last 0]} {
+                    error "measure: $where: the sweep's capacitance $c does not rise from [lindex $last 0]"
+                }
+                if {$t <= [lindex $last 1]} {
+                    error "measure: $where: the sweep's delay $t at $c does not rise from [lindex $last 1] at [lindex $last 0]"
+                }
+            }
+            set last $point
+        }
+        set first [lindex $sweep 0 1]
+        if {$gate < $first || $gate > [lindex $sweep end 1]} {
+            error "measure: $where: the gates' delay $gate lies outside the sweep's $first to [lindex $sweep end 1]"
+        }
+        foreach a [lrange $sweep 0 end-1] b [lrange $sweep 1 end] {
+            lassign $a ca ta
+            lassign $b cb tb
+            if {$gate <= $tb} { return [expr {$ca + ($cb - $ca) * ($gate - $ta) / ($tb - $ta)}] }
+        }
+    }
+
     # A state label in the cell's pin order (A0B1)
     proc sort_label {label cell} {
         set s ""
@@ -297,9 +409,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- [lindex $argv 0] {
             cell {
+                # Read the pin-load bench's log beside the deck's
                 lassign $argv - cell corner log out
                 set o [deck::options [lrange $argv 5 end]]
-                measure::write_data $out [measure::cell $cell $corner $log [dict get $o scale] $o]
+                set d [measure::cell $cell $corner $log [dict get $o scale] $o]
+                set pins [file join [file dirname $log] [file rootname [deck::pins_name $cell]].log]
+                measure::write_data $out [measure::pin_loads $cell $corner $d $pins $o]
             }
             scale {
                 lassign $argv - corner log out

@@ -34,8 +34,8 @@ rc=\${PIPESTATUS\[0\]}; times; exit \$rc"
         set chan [open |[list bash -c $script] r]
         set last {}
         while {[gets $chan line] >= 0} {
-            if {[regexp {^ARC (\d+ of \d+): (.*)$} $line -> count what]} {
-                puts "$label: arc $count, $what"
+            if {[regexp {^(ARC|PINS) (\d+ of \d+): (.*)$} $line -> kind count what]} {
+                puts "$label: [expr {$kind eq "ARC" ? "arc" : "pin load"}] $count, $what"
                 flush stdout
             }
             set last [lrange [concat $last [list $line]] end-1 end]
@@ -104,12 +104,26 @@ rc=\${PIPESTATUS\[0\]}; times; exit \$rc"
         puts "char: $cell at $corner: running [file tail $deckfile]"
         set r [ngspice $deckfile "char: $cell at $corner"]
         set d [measure::cell $cell $corner [dict get $r log] [dict get $options scale] $options]
+        # Centre the pin-load bench's sweep on the charge over swing just
+        # read.  It runs as a session of its own: ngspice loads the kit's
+        # models into a second circuit of one session about three times as
+        # slowly as into a fresh one.
+        set pinsfile [file join $folder [deck::pins_name $cell]]
+        deck::write $pinsfile [deck::pins_deck $cell $corner $options [dict get $d capacitance]]
+        puts "char: $cell at $corner: running [file tail $pinsfile]"
+        set p [ngspice $pinsfile "char: $cell at $corner"]
+        set d [measure::pin_loads $cell $corner $d [dict get $p log] $options]
         measure::write_data [file join $folder $cell.data] $d
+        set cpu [format %.1f [expr {[dict get $r cpu] + [dict get $p cpu]}]]
+        set points [expr {[dict get $r points] + [dict get $p points]}]
         set f [open [file join $folder budget.txt] w]
-        puts $f "cpu_seconds [dict get $r cpu]"
-        puts $f "timepoints [dict get $r points]"
+        puts $f "cpu_seconds $cpu"
+        puts $f "timepoints $points"
+        puts $f "pin_load_cpu_seconds [dict get $p cpu]"
+        puts $f "pin_load_timepoints [dict get $p points]"
         close $f
-        puts "char: $cell at $corner: [dict get $r points] time points, [dict get $r cpu] s CPU"
+        puts "char: $cell at $corner: $points time points ([dict get $p points] of them the pin loads'),\
+$cpu s CPU ([dict get $p cpu] s the pin loads')"
     }
 }
 

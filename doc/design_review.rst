@@ -105,12 +105,14 @@ First review of the plan
      - pending: ``agtrip:window_bench``
    * - DR-18
      - Delta between OpenSTA and ngspice within 50 ns at ss on a chain of
-       cells.  The chain bench (``make chain`` at 8e10cc7; "Characterisation
-       at 0.5 V", section "Path accuracy") times four random ten-stage
-       chains of the three cells on their extracted netlists: OpenSTA is 159
-       to 222 ns over ngspice at ss and 58 to 74 ns at tt, most of it on
-       rising outputs of ``ag_inv_1`` and ``ag_nand2_1``; test chain-5.1
-       holds one chain at tt inside its band as a listed miss.
+       cells.  The chain bench ("Characterisation at 0.5 V", section "Path
+       accuracy") times four random ten-stage chains of the three cells on
+       their extracted netlists.  With charge over swing as pin capacitance
+       (``make chain`` at 8e10cc7) OpenSTA was 159 to 222 ns over ngspice at
+       ss; with each pin's delay-equivalent capacitance (``make chain`` at
+       PINC) it is +18.7 to +68.6 ns at ss, three of eight launches over
+       50 ns, and -0.0 to +19.6 ns at tt; test chain-5.1 holds chain 4 at tt
+       within 25 ns.
      - built; pending: ``agtrip:chain_delta``
    * - DR-19
      - A CPU ledger of at most 90 CPU-minutes for a whole CI run, with
@@ -146,13 +148,16 @@ First review of the plan
      - pending: ``agtrip:vmin_bench``
    * - DR-24
      - The pin capacitance the Liberty states is the linear capacitor that
-       reproduces a gate's delay, and the rest of the pin's charge is the
-       input pin's own internal energy; a test compares one net's total
-       power from ``report_power`` with a simulated supply charge within 5%.
-       ``report_power`` now runs on both Liberty files, and test
-       power-1 holds one cell's internal and switching power to the hand
-       figure from its tables.
-     - pending: ``agtrip:pin_energy``
+       gives an ``ag_inv_1`` the 50% delay of four gates on the pin
+       ("Characterisation at 0.5 V", section "Conventions"; ``make char`` at
+       PINC), within 2% of a second simulation (test char-8.1); the rest of
+       the pin's charge is the input pin's own internal energy.  Tests
+       power-6 to power-9 compare one net's energy a cycle (``ag_inv_1``
+       into four ``ag_inv_1`` and 1 fF) from ``report_power`` with ngspice's
+       supply charge on freshly extracted netlists at tt and ss, within 5%;
+       a pin capacitance at 0.90 or 0.81 of charge with no input energy
+       fails.
+     - built: tests char-8.1, power-6 to power-9
 
 Second review: four cases
 -------------------------

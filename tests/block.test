@@ -254,9 +254,13 @@ test block-4.1 {the ss worst path holds to the Liberty tables stage by stage} -b
 # Double one cell's delay and its time column
 test block-4.2 {a doubled stage delay fails the hand check} -body {
     set r [report]
-    regexp -line {^(\s+[0-9.]+\s+[0-9.]+\s+)([0-9.]+)(\s+)([0-9.]+)( [v^] _\S+/[XY] .*)$} $r line a d b t rest
+    # Keep each column's width, its leading blanks included: the reader
+    # takes OpenSTA's columns by their places
+    regexp -line {^(\s+[0-9.]+\s+[0-9.]+)(\s+[0-9.]+)(\s+[0-9.]+)( [v^] _\S+/[XY] .*)$} $r line a dfield tfield rest
+    set d [string trim $dfield]
+    set t [string trim $tfield]
     set doubled [format %.1f [expr {2 * $d}]]
-    set line2 "$a[format %[string length $d]s $doubled]$b[format %[string length $t]s [format %.1f [expr {$t + $d}]]]$rest"
+    set line2 "$a[format %[string length $dfield]s $doubled][format %[string length $tfield]s [format %.1f [expr {$t + $d}]]]$rest"
     check_report [string map [list $line $line2] $r]
 } -match glob -result {fails: *delay * reported, * from cell_*}
 
@@ -293,10 +297,10 @@ test block-4.6 {the input edge is ag_inv_1's at FO4 and the load four of its inp
     global ss_lib tt_lib
     set ss [acc8::conditions $ss_lib]
     set tt [acc8::conditions $tt_lib]
-    list [format %.3f [dict get $ss load]] [expr {abs([dict get $ss rise] - 140.214) < 0.5}] \
-        [expr {abs([dict get $ss fall] - 66.139) < 0.5}] [dict get $ss slew_in] \
+    list [format %.3f [dict get $ss load]] [expr {abs([dict get $ss rise] - 125.483) < 0.5}] \
+        [expr {abs([dict get $ss fall] - 61.099) < 0.5}] [dict get $ss slew_in] \
         [expr {[dict get $tt rise] < [dict get $ss rise]}]
-} -result {12.415 1 1 102.8 1}
+} -result {10.674 1 1 102.8 1}
 
 test block-4.7 {the worst path ends at the latest output, with the ledger's allowance at ss} -body {
     set t [timed]

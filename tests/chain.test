@@ -140,10 +140,10 @@ test chain-2.1 {OpenSTA's path of the short chain reads to three stages a launch
     set out
 } -result {{fall rise fall} 1 {rise fall rise} 1}
 
-test chain-2.2 {the 1.5 fF set_load on the xor2's output reaches OpenSTA: its cap is the nand2's B plus the wire} -body {
+test chain-2.2 {the 1.5 fF set_load on the xor2's output reaches OpenSTA: its cap is the nand2's B rise_capacitance plus the wire, the net rising} -body {
     set lib [libread::read [dict get $grid lib]]
     set pin [lindex [libread::groups [libread::cell $lib ag_nand2_1] pin B] 0]
-    set want [expr {[libread::attr_number $lib $pin capacitance] + 0.0015}]
+    set want [expr {[libread::attr_number $lib $pin rise_capacitance] + 0.0015}]
     regexp -line {^\s+(\S+)\s+\S+\s+\S+\s+\S+ \^ stage1/X \(ag_xor2_1\)$} $sta_text -> cap
     expr {abs($cap - $want) <= 0.00006}
 } -result 1

@@ -167,7 +167,10 @@ library ("ag_tt_025C_0v50") {
   slew_derate_from_library : 1;
   /* Leakage at gmin 1e-15 S.  Every input edge has the shape of an ag_inv_1
      output edge (normalized_driver_waveform below), scaled to its
-     transition; the largest slew index is the slowest edge characterised. */
+     transition; the largest slew index is the slowest edge characterised.
+     An input's rise_capacitance and fall_capacitance are the linear
+     capacitors that give the family's inverter the 50% delay of four gates
+     on the pin, rising and falling; capacitance is the greater. */
   default_max_transition : 320;
   nom_process : 1;
   nom_voltage : 0.5;
@@ -194,6 +197,12 @@ library ("ag_tt_025C_0v50") {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
   }
+  /* Input energy: per input edge, half of the charge over swing less the
+     pin's capacitance (the greater of rise and fall), times VDD^2, in pJ. */
+  power_lut_template ("input_energy_template") {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
   lu_table_template ("driver_waveform_template") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -215,7 +224,7 @@ library ("ag_tt_025C_0v50") {
      the edge, less leakage, less the load's C VDD^2 on the rising edge. */
 }}
 
-test liberty-1.3 {the inverter: area 2.76 x 2.72, mean leakage, pins, and the case file's first rows} -body {
+test liberty-1.3 {the inverter: area 2.76 x 2.72, mean leakage, pins with the delay-equivalent capacitance, and the case file's first rows} -body {
     set text [lindex [whole_library] 2]
     set cell [block $text "  cell (\"ag_inv_1\") \{"]
     set pick {}
@@ -224,9 +233,12 @@ test liberty-1.3 {the inverter: area 2.76 x 2.72, mean leakage, pins, and the ca
             lappend pick "$key $value"
         }
     }
+    # Take the output's tables by their templates: the input pin has
+    # rise_power and fall_power groups of its own
     set rows {}
-    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set i [lsearch -glob $cell "*$name (*"]
+    foreach {name template} {cell_rise delay cell_fall delay rise_transition delay fall_transition delay
+                             rise_power energy fall_power energy} {
+        set i [lsearch -glob $cell "*$name (\"${template}_template\")*"]
         regexp {"([^"]*)"} [lindex $cell [expr {$i + 3}]] -> first
         lappend rows $name $first
     }
@@ -242,9 +254,9 @@ pg_type primary_ground
 pg_type nwell
 pg_type pwell
 direction input
-capacitance 0.00231
-rise_capacitance 0.00231
-fall_capacitance 0.00226
+capacitance 0.00205
+rise_capacitance 0.00197
+fall_capacitance 0.00205
 related_power_pin "VPWR"
 related_ground_pin "VGND"
 direction output
@@ -386,29 +398,52 @@ test liberty-2.2 {the same with the states in the other order, the second slower
     picked [list $second $first]
 } -result $expected_pick
 
-# A nand2 whose pin A has capacitance rise 0.003, fall 0.002 at B 0 and
-# rise 0.002, fall 0.004 at B 1, in ORDER
+# A nand2 whose pin A has, at B 0, charge over swing rise 0.003 and fall
+# 0.002 and delay-equivalent capacitance rise 0.0024 and fall 0.0017, and at
+# B 1 charge 0.002 and 0.004 and delay-equivalent 0.0026 and 0.0033, in
+# ORDER: the greater charge and the greater delay figure of the rise come
+# from different side states.  The pin's lines and the model's charge.
 proc nand2_capacitance {order} {
     set d [derived ag_nand2_1]
-    set entries [list {pin A side {B 0} rise 0.003 fall 0.002} {pin A side {B 1} rise 0.002 fall 0.004}]
+    set entries [list {pin A side {B 0} rise 0.003 fall 0.002 delay_rise 0.0024 delay_fall 0.0017} \
+                      {pin A side {B 1} rise 0.002 fall 0.004 delay_rise 0.0026 delay_fall 0.0033}]
     if {$order eq "reversed"} { set entries [lreverse $entries] }
-    dict set d capacitance [concat $entries {{pin B side {A 0} rise 0.00231 fall 0.00226}}]
+    dict set d capacitance [concat $entries {{pin B side {A 0} rise 0.00231 fall 0.00226 delay_rise 0.00197 delay_fall 0.00205}}]
     lassign [run_writer [data_files $d]] code log lib
     if {$code != 0} { error "the writer exited $code:\n$log" }
     set out {}
     foreach line [block [read_text $lib] "    pin (\"A\") \{"] {
         if {[regexp {^\s*(\w*capacitance) : (.*);$} $line -> key value]} { lappend out $key $value }
     }
+    lappend out charge [dict get [liberty::model $d] charge A]
     return $out
 }
 
-test liberty-2.3 {the greatest capacitance, rise and fall apart, with the rise's greatest first} -body {
+test liberty-2.3 {the greatest delay-equivalent capacitance and the greatest charge over swing, rise and fall apart, each from its own side state} -body {
     nand2_capacitance given
-} -result {capacitance 0.004 rise_capacitance 0.003 fall_capacitance 0.004}
+} -result {capacitance 0.0033 rise_capacitance 0.0026 fall_capacitance 0.0033 charge {rise 0.003 fall 0.004}}
 
-test liberty-2.4 {the same with the fall's greatest first} -body {
+test liberty-2.4 {the same with the side states in the other order} -body {
     nand2_capacitance reversed
-} -result {capacitance 0.004 rise_capacitance 0.003 fall_capacitance 0.004}
+} -result {capacitance 0.0033 rise_capacitance 0.0026 fall_capacitance 0.0033 charge {rise 0.003 fall 0.004}}
+
+# rise_capacitance is read when the load's net rises: it must be the
+# delay-equivalent figure of the driver's rising output, delay_rise
+test liberty-2.5 {the inverter states delay_rise as rise_capacitance and delay_fall as fall_capacitance; swapped in the data, they swap} -body {
+    set d [inverter]
+    set swapped [dict replace $d capacitance {{pin A side {} rise 0.00231 fall 0.00226 delay_rise 0.00205 delay_fall 0.00197}}]
+    set out {}
+    foreach data [list $d $swapped] {
+        lassign [run_writer [data_files $data]] code log lib
+        if {$code != 0} { error "the writer exited $code:\n$log" }
+        set pick {}
+        foreach line [block [read_text $lib] "    pin (\"A\") \{"] {
+            if {[regexp {^\s*(rise_capacitance|fall_capacitance) : (.*);$} $line -> key value]} { lappend pick $key $value }
+        }
+        lappend out $pick
+    }
+    set out
+} -result {{rise_capacitance 0.00197 fall_capacitance 0.00205} {rise_capacitance 0.00205 fall_capacitance 0.00197}}
 
 # --- indexes ----------------------------------------------------------------
 
@@ -461,7 +496,7 @@ test liberty-4.5 {an empty value is refused} -body {
 test liberty-4.6 {a nan capacitance, leakage, slew and vdd are refused} -body {
     set d [inverter]
     list \
-        [lindex [refused [dict replace $d capacitance {{pin A side {} rise nan fall 0.00226}}]] 2] \
+        [lindex [refused [dict replace $d capacitance {{pin A side {} rise nan fall 0.00226 delay_rise 0.00197 delay_fall 0.00205}}]] 2] \
         [lindex [refused [dict replace $d leakage {{state {A 0} power 0.0102} {state {A 1} power NaN}}]] 2] \
         [lindex [refused [dict replace $d slews {5 10 20 nan 80 160 320}]] 2] \
         [lindex [refused [dict replace $d vdd half]] 2]
@@ -504,6 +539,24 @@ test liberty-5.3 {a pin with no capacitance is refused} -body {
     dict set d capacitance [lsearch -all -inline -not -glob [dict get $d capacitance] {pin B *}]
     refused $d
 } -result {1 0 {liberty: ag_nand2_1: capacitance has no entry for pin B}}
+
+test liberty-5.5 {a capacitance entry with no delay_rise or no delay_fall is refused, naming the key} -body {
+    set entry {pin A side {} rise 0.00231 fall 0.00226 delay_rise 0.00197 delay_fall 0.00205}
+    set out {}
+    foreach key {delay_rise delay_fall} {
+        lappend out [refused [dict replace [inverter] capacitance [list [dict remove $entry $key]]]]
+    }
+    set out
+} -match glob -result {{1 0 {liberty: ag_inv_1: capacitance entry '*' has no 'delay_rise'}} {1 0 {liberty: ag_inv_1: capacitance entry '*' has no 'delay_fall'}}}
+
+test liberty-5.6 {a delay-equivalent figure that is nan, zero or negative is refused; the least positive one is taken} -body {
+    set out {}
+    foreach value {nan 0 -0.00197 1e-9} {
+        set d [dict replace [inverter] capacitance [list [list pin A side {} rise 0.00231 fall 0.00226 delay_rise $value delay_fall 0.00205]]]
+        lappend out [lrange [refused $d] 0 2]
+    }
+    set out
+} -match glob -result {{1 0 {liberty: ag_inv_1: capacitance A side {} delay_rise: 'nan' is not a finite number}} {1 0 {liberty: ag_inv_1: capacitance A side {} delay_rise: '0' is not positive}} {1 0 {liberty: ag_inv_1: capacitance A side {} delay_rise: '-0.00197' is not positive}} {0 1 {liberty: read ag_inv_1 at tt_025C_0v50 from *}}}
 
 test liberty-5.4 {an input state with no leakage is refused} -body {
     set d [derived ag_nand2_1]

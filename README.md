@@ -40,7 +40,7 @@ Stage targets:
 | `make cells` | draws each cell in Magic: GDS, LEF and .mag into `build/` |
 | `make views` | writes the CDL from the xschem schematics and the Verilog models (delays from the committed ss Liberty) into `build/` |
 | `make extract` | `signoff extract` of every drawn cell into `build/extracted/`, the netlists the characteriser reads |
-| `make char` | characterises every cell at tt and ss, 0.5 V, one ngspice session a cell and corner, in parallel with `-j`; Liberty into `build/lib/` |
+| `make char` | characterises every cell at tt and ss, 0.5 V, two ngspice sessions a cell and corner (the cell deck, then its pin-load bench, `CELL_pins.sp`), in parallel with `-j`; Liberty into `build/lib/` |
 | `make update` | reads every built view back (each Liberty through the Verilog writer, each CDL and LEF for its cell), then copies the fresh Liberty, CDL, LEF and Verilog over `lib/`, `cdl/`, `lef/`, `verilog/`; copies nothing when one fails |
 | `make signoff` | `signoff run signoff/ag.toml`, whole |
 | `make corners` | draws each cell at the corners of its finger-count ranges into `build/corners/` and runs `signoff run signoff/corners.toml --only drc` on each of the eight variants, in parallel with `-j` (`scripts/corners.sh list`, `draw VARIANT`, `check VARIANT`) |
@@ -66,7 +66,9 @@ CI runs `.ci/run` from a clean clone.
 
 ## The characteriser
 
-`make char` runs these for you; you run them by hand to look at one session.
+`make char` runs these for you; you run them by hand to look at one session. After the cell deck, `run.tcl` writes
+and runs the pin-load bench, `build/char/CORNER/CELL/CELL_pins.sp`; `measure.tcl cell` reads its log,
+`CELL_pins.log`, beside the deck's.
 
     tclsh char/run.tcl scale CORNER ?options?        # the family's inverter's FO4: build/char/CORNER/scale.txt
     tclsh char/run.tcl cell CELL CORNER ?options?    # one session: build/char/CORNER/CELL/CELL.data

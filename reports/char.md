@@ -11,7 +11,7 @@ over `lib/`. The Verilog models take their `specify` delays from the ss file. `s
 | step | what runs | what it gives |
 |---|---|---|
 | scale | `char/run.tcl scale CORNER`: a ramp into two `ag_inv_1` stages, each with a fanout-4 load of `ag_inv_1` gates, into the `ag_inv_1` under test, loaded by four more | the corner's FO4 delay (the slower edge), which sets every time quantity of the corner |
-| cell | `char/run.tcl cell CELL CORNER`: `char/deck.tcl` writes one deck, ngspice runs it in `build/char/CORNER/CELL/` on one thread, `char/measure.tcl` reads it | leakage of every input state (one `op` each), and for every arc, side state, slew and load one transient with the input rising and then falling |
+| cell | `char/run.tcl cell CELL CORNER`: `char/deck.tcl` writes one deck, ngspice runs it in `build/char/CORNER/CELL/` on one thread, `char/measure.tcl` reads it | leakage of every input state (one `op` each), and for every arc, side state, slew and load one transient with the input rising and then falling; then the pin-load bench, a second session, for each input's delay-equivalent capacitance (section "Conventions") |
 | library | `char/liberty.tcl` | the Liberty file, with area from the LEF |
 
 Every time quantity follows the corner's FO4 delay: the index slews are fixed shares of it, each edge gets twice
@@ -27,14 +27,37 @@ maximum step is its input slew over 20. A point therefore costs the same count o
 | transition | 20% to 80% of the edge, `slew_derate_from_library` 1 |
 | input edge | piecewise linear, the shape in `char/waveform.txt` (below), scaled so that its 20%-80% time is the index slew; stated in each file as its default `normalized_driver_waveform` and in `signoff/ag.toml` as `[models] waveform` |
 | maximum transition | the largest slew index, as `default_max_transition` and each input's `max_transition` (below) |
-| pin capacitance | charge drawn from the input's source over the whole edge, over the swing, at the third slew and third load; the greatest of the side states, rise and fall apart |
+| pin capacitance | the linear capacitor, over four, that gives an `ag_inv_1` the 50% delay of four gates on the pin (the pin-load bench, below); `rise_capacitance` from the driver's rising output, as OpenSTA reads it when the load's net rises, `fall_capacitance` from its falling one; the greatest of the side states. `capacitance` is the greater of the two: a reader that takes one figure for both edges (OpenSTA's switching power, as the input energy row says) then never loads a net less than its gates do on either edge |
+| charge over swing | charge drawn from the input's source over the whole edge, over the swing, at the third slew and third load; the greatest of the side states, rise and fall apart; kept in each cell's data beside the pin capacitance (`rise`, `fall` and `delay_rise`, `delay_fall` of each `capacitance` entry); `signoff`'s arcs check holds `capacitance` within a factor of 1.35 of its own |
 | leakage | power from every source at each input state, at gmin 1e-15 S; the cell's figure is the mean |
 | energy | per output edge, from VPWR and VPB over the edge, less leakage over it, less the load's C V² on a rising output; in pJ |
+| input energy | per input edge, half of the edge's charge over swing less the pin's `capacitance` (the greater of rise and fall), times V², in pJ, the same at every input slew: OpenSTA books a net's C V² from its greater capacitance, half on each edge, and averages an input's rise and fall energy, so a cycle books the pin's whole charge |
 | side states | a pin with one sense gets one arc, with the slowest of its side states at each point; a pin with both senses (`ag_xor2_1`) gets one arc per side state, with its `when` |
 
 A falling output's energy comes out slightly negative (about -0.15 fJ for `ag_inv_1`): the input's edge pushes
 charge back into VPWR through the pfet's gate overlap. The rise and fall energies are summed wherever they are
 used.
+
+At 0.5 V a gate draws little charge until its input passes the threshold, so four gates load an edge less, up to
+its 50% point, than a linear capacitor of their charge over swing. The pin-load bench measures that load. After a
+cell's deck, `char/run.tcl` writes `CELL_pins.sp` beside it and runs it as a second ngspice session:
+
+| part | what |
+|---|---|
+| driver | the family's reference inverter (`ag_inv_1`), extracted, driven by the input shape at the third slew, rising then falling |
+| gates | for each input pin and side state, four copies of the cell on that pin, their other inputs at the side state, each output loaded by the third load (12.4 fF), as at the charge over swing point |
+| sweep | in the same transient, five more drivers into linear capacitors at 0.6, 0.75, 0.9, 1.05 and 1.2 times four pins' charge over swing (the mean of rise and fall) |
+| figure | the capacitor, straight between the two sweep points whose delays bracket the gates' 50% delay, over four |
+| failures | the gates' delay outside the sweep; a sweep point missing, garbled or not the capacitor the deck was written with; sweep delays that do not rise with the load; a driver's output not within 5% of its rail before the next edge |
+
+The figures come out 0.81 to 1.00 of charge over swing, the rises 0.81 to 0.91 and the falls 0.89 to 1.00
+(`make -j4 char` on 27408f7 with this change uncommitted). The bench runs in a session of its own because ngspice
+loads the kit's models into a second circuit of one session about three times as slowly as into a fresh session.
+It adds one transient a pin and side state and leaves the cell deck as it was: in that run every cell deck took
+the time points it took before the bench (`ag_inv_1` 95,502 at tt, `ag_nand2_1` 191,607, `ag_xor2_1` 388,130), and
+the pin-load sessions took 1,408, 2,799 and 5,630 more at tt and 1,409, 2,812 and 5,664 at ss, about 1.5% of each
+cell's. Their CPU is mostly the second model load: 85 s over the six sessions (7.5 to 23.2 s each), against 274 s
+for the cell decks.
 
 ## Index values
 
@@ -80,17 +103,18 @@ With the chain shape, rising inputs come out 2% to 7% short and falling inputs 1
 
 ## Results at the FO4 point
 
-The third slew and the third load (12.4 fF), the slowest arc of each cell, from the committed files (`make char`,
-committed at 485bdf1):
+The third slew and the third load (12.4 fF), the slowest arc of each cell, from the files of `make -j4 char` on
+27408f7 with this change uncommitted; its tables are those committed at 485bdf1, and only the pins' figures moved.
+Input pF is each pin's `capacitance`, charge over swing its greater edge:
 
-| cell | area um² | corner | rise ns | fall ns | rise transition ns | fall transition ns | input pF | energy fJ | leakage pW |
-|---|---|---|---|---|---|---|---|---|---|
-| `ag_inv_1` | 7.51 | tt | 67.4 | 56.6 | 50.1 | 25.5 | A 0.00320 | 0.530 | 5.91 |
-| | | ss | 187.4 | 149.0 | 140.2 | 66.1 | A 0.00310 | 0.538 | 0.935 |
-| `ag_nand2_1` | 11.26 | tt | 81.0 | 59.0 | 65.1 | 27.0 | A 0.00388, B 0.00386 | 1.286 | 5.70 |
-| | | ss | 219.1 | 156.5 | 172.2 | 69.8 | A 0.00373, B 0.00371 | 1.287 | 0.876 |
-| `ag_xor2_1` | 32.53 | tt | 200.8 | 174.7 | 70.0 | 45.3 | A 0.00462, B 0.00414 | 5.412 | 17.8 |
-| | | ss | 543.1 | 437.0 | 197.7 | 100.2 | A 0.00447, B 0.00403 | 5.354 | 2.84 |
+| cell | area um² | corner | rise ns | fall ns | rise transition ns | fall transition ns | input pF | charge over swing pF | energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `ag_inv_1` | 7.51 | tt | 67.4 | 56.6 | 50.1 | 25.5 | A 0.00284 | A 0.00320 | 0.530 | 5.91 |
+| | | ss | 187.4 | 149.0 | 140.2 | 66.1 | A 0.00277 | A 0.00310 | 0.538 | 0.935 |
+| `ag_nand2_1` | 11.26 | tt | 81.0 | 59.0 | 65.1 | 27.0 | A 0.00351, B 0.00353 | A 0.00388, B 0.00386 | 1.286 | 5.70 |
+| | | ss | 219.1 | 156.5 | 172.2 | 69.8 | A 0.00337, B 0.00339 | A 0.00373, B 0.00371 | 1.287 | 0.876 |
+| `ag_xor2_1` | 32.53 | tt | 200.8 | 174.7 | 70.0 | 45.3 | A 0.00434, B 0.00382 | A 0.00462, B 0.00414 | 5.412 | 17.8 |
+| | | ss | 543.1 | 437.0 | 197.7 | 100.2 | A 0.00421, B 0.00374 | A 0.00447, B 0.00403 | 5.354 | 2.84 |
 
 Energy is the rise plus fall internal energy of the costliest arc. The kit's cells beside these are in "Beside
 the kit" below, each family at its own FO4 point.
@@ -99,20 +123,21 @@ the kit" below, each family at its own FO4 point.
 
 | check | run | result |
 |---|---|---|
-| `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps | `signoff run signoff/ag.toml` at 485bdf1 | 91 of 91 items pass; the greatest difference is 1.3% (a fall slew of `ag_xor2_1` at ss) |
+| `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps; each pin's `capacitance` within a factor of 1.35 of its own charge over swing | `signoff run signoff/ag.toml --only liberty,logic,arcs,rebuilt` on 27408f7 with this change uncommitted, after `make -j4 char update` | 95 of 95 items pass; the greatest difference is 1.3% (a fall slew of `ag_xor2_1` at ss); `capacitance` is 0.89 to 1.19 of the check's charge over swing |
 | `signoff` liberty, logic, rebuilt | the same run | 41, 13 and 11 items pass |
 | OpenSTA `report_power`: one `ag_inv_1`'s internal and switching power against the toggle rate times its tables' energies and C V²/2 (test power-1) | `make test` | equal within 0.1% at tt and ss; a transposed power template fails it |
+| one net's energy a cycle, `ag_inv_1` into four `ag_inv_1` and 1 fF at the third slew index, an edge every 20 slews: `report_power` against ngspice's supply charge on freshly extracted netlists (power-6 to power-9) | `tclsh tests/all.tcl power`, work tree on 4a2b6c3 | the net at tt: 3.449 fJ in ngspice, 3.454 fJ from the committed Liberty (+0.14%) and from one with pin capacitance at 0.85 of charge and input energy (+0.13%); the five cells: 5.881 fJ, 5.930 fJ (+0.83%) and 5.938 fJ (+0.97%); at ss the net +0.11% and the five cells +0.74% and +0.84%; limit 5%; at 0.90 and 0.81 of charge with no input energy the net is 9.2% and 17.5% short and fails |
 | time step: the FO4 point of `ag_inv_1` at tt at slew/20 and slew/80 (test char-3.1) | `make test` | delays within 0.10%, transitions within 0.17%, energies within 0.31%; 973 against 3,666 time points |
 | hand calculation from one logged point (char-2.2): `ag_inv_1`'s cell_fall and rise_power, `ag_xor2_1`'s A when !B cell_rise, rise_power and fall_power | `make test` | equal to the last printed digit |
-| the scale run's FO4 against the ss Liberty at its slew and load (char-4.2, char-4.3) | `make test` at 485bdf1 | fall: 171.3 ns run, 168 ns table (-1.9%); rise: 138.7 ns run, 159 ns table (+14.6%), a listed miss held between +10% and +20% |
+| the scale run's FO4 against the ss Liberty at its slew and four `ag_inv_1` inputs of its `rise_capacitance` or `fall_capacitance` (char-4.2, char-4.3), limit 10% | `tclsh tests/all.tcl char` on 27408f7 with this change uncommitted | fall: 171.3 ns run, 162.6 ns table (-5.1%); rise: 138.7 ns run, 146.6 ns table (+5.7%) |
+| pin-load bench read by hand (char-7.3): the `ag_inv_1` case's gates against its sweep, straight between the points that bracket them | the same run | 2.77238 fF rising and 2.83859 fF falling, equal to the last printed digit; a swapped edge and a doubled figure planted in copies of the reader miss it (char-7.12) |
+| a second simulation (char-8.1): a deck of the test's own at tt, an `ag_inv_1` into four `ag_inv_1` A pins beside ten more into linear loads at 0.94 to 1.06 of four times the committed `rise_capacitance` and `fall_capacitance`, limit 2% | the same run | rise 2.77268 fF found against 2.77283 fF stated (-0.01%), fall 2.83832 against 2.83861 fF (-0.01%); a doubled stated figure puts the gates outside the sweep and fails (char-8.2) |
 
-The FO4 rise misses its 10% bound. About 8 points of it come from the load: four `ag_inv_1` gates load a rising
-output less, up to its 50% point, than a linear capacitor of their charge over swing, which is what the tables and
-OpenSTA use (the input waveform study: delays into four gates up to 8.5% shorter than into 12.4 fF, most on
-rising outputs). About 5 points come from the single input shape, which is slower near the rail than a falling
-chain edge. Read at the real edges' transitions, the Liberty gives the study's delays from 7.5% short to 14.3%
-long, the long end on rising outputs into gates. Both bear on OpenSTA's path delays against ngspice (design review
-DR-18), which the next issue measures on a chain.
+With charge over swing the FO4 rise was 14.6% over its run (`make test` at 485bdf1), about 8 points of it from
+the load: four `ag_inv_1` gates load a rising output less, up to its 50% point, than a linear capacitor of their
+charge over swing. The delay-equivalent capacitance takes those points out. The fall moved from -1.9% to -5.1%:
+the tables now read it at the gates' lighter load, and the one input shape, whose tail is shorter than a rising
+chain edge's, leaves rising inputs short (section "Input edge").
 
 ## Beside the kit
 
@@ -226,49 +251,72 @@ whole path: within 50 ns at ss and 25 ns at tt (design review DR-18, DR-21). The
 
 On chain 1 at tt, a maximum step of an FO4 delay over 160 moved no path delay by more than 0.2 ns.
 
-OpenSTA is long on every path, by two to four times the budget. The paths, in ns:
+Three attempts, each on the same chains, the same ngspice runs and the same extracted netlists; the differences
+are OpenSTA less ngspice, least and greatest over the eight paths of a corner:
+
+| attempt | pin capacitance | input shape of the tables | run | tt, ns | tt, % | ss, ns | ss, % |
+|---|---|---|---|---|---|---|---|
+| 1 | charge over swing | the chain shape (`char/waveform.txt`) | `make -j2 chain` on 8e10cc7 | +57.7 to +74.3 | +6.27 to +8.69 | +159.0 to +221.5 | +6.93 to +9.55 |
+| 2, kept | delay-equivalent | the chain shape | `make -j4 char update`, then `make -j2 chain`, on 27408f7 with this change uncommitted | -0.0 to +19.6 | -0.00 to +2.30 | +18.7 to +68.6 | +0.64 to +3.05 |
+| 3 | delay-equivalent | the falling chain edges' own shape (the input waveform study's "falling" row) | the same sources characterised again in a scratch tree with that shape, and the chain bench on its Liberty | -43.8 to -20.4 | -4.00 to -2.38 | -93.3 to -36.8 | -3.28 to -1.64 |
+
+The delay-equivalent capacitance does most of the work: every path at tt is within the 25 ns aim. At ss three
+of the eight launches stay over 50 ns: chain 1's rise (+57.6 ns), chain 2's fall (+68.6 ns) and chain 4's fall
+(+58.5 ns). Attempt 3 fits the falling inputs, whose rising outputs carry what is left, and it moves the error to
+the other edge instead of taking it out: falling outputs of `ag_inv_1` and `ag_nand2_1` come out 8.5% and 9.9%
+short at ss, and every path short, the worst by 93.3 ns. Attempt 2 is kept: it meets the aim at tt and has the
+least worst at ss. Attempt 3 would also need a shape that `make waveform` does not write.
+
+The paths of attempt 2, in ns:
 
 | chain | gates: inv, nand2, xor2 | input | tt ngspice | tt OpenSTA | tt difference | ss ngspice | ss OpenSTA | ss difference |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 5, 3, 3 | rise | 955.7 | 1026.8 | +71.1 (+7.44%) | 2528.7 | 2738.3 | +209.6 (+8.29%) |
-| | | fall | 939.4 | 1007.8 | +68.4 (+7.28%) | 2400.7 | 2593.9 | +193.2 (+8.05%) |
-| 2 | 6, 2, 3 | rise | 818.3 | 883.4 | +65.0 (+7.95%) | 2128.6 | 2312.1 | +183.5 (+8.62%) |
-| | | fall | 854.9 | 929.2 | +74.3 (+8.69%) | 2248.1 | 2462.8 | +214.7 (+9.55%) |
-| 3 | 3, 4, 4 | rise | 1129.7 | 1202.9 | +73.2 (+6.48%) | 2935.6 | 3157.1 | +221.5 (+7.54%) |
-| | | fall | 1125.2 | 1195.7 | +70.5 (+6.27%) | 2912.4 | 3114.3 | +201.9 (+6.93%) |
-| 4 | 3, 6, 2 | rise | 830.0 | 887.8 | +57.7 (+6.95%) | 2099.8 | 2258.7 | +159.0 (+7.57%) |
-| | | fall | 848.8 | 913.0 | +64.2 (+7.57%) | 2269.0 | 2462.2 | +193.2 (+8.51%) |
+| 1 | 5, 3, 3 | rise | 955.7 | 970.1 | +14.4 (+1.51%) | 2528.7 | 2586.2 | +57.6 (+2.28%) |
+| | | fall | 939.4 | 944.2 | +4.8 (+0.51%) | 2400.7 | 2430.5 | +29.8 (+1.24%) |
+| 2 | 6, 2, 3 | rise | 818.3 | 830.9 | +12.6 (+1.54%) | 2128.6 | 2171.1 | +42.5 (+2.00%) |
+| | | fall | 854.9 | 874.5 | +19.6 (+2.30%) | 2248.1 | 2316.7 | +68.6 (+3.05%) |
+| 3 | 3, 4, 4 | rise | 1129.7 | 1131.0 | +1.3 (+0.11%) | 2935.6 | 2967.3 | +31.7 (+1.08%) |
+| | | fall | 1125.2 | 1125.2 | -0.0 (-0.00%) | 2912.4 | 2931.1 | +18.7 (+0.64%) |
+| 4 | 3, 6, 2 | rise | 830.0 | 839.7 | +9.6 (+1.16%) | 2099.8 | 2138.3 | +38.6 (+1.84%) |
+| | | fall | 848.8 | 863.5 | +14.7 (+1.74%) | 2269.0 | 2327.6 | +58.5 (+2.58%) |
 
 Summed over the 88 stage edges of each corner by cell and output edge, OpenSTA against ngspice:
 
 | cell | output edge | stages | tt excess ns | tt delay | tt slew | ss excess ns | ss delay | ss slew |
 |---|---|---|---|---|---|---|---|---|
-| `ag_inv_1` | rise | 17 | +121.7 | +13.94% | +10.02% | +337.5 | +14.67% | +9.40% |
-| | fall | 17 | +58.3 | +5.59% | +9.99% | +184.1 | +6.69% | +12.08% |
-| `ag_nand2_1` | rise | 15 | +147.1 | +16.43% | +7.32% | +398.3 | +17.27% | +7.32% |
-| | fall | 15 | +42.2 | +4.28% | +9.28% | +154.2 | +5.97% | +11.63% |
-| `ag_xor2_1` | rise | 12 | +116.9 | +6.37% | +10.45% | +333.1 | +6.83% | +10.33% |
-| | fall | 12 | +58.3 | +3.12% | +8.41% | +169.3 | +3.60% | +9.08% |
+| `ag_inv_1` | rise | 17 | +46.6 | +5.34% | -0.81% | +136.5 | +5.93% | -1.51% |
+| | fall | 17 | -19.1 | -1.83% | +2.12% | -21.2 | -0.77% | +4.15% |
+| `ag_nand2_1` | rise | 15 | +61.6 | +6.88% | -3.57% | +178.0 | +7.72% | -3.44% |
+| | fall | 15 | -42.0 | -4.26% | +1.37% | -69.9 | -2.71% | +3.68% |
+| `ag_xor2_1` | rise | 12 | +37.2 | +2.03% | -0.48% | +113.0 | +2.32% | -0.65% |
+| | fall | 12 | -7.2 | -0.38% | +2.42% | +9.4 | +0.20% | +3.75% |
 
-Rising outputs of `ag_inv_1` and `ag_nand2_1` carry about half the excess from a third of the stages. OpenSTA's
-slew is long at all but two of the 176 stage edges, so the next stage starts from a slow edge too. Both fit the FO4
-rise miss under "Checks": the tables load an output with a linear capacitor of the gates' charge over swing, more
-than real gates load it up to its 50% and 80% points. The error is there even where the input edge is the tables'
-own: the driving `ag_inv_1` is 0.6 to 6.2 ns long at tt, the most on a rising output into three gates. At an xor2's output OpenSTA takes the delay from the arc of the side state held, but the slew from
-both side states' arcs, whichever is slower: on chain 4 at tt, stage 6's rising output gets 72.6 ns from the other
-state's arc against 70.8 ns from its own (`report_dcalc`).
+Against attempt 1, the rising outputs' excess fell from 14% to 17% of their delay to 5% to 8% for `ag_inv_1` and
+`ag_nand2_1`, and OpenSTA's slews, 7% to 12% long, are now within 4.2% either way. What is left is in the delay
+tables, on the edge the one input shape fits worse: rising outputs come from falling inputs, which the chain shape
+gives a longer tail than a falling chain edge has (section "Input edge"). The driving `ag_inv_1`, whose input edge
+is the tables' own, is within 0.9 ns at both corners. At an xor2's output OpenSTA takes the delay from the arc of
+the side state held, but the slew from both side states' arcs, whichever is slower (`report_dcalc` on chain 4 at
+tt, attempt 1).
 
-Test chain-5.1 runs chain 4 at tt in `make test` (about 25 CPU-seconds). It misses the 25 ns aim and is listed in
-the known misses, held to a band of +6.5% to +8.5% of ngspice's path.
+Test chain-5.1 runs chain 4 at tt in `make test` (about 25 CPU-seconds) and holds it to 25 ns: +14.7 ns (+1.74%)
+on the falling launch, a plain test since attempt 2.
 
-The figures are from `make -j2 chain` on the sources of 8e10cc7: 114 s on two jobs, 3.7
-CPU-minutes, of which ngspice took 220 s. Each corner's table is in `build/chain/CORNER/summary.md`.
+Attempt 2's figures are from `make -j2 chain` on 27408f7 with this change uncommitted: 125 s on two jobs, 4.0
+CPU-minutes, of which ngspice took 241 s. Attempt 3 ran the same chains with the real chain bench sourced in a
+scratch driver whose Liberty came from a scratch copy of `char/` with that shape as `char/waveform.txt`; its
+ngspice paths equal attempt 2's. Each corner's table is in `build/chain/CORNER/summary.md`.
 
 ## Not done
 
 - The adder's timing is in "Adder timing at ss"; only its worst path was compared with the tables, not with ngspice.
 - The kit's files serve the comparison only: their slew index and input edge are the ag cells', and the rise
   delays miss a chain of kit gates by about 30% (above). Neither was fitted to the kit.
-- Pin capacitance is charge over swing, as the architecture's conventions say; a delay-equivalent capacitance
-  of the gates, which would close most of the FO4 rise miss, was not tried.
+- OpenSTA is within 50 ns of ngspice on five of the eight chain paths at ss, not on all; the rest is the one
+  input shape serving both edges (section "Path accuracy"). No shape between the chain shape and the falling
+  edges' own was tried.
+- The pin-load bench takes each pin's figure with one driver (`ag_inv_1`), at one slew, into four gates whose
+  outputs carry 12.4 fF; how the figure moves with fanout, slew and the gates' own load was not measured here.
+- `make kit` was not run since the pin-load bench: the kit's pins now take the same bench, driven by the kit's
+  `inv_1`.
 - The input waveform is fitted at one slew and one load; edges from nand2 and xor2 outputs are not measured.
