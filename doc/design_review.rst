@@ -87,10 +87,11 @@ First review of the plan
        393.9 to 182.9 ns (inverter), 456.9 to 250.2 ns (nand2) and 2266.2
        to 587.8 ns (xor2, now four nand2).  The ledger's path probe (``make
        path`` at 8e10cc7) sums 1796.3 ns at ss with a dual-rail prefix carry
-       and the sum with clr in one a22oi; a ripple carry sums 3457.2 ns.  Planning figures: the flops and the cells not drawn yet
-       are probe netlists.  The adder's worst path from the committed
-       Liberty (``make block`` at 8e10cc7, "Adder timing at ss"): 1686.3 ns
-       at ss with the three drawn cells and no wires, 2504.9 ns with the
+       and the sum with clr in one a22oi; a ripple carry sums 3457.2 ns.
+       Planning figures: the flops and the cells not drawn yet are probe
+       netlists.  The adder's worst path from the committed
+       Liberty (``make block`` at BLKC, "Adder timing at ss"): 1543.9 ns
+       at ss with the three drawn cells and no wires, 2362.7 ns with the
        ledger's flop allowance, against the 2000 ns period.
      - built; pending for the cells the ledger needs: ``agtrip:ag_dfxbp_1``,
        ``agtrip:ag_o21ai_1``, ``agtrip:ag_a22oi_1``, and for the adder's
@@ -110,7 +111,7 @@ First review of the plan
        their extracted netlists.  With charge over swing as pin capacitance
        (``make chain`` at 8e10cc7) OpenSTA was 159 to 222 ns over ngspice at
        ss; with each pin's delay-equivalent capacitance (``make chain`` at
-       PINC) it is +18.7 to +68.6 ns at ss, three of eight launches over
+       f92f063) it is +18.7 to +68.6 ns at ss, three of eight launches over
        50 ns, and -0.0 to +19.6 ns at tt; test chain-5.1 holds chain 4 at tt
        within 25 ns.
      - built; pending: ``agtrip:chain_delta``
@@ -150,7 +151,7 @@ First review of the plan
      - The pin capacitance the Liberty states is the linear capacitor that
        gives an ``ag_inv_1`` the 50% delay of four gates on the pin
        ("Characterisation at 0.5 V", section "Conventions"; ``make char`` at
-       PINC), within 2% of a second simulation (test char-8.1); the rest of
+       f92f063), within 2% of a second simulation (test char-8.1); the rest of
        the pin's charge is the input pin's own internal energy.  Tests
        power-6 to power-9 compare one net's energy a cycle (``ag_inv_1``
        into four ``ag_inv_1`` and 1 fF) from ``report_power`` with ngspice's

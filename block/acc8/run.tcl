@@ -28,8 +28,8 @@ namespace eval acc8 {
     # reads it: launch is the clock edge plus local clock to Q, capture the
     # setup plus the skew allowance
     variable ledger {
-        ss_025C_0v50 {clock_edge 241.3 clock_to_q 172.3 setup 352.4 skew 52.6}
-        tt_025C_0v50 {clock_edge 103.7 clock_to_q 72.8 setup 151.6 skew 23.0}
+        ss_025C_0v50 {clock_edge 241.2 clock_to_q 171.9 setup 352.6 skew 53.1}
+        tt_025C_0v50 {clock_edge 103.7 clock_to_q 72.5 setup 147.3 skew 23.5}
     }
 
     variable start [clock milliseconds]

@@ -47,7 +47,7 @@ yosys synth -top acc8_adder -flatten -run begin:fine
 yosys techmap -map +/techmap.v -map +/choices/kogge-stone.v
 yosys synth -top acc8_adder -flatten -run fine:
 
-# Map to the three cells with a delay target of 981.4 ns (-D is in ps):
+# Map to the three cells with a delay target of 981.2 ns (-D is in ps):
 # the ledger's 1800 ns at ss less structure (b)'s clock edge, CLK-to-Q,
 # setup and skew (the sizing study's timing ledger).  Give ABC a script of
 # its own until ag_buf_2 exists: its default Liberty script (&nf) and its
@@ -55,7 +55,7 @@ yosys synth -top acc8_adder -flatten -run fine:
 # script balances the logic for depth (&sopb), adds structural choices
 # (dch) and maps against the target (map -D); by ABC's own gate delays,
 # one figure a gate, the target cannot be met, so it maps for least delay.
-yosys abc -D 981400 -liberty $liberty {*}$dont_use \
+yosys abc -D 981200 -liberty $liberty {*}$dont_use \
     -script "+strash;&get,-n;&sopb;&put;dch,-f;map,{D};topo"
 yosys opt_clean
 

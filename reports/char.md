@@ -51,7 +51,7 @@ cell's deck, `char/run.tcl` writes `CELL_pins.sp` beside it and runs it as a sec
 | failures | the gates' delay outside the sweep; a sweep point missing, garbled or not the capacitor the deck was written with; sweep delays that do not rise with the load; a driver's output not within 5% of its rail before the next edge |
 
 The figures come out 0.81 to 1.00 of charge over swing, the rises 0.81 to 0.91 and the falls 0.89 to 1.00
-(`make -j4 char` on 27408f7 with this change uncommitted). The bench runs in a session of its own because ngspice
+(`make -j4 char` on the sources of f92f063). The bench runs in a session of its own because ngspice
 loads the kit's models into a second circuit of one session about three times as slowly as into a fresh session.
 It adds one transient a pin and side state and leaves the cell deck as it was: in that run every cell deck took
 the time points it took before the bench (`ag_inv_1` 95,502 at tt, `ag_nand2_1` 191,607, `ag_xor2_1` 388,130), and
@@ -104,7 +104,7 @@ With the chain shape, rising inputs come out 2% to 7% short and falling inputs 1
 ## Results at the FO4 point
 
 The third slew and the third load (12.4 fF), the slowest arc of each cell, from the files of `make -j4 char` on
-27408f7 with this change uncommitted; its tables are those committed at 485bdf1, and only the pins' figures moved.
+the sources of f92f063; its tables are those committed at 485bdf1, and only the pins' figures moved.
 Input pF is each pin's `capacitance`, charge over swing its greater edge:
 
 | cell | area um² | corner | rise ns | fall ns | rise transition ns | fall transition ns | input pF | charge over swing pF | energy fJ | leakage pW |
@@ -123,13 +123,13 @@ the kit" below, each family at its own FO4 point.
 
 | check | run | result |
 |---|---|---|
-| `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps; each pin's `capacitance` within a factor of 1.35 of its own charge over swing | `signoff run signoff/ag.toml --only liberty,logic,arcs,rebuilt` on 27408f7 with this change uncommitted, after `make -j4 char update` | 95 of 95 items pass; the greatest difference is 1.3% (a fall slew of `ag_xor2_1` at ss); `capacitance` is 0.89 to 1.19 of the check's charge over swing |
+| `signoff` arcs: delays and slews at grid points and bends against its own ngspice runs, 5% or 2 ps; each pin's `capacitance` within a factor of 1.35 of its own charge over swing | `signoff run signoff/ag.toml --only liberty,logic,arcs,rebuilt` on the sources of f92f063, after `make -j4 char update` | 95 of 95 items pass; the greatest difference is 1.3% (a fall slew of `ag_xor2_1` at ss); `capacitance` is 0.89 to 1.19 of the check's charge over swing |
 | `signoff` liberty, logic, rebuilt | the same run | 41, 13 and 11 items pass |
 | OpenSTA `report_power`: one `ag_inv_1`'s internal and switching power against the toggle rate times its tables' energies and C V²/2 (test power-1) | `make test` | equal within 0.1% at tt and ss; a transposed power template fails it |
-| one net's energy a cycle, `ag_inv_1` into four `ag_inv_1` and 1 fF at the third slew index, an edge every 20 slews: `report_power` against ngspice's supply charge on freshly extracted netlists (power-6 to power-9) | `tclsh tests/all.tcl power`, work tree on 4a2b6c3 | the net at tt: 3.449 fJ in ngspice, 3.454 fJ from the committed Liberty (+0.14%) and from one with pin capacitance at 0.85 of charge and input energy (+0.13%); the five cells: 5.881 fJ, 5.930 fJ (+0.83%) and 5.938 fJ (+0.97%); at ss the net +0.11% and the five cells +0.74% and +0.84%; limit 5%; at 0.90 and 0.81 of charge with no input energy the net is 9.2% and 17.5% short and fails |
+| one net's energy a cycle, `ag_inv_1` into four `ag_inv_1` and 1 fF at the third slew index, an edge every 20 slews: `report_power` against ngspice's supply charge on freshly extracted netlists (power-6 to power-9) | `tclsh tests/all.tcl power` at f92f063 | the net at tt: 3.449 fJ in ngspice, 3.454 fJ from the committed Liberty (+0.13%) and from one with pin capacitance at 0.85 of charge and input energy (+0.13%); the five cells: 5.881 fJ, 5.938 fJ (+0.97%) and 5.938 fJ (+0.97%); at ss the net +0.11% and the five cells +0.85% and +0.84%; limit 5%; with no input energy, at 0.90 and 0.81 of charge, the net is 8.1% and 15.5% short and fails |
 | time step: the FO4 point of `ag_inv_1` at tt at slew/20 and slew/80 (test char-3.1) | `make test` | delays within 0.10%, transitions within 0.17%, energies within 0.31%; 973 against 3,666 time points |
 | hand calculation from one logged point (char-2.2): `ag_inv_1`'s cell_fall and rise_power, `ag_xor2_1`'s A when !B cell_rise, rise_power and fall_power | `make test` | equal to the last printed digit |
-| the scale run's FO4 against the ss Liberty at its slew and four `ag_inv_1` inputs of its `rise_capacitance` or `fall_capacitance` (char-4.2, char-4.3), limit 10% | `tclsh tests/all.tcl char` on 27408f7 with this change uncommitted | fall: 171.3 ns run, 162.6 ns table (-5.1%); rise: 138.7 ns run, 146.6 ns table (+5.7%) |
+| the scale run's FO4 against the ss Liberty at its slew and four `ag_inv_1` inputs of its `rise_capacitance` or `fall_capacitance` (char-4.2, char-4.3), limit 10% | `tclsh tests/all.tcl char` on the sources of f92f063 | fall: 171.3 ns run, 162.6 ns table (-5.1%); rise: 138.7 ns run, 146.6 ns table (+5.7%) |
 | pin-load bench read by hand (char-7.3): the `ag_inv_1` case's gates against its sweep, straight between the points that bracket them | the same run | 2.77238 fF rising and 2.83859 fF falling, equal to the last printed digit; a swapped edge and a doubled figure planted in copies of the reader miss it (char-7.12) |
 | a second simulation (char-8.1): a deck of the test's own at tt, an `ag_inv_1` into four `ag_inv_1` A pins beside ten more into linear loads at 0.94 to 1.06 of four times the committed `rise_capacitance` and `fall_capacitance`, limit 2% | the same run | rise 2.77268 fF found against 2.77283 fF stated (-0.01%), fall 2.83832 against 2.83861 fF (-0.01%); a doubled stated figure puts the gates outside the sweep and fails (char-8.2) |
 
@@ -166,55 +166,61 @@ The tables are read bilinearly. Delay and output transition are the slowest arc'
 greatest input's. Energy is the costliest arc's rise plus fall internal energy, each edge at its own input edge.
 Leakage is the mean over the input states.
 
-From `make -j4 kit` on the sources of 8e10cc7 (1 min 24 s; 3.8 CPU-minutes, of which the ten ngspice
-sessions took 221 s; the kit's scale runs needed two windows at tt and three at ss):
+From `make kit` at f92f063, with each pin at its delay-equivalent capacitance (the kit's pins driven by the
+kit's inverter): its ngspice sessions, the pin-load benches included, took 274 CPU-seconds, one job at a time;
+the kit's scale runs needed two windows at tt and three at ss:
 
 | family | corner | reference | FO4 ns | load pF | input rise ns | input fall ns |
 |---|---|---|---|---|---|---|
-| ag | tt | `ag_inv_1` | 64.72 | 0.01282 | 45.06 | 26.3 |
-| kit | tt | `sky130_fd_sc_hd__inv_1` | 2121 | 0.007084 | 2129 | 833.2 |
-| ag | ss | `ag_inv_1` | 171.3 | 0.01242 | 123.6 | 67.04 |
-| kit | ss | `sky130_fd_sc_hd__inv_1` | 11152 | 0.006988 | 14988 | 4375 |
+| ag | tt | `ag_inv_1` | 64.72 | 0.01135 | 45.06 | 26.3 |
+| kit | tt | `sky130_fd_sc_hd__inv_1` | 2121 | 0.00595 | 2129 | 833.2 |
+| ag | ss | `ag_inv_1` | 171.3 | 0.01108 | 123.6 | 67.04 |
+| kit | ss | `sky130_fd_sc_hd__inv_1` | 11152 | 0.005914 | 14988 | 4375 |
 
 | cell | corner | area um² | FO4 rise ns | FO4 fall ns | rise transition ns | fall transition ns | input pF | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|
-| `ag_inv_1` | tt | 7.507 | 58.53 | 62.85 | 50.62 | 27.64 | 0.003204 | 0.5336 | 5.914 |
-| `sky130_fd_sc_hd__inv_1` | tt | 3.754 | 2318 | 1913 | 2119 | 785.9 | 0.001771 | 0.4451 | 0.006972 |
-| kit/ag | tt | 0.5 | 39.6 | 30.4 | 41.9 | 28.4 | 0.553 | 0.834 | 0.00118 |
-| `ag_inv_1` | ss | 7.507 | 159.2 | 168.4 | 138.7 | 71.64 | 0.003104 | 0.5405 | 0.9352 |
-| `sky130_fd_sc_hd__inv_1` | ss | 3.754 | 14488 | 10585 | 13451 | 4052 | 0.001747 | 0.4573 | 0.002355 |
-| kit/ag | ss | 0.5 | 91 | 62.9 | 97 | 56.6 | 0.563 | 0.846 | 0.00252 |
-| `ag_nand2_1` | tt | 11.26 | 72.24 | 64.66 | 66.65 | 28.63 | 0.003878 | 1.292 | 5.703 |
-| `sky130_fd_sc_hd__nand2_1` | tt | 3.754 | 2480 | 2506 | 2285 | 986.6 | 0.001832 | 0.6694 | 0.007362 |
-| kit/ag | tt | 0.333 | 34.3 | 38.8 | 34.3 | 34.5 | 0.472 | 0.518 | 0.00129 |
-| `ag_nand2_1` | ss | 11.26 | 190.8 | 174.3 | 172.3 | 73.26 | 0.003732 | 1.292 | 0.8759 |
-| `sky130_fd_sc_hd__nand2_1` | ss | 3.754 | 15700 | 12876 | 14600 | 4249 | 0.001808 | 0.6936 | 0.002612 |
-| kit/ag | ss | 0.333 | 82.3 | 73.9 | 84.7 | 58 | 0.484 | 0.537 | 0.00298 |
-| `ag_xor2_1` | tt | 32.53 | 192.4 | 180.7 | 71.91 | 46.44 | 0.004621 | 5.421 | 17.84 |
-| `sky130_fd_sc_hd__xor2_1` | tt | 8.758 | 6366 | 4572 | 5424 | 758.6 | 0.003363 | 1.929 | 0.02042 |
-| kit/ag | tt | 0.269 | 33.1 | 25.3 | 75.4 | 16.3 | 0.728 | 0.356 | 0.00114 |
-| `ag_xor2_1` | ss | 32.53 | 515.5 | 454.1 | 197.9 | 100.4 | 0.004468 | 5.364 | 2.839 |
-| `sky130_fd_sc_hd__xor2_1` | ss | 8.758 | 39182 | 26283 | 34088 | 3845 | 0.003337 | 1.976 | 0.007124 |
-| kit/ag | ss | 0.269 | 76 | 57.9 | 172 | 38.3 | 0.747 | 0.368 | 0.00251 |
+| `ag_inv_1` | tt | 7.507 | 54.93 | 60.67 | 45.79 | 25.88 | 0.002839 | 0.5303 | 5.914 |
+| `sky130_fd_sc_hd__inv_1` | tt | 3.754 | 2129 | 1850 | 1841 | 747.4 | 0.001487 | 0.4437 | 0.006972 |
+| kit/ag | tt | 0.5 | 38.8 | 30.5 | 40.2 | 28.9 | 0.524 | 0.837 | 0.00118 |
+| `ag_inv_1` | ss | 7.507 | 149.7 | 163 | 126.3 | 67.85 | 0.002771 | 0.5376 | 0.9352 |
+| `sky130_fd_sc_hd__inv_1` | ss | 3.754 | 13284 | 10277 | 11770 | 3915 | 0.001478 | 0.4562 | 0.002355 |
+| kit/ag | ss | 0.5 | 88.7 | 63.1 | 93.2 | 57.7 | 0.534 | 0.849 | 0.00252 |
+| `ag_nand2_1` | tt | 11.26 | 68.19 | 62.56 | 60.87 | 26.47 | 0.003525 | 1.288 | 5.703 |
+| `sky130_fd_sc_hd__nand2_1` | tt | 3.754 | 2290 | 2418 | 2005 | 918.1 | 0.001525 | 0.6681 | 0.007362 |
+| kit/ag | tt | 0.333 | 33.6 | 38.6 | 32.9 | 34.7 | 0.433 | 0.519 | 0.00129 |
+| `ag_nand2_1` | ss | 11.26 | 180.7 | 169.2 | 158.4 | 68.36 | 0.003391 | 1.288 | 0.8759 |
+| `sky130_fd_sc_hd__nand2_1` | ss | 3.754 | 14487 | 12502 | 12908 | 4007 | 0.001515 | 0.6922 | 0.002612 |
+| kit/ag | ss | 0.333 | 80.2 | 73.9 | 81.5 | 58.6 | 0.447 | 0.537 | 0.00298 |
+| `ag_xor2_1` | tt | 32.53 | 187.6 | 177.3 | 65.18 | 42.43 | 0.00434 | 5.416 | 17.84 |
+| `sky130_fd_sc_hd__xor2_1` | tt | 8.758 | 5888 | 4528 | 4797 | 730.8 | 0.003145 | 1.929 | 0.02042 |
+| kit/ag | tt | 0.269 | 31.4 | 25.5 | 73.6 | 17.2 | 0.725 | 0.356 | 0.00114 |
+| `ag_xor2_1` | ss | 32.53 | 502.8 | 447.3 | 180.6 | 92.76 | 0.004209 | 5.359 | 2.839 |
+| `sky130_fd_sc_hd__xor2_1` | ss | 8.758 | 36306 | 26077 | 30386 | 3783 | 0.00313 | 1.976 | 0.007124 |
+| kit/ag | ss | 0.269 | 72.2 | 58.3 | 168 | 40.8 | 0.744 | 0.369 | 0.00251 |
 
 ### A second simulation of the kit's time scale
 
 The kit inv_1's scale run (real kit gates, a chain-shaped edge) against the kit Liberty, read at the run's input
-slew and four gates' capacitance, as checks char-4.2 and char-4.3 do for `ag_inv_1`:
+slew and four gates' capacitance, as checks char-4.2 and char-4.3 do for `ag_inv_1`. Tests kit-6.1 and kit-6.2
+read the files of the first `make kit` run (on the sources of 8e10cc7, pins at charge over swing), which
+`tests/fixtures/kit/` keeps; the other rows are read from the files of the run above, pins at their
+delay-equivalent capacitance:
 
-| figure | run | scale run | kit Liberty | difference |
+| figure | files | scale run | kit Liberty | difference |
 |---|---|---|---|---|
-| FO4 fall at ss, held within 10% (test kit-6.1) | `tclsh tests/all.tcl kit` | 11152 ns | 10197 ns | -8.6% |
+| FO4 fall at ss, held within 10% (test kit-6.1) | fixtures, charge over swing | 11152 ns | 10197 ns | -8.6% |
 | FO4 rise at ss, a listed miss held between +20% and +40% (test kit-6.2) | the same | 11121 ns | 14486 ns | +30.3% |
-| FO4 fall at tt, not in a test | the `make kit` files | 2121 ns | 1857 ns | -12.5% |
-| FO4 rise at tt, not in a test | the same | 1824 ns | 2317 ns | +27.1% |
+| FO4 fall at ss | `make kit` at f92f063, delay-equivalent | 11152 ns | 9900 ns | -11.2% |
+| FO4 rise at ss | the same | 11121 ns | 13141 ns | +18.2% |
+| FO4 fall at tt | the same | 2121 ns | 1795 ns | -15.4% |
+| FO4 rise at tt | the same | 1824 ns | 2115 ns | +16.0% |
 
-A doubled kit `cell_fall` table fails kit-6.1 (+82.9%), and so does a doubled scale-run fall (-54.3%). The rise
-misses by twice `ag_inv_1`'s rise (the same reading gives +13.4% at tt and +14.6% at ss for `ag_inv_1`). The tables'
-input edge is an `ag_inv_1` chain edge, while the kit's own edges are lopsided: its FO4 rise transition is 2.6 (tt)
-to 3.4 (ss) times its fall, against 1.7 to 1.8 for `ag_inv_1`. Read the kit inverter's rising delay in the table above as
-about 30% longer than a chain of its own gates gives, and its falling delay as about 10% shorter; the kit's nand2
-and xor2 were not measured against chains.
+A doubled kit `cell_fall` table fails kit-6.1 (+82.9%), and so does a doubled scale-run fall (-54.3%). With the
+delay-equivalent pins the kit inverter's rise comes out 16% to 18% long and its fall 11% to 15% short, where
+`ag_inv_1`'s lie within 6% (test char-4.3). The tables' input edge is an `ag_inv_1` chain edge, while the kit's
+own edges are lopsided: its FO4 rise transition is 2.6 (tt) to 3.4 (ss) times its fall, against 1.7 to 1.8 for
+`ag_inv_1`. Read the kit inverter's delays in the table above as about 17% long rising and 13% short falling
+against a chain of its own gates; the kit's nand2 and xor2 were not measured against chains.
 
 ### Against the design review's figures
 
@@ -222,8 +228,8 @@ The design review's figures were measured before the re-sizing, with its own ben
 
 | figure | design review | this run |
 |---|---|---|
-| kit/ag FO4 delay at tt | about 20 | 32.8 for the inverters' scale runs; 25 to 40 for the cells' arcs |
-| kit/ag FO4 delay at ss | about 33 | 65.1 for the inverters' scale runs; 58 to 91 for the cells' arcs |
+| kit/ag FO4 delay at tt | about 20 | 32.8 for the inverters' scale runs; 25 to 39 for the cells' arcs |
+| kit/ag FO4 delay at ss | about 33 | 65.1 for the inverters' scale runs; 58 to 89 for the cells' arcs |
 | ag/kit leakage | about 200 | 775 to 874 at tt, 335 to 398 at ss |
 
 The gap is mostly the re-sizing. The sizing report ("Sizing study", section "Chosen and old, on the extracted netlists") gives the new ag
@@ -257,7 +263,7 @@ are OpenSTA less ngspice, least and greatest over the eight paths of a corner:
 | attempt | pin capacitance | input shape of the tables | run | tt, ns | tt, % | ss, ns | ss, % |
 |---|---|---|---|---|---|---|---|
 | 1 | charge over swing | the chain shape (`char/waveform.txt`) | `make -j2 chain` on 8e10cc7 | +57.7 to +74.3 | +6.27 to +8.69 | +159.0 to +221.5 | +6.93 to +9.55 |
-| 2, kept | delay-equivalent | the chain shape | `make -j4 char update`, then `make -j2 chain`, on 27408f7 with this change uncommitted | -0.0 to +19.6 | -0.00 to +2.30 | +18.7 to +68.6 | +0.64 to +3.05 |
+| 2, kept | delay-equivalent | the chain shape | `make -j4 char update`, then `make -j2 chain`, on the sources of f92f063 | -0.0 to +19.6 | -0.00 to +2.30 | +18.7 to +68.6 | +0.64 to +3.05 |
 | 3 | delay-equivalent | the falling chain edges' own shape (the input waveform study's "falling" row) | the same sources characterised again in a scratch tree with that shape, and the chain bench on its Liberty | -43.8 to -20.4 | -4.00 to -2.38 | -93.3 to -36.8 | -3.28 to -1.64 |
 
 The delay-equivalent capacitance does most of the work: every path at tt is within the 25 ns aim. At ss three
@@ -302,7 +308,7 @@ tt, attempt 1).
 Test chain-5.1 runs chain 4 at tt in `make test` (about 25 CPU-seconds) and holds it to 25 ns: +14.7 ns (+1.74%)
 on the falling launch, a plain test since attempt 2.
 
-Attempt 2's figures are from `make -j2 chain` on 27408f7 with this change uncommitted: 125 s on two jobs, 4.0
+Attempt 2's figures are from `make -j2 chain` on the sources of f92f063: 125 s on two jobs, 4.0
 CPU-minutes, of which ngspice took 241 s. Attempt 3 ran the same chains with the real chain bench sourced in a
 scratch driver whose Liberty came from a scratch copy of `char/` with that shape as `char/waveform.txt`; its
 ngspice paths equal attempt 2's. Each corner's table is in `build/chain/CORNER/summary.md`.
@@ -310,13 +316,11 @@ ngspice paths equal attempt 2's. Each corner's table is in `build/chain/CORNER/s
 ## Not done
 
 - The adder's timing is in "Adder timing at ss"; only its worst path was compared with the tables, not with ngspice.
-- The kit's files serve the comparison only: their slew index and input edge are the ag cells', and the rise
-  delays miss a chain of kit gates by about 30% (above). Neither was fitted to the kit.
+- The kit's files serve the comparison only: their slew index and input edge are the ag cells', and the kit
+  inverter's delays miss a chain of its own gates by 11% to 18% (above). Neither was fitted to the kit.
 - OpenSTA is within 50 ns of ngspice on five of the eight chain paths at ss, not on all; the rest is the one
   input shape serving both edges (section "Path accuracy"). No shape between the chain shape and the falling
   edges' own was tried.
 - The pin-load bench takes each pin's figure with one driver (`ag_inv_1`), at one slew, into four gates whose
   outputs carry 12.4 fF; how the figure moves with fanout, slew and the gates' own load was not measured here.
-- `make kit` was not run since the pin-load bench: the kit's pins now take the same bench, driven by the kit's
-  `inv_1`.
 - The input waveform is fitted at one slew and one load; edges from nand2 and xor2 outputs are not measured.

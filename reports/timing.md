@@ -19,9 +19,9 @@ register-level module `acc8` around it is kept for the day the flops exist; noth
 | `acc_next[7:0]` | output | the next state, into the accumulator flops' D |
 
 Yosys maps it from the committed ss Liberty to the three cells. Its `$lcu` carry is Yosys's Kogge-Stone choice.
-ABC gets a delay target of 981.4 ns (`abc -D 981400`): the ledger's 1800 ns, less the flop allowance in
-the table under "Conditions". The netlist has 48 `ag_inv_1`, 69 `ag_nand2_1` and 3 `ag_xor2_1`: 120 cells,
-1234.9 um² by Yosys's `stat -liberty`.
+ABC gets a delay target of 981.2 ns (`abc -D 981200`): the ledger's 1800 ns, less the flop allowance in
+the table under "Conditions". The netlist has 48 `ag_inv_1`, 68 `ag_nand2_1` and 3 `ag_xor2_1`: 119 cells,
+1223.7 um² by Yosys's `stat -liberty`.
 
 ## Running it
 
@@ -34,7 +34,7 @@ the table under "Conditions". The netlist has 48 `ag_inv_1`, 69 `ag_nand2_1` and
 | time, ss and tt | `sta block/acc8/sta.tcl` | an OpenSTA error or warning; a report without a path, a section or a readable line; a worst path that does not end at the latest output |
 | hand check | `block/acc8/timing.tcl` | a stage whose delay, load or output slew the Liberty does not give (under "Hand check") |
 
-It took 1.3 s (1.1 CPU-seconds) on the sources of 8e10cc7. It writes the netlist, the logs and `timing.md` (the stage tables) into
+It took 1.3 s (1.1 CPU-seconds) at 8e10cc7. It writes the netlist, the logs and `timing.md` (the stage tables) into
 `build/block/acc8/`. A path that misses the period is a result, not a failure: `make block` then still exits 0.
 
 ## Conditions
@@ -43,10 +43,10 @@ It took 1.3 s (1.1 CPU-seconds) on the sources of 8e10cc7. It writes the netlist
 |---|---|---|
 | Liberty | `lib/ag_ss_025C_0v50.lib` | `lib/ag_tt_025C_0v50.lib` |
 | wires | none: no parasitics are read, so each net is its pins' capacitance | same |
-| input edge, 20-80 % | 140.4 ns rising, 66.2 ns falling | 51.4 ns, 26.1 ns |
-| output load | 12.41 fF | 12.81 fF |
-| launch: clock edge + CLK-to-Q | 241.3 + 172.3 = 413.6 ns | 103.7 + 72.8 = 176.5 ns |
-| capture: setup + skew | 352.4 + 52.6 = 405.0 ns | 151.6 + 23.0 = 174.6 ns |
+| input edge, 20-80 % | 125.5 ns rising, 61.1 ns falling | 46.2 ns, 23.9 ns |
+| output load | 10.67 fF | 11.09 fF |
+| launch: clock edge + CLK-to-Q | 241.2 + 171.9 = 413.1 ns | 103.7 + 72.5 = 176.2 ns |
+| capture: setup + skew | 352.6 + 53.1 = 405.7 ns | 147.3 + 23.5 = 170.8 ns |
 | period | 2000 ns, the corner's `period_ns` in the locked specification | 2000 ns |
 
 The input edge stands in for a flop's Q: it is `ag_inv_1`'s output transition at its FO4 point (the tables'
@@ -58,58 +58,63 @@ inputs' external delay and the capture as the outputs' external delay, against a
 
 ## Worst path at ss
 
-Run: `make block` on the sources of 8e10cc7; the Liberty is the committed one.
+Run: `make block` at BLKC, on the committed Liberty whose pins state their delay-equivalent capacitance
+("Characterisation at 0.5 V", section "Conventions").
 
-The worst path runs from `acc[1]` to `acc_next[5]` through 13 stages and no `ag_xor2_1`. Delay is OpenSTA's;
+The worst path runs from `in[3]` to `acc_next[5]` through 14 stages and no `ag_xor2_1`. Delay is OpenSTA's;
 "Liberty" is the hand check's interpolation at the same slew and load.
 
 | stage | cell | arc | load fF | input slew ns | delay ns | Liberty ns | at ns |
 |---|---|---|---|---|---|---|---|
-| launch (ledger) | | | | | 413.6 | | 413.6 |
-| _128_ | ag_inv_1 | A rise, Y fall | 3.6 | 140.4 | 140.3 | 140.3 | 553.9 |
-| _129_ | ag_nand2_1 | B fall, Y rise | 11.2 | 49.7 | 167.7 | 167.7 | 721.6 |
-| _130_ | ag_nand2_1 | B rise, Y fall | 6.7 | 159.1 | 180.5 | 180.5 | 902.1 |
-| _131_ | ag_inv_1 | A fall, Y rise | 7.4 | 59.0 | 117.4 | 117.5 | 1019.5 |
-| _132_ | ag_nand2_1 | B rise, Y fall | 3.7 | 91.0 | 114.7 | 114.7 | 1134.2 |
-| _140_ | ag_nand2_1 | A fall, Y rise | 10.6 | 36.3 | 140.7 | 140.8 | 1274.9 |
-| _168_ | ag_nand2_1 | A rise, Y fall | 7.5 | 152.7 | 162.5 | 162.5 | 1437.4 |
-| _169_ | ag_nand2_1 | A fall, Y rise | 6.8 | 68.5 | 138.0 | 137.9 | 1575.4 |
-| _170_ | ag_nand2_1 | A rise, Y fall | 3.7 | 113.9 | 117.7 | 117.7 | 1693.1 |
-| _171_ | ag_nand2_1 | A fall, Y rise | 3.1 | 49.4 | 94.5 | 94.6 | 1787.7 |
-| _172_ | ag_inv_1 | A rise, Y fall | 3.7 | 92.8 | 105.4 | 105.5 | 1893.1 |
-| _176_ | ag_nand2_1 | A fall, Y rise | 3.1 | 38.7 | 86.2 | 86.2 | 1979.3 |
-| _177_ | ag_inv_1 | A rise, Y fall | 12.4 | 73.6 | 120.6 | 120.5 | 2099.9 |
-| capture (ledger) | | | | | 405.0 | | 2504.9 |
+| launch (ledger) | | | | | 413.1 | | 413.1 |
+| _118_ | ag_inv_1 | A fall, Y rise | 3.1 | 61.1 | 87.3 | 87.3 | 500.4 |
+| _119_ | ag_nand2_1 | A rise, Y fall | 3.4 | 52.2 | 71.1 | 71.1 | 571.5 |
+| _120_ | ag_nand2_1 | B fall, Y rise | 11.9 | 40.1 | 165.3 | 165.3 | 736.8 |
+| _134_ | ag_nand2_1 | A rise, Y fall | 3.4 | 166.3 | 149.5 | 149.5 | 886.3 |
+| _136_ | ag_nand2_1 | A fall, Y rise | 2.7 | 55.7 | 96.2 | 96.2 | 982.5 |
+| _137_ | ag_inv_1 | A rise, Y fall | 3.4 | 69.0 | 84.0 | 84.0 | 1066.5 |
+| _138_ | ag_nand2_1 | B fall, Y rise | 8.8 | 31.1 | 135.0 | 135.0 | 1201.5 |
+| _166_ | ag_nand2_1 | A rise, Y fall | 6.7 | 134.0 | 146.1 | 146.1 | 1347.6 |
+| _167_ | ag_nand2_1 | A fall, Y rise | 5.7 | 61.9 | 124.4 | 124.4 | 1471.9 |
+| _168_ | ag_nand2_1 | A rise, Y fall | 3.4 | 102.2 | 108.4 | 108.4 | 1580.3 |
+| _169_ | ag_nand2_1 | A fall, Y rise | 2.7 | 44.6 | 87.5 | 87.5 | 1667.9 |
+| _170_ | ag_inv_1 | A rise, Y fall | 3.4 | 86.2 | 98.2 | 98.2 | 1766.1 |
+| _174_ | ag_nand2_1 | A fall, Y rise | 2.7 | 35.8 | 80.7 | 80.7 | 1846.8 |
+| _175_ | ag_inv_1 | A rise, Y fall | 10.7 | 69.0 | 110.2 | 110.2 | 1957.0 |
+| capture (ledger) | | | | | 405.7 | | 2362.7 |
 
 The latest arrival at each output, less the launch, from the same run:
 
 | output | from | adder ns |
 |---|---|---|
-| `acc_next[0]` | `clr` | 886.0 |
-| `acc_next[1]` | `acc[1]` | 955.8 |
-| `acc_next[2]` | `acc[0]` | 1061.4 |
-| `acc_next[3]` | `acc[0]` | 1428.4 |
-| `acc_next[4]` | `acc[0]` | 1454.5 |
-| `acc_next[5]` | `acc[1]` | 1686.3 |
-| `acc_next[6]` | `acc[1]` | 1683.9 |
-| `acc_next[7]` | `acc[0]` | 1618.5 |
+| `acc_next[0]` | `clr` | 771.8 |
+| `acc_next[1]` | `acc[1]` | 861.1 |
+| `acc_next[2]` | `acc[0]` | 959.2 |
+| `acc_next[3]` | `acc[0]` | 1289.1 |
+| `acc_next[4]` | `in[3]` | 1324.7 |
+| `acc_next[5]` | `in[3]` | 1543.9 |
+| `acc_next[6]` | `in[3]` | 1542.5 |
+| `acc_next[7]` | `acc[0]` | 1467.8 |
+
+With the pins stated as charge over swing (`make block` at 8e10cc7) the same flow gave 120 cells and a worst
+path of 1686.3 ns from `acc[1]`, 13 stages; the smaller pin capacitances take 142.4 ns off it.
 
 ## Against the period and the ledger
 
-At ss the sum misses the 2000 ns period by 504.9 ns with no wires at all, and the ledger's 1800 ns (which
-leaves 10 % for extraction) by 704.9 ns: the adder would have to lose 30 % of its delay to meet the period.
-At tt the sum is 988.3 ns. Beside it, the projection of the sizing study (section "Timing ledger at ss":
+At ss the sum misses the 2000 ns period by 362.7 ns with no wires at all, and the ledger's 1800 ns (which
+leaves 10 % for extraction) by 562.7 ns: the adder would have to lose 23 % of its delay to meet the period.
+At tt the sum is 933.8 ns. Beside it, the projection of the sizing study (section "Timing ledger at ss":
 schematic level, 1 fF of routed wire a net):
 
 | structure | sum at ss ns | adder stages at ss | sum at tt ns |
 |---|---|---|---|
-| this netlist: three cells, Liberty, no wires | 2504.9 | 13, 1686.3 ns | 988.3 |
-| (a) ripple carry of a21oi and inverter pairs | 3463.7 | not listed stage by stage | 1519.2 |
-| (b) Kogge-Stone carry, sum xor2, then nor2 with clr | 1916.3 | 6, 1097.8 ns | 815.9 |
-| (c) dual-rail Kogge-Stone carry, sum and clr in one a22oi | 1797.6 | 5, 784.2 ns | 760.0 |
+| this netlist: three cells, Liberty, no wires | 2362.7 | 14, 1543.9 ns | 933.8 |
+| (a) ripple carry of a21oi and inverter pairs | 3457.2 | not listed stage by stage | 1516.4 |
+| (b) Kogge-Stone carry, sum xor2, then nor2 with clr | 1916.7 | 6, 1097.7 ns | 810.9 |
+| (c) dual-rail Kogge-Stone carry, sum and clr in one a22oi | 1796.3 | 5, 782.4 ns | 759.5 |
 
 The netlist lands between the ripple (a) and the prefix structures. Its stages are not what makes it slow:
-they average 129.7 ns, against 183.0 ns for (b)'s and 156.8 ns for (c)'s, which carry 1 fF of wire each.
+they average 110.3 ns, against 183.0 ns for (b)'s and 156.5 ns for (c)'s, which carry 1 fF of wire each.
 Depth is what it lacks. With nand2 and inverter alone, each carry step g + p·c takes two nand2 stages and
 often an inverter, where an a21oi or o21ai takes one; and the xor2 is slow enough at ss that ABC builds most
 sums from nand2 (3 xor2 in the whole netlist). The levers are the ones the ledger names: `ag_nor2_1`, `ag_a21oi_1`, `ag_o21ai_1`,
@@ -117,14 +122,15 @@ sums from nand2 (3 xor2 in the whole netlist). The levers are the ones the ledge
 
 ## At tt
 
-The tt path is the same one, from `acc[1]` to `acc_next[5]`, and the adder takes 637.2 ns. Its stage table
+The tt path is the same one, from `in[3]` to `acc_next[5]`, and the adder takes 586.8 ns. Its stage table
 is in `build/block/acc8/timing.md` after a run.
 
 ## How the mapping was chosen
 
 Each row is the same flow with a scratch copy of `synth.tcl` in which only the carry or the ABC script
-differs. It ran on the sources of 8e10cc7, timed by `run.tcl`'s own steps, and each netlist
-matched the RTL on 1024 random vectors and the corners.
+differs. It ran on the sources of 8e10cc7, before the pins stated their delay-equivalent capacitance, timed by
+`run.tcl`'s own steps, and each netlist matched the RTL on 1024 random vectors and the corners; the chosen
+flow now gives 119 cells and 1543.9 ns (above).
 
 | carry | ABC script | cells | adder at ss ns | at tt ns |
 |---|---|---|---|---|
