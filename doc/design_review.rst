@@ -90,7 +90,7 @@ First review of the plan
        and the sum with clr in one a22oi; a ripple carry sums 3457.2 ns.
        Planning figures: the flops and the cells not drawn yet are probe
        netlists.  The adder's worst path from the committed
-       Liberty (``make block`` at BLKC, "Adder timing at ss"): 1543.9 ns
+       Liberty (``make block`` at 25a83e4, "Adder timing at ss"): 1543.9 ns
        at ss with the three drawn cells and no wires, 2362.7 ns with the
        ledger's flop allowance, against the 2000 ns period.
      - built; pending for the cells the ledger needs: ``agtrip:ag_dfxbp_1``,

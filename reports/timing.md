@@ -58,7 +58,7 @@ inputs' external delay and the capture as the outputs' external delay, against a
 
 ## Worst path at ss
 
-Run: `make block` at BLKC, on the committed Liberty whose pins state their delay-equivalent capacitance
+Run: `make block` at 25a83e4, on the committed Liberty whose pins state their delay-equivalent capacitance
 ("Characterisation at 0.5 V", section "Conventions").
 
 The worst path runs from `in[3]` to `acc_next[5]` through 14 stages and no `ag_xor2_1`. Delay is OpenSTA's;
