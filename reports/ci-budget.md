@@ -21,6 +21,21 @@ seconds so far are the lines `.ci/run` prints; the totals come from `/usr/bin/ti
 `make test` takes the same wall time on 2 cores as on 8: its files run one after another, and its longest
 waits are single-threaded ngspice and Magic runs.
 
+## At be6b96a: the chain, kit, adder and pin-load changes
+
+The same measure on a clean clone of be6b96a, 8 cores, while one sizing run of the flop study shared the
+machine (so the wall times are an upper bound; the CPU seconds are the run's own):
+
+| step | wall | CPU | what grew |
+|---|---|---|---|
+| `make test` (612 tests) | 269 s | 280 s | the chain test (draws and extracts the three cells, runs one chain at tt), the kit test (one kit scale run at ss), the net energy tests (power-6 to power-9) |
+| block: synthesis and timing of the adder (`make block`) | 2 s | 2 s | new |
+| build from source and range corners | 26 s | 113 s | |
+| extract and characterise | 145 s | 395 s | each cell and corner now runs a second session, the pin-load bench: 8.5 to 30.3 CPU-seconds of it (28% of the characterisation) |
+| seam study | 70 s | 326 s | |
+| `signoff run`, whole | 32 s | 63 s | |
+| total | 544 s | 1178 s (19.6 CPU-minutes) | |
+
 ## Characterisation by cell and corner
 
 CPU seconds of each ngspice session in the 8-core run, as `char/run.tcl` prints them; the scale run is the
@@ -68,18 +83,18 @@ architecture allows the characterisation, so fifteen cells are 17 CPU-minutes ov
 
 | row | CPU-minutes | basis |
 |---|---|---|
-| `make test` | 2.7 | measured |
+| `make test` | 4.7 | measured at be6b96a |
 | build and range corners, fifteen cells | 8 | 1.7 measured for three cells, times five |
 | seam study, fifteen cells | 25 | 4.9 measured for three cells, times five: its arrays grow with the cells |
-| characterisation, fifteen cells, two corners | 77 | projected above |
+| characterisation, fifteen cells, two corners | 83 | projected above, plus a pin-load session for each cell and corner (about 6 CPU-minutes: 9 to 30 CPU-seconds a session for the three cells measured) |
 | `signoff run` with its re-simulation and faults, fifteen cells | 5 | 1.1 measured for three cells, times five |
-| block: synthesis, place, route, merge, extraction | 5 | architecture's budget, not built |
+| block: synthesis, place, route, merge, extraction | 5 | architecture's budget; synthesis and timing alone measured at 2 CPU-seconds |
 | block error test at ss, two transients | 10 | architecture's budget, not built |
 | the cut-clock fault, its transient only | 5 | half the block error test, not built |
 | Vmin bench, two corners | 10 | architecture's budget, not built |
-| total | 148 | against 90: 58 CPU-minutes over |
+| total | 156 | against 90: 66 CPU-minutes over |
 
-On 2 cores that is at least 74 minutes of work, over the 60-minute limit; on 8 cores at least 19 minutes if the
+On 2 cores that is at least 78 minutes of work, over the 60-minute limit; on 8 cores at least 20 minutes if the
 steps keep the cores busy. The overrun is on the pending list (`agtrip:cpu_ledger`). The largest rows are the
 flops' characterisation and the seam study, whose arrays grow with every cell.
 
