@@ -127,6 +127,15 @@ path: cells views
 seam: cells
 	$(PYTHON_EXE) studies/seam/seam.py
 
+# Size ag_dfxtp_1 at schematic level: each candidate's clock edge, CLK-to-Q
+# and setup at ss and tt, then the chosen one's writes and retention (about
+# 21 CPU-minutes); the extracted cells give the wiring
+.PHONY: flop
+flop: cells views
+	signoff extract signoff/ag.toml $(CELLS)
+	rm -rf $(BUILD)/flop/bench
+	$(PYTHON_EXE) studies/sizing/flop.py --build $(BUILD)/flop/bench --extracted $(BUILD)/extracted
+
 # Compare real chain edges, a ramp and fitted shapes as the cells' input
 # (about 5 CPU-minutes)
 waveform: extract

@@ -220,5 +220,8 @@ starts late although OpenSTA shows slack.
 Rule for the part: the Liberty setup of ag_dfxtp_1 (and of ag_edfxtp_1's Q)
 is where CLK-to-Q has grown by at most 10% over its value with early D, and
 the cell still fails 30% short of it; the wrong-value point is kept as a
-separate figure for the block test.  Status: not built yet
+separate figure for the block test.  The flop sizing bench finds setup by
+this criterion at schematic level (``make flop``; tests flop-1.x to flop-5.x);
+the check 30% short of it and the wrong-value figure wait for the
+characteriser's sequential benches.  Status: not built yet
 (``agtrip:ag_dfxtp_1``, ``agtrip:case4-4``).

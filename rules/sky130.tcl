@@ -226,5 +226,23 @@ namespace eval rules {
         size.ag_xor2_1.np_mid       2
         size.ag_xor2_1.np_side      2
         size.ag_xor2_1.np_out       3
+        size.ag_dfxtp_1.ln          0.50
+        size.ag_dfxtp_1.ln_keep     0.35
+        size.ag_dfxtp_1.lp          0.15
+        size.ag_dfxtp_1.wp          0.55
+        size.ag_dfxtp_1.nn_clock1   1
+        size.ag_dfxtp_1.np_clock1   4
+        size.ag_dfxtp_1.nn_clock2   2
+        size.ag_dfxtp_1.np_clock2   8
+        size.ag_dfxtp_1.nn_passm    2
+        size.ag_dfxtp_1.np_passm    8
+        size.ag_dfxtp_1.nn_master   2
+        size.ag_dfxtp_1.np_master   10
+        size.ag_dfxtp_1.nn_passs    2
+        size.ag_dfxtp_1.np_passs    6
+        size.ag_dfxtp_1.nn_out      3
+        size.ag_dfxtp_1.np_out      12
+        size.ag_dfxtp_1.nn_keep     1
+        size.ag_dfxtp_1.np_keep     1
     }
 }

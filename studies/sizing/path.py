@@ -815,11 +815,11 @@ def take(measured, names):
     return out
 
 
-def logic_value(volts, name):
-    """0 or 1; PathError between 10 % and 90 % of VDD."""
-    if volts < DECIDED[0] * VDD:
+def logic_value(volts, name, vdd=VDD):
+    """0 or 1; PathError between 10 % and 90 % of the supply."""
+    if volts < DECIDED[0] * vdd:
         return 0
-    if volts > DECIDED[1] * VDD:
+    if volts > DECIDED[1] * vdd:
         return 1
     raise PathError(f"{name} is undecided at {volts * 1e3:.0f} mV")
 
@@ -909,6 +909,18 @@ class Runner:
         return measured
 
 
+def trial_labels(points):
+    """Name the bracket ends rise_a, rise_b and the midpoints rise, fall:
+    trials {label: (direction, time)} and labels {key: label}."""
+    trials, labels = {}, {}
+    for key, at in points.items():
+        direction = key[0] if isinstance(key, tuple) else key
+        label = f"{direction}_{'ab'[key[1]]}" if isinstance(key, tuple) else direction
+        trials[label] = (direction, at)
+        labels[key] = label
+    return trials, labels
+
+
 def setup_search(runner, name, corner, wiring):
     """Setup of both D directions by the GROWTH criterion: {direction:
     {"setup", "tcq"} of the latest trial that holds}."""
@@ -917,13 +929,7 @@ def setup_search(runner, name, corner, wiring):
 
     def judge(points):
         nonlocal runs
-        # Name the bracket ends rise_a, rise_b and the midpoints rise, fall
-        trials, labels = {}, {}
-        for key, at in points.items():
-            direction = key[0] if isinstance(key, tuple) else key
-            label = f"{direction}_{'ab'[key[1]]}" if isinstance(key, tuple) else direction
-            trials[label] = (direction, at)
-            labels[key] = label
+        trials, labels = trial_labels(points)
         folder = f"{name}_{corner}_setup{runs}"
         runs += 1
         measured = runner.run(folder, setup_deck(name, corner, runner.libraries[corner],

@@ -46,6 +46,7 @@ Stage targets:
 | `make corners` | draws each cell at the corners of its finger-count ranges into `build/corners/` and runs `signoff run signoff/corners.toml --only drc` on each of the eight variants, in parallel with `-j` (`scripts/corners.sh list`, `draw VARIANT`, `check VARIANT`) |
 | `make sizing` | the sizing study: candidates at schematic level with the drawn cells' wiring, the choice at ss (about 36 CPU-minutes) |
 | `make sizing-extracted` | the drawn cells' extracted netlists through the sizing bench |
+| `make flop` | the `ag_dfxtp_1` sizing bench: candidates at schematic level with the drawn cells' wiring at ss and tt, then the chosen one's writes, retention and 0.3 V writes; writes `build/flop/bench/summary.md` (about 21 CPU-minutes) |
 | `make path` | the flop-adder-flop path probe at ss; writes its ledger to `build/path/ledger.md` |
 | `make seam` | the seam study |
 | `make chain` | the chain bench: four random ten-stage chains of the cells timed by OpenSTA from `lib/` and by ngspice from the extracted netlists, at tt and ss, a corner a job under `-j`; prints each stage and writes each corner's table to `build/chain/CORNER/summary.md` (about 4 CPU-minutes) |

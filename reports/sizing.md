@@ -342,6 +342,126 @@ clock's 10%-90% figure is the probe's own measure, not the characteriser's
 - Skew allowance: 10 % of the clock insertion delay (source to the local clock); the probe has one clock net and no mismatch, so it cannot measure skew.
 - Capture: the capturing flop's Q read after the next edge against D settled; the clock period is 2000 ns throughout.
 
+## ag_dfxtp_1
+
+The flop is static and positive-edge: a transmission-gate master and slave,
+each with a keeper (inverter and transmission gate) that is gated off while
+its latch is written, and Q from the slave's output inverter. Pins CLK, D,
+VGND, VNB, VPB, VPWR, Q, as the kit's dfxtp_1. The figures here are at
+schematic level only; the issue's 500 ns aim is on the extracted cell, which
+is not drawn yet.
+
+### The bench
+
+`make flop` runs `studies/sizing/flop.py`; its decks come from
+`char/deck.tcl bench`. Every flop sits on one clock net: an ideal source with
+the characteriser's input shape (12 ns 20%-80%) into ag_inv_1, into an
+inverter of four times ag_inv_1, on 18 CLK pins and 18 fF of wire. D comes
+from ag_inv_1 driven by the same input shape; Q drives four ag_nand2_1 A
+inputs and 1 fF. ag_inv_1 and ag_nand2_1 are their committed CDL with
+their extracted wiring; the flop's own nodes take the path probe's wiring
+rule (0.165 fF per gate on an input pin, 0.314 fF per device terminal
+elsewhere).
+
+| figure | from | to |
+|---|---|---|
+| clock edge | the driving inverter's input, 50% | the CLK pin, 50% |
+| CLK-to-Q | the CLK pin, 50% | Q, 50%, with D 900 ns before the source's edge |
+| setup | D, 50% | the CLK pin, 50% |
+
+Setup is the latest D at which CLK-to-Q has grown by at most 10% over its
+value with early D: 8 bisection steps from a bracket of D 700 ns before to
+500 ns after the clock source's edge (4.7 ns a step). A bracket that does not
+hold the change fails the run, and so does any Q that ends between 10% and
+90% of VDD. The sum is clock edge + CLK-to-Q + setup for each D edge; the
+worse edge counts. A negative setup means D may arrive after the CLK pin's
+50% point, because the local clock inverter closes the master later.
+
+### Candidates
+
+Run: `studies/sizing/flop.py --build build/flop/run1 --extracted build/flop/extracted --jobs 3`
+at be6b96a with uncommitted changes (this section's sources), 17.5 CPU-minutes; the candidate
+strong from `--candidates strong --search-only` at d078115 with uncommitted changes. The
+extracted wiring is a copy of `build/extracted` as `signoff extract` wrote it at be6b96a.
+
+| candidate | what | fingers | columns | sites, estimate |
+|---|---|---|---|---|
+| **review** | two local clock inverters, the review probe's sizes (architecture section 9) | 68 | 52 | 78 |
+| strong | review with the slave gate at 3/8 and the Q stage at 4/16 fingers | 76 | 58 | 87 |
+| clocked | review with each keeper a clocked inverter | 68 | 52 | 78 |
+| lean | two local clock inverters, about half the fingers | 45 | 34 | 51 |
+| one | one local clock inverter, the CLK pin as the other phase | 58 | 44 | 66 |
+
+Columns are a stage's larger count of nfet or pfet fingers, summed; sites
+take 1.5 a column, the ratio of the drawn cells (6 sites for 4 columns, 9 for
+6, 26 for 18). The kit's dfxtp_1 has 16 sites.
+
+| candidate | corner | clock edge ns | CLK-to-Q D rise/fall ns | setup D rise/fall ns | sum, worse edge ns |
+|---|---|---|---|---|---|
+| strong | ss | 160.1 | 353.7 / 376.8 | -18.7 / -19.4 | 517.5 |
+| **review** | ss | 160.1 | 355.7 / 377.3 | -23.6 / -19.4 | **518.0** |
+| lean | ss | 147.1 | 370.3 / 377.2 | 34.3 / -7.5 | 551.7 |
+| clocked | ss | 160.2 | 358.2 / 380.7 | -47.2 / -19.4 | 521.5 |
+| one | ss | 337.6 | 392.5 / 512.7 | 358.7 / -78.4 | 1088.8 |
+| strong | tt | 69.0 | 163.2 / 173.5 | -8.3 / -7.9 | 234.6 |
+| review | tt | 69.0 | 163.4 / 173.0 | -8.4 / -8.0 | 234.1 |
+| lean | tt | 63.2 | 166.6 / 171.5 | 9.3 / -5.0 | 239.0 |
+| clocked | tt | 69.0 | 164.7 / 174.6 | -22.6 / -7.9 | 235.7 |
+| one | tt | 146.0 | 182.5 / 232.7 | 159.9 / -30.0 | 488.4 |
+
+The choice is review: strong is 0.5 ns faster at ss, less than one bisection
+step, for 8 more fingers, and the bench takes the fewest fingers among the
+candidates within one step of the least sum. One local inverter alone doubles
+the sum: the CLK pin then drives the master and slave gates directly, the
+clock edge on 18 such pins slows to 338 ns, and the master
+closes early in that edge while the slave opens late. The worse edge of
+review at ss is D fall, CLK-to-Q 377 ns of its 518 ns, and neither a stronger
+Q stage nor clocked keepers move it: the slave opens only when the
+re-inverted clock has switched.
+
+### Sizes of the chosen flop
+
+The rule table, part 4, holds them as `size.ag_dfxtp_1.*`; every nfet finger
+is 0.42 um.
+
+| stage | nets | nfet_01v8_lvt | pfet_01v8 |
+|---|---|---|---|
+| local clock | CLK to ckn | 1 x 0.42/0.50 | 4 x 0.55/0.15 |
+| second clock | ckn to ckp | 2 x 0.42/0.50 | 8 x 0.55/0.15 |
+| master gate, on while CLK is low | D to m; n on ckn, p on ckp | 2 x 0.42/0.50 | 8 x 0.55/0.15 |
+| master inverter | m to mb | 2 x 0.42/0.50 | 10 x 0.55/0.15 |
+| master keeper, on while CLK is high | mb to mk, mk to m; n on ckp, p on ckn | 1 x 0.42/0.35 each | 1 x 0.55/0.15 each |
+| slave gate, on while CLK is high | mb to s; n on ckp, p on ckn | 2 x 0.42/0.50 | 6 x 0.55/0.15 |
+| Q inverter | s to Q | 3 x 0.42/0.50 | 12 x 0.55/0.15 |
+| slave keeper, on while CLK is low | Q to sk, sk to s; n on ckn, p on ckp | 1 x 0.42/0.35 each | 1 x 0.55/0.15 each |
+
+The schematic `cells/ag_dfxtp_1` has these devices under the bench's names;
+`tests/flop.test` writes its CDL afresh and compares it with the bench's
+netlist device by device.
+
+### Writes and retention
+
+Same run, the chosen flop; every read is a node's value, which must lie
+within 10% of VDD of the expected rail.
+
+| check | what is read | tt | ss |
+|---|---|---|---|
+| writes at 0.5 V, 2000 ns period, D 1, 0, 1, 0 | m at the end of each low half; s and Q at the end of each high half | 12 reads right | 12 reads right |
+| retention, CLK stopped low for ten 2000 ns periods, D toggled once a period | Q and s before each toggle, flops holding 1 and 0 | 40 reads right | 40 reads right |
+| retention, CLK stopped high, the same | Q and m | 40 reads right | 40 reads right |
+| writes at 0.3 V, 200 us period | as at 0.5 V | 12 reads right | 12 reads right |
+
+The keepers are gated off while their latch is written, so a write never
+fights them; the write reads show each stored node flipping within its half
+period in both directions. At 0.3 V the bench runs at a corner of its own
+(the kit's tt and ss models, 25 C), outside the locked limits; a trial write deck at a 40 us
+period left s undecided at ss (245 mV), so 0.3 V is shown at 200 us only.
+
+### Not run yet
+
+The extracted cell (no layout yet), hold, the wrong-value point, the D pin
+capacitance, energy, and the Q_N variant.
+
 ## What was not run
 
 - The candidates are not drawn and extracted one by one: only the chosen

@@ -18,3 +18,4 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `chain/` | chain.test | the chain bench's seed listing, a short chain and hand-written echo lines of its deck; `chain/README.md` lists them |
 | `sizing_bench.spec`, `sizing_bench_cells.sp` | sizing.test | a hand-written bench spec (one inverter chain under FO4 with its energy source, a pin probe, an AC probe, runs m and q) and its one-inverter netlist; sizing.test renders it with `char/deck.tcl bench`, checks it against hand-written lines and changes one line of it for each refused case |
 | `power/` | power.test | ag_inv_1 data at tt and ss with delay-equivalent figures set by hand at 0.85 of charge over swing; `power/README.md` lists them |
+| `flop/` | flop.test | a setup run's ngspice measure block; `flop/README.md` describes it |
