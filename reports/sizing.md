@@ -380,8 +380,8 @@ worse edge counts. A negative setup means D may arrive after the CLK pin's
 ### Candidates
 
 Run: `studies/sizing/flop.py --build build/flop/run1 --extracted build/flop/extracted --jobs 3`
-at be6b96a with uncommitted changes (this section's sources), 17.5 CPU-minutes; the candidate
-strong from `--candidates strong --search-only` at d078115 with uncommitted changes. The
+on the sources of 4d98399, 17.5 CPU-minutes; the candidate strong from
+`--candidates strong --search-only` on the same sources. The
 extracted wiring is a copy of `build/extracted` as `signoff extract` wrote it at be6b96a.
 
 | candidate | what | fingers | columns | sites, estimate |
