@@ -380,8 +380,9 @@ worse edge counts. A negative setup means D may arrive after the CLK pin's
 ### Candidates
 
 Run: `studies/sizing/flop.py --build build/flop/run1 --extracted build/flop/extracted --jobs 3`
-on the sources of 4d98399, 17.5 CPU-minutes; the candidate strong from
-`--candidates strong --search-only` on the same sources. The
+17.5 CPU-minutes, and the candidate strong from `--candidates strong --search-only`;
+both ran on the sources of 4d98399 before its bisection, logic levels, setup criterion and commit
+reader were taken from `path.py` instead of copies of them (the same code, not run again since). The
 extracted wiring is a copy of `build/extracted` as `signoff extract` wrote it at be6b96a.
 
 | candidate | what | fingers | columns | sites, estimate |
