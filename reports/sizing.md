@@ -463,6 +463,58 @@ period left s undecided at ss (245 mV), so 0.3 V is shown at 200 us only.
 The extracted cell (no layout yet), hold, the wrong-value point, the D pin
 capacitance, energy, and the Q_N variant.
 
+### Layout
+
+A first drawing of the device row exists; the cell is not routed and is not
+delivered. It places the chosen sizes by the project's generator as 52
+columns in one 2.72 um row:
+
+| block | gate | what it holds | columns |
+|---|---|---|---|
+| master | m | master inverter, m to mb | 10 |
+| mkeep | mb | master keeper inverter, mb to mk | 1 |
+| clock1 | CLK | CLK to ckn | 4 |
+| clock2 | ckn | ckn to ckp | 8 |
+| pass_n | ckn | slave gate pfets (mb to s); master gate nfets (D to m) under two; keeper column (pfet mk to m, nfet sk to s) | 7 |
+| pass_p | ckp | master gate pfets (D to m); slave gate nfets (mb to s) under two; keeper column (pfet s to sk, nfet m to mk) | 9 |
+| skeep | Q | slave keeper inverter, Q to sk | 1 |
+| out | s | Q inverter, s to Q | 12 |
+
+A transmission gate's nfet and pfet take opposite clocks, so each clock phase
+gates the nfets of one pass gate and the pfets of the other in shared
+columns: each phase is one poly bar, and no clock wire runs along the cell.
+
+| figure | ag_dfxtp_1, device row | kit dfxtp_1 |
+|---|---|---|
+| sites | 69 (31.74 um) | 16 |
+| columns | 52, 16 of them with an nfet | |
+| gate length along the row | 12.80 um | |
+| source/drain slots | 18.21 um, 5 of them diffusion breaks | |
+
+The excess comes from the finger counts: a pfet finger is at most 0.675 um
+wide under the template (0.55 um chosen), so the 52 pfet fingers take 52
+columns at 0.43 um at least (a 0.15 um gate and a 0.28 um contacted slot),
+22.4 um before any nfet; the 16 nfet columns are 0.50 or 0.35 um long. Five
+slots break the diffusion where neighbouring blocks share no net (0.80 um
+each), and four are widened to 0.48 um for a gate contact. Routing tracks
+add nothing yet: the latch nets are not drawn.
+
+Run: the device-row script `cells/ag_dfxtp_1/ag_dfxtp_1_row.tcl` in Magic 8.3
+at 7f2e96b, then `signoff run` with `--only drc` on a one-cell configuration
+of the same shape as `signoff/ag.toml` (the row's GDS and LEF, the schematic's
+CDL, the kit's tap, fill, decap and dfrtp_2 as neighbours), which judges the
+cell between the row's taps. The KLayout deck reported
+nothing; Magic failed only LU.2 and LU.3, diffusion 15 um or more from a tap,
+at x = 14.8 to 16.8 um. A cell wider than about 30 um can't rely on the
+row's taps: the next drawing needs a tap of its own in the middle, or fewer
+columns.
+
+Done in the drawing: rails, every rail contact, each inverter's output on the
+channel route, its gate contact, ckn from clock1 to clock2's contact and the
+ckn poly bar over clock2 and pass_n. Not drawn: the ckp feed to pass_p and its
+poly bar, the nets D, m, mb, s, mk, sk, Q between blocks, the pins; lvs, pex,
+lef, abutment and original did not run.
+
 ## What was not run
 
 - The candidates are not drawn and extracted one by one: only the chosen
