@@ -772,3 +772,16 @@ namespace eval ag {
         m1_h $yc [rules::grid [expr {[tcl::mathfunc::min {*}$xs] - $h}]] [rules::grid [expr {[tcl::mathfunc::max {*}$xs] + $h}]]
     }
 }
+
+namespace eval ag {
+    # Draw an mcon at (x, y) on li with its met1 pad for a wire along x:
+    # m1.5 left and right, m1.4 above and below; returns the pad
+    proc via_wide {x y} {
+        mcon $x $y
+        set c [expr {[rules::get ct.1] / 2.0}]
+        set pad [list [rules::grid [expr {$x - $c - [rules::get m1.5]}]] [rules::grid [expr {$y - $c - [rules::get m1.4]}]] \
+                      [rules::grid [expr {$x + $c + [rules::get m1.5]}]] [rules::grid [expr {$y + $c + [rules::get m1.4]}]]]
+        rect metal1 {*}$pad
+        return $pad
+    }
+}

@@ -174,5 +174,122 @@ namespace eval ag {
         array unset contacts
         array set contacts {}
         set npc_bumps {}
+        variable taps
+        set taps {}
+    }
+}
+
+namespace eval ag {
+    # Draw a well tap and a substrate tap in the diffusion-free gap x0..x1
+    # (um) between two pieces of p diffusion: an n+ tap in the nwell on
+    # VPWR and a p+ tap on VGND, one contact each, li to the rails.  Inside
+    # the gap less psd.5a each side the implants turn over as in the kit's
+    # tap cell: NSDM over the n+ tap and PSDM over the p+ tap, each keeping
+    # nsd.2 or psd.2 from the template's own band of that implant, and
+    # strips at the rails that continue the bands of a mirrored row.  LVTN
+    # leaves that range.  A gap narrower than ag::tap_gap is refused; the
+    # caller keeps every nfet at least lvtn.4b outside the range.  The taps
+    # make VNB one net with VGND and VPB one with VPWR, so the cell loses
+    # its VNB and VPB labels, as the kit's tapped cells have no such pins:
+    # Magic would otherwise name each rail's net after one of its two
+    # labels only.
+    variable taps {}
+    proc tap {x0 x1} {
+        variable taps
+        set c [rules::get licon.1]
+        set need [tap_gap]
+        if {$x1 - $x0 < $need - 1e-9} {
+            error "ag: a tap needs a gap of $need um, $x0..$x1 is [format %.3f [expr {$x1 - $x0}]] um"
+        }
+        set ix0 [rules::grid_up [expr {$x0 + [rules::get psd.5a]}]]
+        set ix1 [rules::grid [expr {$x1 - [rules::get psd.5a]}]]
+        lappend taps [list $ix0 $ix1]
+        set H [rules::get tpl.height]
+        set tx0 [rules::grid [expr {($x0 + $x1 - $c) / 2.0}]]
+        set tx1 [expr {$tx0 + $c}]
+        # Fit each tap inside its implant by nsd.5a or psd.5a; the n+ tap
+        # also inside the nwell by difftap.8 (the value of difftap.10)
+        set p0 [rules::grid_up [expr {-[rules::get kit.nsdm_y0] + [rules::get psd.5a]}]]
+        set p1 [rules::grid [expr {[tap_psdm_y1] - [rules::get psd.5a]}]]
+        set n0 [rules::grid_up [expr {max([tap_nsdm_y0] + [rules::get nsd.5a], [rules::get kit.nwell_y0] + [rules::get difftap.8])}]]
+        set n1 [rules::grid [expr {[tap_psdm_top_y0] - [rules::get nsd.5a]}]]
+        set li5 [rules::get li.5]
+        foreach {diff cont y0 y1 rail} [list psubdiff psubdiffcont $p0 $p1 0 nsubdiff nsubdiffcont $n0 $n1 $H] {
+            rect $diff $tx0 $y0 $tx1 $y1
+            set cy [rules::grid [expr {($y0 + $y1 - $c) / 2.0}]]
+            rect $cont $tx0 $cy $tx1 [expr {$cy + $c}]
+            # Run li from the contact to its rail
+            if {$rail == 0} {
+                rect locali $tx0 0 $tx1 [expr {$cy + $c + $li5}]
+            } else {
+                rect locali $tx0 [expr {$cy - $li5}] $tx1 $H
+            }
+        }
+        implant_hints
+        tie_wells
+    }
+
+    # Erase the well labels that ag::start put at the rails' middle and put
+    # back the rails' own labels there
+    proc tie_wells {} {
+        variable width
+        variable labels
+        set x [u [expr {$width / 2.0}]]
+        foreach {y rail} [list 0 VGND [rules::get tpl.height] VPWR] {
+            box $x [u $y] [expr {$x + 1}] [expr {[u $y] + 1}]
+            erase labels
+            box $x [u $y] $x [u $y]
+            label $rail FreeSans 0.1 0 0 0 c metal1
+        }
+        set kept {}
+        foreach {name use} $labels {
+            if {$name ni {VNB VPB}} { lappend kept $name $use }
+        }
+        set labels $kept
+    }
+
+    # The least gap between two pieces of p diffusion that holds the taps:
+    # the n+ tap (licon.1 wide) difftap.3 from each, and its NSDM nsd.1
+    # wide inside the gap less psd.5a each side
+    proc tap_gap {} {
+        rules::grid_up [expr {max([rules::get licon.1] + 2 * [rules::get difftap.3], \
+                                  [rules::get nsd.1] + 2 * [rules::get psd.5a])}]
+    }
+
+    # Tap implant edges: PSDM over the p+ tap up to psd.2 below the PSDM
+    # band, NSDM over the n+ tap from nsd.2 above the NSDM band, and the
+    # rail strips mirrored from the bands' ends beyond the rails
+    proc tap_psdm_y1 {} { rules::grid [expr {[rules::get kit.psdm_y0] - [rules::get psd.2]}] }
+    proc tap_nsdm_y0 {} { rules::grid [expr {[rules::get kit.nsdm_y1] + [rules::get nsd.2]}] }
+    proc tap_psdm_top_y0 {} { rules::grid [expr {2 * [rules::get tpl.height] - [rules::get kit.psdm_y1]}] }
+
+    # Rebuild the NSDM, PSDM and LVTN hints with each tap's range cut out
+    # of the template's bands and the tap's own implants added
+    proc implant_hints {} {
+        variable width
+        variable taps
+        variable hints
+        set lx [rules::get tpl.lvtn_x]
+        foreach {layer y0 y1 left right} [list \
+            NSDM [rules::get kit.nsdm_y0] [rules::get kit.nsdm_y1] 0 $width \
+            PSDM [rules::get kit.psdm_y0] [rules::get kit.psdm_y1] 0 $width \
+            LVTN [rules::get tpl.lvtn_y0] [rules::get tpl.lvtn_y1] $lx [expr {$width - $lx}]] {
+            set hints($layer) {}
+            set x $left
+            foreach t [lsort -real -index 0 $taps] {
+                lassign $t ix0 ix1
+                if {$ix0 > $x + 1e-9} { hint $layer $x $y0 $ix0 $y1 }
+                set x $ix1
+            }
+            if {$right > $x + 1e-9} { hint $layer $x $y0 $right $y1 }
+        }
+        set rail [expr {-[rules::get kit.nsdm_y0]}]
+        foreach t $taps {
+            lassign $t ix0 ix1
+            hint NSDM $ix0 [rules::get kit.nsdm_y0] $ix1 $rail
+            hint PSDM $ix0 $rail $ix1 [tap_psdm_y1]
+            hint NSDM $ix0 [tap_nsdm_y0] $ix1 [tap_psdm_top_y0]
+            hint PSDM $ix0 [tap_psdm_top_y0] $ix1 [rules::get kit.psdm_y1]
+        }
     }
 }

@@ -534,4 +534,78 @@ test template-13.4 {a met1 join of two n contacts: an mcon on each, met1 m1.1 wi
     list [expr {[llength [magicstub::painted viali]] - $rail_mcons}] [expr {$strip in [magicstub::painted metal1]}]
 } -result {2 1}
 
+# --- the well and substrate tap (ag::tap, ag::tap_gap, ag::via_wide) ---------
+
+# Start a cell of n sites on the stand-ins and draw a tap over x0..x1
+proc tapped {sites x0 x1} {
+    magicstub::reset
+    ag::start ag_test $sites
+    ag::tap $x0 $x1
+}
+# A layer's hints in um, sorted
+proc hints_um {layer} {
+    set out {}
+    foreach {a b c d} $ag::hints($layer) {
+        lappend out [lmap v [list $a $b $c $d] { format %.3f [expr {$v * 0.005}] }]
+    }
+    lsort -real -index 0 [lsort -real -index 1 $out]
+}
+
+test template-14.1 {ag::tap_gap = licon.1 + 2 * difftap.3 = 0.71; with nsd.1 at 0.5, nsd.1 + 2 * psd.5a = 0.75 binds} -body {
+    set first [ag::tap_gap]
+    set saved [rules::get nsd.1]
+    set rules::R(nsd.1) 0.5
+    try {
+        set second [ag::tap_gap]
+    } finally {
+        set rules::R(nsd.1) $saved
+    }
+    list [near $first 0.71] [near $second 0.75]
+} -result {1 1}
+
+test template-14.2 {a tap gap 0.005 um under ag::tap_gap is refused, ag::tap_gap is accepted} -body {
+    set g [ag::tap_gap]
+    set short [catch {tapped 8 1.0 [expr {1.0 + $g - 0.005}]} msg]
+    tapped 8 1.0 [expr {1.0 + $g}]
+    list $short [string match "ag: a tap needs a gap of*" $msg]
+} -result {1 1}
+
+test template-14.3 {a tap with a word for an edge is refused} -body {
+    tapped 8 one 2.0
+} -returnCodes error -match glob -result {*}
+
+test template-14.4 {a tap cuts the NSDM, PSDM and LVTN bands at its implants and adds the kit tap's four pieces} -body {
+    tapped 8 1.0 1.71
+    list [hints_um NSDM] [hints_um PSDM] [hints_um LVTN]
+} -result [list \
+    {{0.000 -0.190 1.125 1.015} {1.125 -0.190 1.585 0.190} {1.125 1.395 1.585 2.530} {1.585 -0.190 3.680 1.015}} \
+    {{0.000 1.355 1.125 2.910} {1.125 0.190 1.585 0.975} {1.125 2.530 1.585 2.910} {1.585 1.355 3.680 2.910}} \
+    {{0.260 0.190 1.125 0.970} {1.585 0.190 3.420 0.970}}]
+
+test template-14.5 {two taps given right to left cut the bands as given left to right} -body {
+    magicstub::reset
+    ag::start ag_test 12
+    ag::tap 1.0 1.71
+    ag::tap 3.0 3.71
+    set forward [list [hints_um NSDM] [hints_um PSDM] [hints_um LVTN]]
+    magicstub::reset
+    ag::start ag_test 12
+    ag::tap 3.0 3.71
+    ag::tap 1.0 1.71
+    expr {[list [hints_um NSDM] [hints_um PSDM] [hints_um LVTN]] eq $forward}
+} -result 1
+
+test template-14.6 {a tapped cell numbers VGND and VPWR without VNB and VPB, and refuses a VNB port} -body {
+    tapped 8 1.0 1.71
+    ag::port_order {VGND VPWR}
+    tapped 8 1.0 1.71
+    catch {ag::port_order {VGND VNB VPWR}} msg
+    set msg
+} -result {ag: port 'VNB' has no label}
+
+test template-14.7 {a wide via's met1 pad is m1.5 each side along x and m1.4 along y: 0.29 by 0.23 um} -setup fresh -body {
+    lassign [ag::via_wide 1.0 1.0] x0 y0 x1 y1
+    list [near [expr {$x1 - $x0}] 0.29] [near [expr {$y1 - $y0}] 0.23]
+} -result {1 1}
+
 agtest::finish

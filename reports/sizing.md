@@ -348,8 +348,8 @@ The flop is static and positive-edge: a transmission-gate master and slave,
 each with a keeper (inverter and transmission gate) that is gated off while
 its latch is written, and Q from the slave's output inverter. Pins CLK, D,
 VGND, VNB, VPB, VPWR, Q, as the kit's dfxtp_1. The figures here are at
-schematic level only; the issue's 500 ns aim is on the extracted cell, which
-is not drawn yet.
+schematic level only; the issue's 500 ns aim is on the extracted cell, whose
+layout is drawn (subsection "Layout") but not yet LVS clean or extracted.
 
 ### The bench
 
@@ -460,60 +460,88 @@ period left s undecided at ss (245 mV), so 0.3 V is shown at 200 us only.
 
 ### Not run yet
 
-The extracted cell (no layout yet), hold, the wrong-value point, the D pin
+The extracted cell (the layout waits on the schematic's tap ties), hold, the wrong-value point, the D pin
 capacitance, energy, and the Q_N variant.
 
 ### Layout
 
-A first drawing of the device row exists; the cell is not routed and is not
-delivered. It places the chosen sizes by the project's generator as 52
-columns in one 2.72 um row:
+`cells/ag_dfxtp_1/ag_dfxtp_1_row.tcl` draws the whole flop in one 2.72 um
+row: every net routed, the pins on the kit's tracks, and a well tap and a
+substrate tap of its own. It keeps the row script's name until the
+schematic states the taps' ties (below); renamed `ag_dfxtp_1.tcl`, the
+Makefile and `tests/lef.test` take it up.
 
-| block | gate | what it holds | columns |
+| block | gates | what it holds | columns |
 |---|---|---|---|
-| master | m | master inverter, m to mb | 10 |
+| pass_m | ckp, ckn | master gate pfets (D to m), the master keeper's nfet under the last; two ckn columns with the master gate's nfets, the keeper's pfet over the first | 10 |
 | mkeep | mb | master keeper inverter, mb to mk | 1 |
+| master | m | master inverter, m to mb | 10 |
 | clock1 | CLK | CLK to ckn | 4 |
-| clock2 | ckn | ckn to ckp | 8 |
-| pass_n | ckn | slave gate pfets (mb to s); master gate nfets (D to m) under two; keeper column (pfet mk to m, nfet sk to s) | 7 |
-| pass_p | ckp | master gate pfets (D to m); slave gate nfets (mb to s) under two; keeper column (pfet s to sk, nfet m to mk) | 9 |
+| clock2 | ckn | ckn to ckp; its poly bar runs on over pass_s's pfets | 8 |
+| pass_s | ckn, ckp | slave gate pfets (mb to s), the slave keeper's nfet under the last; two ckp columns with the slave gate's nfets, the keeper's pfet over the first | 8 |
 | skeep | Q | slave keeper inverter, Q to sk | 1 |
 | out | s | Q inverter, s to Q | 12 |
 
-A transmission gate's nfet and pfet take opposite clocks, so each clock phase
-gates the nfets of one pass gate and the pfets of the other in shared
-columns: each phase is one poly bar, and no clock wire runs along the cell.
+Each latch keeps its own nets inside its pass block and keeper: the latch
+node (m, s) on an li comb above the p row, the gate's input (D, mb) on the
+channel route, the keeper node (mk, sk) above the p row and in met1. Only
+ckn, ckp, m, mb and s run between blocks, in met1 over the inverters, on
+tracks that leave CLK's track crossing free; no met2 is drawn. The first
+drawing shared columns between the master and slave gates, which brought
+six nets together where its two pass blocks met; keeping the latches apart
+costs two columns with an nfet alone.
 
-| figure | ag_dfxtp_1, device row | kit dfxtp_1 |
+| figure | ag_dfxtp_1 | kit dfxtp_1 |
 |---|---|---|
-| sites | 69 (31.74 um) | 16 |
-| columns | 52, 16 of them with an nfet | |
-| gate length along the row | 12.80 um | |
-| source/drain slots | 18.21 um, 5 of them diffusion breaks | |
+| sites | 70 (32.20 um) | 16 |
+| columns | 54, 16 of them with an nfet | |
+| gate length along the row | 13.10 um | |
+| source/drain slots | 17.91 um | |
 
-The excess comes from the finger counts: a pfet finger is at most 0.675 um
-wide under the template (0.55 um chosen), so the 52 pfet fingers take 52
-columns at 0.43 um at least (a 0.15 um gate and a 0.28 um contacted slot),
-22.4 um before any nfet; the 16 nfet columns are 0.50 or 0.35 um long. Five
-slots break the diffusion where neighbouring blocks share no net (0.80 um
-each), and four are widened to 0.48 um for a gate contact. Routing tracks
-add nothing yet: the latch nets are not drawn.
+The finger counts force the excess: a pfet finger is at most 0.675 um wide
+under the template (0.55 um chosen), so the 52 pfet fingers take 52 columns
+at 0.43 um at least, 22.4 um before any nfet; the 16 nfet gates are 0.50 or
+0.35 um long. Three slots break the diffusion (two of 0.80 um, and 1.24 um
+between clock2 and pass_s, which holds the taps) and four are widened for
+gate contacts (three to 0.48 um, one to 0.75 um that holds two).
 
-Run: the device-row script `cells/ag_dfxtp_1/ag_dfxtp_1_row.tcl` in Magic 8.3
-at 7f2e96b, then `signoff run` with `--only drc` on a one-cell configuration
-of the same shape as `signoff/ag.toml` (the row's GDS and LEF, the schematic's
-CDL, the kit's tap, fill, decap and dfrtp_2 as neighbours), which judges the
-cell between the row's taps. The KLayout deck reported
-nothing; Magic failed only LU.2 and LU.3, diffusion 15 um or more from a tap,
-at x = 14.8 to 16.8 um. A cell wider than about 30 um can't rely on the
-row's taps: the next drawing needs a tap of its own in the middle, or fewer
-columns.
+A row cell this wide can't rely on the row's taps: Magic's rules want a tap
+within 15 um of every diffusion (LU.2, LU.3). `ag::tap` (the template)
+draws an n+ tap on VPWR and a p+ tap on VGND at x = 19.21 um, with the
+implants turned over as in the kit's tap cell. The taps make VNB one net
+with VGND and VPB one with VPWR, so the cell carries no VNB and VPB labels
+and its LEF has the pins CLK, D, VGND, VPWR and Q, as the kit's tapped
+cells drop their tied well pins. The schematic still puts the bodies on
+VNB and VPB; lvs against it fails on them alone. It passes once the
+schematic either states the ties (`ntap1` VPB to VPWR and `ptap1` VNB to
+VGND, which signoff reads as wires, with the ports named in the cell's
+`[[cell]]` entry) or drops VNB and VPB and puts the bodies on the rails.
 
-Done in the drawing: rails, every rail contact, each inverter's output on the
-channel route, its gate contact, ckn from clock1 to clock2's contact and the
-ckn poly bar over clock2 and pass_n. Not drawn: the ckp feed to pass_p and its
-poly bar, the nets D, m, mb, s, mk, sk, Q between blocks, the pins; lvs, pex,
-lef, abutment and original did not run.
+| check | the schematic's CDL | CDL stating the ties | CDL with the bodies on the rails |
+|---|---|---|---|
+| drc | pass | pass | pass |
+| lvs | fail: the bodies, and the LEF's pins against the `.subckt` line | pass | pass |
+| pex | pass | pass | pass |
+| lef | pass | pass | pass |
+| abutment | pass | pass | pass |
+| original | pass | pass | pass |
+
+With the ties stated, signoff's extracted netlist joins VNB to VGND and VPB
+to VPWR through 1 mOhm resistors: a deck that drives VPWR and VPB from two
+sources splits the supply current between them.
+
+Run: the script in Magic 8.3 with the kit's magicrc into a scratch folder,
+on the working tree over deacda5 with this change, then `signoff run` with
+`--only drc,lvs,pex,lef,abutment,original` on one-cell configurations of
+the shape of `signoff/ag.toml` (the drawn GDS and LEF, the kit's tap, fill,
+decap and dfrtp_2 as neighbours), the CDL from `scripts/xschem_cdl.sh` and
+two copies of it edited as the table says. The script draws the finger
+counts of the rule table within ranges it states; four other sets of counts
+(19.32 to 27.60 um wide) passed drc, and lvs, pex and lef against copies of
+the bodies-on-rails CDL scaled to them.
+
+Not run: the seam study, the extracted cell through the flop bench or the
+characteriser, a routed block, and antenna rules.
 
 ## What was not run
 
