@@ -6,7 +6,9 @@
 # rail after the input's midpoint, in FO4 delays a fanout-4 load, rounded up
 # from the first characterisation; the characteriser allows twice that.
 # family names the library a cell belongs to; an ag_ cell's kit is the
-# kit's cell it stands beside.
+# kit's cell it stands beside.  A sequential cell (kind sequential) has
+# no function: its ff names the state and its clock and next_state the
+# pins; the lists below leave it out unless asked.
 
 namespace eval cells {
     variable C
@@ -14,6 +16,8 @@ namespace eval cells {
         ag_inv_1   {family ag inputs {A}   outputs {Y} function {Y {!A}}     settle 3 kit sky130_fd_sc_hd__inv_1}
         ag_nand2_1 {family ag inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3 kit sky130_fd_sc_hd__nand2_1}
         ag_xor2_1  {family ag inputs {A B} outputs {X} function {X {(A^B)}}  settle 3 kit sky130_fd_sc_hd__xor2_1}
+        ag_dfxtp_1 {family ag kind sequential inputs {CLK D} outputs {Q} ff {IQ IQ_N} clock CLK next_state D
+                    settle 4 kit sky130_fd_sc_hd__dfxtp_1}
         sky130_fd_sc_hd__inv_1   {family kit inputs {A}   outputs {Y} function {Y {!A}}     settle 3}
         sky130_fd_sc_hd__nand2_1 {family kit inputs {A B} outputs {Y} function {Y {!(A&B)}} settle 3}
         sky130_fd_sc_hd__xor2_1  {family kit inputs {A B} outputs {X} function {X {(A^B)}}  settle 3}
@@ -26,17 +30,25 @@ namespace eval cells {
         kit {reference sky130_fd_sc_hd__inv_1}
     }
 
-    # Cells of one family, ag unless named
-    proc names {{family ag}} {
+    # Cells of one family, ag unless named, of the kinds named
+    # (combinational unless asked)
+    proc names {{family ag} {kinds combinational}} {
         variable C
         family_get $family reference
         set out {}
         foreach cell [lsort [array names C]] {
-            if {[dict get $C($cell) family] eq $family} { lappend out $cell }
+            if {[dict get $C($cell) family] eq $family && [kind $cell] in $kinds} { lappend out $cell }
         }
         return $out
     }
     proc known {cell} { variable C; return [info exists C($cell)] }
+    # A cell's kind: combinational unless it says
+    proc kind {cell} {
+        variable C
+        if {![info exists C($cell)]} { error "cells: unknown cell '$cell'" }
+        return [expr {[dict exists $C($cell) kind] ? [dict get $C($cell) kind] : "combinational"}]
+    }
+    proc sequential {cell} { return [expr {[kind $cell] eq "sequential"}] }
     proc family {cell} { return [get $cell family] }
     proc family_get {family key} {
         variable families

@@ -28,6 +28,10 @@ namespace eval deck {
     # swing, a fixed count around the gates' delay-equivalent load (0.81 to
     # 1.00 of it at 0.5 V)
     variable sweep_factors {0.6 0.75 0.9 1.05 1.2}
+    # A flop's D loads its driver through the master's pass gate, so four
+    # D pins come to about 0.55 to 0.61 of their charge over swing: its
+    # sweep reaches lower, with as many points
+    variable flop_sweep_factors {0.4 0.6 0.8 1.0 1.2}
 
     # Read one corner of the locked limits: dict of name process vdd temp
     proc corner {name limits} {
@@ -263,6 +267,7 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
     proc cell_deck {cell corner_name options} {
         variable loads
         variable fanout
+        if {[cells::sequential $cell]} { return [flop_deck $cell $corner_name $options] }
         set corner [corner $corner_name [dict get $options limits]]
         set vdd [dict get $corner vdd]
         set lib [models [dict get $options kit]]
@@ -379,6 +384,274 @@ end1 \$&end1 end2 \$&end2\"\n"
         return $s
     }
 
+    # A flop's time scale: the corner, its FO4 in s, the index slews and
+    # the settling window of an edge into LOAD (pF), twice the cell's
+    # settling time as for a combinational cell
+    proc flop_scale {cell corner_name options} {
+        variable fanout
+        set corner [corner $corner_name [dict get $options limits]]
+        set scale [read_scale [dict get $options scale]]
+        set inv [cells::family_get [cells::family $cell] reference]
+        set named [expr {[dict exists $scale reference] ? [dict get $scale reference] : "ag_inv_1"}]
+        if {$named ne $inv} {
+            error "deck: [dict get $options scale] is $named's time scale; $cell takes $inv's"
+        }
+        set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
+        return [dict create corner $corner fo4 $fo4 fo4_ns [dict get $scale fo4_ns] \
+                    slews [slews [dict get $scale fo4_ns]] settle [expr {2.0 * [cells::get $cell settle] * $fo4}]]
+    }
+    proc flop_window {scale load} {
+        variable fanout
+        return [expr {[dict get $scale settle] * (1.0 + $load / (0.0031 * $fanout))}]
+    }
+
+    # A PWL list from LEVEL (0 or 1) through EDGES, each {start slew}
+    proc flop_pwl {level edges vdd stop} {
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach e $edges {
+            lassign $e start slew
+            set level [expr {!$level}]
+            lappend points {*}[edge_points $start $slew $vdd $level]
+        }
+        lappend points [figure [expr {$stop * 2}]] [expr {$level * $vdd}]
+        return "\[ [join $points] \]"
+    }
+
+    # The flop's states, CLK D Q, each with the edge that reaches it from
+    # the last, in the order the leakage transient walks them; the edge
+    # of a state that is not read only sets D for the next
+    variable flop_walk {
+        {clk rise {CLK 1 D 0 Q 0}}
+        {d rise {CLK 1 D 1 Q 0}}
+        {clk fall {CLK 0 D 1 Q 0}}
+        {d fall {CLK 0 D 0 Q 0}}
+        {d rise {}}
+        {clk rise {CLK 1 D 1 Q 1}}
+        {d fall {CLK 1 D 0 Q 1}}
+        {clk fall {CLK 0 D 0 Q 1}}
+        {d rise {CLK 0 D 1 Q 1}}
+    }
+
+    # Flop deck: leakage of each state of CLK, D and Q from one transient
+    # that walks them, then for every CLK slew and load one transient: the
+    # clock loads Q low, D rises with the clock low, the clock rises (Q
+    # rises), falls, D falls, and the clock rises (Q falls); at the first
+    # load a second clock pulse with D low and Q low comes first, for the
+    # clock's own energy.  D's edges take the clock's slew.
+    proc flop_deck {cell corner_name options} {
+        variable loads
+        variable flop_walk
+        set scale [flop_scale $cell $corner_name $options]
+        set corner [dict get $scale corner]
+        set vdd [dict get $corner vdd]
+        set slews [dict get $scale slews]
+        set lib [models [dict get $options kit]]
+        set net [netlist $cell [dict get $options extracted]]
+        set divisor [dict get $options divisor]
+        set half [expr {$vdd / 2.0}]
+        set lo [expr {0.2 * $vdd}]
+        set hi [expr {0.8 * $vdd}]
+        set clock [string tolower [cells::get $cell clock]]
+        set data [string tolower [cells::get $cell next_state]]
+        set out [string tolower [lindex [cells::get $cell outputs] 0]]
+
+        set s [head "$cell at $corner_name: characterisation, FO4 [dict get $scale fo4_ns] ns" $corner $lib $net]
+        append s "xdut [string tolower [cells::ports $cell]] $cell\n"
+        append s "v$clock $clock 0 pwl(0 0 1 0)\nv$data $data 0 pwl(0 0 1 0)\n"
+        append s "cload $out 0 1f\n"
+        append s ".control\n"
+        append s "echo \"GRID slews $slews loads $loads fo4_ns [dict get $scale fo4_ns] vdd $vdd\"\n"
+
+        # Leakage: the mean power over the last tenth of each state's
+        # window, at the FO4 slew and the first load
+        set slew [expr {[lindex $slews 2] * 1e-9}]
+        set length [edge_length $slew]
+        set window [flop_window $scale [lindex $loads 0]]
+        set t [expr {0.1 * $length}]
+        set edges [dict create $clock {} $data {}]
+        set reads {}
+        foreach step $flop_walk {
+            lassign $step source edge state
+            dict lappend edges [string tolower $source] [list $t $slew]
+            set t [expr {$t + $length + $window}]
+            if {[llength $state]} { lappend reads $state $t }
+        }
+        append s "alter @v$clock\[pwl\] = [flop_pwl 0 [dict get $edges $clock] $vdd $t]\n"
+        append s "alter @v$data\[pwl\] = [flop_pwl 0 [dict get $edges $data] $vdd $t]\n"
+        append s "alter cload = [figure [expr {[lindex $loads 0] * 1e-12}]]\n"
+        append s "tran [figure [expr {$slew / $divisor}]] [figure $t] 0 [figure [expr {$slew / $divisor}]]\n"
+        append s "let leak_power = -v(vpwr)*i(vvpwr)-v(vpb)*i(vvpb)-v($clock)*i(v$clock)-v($data)*i(v$data)\n"
+        foreach {state end} $reads {
+            set label [state_label $state]
+            append s "meas tran leak AVG leak_power FROM=[figure [expr {$end - 0.1 * $window}]] TO=[figure $end]\n"
+            append s "meas tran level FIND v($out) AT=[figure $end]\n"
+            append s "echo \"FLOPLEAK state $label power \$&leak q \$&level\"\n"
+        }
+        append s "destroy all\n"
+
+        # CLK-to-Q: one transient a CLK slew and load
+        set only [dict get $options only]
+        append s "echo \"ARC 1 of 1: [cells::get $cell clock] to [string toupper $out], side none\"\n"
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                if {$only ne "" && $only ne [list 1 [expr {$i + 1}] [expr {$j + 1}]]} { continue }
+                set slew [expr {[lindex $slews $i] * 1e-9}]
+                set load [lindex $loads $j]
+                set length [edge_length $slew]
+                set wq [flop_window $scale $load]
+                set w0 [dict get $scale settle]
+                # Edges in order: source, edge, window after it, name
+                set steps [list $clock rise $wq load $clock fall $w0 clock_fall]
+                if {$j == 0} { lappend steps $clock rise $w0 clock_rise $clock fall $w0 reopen }
+                lappend steps $data rise $w0 d_rise $clock rise $wq q_rise $clock fall $w0 fall \
+                    $data fall $w0 d_fall $clock rise $wq q_fall
+                set t [expr {0.1 * $length}]
+                set edges [dict create $clock {} $data {}]
+                set at [dict create]
+                foreach {source edge window name} $steps {
+                    dict lappend edges $source [list $t $slew]
+                    dict set at $name [list $t [expr {$t + $length + $window}]]
+                    set t [expr {$t + $length + $window}]
+                }
+                append s "alter @v$clock\[pwl\] = [flop_pwl 0 [dict get $edges $clock] $vdd $t]\n"
+                append s "alter @v$data\[pwl\] = [flop_pwl 0 [dict get $edges $data] $vdd $t]\n"
+                append s "alter cload = [figure [expr {$load * 1e-12}]]\n"
+                set step [expr {$slew / $divisor}]
+                append s "tran [figure $step] [figure $t] 0 [figure $step]\n"
+                set fields "slew [expr {$i + 1}] load [expr {$j + 1}]"
+                foreach edge {rise fall} {
+                    lassign [dict get $at q_$edge] from to
+                    set E [string toupper $edge]
+                    append s "meas tran delay_$edge TRIG v($clock) VAL=$half RISE=1 TD=[figure $from]\
+TARG v($out) VAL=$half $E=1 TD=[figure $from]\n"
+                    if {$edge eq "rise"} {
+                        append s "meas tran slew_$edge TRIG v($out) VAL=$lo RISE=1 TD=[figure $from] TARG v($out) VAL=$hi RISE=1 TD=[figure $from]\n"
+                    } else {
+                        append s "meas tran slew_$edge TRIG v($out) VAL=$hi FALL=1 TD=[figure $from] TARG v($out) VAL=$lo FALL=1 TD=[figure $from]\n"
+                    }
+                    append fields " window_$edge [figure [expr {$to - $from}]] delay_$edge \$&delay_$edge slew_$edge \$&slew_$edge"
+                }
+                # Charge and energy over each window that is read, and Q
+                # at its end, which must have settled; the clock's own
+                # pulse on a line of its own
+                set clock_fields "slew [expr {$i + 1}]"
+                foreach {line names} {fields {load q_rise q_fall d_rise d_fall fall} clock_fields {clock_rise clock_fall}} {
+                    if {$line eq "clock_fields" && $j != 0} { continue }
+                    foreach name $names {
+                        lassign [dict get $at $name] from to
+                        if {$name ne "load"} {
+                            set src [expr {[string match d_* $name] ? $data : $clock}]
+                            append s "meas tran supply_$name INTEG i(vvpwr) FROM=[figure $from] TO=[figure $to]\n"
+                            append s "meas tran well_$name INTEG i(vvpb) FROM=[figure $from] TO=[figure $to]\n"
+                            append s "meas tran charge_$name INTEG i(v$src) FROM=[figure $from] TO=[figure $to]\n"
+                            append $line " window_$name [figure [expr {$to - $from}]] supply_$name \$&supply_$name\
+well_$name \$&well_$name charge_$name \$&charge_$name"
+                        }
+                        append s "meas tran end_$name FIND v($out) AT=[figure [expr {$to * 0.999}]]\n"
+                        append $line " end_$name \$&end_$name"
+                    }
+                }
+                append s "echo \"FLOP $fields\"\n"
+                if {$j == 0} { append s "echo \"CLOCK $clock_fields\"\n" }
+                append s "destroy all\n"
+            }
+        }
+        append s "rusage all\n.endc\n.end\n"
+        return $s
+    }
+
+    # Trial deck of a flop's setup and hold: one transient a trial.  Each
+    # trial is a dict: key, kind (setup, hold or reference), edge (of D
+    # that the constraint is on: rise or fall), d_slew and clk_slew (ns)
+    # and offset (ns): for setup, D's 50% point before the capturing
+    # clock's; for hold, D's 50% point after it.  BRACKET (ns) is the
+    # greatest offset any trial of the deck may take.  The clock loads Q
+    # with the value the capture is to replace and opens the master; a
+    # hold trial's D takes the captured value while the clock is high.
+    proc trial_deck {cell corner_name options trials bracket} {
+        variable loads
+        variable capacitance_point
+        set scale [flop_scale $cell $corner_name $options]
+        set corner [dict get $scale corner]
+        set vdd [dict get $corner vdd]
+        set lib [models [dict get $options kit]]
+        set net [netlist $cell [dict get $options extracted]]
+        set half [expr {$vdd / 2.0}]
+        set clock [string tolower [cells::get $cell clock]]
+        set data [string tolower [cells::get $cell next_state]]
+        set out [string tolower [lindex [cells::get $cell outputs] 0]]
+        set load [lindex $loads [expr {[lindex $capacitance_point 1] - 1}]]
+        set wq [flop_window $scale $load]
+        set w0 [dict get $scale settle]
+        set b [expr {$bracket * 1e-9}]
+
+        set s [head "$cell at $corner_name: setup and hold trials, FO4 [dict get $scale fo4_ns] ns" $corner $lib $net]
+        append s "xdut [string tolower [cells::ports $cell]] $cell\n"
+        append s "v$clock $clock 0 pwl(0 0 1 0)\nv$data $data 0 pwl(0 0 1 0)\n"
+        append s "cload $out 0 [figure [expr {$load * 1e-12}]]\n"
+        append s ".control\n"
+        set keys {}
+        foreach trial $trials {
+            foreach name {key kind edge d_slew clk_slew offset} {
+                if {![dict exists $trial $name]} { error "deck: trial '$trial' has no $name" }
+            }
+            set key [dict get $trial key]
+            if {![regexp {^[A-Za-z0-9_]+$} $key] || $key in $keys} { error "deck: trial key '$key' is not a new name" }
+            lappend keys $key
+            set kind [dict get $trial kind]
+            set edge [dict get $trial edge]
+            if {$kind ni {setup hold reference}} { error "deck: trial $key: kind '$kind' is not setup, hold or reference" }
+            if {$edge ni {rise fall}} { error "deck: trial $key: edge '$edge' is not rise or fall" }
+            foreach name {d_slew clk_slew offset} {
+                if {![finite [dict get $trial $name]]} { error "deck: trial $key: $name '[dict get $trial $name]' is not a number" }
+            }
+            set offset [expr {[dict get $trial offset] * 1e-9}]
+            if {abs($offset) > $b * (1 + 1e-9)} {
+                error "deck: trial $key: offset [dict get $trial offset] ns lies past the bracket of $bracket ns"
+            }
+            set ds [expr {[dict get $trial d_slew] * 1e-9}]
+            set cs [expr {[dict get $trial clk_slew] * 1e-9}]
+            set dl [edge_length $ds]
+            set cl [edge_length $cs]
+            # The value the capture takes and the one Q holds before it
+            set rising [expr {$edge eq "rise"}]
+            set captured [expr {$kind eq "hold" ? !$rising : $rising}]
+            # Clock: rises at t0 (Q takes the old value), falls, and rises
+            # at capture, its 50% point, with room for any offset either side
+            set t0 [expr {0.1 * $cl}]
+            set t1 [expr {$t0 + $cl + $wq}]
+            set capture [expr {$t1 + $cl + $w0 + $b + $dl + [shape_time 0.5] * $cl / ([shape_time 0.8] - [shape_time 0.2])}]
+            set capture_start [expr {$capture - [shape_time 0.5] * $cs / ([shape_time 0.8] - [shape_time 0.2])}]
+            set stop [expr {$capture + $b + $dl + $wq}]
+            set unit [expr {$ds / ([shape_time 0.8] - [shape_time 0.2])}]
+            set d_half [expr {[shape_time 0.5] * $unit}]
+            set clk_edges [list [list $t0 $cs] [list $t1 $cs] [list $capture_start $cs]]
+            switch -- $kind {
+                reference { set d_edges [list [list [expr {$t1 + $cl + 0.5 * $w0}] $ds]] }
+                setup { set d_edges [list [list [expr {$capture - $offset - $d_half}] $ds]] }
+                hold {
+                    set d_edges [list [list [expr {$t0 + $cl + 0.5 * $wq}] $ds] \
+                                     [list [expr {$capture + $offset - $d_half}] $ds]]
+                }
+            }
+            append s "alter @v$clock\[pwl\] = [flop_pwl 0 $clk_edges $vdd $stop]\n"
+            append s "alter @v$data\[pwl\] = [flop_pwl [expr {!$captured}] $d_edges $vdd $stop]\n"
+            set step [expr {min($ds, $cs) / [dict get $options divisor]}]
+            append s "tran [figure $step] [figure $stop] 0 [figure $step]\n"
+            # Name no measure as a node: ngspice's v(q) would read it
+            append s "meas tran clock_at WHEN v($clock)=$half RISE=2\n"
+            append s "meas tran data_at WHEN v($data)=$half CROSS=LAST\n"
+            append s "meas tran output_at WHEN v($out)=$half CROSS=LAST\n"
+            append s "meas tran output_before FIND v($out) AT=[figure $t1]\n"
+            append s "meas tran output_end FIND v($out) AT=[figure [expr {$stop * 0.999}]]\n"
+            append s "echo \"TRIAL key $key captured $captured clk \$&clock_at d \$&data_at q \$&output_at\
+init \$&output_before final \$&output_end\"\n"
+            append s "destroy all\n"
+        }
+        append s "rusage all\n.endc\n.end\n"
+        return $s
+    }
+
     # The pin-load bench's deck, beside the cell deck
     proc pins_name {cell} { return ${cell}_pins.sp }
 
@@ -388,13 +661,15 @@ end1 \$&end1 end2 \$&end2\"\n"
     # Linear capacitors of the pin-load bench's sweep, pF: shares of four
     # pins' charge over swing, the mean of the rising and falling input's.
     # CAPACITANCE: the cell data's entries, one a pin and side state.
-    proc sweep {capacitance pin side} {
+    proc sweep {capacitance pin side {cell ""}} {
         variable fanout
         variable sweep_factors
+        variable flop_sweep_factors
+        set factors [expr {$cell ne "" && [cells::sequential $cell] ? $flop_sweep_factors : $sweep_factors}]
         foreach entry $capacitance {
             if {[dict get $entry pin] eq $pin && [dict get $entry side] eq $side} {
                 set centre [expr {$fanout * ([dict get $entry rise] + [dict get $entry fall]) / 2.0}]
-                return [lmap factor $sweep_factors { figure [expr {$factor * $centre}] }]
+                return [lmap factor $factors { figure [expr {$factor * $centre}] }]
             }
         }
         error "deck: no charge over swing of pin $pin side [side_label $side] to centre the sweep on"
@@ -466,17 +741,11 @@ end1 \$&end1 end2 \$&end2\"\n"
         set step [expr {$slew / [dict get $options divisor]}]
         set pwl "\[ 0 0 [edge_points $t1 $slew $vdd 1] [edge_points $t2 $slew $vdd 0] [figure [expr {$end * 2}]] 0 \]"
         append s ".control\n"
-        set benches {}
-        foreach pin $ins {
-            foreach arc [cells::arcs $cell] {
-                if {[dict get $arc pin] ne $pin} { continue }
-                foreach side [dict get $arc sides] { lappend benches $pin $side }
-            }
-        }
+        set benches [pin_benches $cell]
         set index 0
         foreach {pin side} $benches {
             set p [string tolower $pin]
-            set caps [sweep $capacitance $pin $side]
+            set caps [sweep $capacitance $pin $side $cell]
             # Name the bench in the output, for the run's progress
             append s "echo \"PINS [incr index] of [expr {[llength $benches] / 2}]: pin $pin, side [side_label $side]\"\n"
             dict for {q v} $side {
@@ -512,6 +781,25 @@ low$k \$&sweep${k}_low high$k \$&sweep${k}_high"
         }
         append s "rusage all\n.endc\n.end\n"
         return $s
+    }
+
+    # The pin-load bench's pins and side states: each input with each side
+    # state of its arcs, or for a flop the clock with D low and D with
+    # the clock low, where the master is open and D loads most
+    proc pin_benches {cell} {
+        if {[cells::sequential $cell]} {
+            set clock [cells::get $cell clock]
+            set data [cells::get $cell next_state]
+            return [list $clock [dict create $data 0] $data [dict create $clock 0]]
+        }
+        set benches {}
+        foreach pin [cells::get $cell inputs] {
+            foreach arc [cells::arcs $cell] {
+                if {[dict get $arc pin] ne $pin} { continue }
+                foreach side [dict get $arc sides] { lappend benches $pin $side }
+            }
+        }
+        return $benches
     }
 
     # 20%-80% of an output edge, in the edge's own direction

@@ -6,6 +6,9 @@ namespace eval liberty {
     # Points of each index, as the templates' 7 x 7
     variable size 7
     variable keys {cell corner process vdd temp slews loads waveform capacitance leakage arcs}
+    # A flop's data holds these in place of arcs
+    variable flop_keys {cell corner process vdd temp slews loads waveform capacitance leakage kind
+                        clock_to_q clock_power d_power constraints}
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     # Each output edge: its delay, then the tables that follow the delay's side state
     variable edges {
@@ -37,8 +40,10 @@ namespace eval liberty {
         if {[catch {llength $text} n]} { fail "$path: not a Tcl dict ($n)" }
         if {$n == 0 || $n % 2} { fail "$path: not a Tcl dict ($n words)" }
         variable keys
+        variable flop_keys
         set cell [expr {[dict exists $text cell] ? [dict get $text cell] : $path}]
-        foreach key $keys {
+        set need [expr {[dict exists $text kind] && [dict get $text kind] eq "sequential" ? $flop_keys : $keys}]
+        foreach key $need {
             if {![dict exists $text $key]} { fail "$cell: missing key '$key' in $path" }
         }
         return $text
@@ -169,6 +174,7 @@ namespace eval liberty {
         variable tables
         set cell [dict get $data cell]
         if {![cells::known $cell]} { fail "$cell: not a cell of char/cells.tcl" }
+        if {[cells::sequential $cell]} { return [flop_model $data] }
         set inputs [cells::get $cell inputs]
         set m [dict create cell $cell corner [dict get $data corner] process [dict get $data process]]
         dict set m vdd [number [dict get $data vdd] "$cell: vdd"]
@@ -306,7 +312,7 @@ namespace eval liberty {
 
     # Lines of an input pin's internal_power group: the energy of its charge
     # that its stated capacitance leaves out, per input edge, in pJ
-    proc input_energy {m pin slews} {
+    proc input_energy {m pin slews {own {}}} {
         set vdd [dict get $m vdd]
         set stated [expr {max([dict get $m capacitance $pin rise], [dict get $m capacitance $pin fall])}]
         set L [list "      internal_power () \{"]
@@ -315,7 +321,10 @@ namespace eval liberty {
             set energy [expr {([dict get $m charge $pin $edge] - $stated) * $vdd * $vdd / 2}]
             lappend L "        ${edge}_power (\"input_energy_template\") \{"
             lappend L "          index_1 (\"[row $slews]\");"
-            lappend L "          values (\"[row [lrepeat [llength $slews] $energy]]\");"
+            # Add the pin's own energy at each slew, where it has one (a flop's)
+            set values [lrepeat [llength $slews] $energy]
+            if {[dict exists $own $edge]} { set values [lmap e [dict get $own $edge] { expr {$e + $energy} }] }
+            lappend L "          values (\"[row $values]\");"
             lappend L "        \}"
         }
         lappend L "      \}"
@@ -431,6 +440,9 @@ namespace eval liberty {
         }
         # Give the input pins' energy a template of input transition, the
         # kit's form, only where a cell states a delay-equivalent capacitance
+        if {[llength [lmap m $models { if {[dict exists $m ff]} { set m } else { continue } }]]} {
+            lappend L {*}[constraint_template [lindex [lmap m $models { if {[dict exists $m ff]} { set m } else { continue } }] 0]]
+        }
         if {1 in [lmap m $models { dict get $m delay_equivalent }]} {
             lappend L "  /* Input energy: per input edge, half of the charge over swing less the"
             lappend L "     pin's capacitance (the greater of rise and fall), times VDD^2, in pJ. */"
@@ -445,6 +457,10 @@ namespace eval liberty {
 
         foreach m $models {
             set cell [dict get $m cell]
+            if {[dict exists $m ff]} {
+                lappend L {*}[flop_cell $m [dict get $areas $cell]]
+                continue
+            }
             set inputs [cells::get $cell inputs]
             lappend L "  cell (\"$cell\") \{"
             lappend L "    area : [format %.10g [dict get $areas $cell]];"
@@ -517,6 +533,218 @@ namespace eval liberty {
         }
         lappend L "\}"
         return [join $L \n]\n
+    }
+
+    # Check a list of N finite numbers
+    proc numbers {what values n} {
+        if {[catch {llength $values} k] || $k != $n} { fail "$what has [expr {[string is integer -strict $k] ? $k : {no list of}}] values ($values), not $n" }
+        set i 0
+        return [lmap v $values { number $v "$what value [incr i]" }]
+    }
+
+    # Check a flop's data; return its model: as a combinational cell's, with
+    # ff, the CLK-to-Q tables, the clock's and D's own energy by slew, the
+    # leakage of each state of CLK, D and Q, and the constraints
+    proc flop_model {data} {
+        variable tables
+        variable size
+        set cell [dict get $data cell]
+        if {[dict get $data kind] ne "sequential"} { fail "$cell: kind is '[dict get $data kind]', not sequential" }
+        set inputs [cells::get $cell inputs]
+        set clock [cells::get $cell clock]
+        set m [dict create cell $cell corner [dict get $data corner] process [dict get $data process]]
+        dict set m vdd [number [dict get $data vdd] "$cell: vdd"]
+        dict set m temp [number [dict get $data temp] "$cell: temp"]
+        dict set m slews [index $cell slews [dict get $data slews]]
+        dict set m loads [index $cell loads [dict get $data loads]]
+        dict set m waveform [waveform $cell [dict get $data waveform]]
+        dict set m ff [cells::get $cell ff]
+
+        # Take each pin's one entry: the clock's with D low, D's with the
+        # clock low
+        set charge [dict create]
+        set cap [dict create]
+        foreach entry [dict get $data capacitance] {
+            foreach key {pin side rise fall delay_rise delay_fall} {
+                if {![dict exists $entry $key]} { fail "$cell: capacitance entry '$entry' has no '$key'" }
+            }
+            set pin [dict get $entry pin]
+            if {$pin ni $inputs} { fail "$cell: capacitance of '$pin', which is no input" }
+            if {[dict exists $cap $pin]} { fail "$cell: capacitance of $pin comes twice" }
+            foreach edge {rise fall} {
+                foreach {table key} [list charge $edge cap delay_$edge] {
+                    set x [number [dict get $entry $key] "$cell: capacitance $pin $key"]
+                    if {$x <= 0} { fail "$cell: capacitance $pin $key: '[dict get $entry $key]' is not positive" }
+                    dict set $table $pin $edge $x
+                }
+            }
+        }
+        foreach pin $inputs {
+            if {![dict exists $cap $pin]} { fail "$cell: capacitance has no entry for pin $pin" }
+        }
+        dict set m charge $charge
+        dict set m capacitance $cap
+        dict set m delay_equivalent 1
+
+        # Leakage of each state of the inputs and the stored Q
+        set pins [concat $inputs [cells::get $cell outputs]]
+        set leak [dict create]
+        foreach entry [dict get $data leakage] {
+            foreach key {state power} {
+                if {![dict exists $entry $key]} { fail "$cell: leakage entry '$entry' has no '$key'" }
+            }
+            set state [dict get $entry state]
+            if {[catch {dict keys $state} names] || [lsort $names] ne [lsort $pins]} {
+                fail "$cell: leakage state {$state} does not name each of $pins once"
+            }
+            set ordered {}
+            foreach p $pins {
+                if {[dict get $state $p] ni {0 1}} { fail "$cell: leakage state {$state} sets '$p' to '[dict get $state $p]'" }
+                lappend ordered $p [dict get $state $p]
+            }
+            if {[dict exists $leak $ordered]} { fail "$cell: leakage state {$ordered} comes twice" }
+            dict set leak $ordered [number [dict get $entry power] "$cell: leakage state {$ordered} power"]
+        }
+        if {[dict size $leak] != (1 << [llength $pins])} {
+            fail "$cell: leakage has [dict size $leak] states, not [expr {1 << [llength $pins]}]"
+        }
+        dict set m leakage $leak
+
+        set t [dict create]
+        foreach name $tables {
+            if {![dict exists $data clock_to_q $name]} { fail "$cell: clock_to_q has no '$name'" }
+            dict set t $name [table "$cell: clock_to_q $name" [dict get $data clock_to_q $name]]
+        }
+        dict set m clock_to_q $t
+        foreach key {clock_power d_power} {
+            foreach edge {rise fall} {
+                if {![dict exists $data $key $edge]} { fail "$cell: $key has no '$edge'" }
+                dict set m $key $edge [numbers "$cell: $key $edge" [dict get $data $key $edge] $size]
+            }
+        }
+
+        # Setup and hold: 3 x 3 tables of D slew by clock slew, on slews of
+        # the index
+        set c [dict get $data constraints]
+        if {![dict exists $c slews]} { fail "$cell: constraints have no slews" }
+        set cs [numbers "$cell: constraint slews" [dict get $c slews] 3]
+        foreach x $cs {
+            if {[lsearch -real [dict get $m slews] $x] < 0} { fail "$cell: constraint slew $x is no index slew" }
+        }
+        dict set m constraint_slews $cs
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                if {![dict exists $c growth $kind $edge]} { fail "$cell: constraints have no $kind $edge" }
+                set rows [dict get $c growth $kind $edge]
+                if {[catch {llength $rows} n] || $n != 3} { fail "$cell: $kind $edge has not 3 rows" }
+                set r 0
+                dict set m $kind $edge [lmap row $rows { numbers "$cell: $kind $edge row [incr r]" $row 3 }]
+            }
+        }
+        return $m
+    }
+
+    # The template of the constraint tables: D's slew by the clock's
+    proc constraint_template {m} {
+        set L {}
+        lappend L "  /* Setup and hold: the latest D (setup) and the earliest D change (hold), 50% to the"
+        lappend L "     clock's 50%, at which CLK-to-Q has grown by at most 10% over its value with D steady;"
+        lappend L "     Q loaded by the third load.  A flop's CLK-to-Q energy leaves out the clock's own pulse"
+        lappend L "     with D and Q steady, which its CLK pin's internal power books at every edge; D's"
+        lappend L "     internal power is its edge with the master open (CLK low). */"
+        lappend L "  lu_table_template (\"constraint_template\") \{"
+        lappend L "    variable_1 : constrained_pin_transition;"
+        lappend L "    variable_2 : related_pin_transition;"
+        lappend L "    index_1 (\"[row [dict get $m constraint_slews]]\");"
+        lappend L "    index_2 (\"[row [dict get $m constraint_slews]]\");"
+        lappend L "  \}"
+        return $L
+    }
+
+    # Lines of a flop's cell group
+    proc flop_cell {m area} {
+        set cell [dict get $m cell]
+        set slews [dict get $m slews]
+        set loads [dict get $m loads]
+        set clock [cells::get $cell clock]
+        set out [lindex [cells::get $cell outputs] 0]
+        set cs [dict get $m constraint_slews]
+        set L {}
+        lappend L "  cell (\"$cell\") \{"
+        lappend L "    area : [format %.10g $area];"
+        set leak [dict get $m leakage]
+        set sum 0.0
+        dict for {state power} $leak { set sum [expr {$sum + $power}] }
+        lappend L "    cell_leakage_power : [figure [expr {$sum / [dict size $leak]}]];"
+        foreach state [lsort [dict keys $leak]] {
+            lappend L "    leakage_power () \{"
+            lappend L "      when : \"[condition $state]\";"
+            lappend L "      value : [figure [dict get $leak $state]];"
+            lappend L "    \}"
+        }
+        lassign [dict get $m ff] state state_n
+        lappend L "    ff (\"$state\", \"$state_n\") \{"
+        lappend L "      clocked_on : \"$clock\";"
+        lappend L "      next_state : \"[cells::get $cell next_state]\";"
+        lappend L "    \}"
+        foreach {net type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+            lappend L "    pg_pin (\"$net\") \{"
+            lappend L "      pg_type : $type;"
+            lappend L "      voltage_name : \"$net\";"
+            lappend L "    \}"
+        }
+        foreach pin [cells::get $cell inputs] {
+            set rise [dict get $m capacitance $pin rise]
+            set fall [dict get $m capacitance $pin fall]
+            lappend L "    pin (\"$pin\") \{"
+            lappend L "      direction : input;"
+            if {$pin eq $clock} { lappend L "      clock : true;" }
+            lappend L "      capacitance : [figure [expr {max($rise, $fall)}]];"
+            lappend L "      rise_capacitance : [figure $rise];"
+            lappend L "      fall_capacitance : [figure $fall];"
+            lappend L "      max_transition : [figure [lindex $slews end]];"
+            lappend L "      related_power_pin : \"VPWR\";"
+            lappend L "      related_ground_pin : \"VGND\";"
+            # The clock's pulse with D and Q steady, and D's edge with the
+            # master open, beside the input energy
+            lappend L {*}[input_energy $m $pin $slews [dict get $m [expr {$pin eq $clock ? "clock_power" : "d_power"}]]]
+            if {$pin ne $clock} {
+                foreach kind {setup hold} {
+                    lappend L "      timing () \{"
+                    lappend L "        related_pin : \"$clock\";"
+                    lappend L "        timing_type : ${kind}_rising;"
+                    foreach edge {rise fall} {
+                        lappend L {*}[group "        " ${edge}_constraint constraint_template $cs $cs [dict get $m $kind $edge]]
+                    }
+                    lappend L "      \}"
+                }
+            }
+            lappend L "    \}"
+        }
+        set t [dict get $m clock_to_q]
+        lappend L "    pin (\"$out\") \{"
+        lappend L "      direction : output;"
+        lappend L "      function : \"$state\";"
+        lappend L "      related_power_pin : \"VPWR\";"
+        lappend L "      related_ground_pin : \"VGND\";"
+        lappend L "      max_capacitance : [figure [lindex $loads end]];"
+        lappend L "      timing () \{"
+        lappend L "        related_pin : \"$clock\";"
+        lappend L "        timing_sense : non_unate;"
+        lappend L "        timing_type : rising_edge;"
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            lappend L {*}[group "        " $name delay_template $slews $loads [dict get $t $name]]
+        }
+        lappend L "      \}"
+        lappend L "      internal_power () \{"
+        lappend L "        related_pin : \"$clock\";"
+        foreach name {rise_power fall_power} {
+            lappend L {*}[group "        " $name energy_template $slews $loads [dict get $t $name]]
+        }
+        lappend L "      \}"
+        lappend L "    \}"
+        lappend L "  \}"
+        return $L
     }
 
     # Read, check and write; ARGS as the command line

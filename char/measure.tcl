@@ -17,6 +17,18 @@ namespace eval measure {
     for {set k 1} {$k <= [llength $deck::sweep_factors]} {incr k} {
         lappend fields(PINLOAD) cap$k rise$k fall$k low$k high$k
     }
+    # A flop's lines: each leakage state with Q; each CLK slew and load;
+    # the clock's own pulse at each slew; each setup or hold trial
+    set fields(FLOPLEAK) {state power q}
+    set fields(FLOP) {slew load window_rise delay_rise slew_rise window_fall delay_fall slew_fall end_load}
+    foreach name {q_rise q_fall d_rise d_fall fall} {
+        lappend fields(FLOP) window_$name supply_$name well_$name charge_$name end_$name
+    }
+    set fields(CLOCK) {slew}
+    foreach name {clock_rise clock_fall} {
+        lappend fields(CLOCK) window_$name supply_$name well_$name charge_$name end_$name
+    }
+    set fields(TRIAL) {key captured clk d q init final}
     # Share of the swing within which an output counts as settled
     variable settled 0.05
 
@@ -59,7 +71,7 @@ namespace eval measure {
                         error "measure: $where: unparsed line '$line'"
                     }
                 }
-                SCALE - POINT - PINLOAD {
+                SCALE - POINT - PINLOAD - FLOPLEAK - FLOP - CLOCK - TRIAL {
                     lappend out [list $kind [fields_of $kind $line $where]]
                 }
             }
@@ -271,7 +283,7 @@ namespace eval measure {
                 }
             }
             # The capacitors must be the ones the deck centres on this data
-            set want [deck::sweep [dict get $data capacitance] $pin $side]
+            set want [deck::sweep [dict get $data capacitance] $pin $side $cell]
             set caps {}
             foreach c $want k [lrange $names 1 end] {
                 set x [number $d cap$k $at]
@@ -392,6 +404,226 @@ namespace eval measure {
             dict set r ${edge}_power [figure [expr {[set energy$k] * 1e12}]]
         }
         return $r
+    }
+
+    # Share of VDD below which a flop's Q reads 0 and above 1 less which
+    # it reads 1; between, it is undecided
+    variable decided 0.1
+    # Setup and hold criterion: CLK-to-Q grown by at most this share over
+    # its value with D steady
+    variable growth 0.10
+
+    # A flop's Q as a logic value; an undecided one fails
+    proc logic {volts vdd where} {
+        variable decided
+        if {![finite $volts]} { error "measure: $where: Q is '$volts', not a number (a failed meas)" }
+        if {$volts < $decided * $vdd} { return 0 }
+        if {$volts > (1 - $decided) * $vdd} { return 1 }
+        error "measure: $where: Q is undecided at [format %.0f [expr {$volts * 1e3}]] mV"
+    }
+
+    # CLK-to-Q TCQ has grown by at most the criterion over REFERENCE
+    proc within_growth {tcq reference} {
+        variable growth
+        return [expr {$tcq <= $reference * (1 + $growth)}]
+    }
+
+    # A flop's figures at one corner from its deck's output, as the data
+    # file holds them: leakage of each state of CLK, D and Q, the CLK-to-Q
+    # tables (energies less the clock's own pulse, which the clock pin
+    # books), the clock's and D's energy by slew, and the charge over
+    # swing of both pins at the capacitance point
+    proc flop {cell corner log scale_file options} {
+        variable settled
+        set where "$cell at $corner"
+        set c [deck::corner $corner [dict get $options limits]]
+        set vdd [dict get $c vdd]
+        set scale [deck::read_scale $scale_file]
+        set slews [deck::slews [dict get $scale fo4_ns]]
+        set loads $deck::loads
+        set clock [cells::get $cell clock]
+        set data [cells::get $cell next_state]
+        set grid ""
+        set leak [dict create]
+        set points [dict create]
+        set pulses [dict create]
+        foreach item [lines $log $where] {
+            lassign $item kind d
+            switch -- $kind {
+                GRID { set grid $d }
+                FLOPLEAK {
+                    set state [dict get $d state]
+                    if {[dict exists $leak $state]} { error "measure: $where: leakage of $state twice" }
+                    dict set leak $state $d
+                }
+                FLOP {
+                    set key [list [dict get $d slew] [dict get $d load]]
+                    if {[dict exists $points $key]} { error "measure: $where: point slew [dict get $d slew] load [dict get $d load] twice" }
+                    dict set points $key $d
+                }
+                CLOCK {
+                    if {[dict exists $pulses [dict get $d slew]]} { error "measure: $where: clock pulse at slew [dict get $d slew] twice" }
+                    dict set pulses [dict get $d slew] $d
+                }
+                default { error "measure: $where: a $kind line in a flop's output" }
+            }
+        }
+        if {$grid eq ""} { error "measure: $where: no GRID line in $log" }
+        if {[dict get $grid slews] ne $slews || [dict get $grid loads] ne $loads
+                || [dict get $grid fo4_ns] ne [dict get $scale fo4_ns]} {
+            error "measure: $where: the deck's grid differs from the scale file's"
+        }
+        if {![finite [dict get $grid vdd]] || [dict get $grid vdd] != $vdd} {
+            error "measure: $where: the deck's GRID vdd [dict get $grid vdd] differs from the corner's $vdd V"
+        }
+
+        # Leakage of each state, W, with Q settled at the state's value
+        set watts [dict create]
+        set leakage {}
+        foreach q {0 1} {
+            foreach state [cells::states $cell] {
+                set full [dict merge $state [dict create Q $q]]
+                set label [deck::state_label $full]
+                if {![dict exists $leak $label]} { error "measure: $where: no leakage for state $label" }
+                set d [dict get $leak $label]
+                set power [number $d power "$where: leakage $label"]
+                set level [number $d q "$where: leakage $label"]
+                if {abs($level - $q * $vdd) > $settled * $vdd} {
+                    error "measure: $where: leakage $label: Q is at $level V, not at its state"
+                }
+                dict set watts $label $power
+                lappend leakage [dict create state $full power [figure [expr {$power * 1e9}]]]
+            }
+        }
+        if {[dict size $leak] != 8} { error "measure: $where: [dict size $leak] leakage states, not 8" }
+
+        # Energy of a window, pJ: from VPWR and VPB, less leakage in the
+        # state it ends in
+        set energy {{d name after where} {
+            upvar vdd vdd watts watts
+            set supply [measure::number $d supply_$name $where]
+            set well [measure::number $d well_$name $where]
+            set window [measure::number $d window_$name $where]
+            return [expr {(-$vdd * ($supply + $well) - [dict get $watts $after] * $window) * 1e12}]
+        }}
+        # The clock's own pulse at each slew, D and Q low
+        set clock_power [dict create rise {} fall {}]
+        for {set i 1} {$i <= 7} {incr i} {
+            set at "$where: clock pulse at slew $i"
+            if {![dict exists $pulses $i]} { error "measure: $at: missing" }
+            set d [dict get $pulses $i]
+            foreach name {clock_rise clock_fall} {
+                if {[number $d end_$name $at] > $settled * $vdd} { error "measure: $at: Q did not stay low ($name)" }
+            }
+            dict lappend clock_power rise [figure [apply $energy $d clock_rise CLK1D0Q0 $at]]
+            dict lappend clock_power fall [figure [apply $energy $d clock_fall CLK0D0Q0 $at]]
+        }
+        if {[dict size $pulses] != 7} { error "measure: $where: [dict size $pulses] clock pulses, not 7" }
+
+        # CLK-to-Q at every slew and load
+        set tables [dict create]
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set tables $t {} }
+        set d_power [dict create rise {} fall {}]
+        lassign $deck::capacitance_point cap_i cap_j
+        set capacitance {}
+        for {set i 1} {$i <= 7} {incr i} {
+            set rows [dict create]
+            for {set j 1} {$j <= 7} {incr j} {
+                set at "$where: point slew $i load $j"
+                if {![dict exists $points [list $i $j]]} { error "measure: $at: missing" }
+                set d [dict get $points [list $i $j]]
+                # Q settles low after the first clock, stays low after D
+                # rises, goes high, stays high after the clock falls and
+                # after D falls, then goes low
+                foreach {name level} {load 0 d_rise 0 q_rise 1 fall 1 d_fall 1 q_fall 0} {
+                    set v [number $d end_$name $at]
+                    if {abs($v - $level * $vdd) > $settled * $vdd} {
+                        error "measure: $at: Q did not settle at $level after $name (ends $v V)"
+                    }
+                }
+                foreach key {delay_rise delay_fall slew_rise slew_fall} {
+                    if {[number $d $key $at] <= 0} { error "measure: $at: $key is [dict get $d $key], not positive" }
+                }
+                set load [lindex $loads [expr {$j - 1}]]
+                set cv2 [expr {$load * $vdd * $vdd}]
+                set pulse [lindex [dict get $clock_power rise] [expr {$i - 1}]]
+                dict lappend rows cell_rise [figure [expr {[dict get $d delay_rise] * 1e9}]]
+                dict lappend rows cell_fall [figure [expr {[dict get $d delay_fall] * 1e9}]]
+                dict lappend rows rise_transition [figure [expr {[dict get $d slew_rise] * 1e9}]]
+                dict lappend rows fall_transition [figure [expr {[dict get $d slew_fall] * 1e9}]]
+                dict lappend rows rise_power [figure [expr {[apply $energy $d q_rise CLK1D1Q1 $at] - $cv2 - $pulse}]]
+                dict lappend rows fall_power [figure [expr {[apply $energy $d q_fall CLK1D0Q0 $at] - $pulse}]]
+                if {$j == 1} {
+                    dict lappend d_power rise [figure [apply $energy $d d_rise CLK0D1Q0 $at]]
+                    dict lappend d_power fall [figure [apply $energy $d d_fall CLK0D0Q1 $at]]
+                }
+                if {$i == $cap_i && $j == $cap_j} {
+                    set charges {}
+                    foreach {pin rise fall} [list $clock q_rise fall $data d_rise d_fall] {
+                        set r [expr {-[number $d charge_$rise $at] / $vdd * 1e12}]
+                        set f [expr {[number $d charge_$fall $at] / $vdd * 1e12}]
+                        if {$r <= 0 || $f <= 0} { error "measure: $at: the charge of $pin has the wrong sign" }
+                        lappend charges $pin [figure $r] [figure $f]
+                    }
+                    lassign $charges - clock_rise clock_fall - data_rise data_fall
+                    lappend capacitance [dict create pin $clock side [dict create $data 0] rise $clock_rise fall $clock_fall] \
+                        [dict create pin $data side [dict create $clock 0] rise $data_rise fall $data_fall]
+                }
+            }
+            foreach t [dict keys $rows] { dict lappend tables $t [dict get $rows $t] }
+        }
+        if {[dict size $points] != 49} { error "measure: $where: [dict size $points] points in $log, expected 49" }
+        return [dict create cell $cell corner $corner process [dict get $c process] vdd $vdd \
+            temp [dict get $c temp] fo4_ns [dict get $scale fo4_ns] slews $slews loads $loads \
+            waveform $deck::waveform capacitance $capacitance leakage $leakage kind sequential \
+            clock_to_q $tables clock_power $clock_power d_power $d_power]
+    }
+
+    # Trials of a setup and hold deck's output: dict of key and fields
+    proc trials {log where} {
+        set out [dict create]
+        foreach item [lines $log $where] {
+            lassign $item kind d
+            if {$kind ne "TRIAL"} { error "measure: $where: a $kind line in a trial deck's output" }
+            set key [dict get $d key]
+            if {[dict exists $out $key]} { error "measure: $where: trial $key twice" }
+            dict set out $key $d
+        }
+        return $out
+    }
+
+    # Judge one trial: {holds record}.  The clock must have loaded Q with
+    # the other value first, and Q must end decided; a Q that ends at the
+    # old value fails the criterion.  CRITERION: wrong (the value is
+    # captured) or growth (and CLK-to-Q within the growth over REFERENCE,
+    # ns).  The record: CLK-to-Q and D's 50% point after the clock's, ns.
+    proc judge {trial vdd criterion reference where} {
+        set captured [dict get $trial captured]
+        if {$captured ni {0 1}} { error "measure: $where: captured is '$captured', not 0 or 1" }
+        if {[logic [dict get $trial init] $vdd "$where, before the capture"] == $captured} {
+            error "measure: $where: the first clock did not load Q with [expr {!$captured}]"
+        }
+        # A Q still undecided at the end has captured nothing, by the
+        # wrong-value search's definition: that search closes in on the
+        # metastable point, where Q can take longer than any window.  The
+        # Liberty's search fails the run on it.
+        variable decided
+        set final [dict get $trial final]
+        if {$criterion eq "wrong" && [finite $final] && $final >= $decided * $vdd && $final <= (1 - $decided) * $vdd} {
+            return [list 0 {}]
+        }
+        if {[logic [dict get $trial final] $vdd "$where, at the end"] != $captured} {
+            return [list 0 {}]
+        }
+        foreach key {clk q d} { number $trial $key $where }
+        set tcq [expr {([dict get $trial q] - [dict get $trial clk]) * 1e9}]
+        if {$tcq <= 0} { error "measure: $where: Q's last crossing comes [figure $tcq] ns after the clock's" }
+        set record [dict create tcq [figure $tcq] d_after_clk [figure [expr {([dict get $trial d] - [dict get $trial clk]) * 1e9}]]]
+        switch -- $criterion {
+            wrong { return [list 1 $record] }
+            growth { return [list [within_growth $tcq $reference] $record] }
+            default { error "measure: no criterion $criterion" }
+        }
     }
 
     proc figure {x} { return [format %.6g $x] }

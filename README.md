@@ -91,7 +91,9 @@ and runs the pin-load bench, `build/char/CORNER/CELL/CELL_pins.sp`; `measure.tcl
 | `-divisor N` | 20 | each point's maximum step is its input slew over N |
 | `-only ARC,SLEW,LOAD` | all | one point of the tables (1-based), for the step comparison |
 
-Each session runs ngspice on one thread in its own folder, prints a line as each arc starts and, at the end,
+A sequential cell (`ag_dfxtp_1`, not in the library yet) adds nine trial sessions of setup and hold after its
+deck and writes `wrong_value.txt`, the latest D still captured, beside its data. Each session runs ngspice on
+one thread in its own folder, prints a line as each arc starts and, at the end,
 its accepted time points and CPU seconds. The reader stops on any line of the deck's own it can't parse, a
 failed `meas`, a missing or repeated point, or an output that did not settle; the Liberty writer stops on any
 value that is not a finite number, and writes no file. The input edge's shape is `char/waveform.txt`, which

@@ -313,6 +313,38 @@ CPU-minutes, of which ngspice took 241 s. Attempt 3 ran the same chains with the
 scratch driver whose Liberty came from a scratch copy of `char/` with that shape as `char/waveform.txt`; its
 ngspice paths equal attempt 2's. Each corner's table is in `build/chain/CORNER/summary.md`.
 
+## ag_dfxtp_1 on its schematic netlist
+
+The flop is not in the library yet (its layout waits on the schematic's tap ties; "Sizing study", section
+"ag_dfxtp_1"), but the characteriser takes it: CLK-to-Q tables on the same slew and load indexes, leakage in
+its eight states, the clock's own pulse as the CLK pin's energy, the pin-load bench on CLK (D low) and D (CLK
+low), and `setup_rising` and `hold_rising` tables of 3 x 3 (D slew by CLK slew). Each constraint is bisected
+in 8 steps from a bracket of 1.5 times CLK-to-Q either side: setup where CLK-to-Q has grown by 10% over its
+value with early D (second review, case 4), hold the same from the other side; a bracket that does not hold
+the change fails, and so does a Q between 10% and 90% of VDD. The latest D still captured is searched the
+same way and written to `wrong_value.txt`; there a Q still undecided at the window's end counts as not
+captured, since that search closes in on the metastable point.
+
+Run: `tclsh char/run.tcl cell ag_dfxtp_1 CORNER -extracted build/flop_char/extracted -build build/flop_char`
+on the schematic's CDL, on the sources of FLPC:
+
+| figure | tt | ss |
+|---|---|---|
+| CPU, all sessions | 890.9 s | 889.2 s |
+| of it the nine trial sessions | 808.1 s | 804.4 s |
+| CLK-to-Q at the FO4 point, rise / fall | 104.8 / 110.6 ns | 243.7 / 255.6 ns |
+| setup, D rise / fall (third D and CLK slews) | -9.08 / 16.85 ns | -23.96 / 38.94 ns |
+| hold, D rise / fall | 53.15 / 71.30 ns | 134.78 / 182.70 ns |
+| CLK capacitance rise / fall, delay-equivalent (charge over swing) | 2.19 / 2.41 fF (2.58 / 2.59) | 2.10 / 2.33 fF (2.48 / 2.48) |
+| D capacitance rise / fall, delay-equivalent (charge over swing) | 6.47 / 6.05 fF (10.84 / 10.83) | 6.50 / 6.00 fF (10.52 / 10.50) |
+
+Against the sizing bench's setup (a second simulation, with its own clock net, D driver and Q load), D rising
+agrees within one bisection step (-24.0 against -23.6 ns at ss); D falling does not (+38.9 against -19.4 ns at
+ss, +16.9 against -8.0 ns at tt), and the cause is not found: the pending row `agtrip:ag_dfxtp_1` says so.
+Test char_flop-8.2 holds, at one point, that the cell is disturbed 30% short of its setup and hold (30% less
+time for D) and captures at the wrong-value points. The trials cost about 90% of a corner's 890 CPU-seconds,
+against the 321 that "CI budget" projects for the flop.
+
 ## Not done
 
 - The adder's timing is in "Adder timing at ss"; only its worst path was compared with the tables, not with ngspice.

@@ -19,3 +19,4 @@ Inputs written for the test suite (nothing here is taken from elsewhere).
 | `sizing_bench.spec`, `sizing_bench_cells.sp` | sizing.test | a hand-written bench spec (one inverter chain under FO4 with its energy source, a pin probe, an AC probe, runs m and q) and its one-inverter netlist; sizing.test renders it with `char/deck.tcl bench`, checks it against hand-written lines and changes one line of it for each refused case |
 | `power/` | power.test | ag_inv_1 data at tt and ss with delay-equivalent figures set by hand at 0.85 of charge over swing; `power/README.md` lists them |
 | `flop/` | flop.test | a setup run's ngspice measure block; `flop/README.md` describes it |
+| `char_flop/` | char_flop.test | ag_dfxtp_1's session lines, scale file and data file at tt from one run on the schematic's CDL, and a stand-in LEF; `char_flop/README.md` lists them |
