@@ -326,7 +326,7 @@ same way and written to `wrong_value.txt`; there a Q still undecided at the wind
 captured, since that search closes in on the metastable point.
 
 Run: `tclsh char/run.tcl cell ag_dfxtp_1 CORNER -extracted build/flop_char/extracted -build build/flop_char`
-on the schematic's CDL, on the sources of FLPC:
+on the schematic's CDL, on the sources of 4bf93df:
 
 | figure | tt | ss |
 |---|---|---|
