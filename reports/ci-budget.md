@@ -79,6 +79,13 @@ Both corners: 57 CPU-minutes for the twelve cells and 77 for fifteen, against th
 architecture allows the characterisation, so fifteen cells are 17 CPU-minutes over it. The longest session,
 `ag_edfxtp_1` at ss, comes to about 11 minutes against 8.
 
+The flop's first characterisation, on its schematic netlist (`tclsh char/run.tcl cell ag_dfxtp_1` at 4bf93df,
+"Characterisation at 0.5 V", section "ag_dfxtp_1 on its schematic netlist"), took 890 CPU-seconds a corner
+against the 321 projected above: its setup, hold and wrong-value searches are 72 bisections of nine sessions,
+808 CPU-seconds of it. Were the other sequential cells (`ag_edfxtp_1`, `ag_tdl_1`, `ag_dfxbp_1`) to cost
+alike, 2.8 times their projection, the characterisation would grow by about 100 CPU-minutes over the ledger
+below; the ledger keeps the projection until the flops' benches are cut to size.
+
 ## The ledger of a whole CI run
 
 | row | CPU-minutes | basis |
