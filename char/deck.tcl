@@ -263,6 +263,19 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         return [list $t1 $t2 $end $length]
     }
 
+    # Read the scale file a cell's decks take, refusing another family's
+    # time scale; a scale file that names no reference is ag_inv_1's, as
+    # those written before the kit's were
+    proc cell_scale {cell options} {
+        set scale [read_scale [dict get $options scale]]
+        set inv [cells::family_get [cells::family $cell] reference]
+        set named [expr {[dict exists $scale reference] ? [dict get $scale reference] : "ag_inv_1"}]
+        if {$named ne $inv} {
+            error "deck: [dict get $options scale] is $named's time scale; $cell takes $inv's"
+        }
+        return $scale
+    }
+
     # Cell deck: every arc, side state, slew and load of CELL at CORNER
     proc cell_deck {cell corner_name options} {
         variable loads
@@ -272,14 +285,7 @@ drive_fall_slew \$&drive_fall_slew low_end \$&low_end high_end \$&high_end\"\n"
         set vdd [dict get $corner vdd]
         set lib [models [dict get $options kit]]
         set net [netlist $cell [dict get $options extracted]]
-        set scale [read_scale [dict get $options scale]]
-        # Refuse another family's time scale; a scale file that names no
-        # reference is ag_inv_1's, as those written before the kit's were
-        set inv [cells::family_get [cells::family $cell] reference]
-        set named [expr {[dict exists $scale reference] ? [dict get $scale reference] : "ag_inv_1"}]
-        if {$named ne $inv} {
-            error "deck: [dict get $options scale] is $named's time scale; $cell takes $inv's"
-        }
+        set scale [cell_scale $cell $options]
         set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
         set slews [slews [dict get $scale fo4_ns]]
         set settle_factor [cells::get $cell settle]
@@ -390,12 +396,7 @@ end1 \$&end1 end2 \$&end2\"\n"
     proc flop_scale {cell corner_name options} {
         variable fanout
         set corner [corner $corner_name [dict get $options limits]]
-        set scale [read_scale [dict get $options scale]]
-        set inv [cells::family_get [cells::family $cell] reference]
-        set named [expr {[dict exists $scale reference] ? [dict get $scale reference] : "ag_inv_1"}]
-        if {$named ne $inv} {
-            error "deck: [dict get $options scale] is $named's time scale; $cell takes $inv's"
-        }
+        set scale [cell_scale $cell $options]
         set fo4 [expr {[dict get $scale fo4_ns] * 1e-9}]
         return [dict create corner $corner fo4 $fo4 fo4_ns [dict get $scale fo4_ns] \
                     slews [slews [dict get $scale fo4_ns]] settle [expr {2.0 * [cells::get $cell settle] * $fo4}]]
