@@ -130,7 +130,7 @@ the kit" below, each family at its own FO4 point.
 | time step: the FO4 point of `ag_inv_1` at tt at slew/20 and slew/80 (test char-3.1) | `make test` | delays within 0.10%, transitions within 0.17%, energies within 0.31%; 973 against 3,666 time points |
 | hand calculation from one logged point (char-2.2): `ag_inv_1`'s cell_fall and rise_power, `ag_xor2_1`'s A when !B cell_rise, rise_power and fall_power | `make test` | equal to the last printed digit |
 | the scale run's FO4 against the ss Liberty at its slew and four `ag_inv_1` inputs of its `rise_capacitance` or `fall_capacitance` (char-4.2, char-4.3), limit 10% | `tclsh tests/all.tcl char` on the sources of f92f063 | fall: 171.3 ns run, 162.6 ns table (-5.1%); rise: 138.7 ns run, 146.6 ns table (+5.7%) |
-| pin-load bench read by hand (char-7.3): the `ag_inv_1` case's gates against its sweep, straight between the points that bracket them | the same run | 2.77238 fF rising and 2.83859 fF falling, equal to the last printed digit; a swapped edge and a doubled figure planted in copies of the reader miss it (char-7.12) |
+| pin-load bench against a hand interpolation (char-7.3): the `ag_inv_1` case's gates against its sweep, straight between the points that bracket them | the same run | 2.77238 fF rising and 2.83859 fF falling, equal to the last printed digit; a swapped edge and a doubled figure planted in copies of the reader miss it (char-7.12) |
 | a second simulation (char-8.1): a deck of the test's own at tt, an `ag_inv_1` into four `ag_inv_1` A pins beside ten more into linear loads at 0.94 to 1.06 of four times the committed `rise_capacitance` and `fall_capacitance`, limit 2% | the same run | rise 2.77268 fF found against 2.77283 fF stated (-0.01%), fall 2.83832 against 2.83861 fF (-0.01%); a doubled stated figure puts the gates outside the sweep and fails (char-8.2) |
 
 With charge over swing the FO4 rise was 14.6% over its run (`make test` at 485bdf1), about 8 points of it from
